@@ -1,0 +1,40 @@
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+SAMPLES ?= 300
+
+# the locked corners hold no 1.32 V hot point and no crossing of process and passives
+CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
+CROSSING_BENCHES ?= cdu_ac
+
+.PHONY: all netlist layout signoff pytest test crossings mc clean
+
+all: netlist layout signoff
+
+netlist:
+	sh xschem/netlist.sh
+
+layout:
+	klayout -zz -r layout/cdu.py
+
+signoff: netlist layout
+	$(SIGNOFF) run signoff/cddita.toml
+
+pytest: netlist layout
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	$(SIGNOFF) run signoff/cddita.toml
+
+# mismatch rows are left out here, since make mc covers them
+crossings: netlist layout
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+mc: netlist layout
+	$(SIGNOFF) sim signoff/cddita.toml cdu_ac --corner tt --samples $(SAMPLES) --out build/signoff/mc
+
+clean:
+	rm -rf build benches/*.spice

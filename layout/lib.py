@@ -1,0 +1,417 @@
+import pya
+
+GRID = 0.005
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
+    'pSD': (14, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'NWell': (31, 0),
+}
+PIN, TEXT = 2, 25
+
+# routing geometry in um
+HEAD = 0.40
+TRACK = 0.30
+RAIL = 0.38
+PITCH = 0.60
+FIRST_TRACK = 0.55
+STUB = 0.16
+SEGMENT_GAP = 0.40
+ROW_GAP = 0.30
+RING_SPACE = 0.60
+COLUMN = 0.30
+COLUMN_PITCH = 0.70
+
+
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 3)
+
+
+def microns(value):
+    return f'{snap(value):g}u'
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = 'sg13g2'
+    return layout
+
+
+def layer(cell, name, purpose=None):
+    number, datatype = LAYERS[name]
+    return cell.layout().layer(number, datatype if purpose is None else purpose)
+
+
+def rect(cell, name, x0, y0, x1, y1, purpose=None):
+    box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(layer(cell, name, purpose)).insert(box)
+    return box
+
+
+def pcell(layout, name, params):
+    master = layout.create_cell(name, 'SG13_dev', params)
+    if master is None:
+        raise RuntimeError(f'SG13_dev has no {name} pcell; KLAYOUT_PATH must point at the kit')
+    return master
+
+
+def place(cell, master, x, y):
+    cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def via(cell, x, y, bottom='Metal1', top='Metal2', columns=1, rows=1):
+    params = {'b_layer': bottom, 't_layer': top, 'vn_columns': columns, 'vn_rows': rows}
+    place(cell, pcell(cell.layout(), 'via_stack', params), x, y)
+
+
+def pin(cell, name, net, x0, y0, x1, y1):
+    # magic reads x/2 text as a port, the kit's klayout lvs reads x/25
+    box = rect(cell, name, x0, y0, x1, y1)
+    rect(cell, name, x0, y0, x1, y1, PIN)
+    position = pya.DTrans(box.center().x, box.center().y)
+    for purpose in (PIN, TEXT):
+        cell.shapes(layer(cell, name, purpose)).insert(pya.DText(net, position))
+    return box
+
+
+# finger patterns
+
+def finger_width(device):
+    width = device['w'] / device['ng']
+    if abs(width - snap(width, 0.01)) > 1e-6:
+        raise ValueError(f"{device['name']}: finger width {width:g} um is no multiple of 10 nm")
+    if width < 0.3:
+        raise ValueError(f"{device['name']}: finger width {width:g} um is under a contacted finger (0.3 um)")
+    return snap(width, 0.01)
+
+
+def shared_net(devices):
+    common = None
+    for device in devices:
+        ends = {device['s'], device['d']}
+        common = ends if common is None else common & ends
+    if common:
+        return device['s'] if device['s'] in common else sorted(common)[0]
+    return None
+
+
+def mirrored(counts):
+    left, middle = [], []
+    remaining = dict(counts)
+    for name, count in counts.items():
+        if count % 2:
+            middle.append(name)
+        remaining[name] = count // 2
+    while any(remaining.values()):
+        for name in counts:
+            if remaining[name]:
+                left.append(name)
+                remaining[name] -= 1
+    return left + middle + left[::-1]
+
+
+def other(device, net):
+    return device['d'] if device['s'] == net else device['s']
+
+
+class Segment:
+    """one transistor pcell: fingers in order and the net of every diffusion stripe"""
+
+    def __init__(self, kind, width, length, fingers, stripes):
+        self.kind, self.width, self.length = kind, width, length
+        self.fingers, self.stripes = fingers, stripes
+
+
+def interleave(group, rail):
+    """segments for a matched group, sharing diffusion where every device has one common net"""
+    kind = group[0]['kind']
+    widths = {finger_width(device) for device in group}
+    lengths = {device['l'] for device in group}
+    common = shared_net(group)
+    by_name = {device['name']: device for device in group}
+    if len(widths) == 1 and len(lengths) == 1 and common is not None:
+        singles = [device['name'] for device in group if device['ng'] % 2]
+        if len(singles) <= 2:
+            pairs = mirrored({device['name']: device['ng'] // 2 for device in group})
+            fingers, stripes = [], [common]
+            for name in pairs:
+                fingers += [name, name]
+                stripes += [other(by_name[name], common), common]
+            if singles:
+                name = singles[0]
+                fingers.insert(0, name)
+                stripes.insert(0, other(by_name[name], common))
+            if len(singles) == 2:
+                name = singles[1]
+                fingers.append(name)
+                stripes.append(other(by_name[name], common))
+            dummies = rail is not None and stripes[0] == rail and stripes[-1] == rail and len(group) > 1
+            if dummies:
+                fingers = [None] + fingers + [None]
+                stripes = [rail] + stripes + [rail]
+            return [Segment(kind, widths.pop(), lengths.pop(), fingers, stripes)]
+
+    # no shared diffusion: unit pcells of two fingers, in mirrored order
+    units = {}
+    for device in group:
+        width = finger_width(device)
+        count = device['ng']
+        units[device['name']] = [2] * (count // 2) + [1] * (count % 2)
+    order = mirrored({name: len(sizes) for name, sizes in units.items()})
+    taken = {name: 0 for name in units}
+    segments = []
+    for name in order:
+        device = by_name[name]
+        size = units[name][taken[name]]
+        taken[name] += 1
+        if size == 2:
+            stripes = [device['s'], device['d'], device['s']]
+        else:
+            stripes = [device['s'], device['d']]
+        segments.append(Segment(kind, finger_width(device), device['l'], [name] * size, stripes))
+    return segments
+
+
+# transistor rows
+
+class Placed:
+    def __init__(self, segment, x, y, master):
+        self.segment = segment
+        self.active = pya.DBox()
+        stripes, gates = [], []
+        metal1 = master.layout().layer(*LAYERS['Metal1'])
+        poly = master.layout().layer(*LAYERS['GatPoly'])
+        activ = master.layout().layer(*LAYERS['Activ'])
+        implant = master.layout().layer(*LAYERS['pSD'])
+        for shape in master.shapes(activ).each():
+            self.active += shape.dbbox().moved(x, y)
+        self.implant = pya.DBox()
+        for shape in master.shapes(implant).each():
+            self.implant += shape.dbbox().moved(x, y)
+        for shape in master.shapes(metal1).each():
+            box = shape.dbbox()
+            if box.height() > box.width():
+                stripes.append(snap(box.center().x + x))
+        for shape in master.shapes(poly).each():
+            gates.append(snap(shape.dbbox().center().x + x))
+        self.stripes = sorted(set(stripes))
+        self.gates = sorted(set(gates))
+        if len(self.stripes) != len(segment.stripes) or len(self.gates) != len(segment.fingers):
+            raise RuntimeError(f'{segment.kind} pcell has {len(self.gates)} gates and {len(self.stripes)} '
+                               f'stripes, expected {len(segment.fingers)} and {len(segment.stripes)}')
+
+
+class Row:
+    def __init__(self, kind, segments, devices, rail):
+        self.kind, self.segments, self.rail = kind, segments, rail
+        self.devices = devices
+        gates, diffusion = [], []
+        for segment in segments:
+            for name in segment.fingers:
+                gates.append(rail if name is None else devices[name]['g'])
+            diffusion += segment.stripes
+        if rail in diffusion:
+            diffusion = [rail] + diffusion
+        self.top_nets = list(dict.fromkeys(gates))
+        self.bottom_nets = list(dict.fromkeys(diffusion))
+        self.height = max(segment.width for segment in segments)
+        self.below = FIRST_TRACK + (len(self.bottom_nets) - 1) * PITCH + RAIL / 2
+        self.above = HEAD + FIRST_TRACK + (len(self.top_nets) - 1) * PITCH + TRACK / 2
+        self.width = sum(active_width(segment) for segment in segments) + SEGMENT_GAP * (len(segments) - 1)
+
+    def track_width(self, net):
+        return RAIL if net == self.rail else TRACK
+
+
+def active_width(segment):
+    return 0.3 + len(segment.fingers) * (segment.length + 0.38)
+
+
+def draw_row(cell, row, x, y):
+    """places a row with its device bottom at y; returns {net: [track boxes]} on Metal2"""
+    layout = cell.layout()
+    placed = []
+    cursor = x
+    for segment in row.segments:
+        params = {'w': microns(segment.width * len(segment.fingers)), 'l': microns(segment.length),
+                  'ng': str(len(segment.fingers))}
+        master = pcell(layout, segment.kind, params)
+        origin = cursor
+        place(cell, master, origin, y)
+        item = Placed(segment, origin, y, master)
+        placed.append(item)
+        cursor = item.active.right + SEGMENT_GAP
+    left, right = x, placed[-1].active.right
+    row.left, row.right = left, right
+
+    # one implant over the row, since the gaps between pcells are under the pSD space
+    if row.kind == 'pmos' and len(placed) > 1:
+        implant = pya.DBox()
+        for item in placed:
+            implant += item.implant
+        rect(cell, 'pSD', implant.left, implant.bottom, implant.right, implant.top)
+
+    head = snap(y + row.height + HEAD)
+    top = {net: snap(head + FIRST_TRACK + k * PITCH) for k, net in enumerate(row.top_nets)}
+    bottom = {net: snap(y - FIRST_TRACK - k * PITCH) for k, net in enumerate(row.bottom_nets)}
+    row.top, row.bottom = top, bottom
+
+    for item in placed:
+        segment = item.segment
+        top_active = item.active.top
+        for name, gx in zip(segment.fingers, item.gates):
+            net = row.rail if name is None else row.devices[name]['g']
+            rect(cell, 'GatPoly', gx - segment.length / 2, top_active, gx + segment.length / 2, head)
+            via(cell, gx, head, 'GatPoly', 'Metal1')
+            rect(cell, 'Metal1', gx - STUB / 2, head, gx + STUB / 2, top[net])
+            via(cell, gx, top[net], 'Metal1', 'Metal2')
+        for net, sx in zip(segment.stripes, item.stripes):
+            rect(cell, 'Metal1', sx - STUB / 2, bottom[net], sx + STUB / 2, y + 0.1)
+            via(cell, sx, bottom[net], 'Metal1', 'Metal2')
+
+    tracks = {}
+    for side in (top, bottom):
+        for net, ty in side.items():
+            half = row.track_width(net) / 2
+            box = rect(cell, 'Metal2', left - 0.15, ty - half, right + 0.15, ty + half)
+            tracks.setdefault(net, []).append(box)
+    return tracks
+
+
+# guard rings
+
+class Ring:
+    def __init__(self, net, inner, width):
+        self.net, self.inner, self.width = net, inner, width
+        self.outer = inner.enlarged(width, width)
+
+
+def ring(cell, kind, net, box, width):
+    """ptap1 or ntap1 pieces around box, abutting at the corners"""
+    layout = cell.layout()
+    inner = pya.DBox(snap(box.left - RING_SPACE, 0.01), snap(box.bottom - RING_SPACE, 0.01),
+                     snap(box.right + RING_SPACE, 0.01), snap(box.top + RING_SPACE, 0.01))
+    result = Ring(net, inner, width)
+    outer = result.outer
+    name = 'ptap1' if kind == 'nmos' else 'ntap1'
+    pieces = [
+        (outer.left, outer.bottom, outer.width(), width),
+        (outer.left, inner.top, outer.width(), width),
+        (outer.left, inner.bottom, width, inner.height()),
+        (inner.right, inner.bottom, width, inner.height()),
+    ]
+    for x0, y0, w, h in pieces:
+        place(cell, pcell(layout, name, {'w': microns(w), 'l': microns(h)}), x0, y0)
+
+    # one metal frame over the pieces, which leave notches at the corners
+    band_out, band_in = outer.enlarged(-0.08, -0.08), inner.enlarged(0.08, 0.08)
+    for x0, y0, x1, y1 in [
+        (band_out.left, band_out.bottom, band_out.right, band_in.bottom),
+        (band_out.left, band_in.top, band_out.right, band_out.top),
+        (band_out.left, band_in.bottom, band_in.left, band_in.top),
+        (band_in.right, band_in.bottom, band_out.right, band_in.top),
+    ]:
+        rect(cell, 'Metal1', x0, y0, x1, y1)
+    if kind == 'pmos':
+        well = outer.enlarged(0.24, 0.24)
+        rect(cell, 'NWell', well.left, well.bottom, well.right, well.top)
+    return result
+
+
+def rail_taps(cell, ring, tracks):
+    """joins the ring's own net tracks to the ring's left side"""
+    x = snap(ring.outer.left + ring.width / 2)
+    for box in tracks.get(ring.net, []):
+        rect(cell, 'Metal2', x - 0.2, box.bottom, box.left, box.top)
+        via(cell, x, box.center().y, 'Metal1', 'Metal2')
+
+
+# blocks and the routing channel
+
+def stack(cell, kind, rows, x, y):
+    """rows of one kind from y upwards inside one guard ring; returns the ring and {net: [tracks]}"""
+    tracks = {}
+    cursor = y
+    for k, row in enumerate(rows):
+        if k:
+            cursor += ROW_GAP
+        bottom = snap(cursor + row.below)
+        for net, boxes in draw_row(cell, row, x, bottom).items():
+            tracks.setdefault(net, []).extend(boxes)
+        cursor = bottom + row.height + row.above
+    content = pya.DBox(x - 0.15, y, max(row.right for row in rows) + 0.15, cursor)
+    return content, tracks
+
+
+def columns(cell, tracks, ports, supplies, x, bottom, top):
+    """one vertical Metal3 column per net that joins several tracks or is a port; ports get a pin at the top"""
+    nets = [net for net, boxes in tracks.items() if net not in supplies and (len(boxes) > 1 or net in ports)]
+    nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
+    pins = {}
+    for k, net in enumerate(nets):
+        cx = snap(x + k * COLUMN_PITCH)
+        ys = [box.center().y for box in tracks[net]]
+        low, high = min(ys), max(ys)
+        if net in ports:
+            high = top
+        rect(cell, 'Metal3', cx - COLUMN / 2, low - 0.15, cx + COLUMN / 2, high)
+        for box in tracks[net]:
+            rect(cell, 'Metal2', box.right - 0.1, box.bottom, cx + 0.15, box.top)
+            via(cell, cx, box.center().y, 'Metal2', 'Metal3')
+        if net in ports:
+            pins[net] = pin(cell, 'Metal3', net, cx - COLUMN / 2, top - 0.6, cx + COLUMN / 2, top)
+    missing = [net for net in ports if net not in supplies and net not in nets]
+    if missing:
+        raise ValueError(f'ports {missing} reach no device')
+    return nets, pins
+
+
+def build(cell, devices, plan, ports):
+    """devices: {name: sizes}; plan: {'nmos': [[group, ...], ...], 'pmos': ...}, rows from the bottom"""
+    bodies = {}
+    for device in devices.values():
+        if device['kind'] not in ('nmos', 'pmos'):
+            raise ValueError(f"{device['name']}: kind {device['kind']!r} is not drawn")
+        bodies.setdefault(device['kind'], set()).add(device['b'])
+    for kind, nets in bodies.items():
+        if len(nets) != 1:
+            raise ValueError(f'{kind} bulks on {sorted(nets)}: one well net per kind is drawn')
+    rails = {kind: nets.pop() for kind, nets in bodies.items()}
+
+    placed = {name for rows in plan.values() for groups in rows for group in groups for name in group}
+    extra = [name for name in devices if name not in placed]
+    plan = {kind: [[[name for name in group if name in devices] for group in groups] for groups in rows]
+            for kind, rows in plan.items()}
+    for name in extra:
+        plan.setdefault(devices[name]['kind'], []).append([[name]])
+
+    tracks, rings = {}, {}
+    y = 0.0
+    for kind in ('nmos', 'pmos'):
+        rows = []
+        for groups in plan.get(kind, []):
+            segments = []
+            for group in groups:
+                if group:
+                    segments += interleave([devices[name] for name in group], rails[kind])
+            if segments:
+                rows.append(Row(kind, segments, devices, rails[kind]))
+        if not rows:
+            continue
+        width = 0.6 if kind == 'nmos' else 1.0
+        inset = width + RING_SPACE
+        content, found = stack(cell, kind, rows, inset, snap(y + inset, 0.01))
+        rings[kind] = ring(cell, kind, rails[kind], content, width)
+        rail_taps(cell, rings[kind], found)
+        for net, boxes in found.items():
+            tracks.setdefault(net, []).extend(boxes)
+        y = rings[kind].outer.top + 1.2
+
+    right = max(r.outer.right for r in rings.values()) + 0.9
+    top = max(r.outer.top for r in rings.values()) + 0.8
+    nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top)
+
+    for kind, r in rings.items():
+        side = r.outer.bottom + r.width / 2 if kind == 'nmos' else r.outer.top - r.width / 2
+        cx = r.outer.center().x
+        pins[r.net] = pin(cell, 'Metal1', r.net, cx - 1.0, side - 0.15, cx + 1.0, side + 0.15)
+    return rings, nets, pins

@@ -1,0 +1,54 @@
+# hatchsize
+
+hatchsize sizes current-mode transconductance blocks on the IHP SG13G2 process, using the 1.2 V devices
+sg13_lv_nmos and sg13_lv_pmos only. It is proved on one block, a current differencing differential-input
+transconductance amplifier (CD-DITA), which is drawn in xschem and KLayout, extracted and signed off at five
+process, supply and temperature corners and under mismatch.
+
+## Set-up
+
+The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2 PDK under `PDK_ROOT`
+(default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` itself. Two commands are used:
+
+| command | runs |
+|---|---|
+| `make` | the main job from source: netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
+| `make test` | the same netlists and layout, then `python3 -m pytest -q tests`, then the same sign-off run |
+
+`.ci/run` does what CI does on a fresh machine: it installs the missing system packages, makes a virtual
+environment with pytest and this package, prints `signoff/pending` and calls `make test`.
+
+`make crossings` runs the benches at corners outside the locked five (crossed process and passives, and 1.32 V
+at 125 C), and `make mc SAMPLES=300` runs the mismatch rows with more samples than CI does. Neither is part of CI.
+
+## Sign-off
+
+The sign-off command `signoff` is a tool the project needs. It is installed on the machine and is not part of
+this repository. It runs the kit's DRC, the Magic extraction and netgen LVS, and simulates every bench on the
+extracted netlists at every locked corner. The specification is `signoff/cddita.limits.toml`, an exact copy of
+the locked file, and `signoff/cddita.toml` names the cells, netlists, benches and planted faults.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
+`signoff/pending`, with its reason, and the block is not finished.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| hatchsize/ | the Python package |
+| xschem/ | schematic and symbol generators, schematics, symbols, testbenches, xschemrc |
+| benches/ | ngspice decks netlisted from the xschem testbenches (built, not committed) |
+| layout/ | KLayout Python layout generators |
+| signoff/ | sign-off configuration, the locked specification, the pending list, the crossing corners |
+| doc/ | design notes and the design review table |
+| tests/ | pytest tests, tests/faults holds the planted fault patches |
+| build/ | netlists, GDS and sign-off runs (built, not committed) |
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| cdu | current differencing unit: two NMOS flipped voltage follower current sensors at p and n, output mirrors, a cascoded PMOS mirror to z | schematic, bench and layout |
+| bias | constant-gm bias core with start-up, bias mirrors and the analog ground replica | not built |
+| ota | fully differential transconductor with common-mode feedback | not built |
+| cddita | the three cells above, with guard rings and pins | not built |
