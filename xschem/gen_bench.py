@@ -71,6 +71,17 @@ def two_terminal(sheet, symbol, name, value, x, y, top, bottom):
     sheet.stub(x, y + 30, 0, 30, bottom)
 
 
+def transistor(sheet, name, size, x, y, nets):
+    for terminal, net in nets.items():
+        px, py = PINS[size["kind"]][terminal]
+        dx, dy = {"g": (-40, 0), "b": (40, 0)}.get(terminal, (0, 40 * sign(py)))
+        sheet.stub(x + px, y + py, dx, dy, net)
+    sheet.lines.append(
+        f"C {{sg13g2_pr/sg13_lv_{size['kind']}.sym}} {x} {y} 0 0 {{name={name}\n"
+        f"l={number(size['l'])}u\nw={number(size['w'])}u\nng={size['ng']}\nm=1\nmodel=sg13_lv_{size['kind']}\n"
+        f"spiceprefix=X\n}}")
+
+
 def bench(cdu):
     ib1 = positive(cdu.get("ib1_ua"), "[cdu].ib1_ua")
     vag = positive(cdu.get("vag"), "[cdu].vag")
@@ -99,22 +110,18 @@ def bench(cdu):
     two_terminal(sheet, "vsource.sym", "Vag", "{vag}", 300, 0, "vag", "0")
     two_terminal(sheet, "isource.sym", "Ivb", f"{{{number(ratio)}*ib1}}", 450, 0, "0", "vb")
 
-    # vb replica of the common-gate device
-    x, y = 600, 0
-    for terminal, net in (("d", "vb"), ("g", "vb"), ("s", "vag"), ("b", "0")):
-        px, py = PINS["nmos"][terminal]
-        dx, dy = {"g": (-40, 0), "b": (40, 0)}.get(terminal, (0, 40 * sign(py)))
-        sheet.stub(x + px, y + py, dx, dy, net)
-    sheet.lines.append(
-        f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name=MR\n"
-        f"l={number(gate['l'])}u\nw={number(gate['w'])}u\nng={gate['ng']}\nm=1\nmodel=sg13_lv_nmos\nspiceprefix=X\n}}")
+    # vb replica of the common-gate device, and a replica sensor whose input node br is the analog ground
+    two_terminal(sheet, "isource.sym", "Iar", f"{{{number(ratio)}*ib1}}", 600, 300, "0", "ar")
+    transistor(sheet, "MR", gate, 600, 0, {"d": "vb", "g": "vb", "s": "vag", "b": "0"})
+    transistor(sheet, "M1R", gate, 750, 300, {"d": "ar", "g": "vb", "s": "br", "b": "0"})
+    transistor(sheet, "M2R", device(cdu, "m2p"), 750, 600, {"d": "br", "g": "ar", "s": "0", "b": "0"})
 
-    # z held at vag through the probe
+    # z held at br through the probe
     x, y = 1300, 0
     sheet.lines.append(f"C {{vcvs.sym}} {x} {y} 0 0 {{name=Ez value=1}}")
     sheet.stub(x, y - 30, 0, -30, "zh")
     sheet.stub(x, y + 30, 0, 30, "0")
-    sheet.stub(x - 40, y - 20, -40, 0, "vag")
+    sheet.stub(x - 40, y - 20, -40, 0, "br")
     sheet.stub(x - 40, y + 20, -40, 0, "0")
     two_terminal(sheet, "vsource.sym", "Vpz", "0", 1450, 0, "z", "zh")
 
@@ -124,8 +131,8 @@ def bench(cdu):
 
     # parameters, models and analyses
     setup = f".param vdd=1.2 vag={number(vag)} ib1={number(ib1)}u\n.lib cornerMOSlv.lib mos_tt\n"
-    sheet.lines.append(f"C {{code_shown.sym}} 0 500 0 0 {{name=SETUP only_toplevel=true value=\"{escape(setup)}\"}}")
-    sheet.lines.append(f"C {{code_shown.sym}} 600 500 0 0 {{name=CONTROL only_toplevel=true value=\"{escape(CONTROL)}\"}}")
+    sheet.lines.append(f"C {{code_shown.sym}} 0 900 0 0 {{name=SETUP only_toplevel=true value=\"{escape(setup)}\"}}")
+    sheet.lines.append(f"C {{code_shown.sym}} 900 900 0 0 {{name=CONTROL only_toplevel=true value=\"{escape(CONTROL)}\"}}")
 
     return "\n".join([HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", *sheet.lines]) + "\n"
 
