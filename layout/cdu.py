@@ -19,6 +19,7 @@ PLAN = {
         [['mba', 'mbb'], ['mvc']],
     ],
 }
+MIN_LENGTH = 0.13
 FIELDS = {'name': str, 'kind': str, 'd': str, 'g': str, 's': str, 'b': str, 'w': float, 'l': float, 'ng': int}
 
 
@@ -32,6 +33,8 @@ def read_sizes(path):
     for entry in cell['device']:
         device = {}
         for key, kind in FIELDS.items():
+            if key not in entry:
+                raise ValueError(f'{path}: device {entry.get("name")!r} has no {key}')
             value = entry[key]
             if kind is float and isinstance(value, int) and not isinstance(value, bool):
                 value = float(value)
@@ -40,6 +43,9 @@ def read_sizes(path):
             device[key] = value
         if device['ng'] < 1 or device['w'] <= 0 or device['l'] <= 0:
             raise ValueError(f'{path}: device {device["name"]} has a size out of range')
+        if device['l'] < MIN_LENGTH - 1e-9 or abs(device['l'] - round(device['l'], 2)) > 1e-9:
+            raise ValueError(f'{path}: device {device["name"]} has l = {device["l"]:g} um, under {MIN_LENGTH} um '
+                             'or off the 10 nm grid')
         if device['name'] in devices:
             raise ValueError(f'{path}: device {device["name"]} is listed twice')
         devices[device['name']] = device

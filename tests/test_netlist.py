@@ -131,13 +131,19 @@ def test_bench_netlist(generated):
     nets = {"vss": "0"}
 
     assert re.search(rf"(?m)^xdut {' '.join(nets.get(port, port) for port in section['ports'])} cdu$", text)
-    replica = devices(text)["MR"]
-    assert replica["nets"] == ["vb", "vb", "vag", "0"]
-    assert (replica["w"], replica["l"], replica["ng"]) == (size["m1p"]["w"], size["m1p"]["l"], size["m1p"]["ng"])
+    # vb from a diode copy of m1p on vag, z held at the source of a replica flipped voltage follower
+    found = devices(text)
+    for name, copy, nets in (("MR", "m1p", ["vb", "vb", "vag", "0"]), ("M1R", "m1p", ["ar", "vb", "br", "0"]),
+                             ("M2R", "m2p", ["br", "ar", "0", "0"])):
+        assert found[name]["nets"] == nets, name
+        assert found[name]["model"] == f"sg13_lv_{size[copy]['kind']}"
+        assert (found[name]["w"], found[name]["l"], found[name]["ng"]) == \
+            (size[copy]["w"], size[copy]["l"], size[copy]["ng"]), name
 
-    ratio = re.search(r"(?m)^Ivb 0 vb \{([\d.]+)\*ib1\}$", text)
-    assert ratio and float(ratio[1]) == pytest.approx(size["mpp"]["w"] / size["mpr"]["w"])
-    for line in ("Vdd vdd 0 {vdd}", "Iref ib1 0 {ib1}", "Vag vag 0 {vag}", "Ez zh 0 vag 0 1", "Vpz z zh 0",
+    for source in ("Ivb 0 vb", "Iar 0 ar"):
+        ratio = re.search(rf"(?m)^{source} \{{([\d.]+)\*ib1\}}$", text)
+        assert ratio and float(ratio[1]) == pytest.approx(size["mpp"]["w"] / size["mpr"]["w"]), source
+    for line in ("Vdd vdd 0 {vdd}", "Iref ib1 0 {ib1}", "Vag vag 0 {vag}", "Ez zh 0 br 0 1", "Vpz z zh 0",
                  "Iinp 0 p dc 0 ac 1", "Iinn 0 n dc 0 ac 0", f".param vdd=1.2 vag={section['vag']:g} ib1={section['ib1_ua']:g}u"):
         assert line in text.split("\n"), line
     assert not re.search(r"(?i)num_threads", text)

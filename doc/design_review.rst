@@ -1,0 +1,187 @@
+Design review
+=============
+
+The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one
+case from that review's closing paragraph and three cases of a second reading of the plan. Each row gives
+the case that fails, the fix written into the plan and the sign-off row, test or run that covers it. A part
+that does not exist yet is marked not built yet, with the key of its row in the pending list. Figures that
+the design review marks as simulated came from short ngspice runs of a stand-in bias core and input device
+at the five locked corners, and its other figures are hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Gm spread fills the limit window.
+     - An NMOS beta multiplier feeding a PMOS input pair of another length gave Gm/Gm(tt) of 0.82 at
+       ss_cold and 1.14 to 1.15 at ff_hot (simulated). That is a ratio of 1.35 to 1.40 against the 1.353
+       that the ``gm`` row allows. The rppd resistor alone spans -10.9 % to +12.2 %, which puts a target
+       of 8 % out of reach.
+     - high
+     - The bias core is built from scaled copies of the PMOS input device (same L and current density),
+       so that Gm follows 1/R. Gm is centred at 247 uA/V, and the engine's tolerance is taken from the
+       rppd corners.
+     - Not built yet. The ``gm`` row at the five corners (``cddita:spec:gm``), and an engine test that
+       predicted and simulated Gm/Gm(tt) lie within 0.89 to 1.13 at every corner (``todo:engine:bias``,
+       ``todo:engine:predictions``).
+   * - 2
+     - Supply sized at the wrong corner.
+     - Supply current relative to tt is 1.10 to 1.11 at ss_hot, 1.47 to 1.57 at ff_hot, and 1.40 with
+       slow transistors and fast resistors at 125 C (simulated). A design sized to 480 uA at ss_hot
+       exceeds the 600 uA of the ``idd`` row at ff_hot.
+     - high
+     - The engine and the trim size the supply at the maximum over every corner and crossing, which
+       puts the typical total near 345 uA or below.
+     - Not built yet. The ``idd`` row at the five corners (``cddita:spec:idd``), the crossings run
+       (``todo:study:crossings``), and an engine test that its worst-corner supply agrees with the op
+       bench within 25 % (``todo:engine:bias``, ``todo:engine:predictions``).
+   * - 3
+     - Tracking under mismatch fails.
+     - With M2 and M3 at L = 0.5 um, gm/ID = 12 and 35 uA (5.6 by 0.5 um), sigma(alpha) is about 3.2 %,
+       and all 40 samples pass with a probability near 0.6 %. At L = 1 um with a systematic budget of
+       0.025 the chance is about 8 %. Longer devices close the FVF window at ff_hot, where VGS(M2) lies
+       0.30 to 0.34 V below vag + Vdsat(M1).
+     - high
+     - The CDU mirrors are 6/1.5 um NMOS at gm/ID = 8 (9 um2 of gate) and 20/0.75 um PMOS. With the bench's
+       vag of 0.26 V the extracted cell gives \|systematic\| + 3 sigma of 0.033 (p) and 0.032 (n) over 40
+       samples at tt, inside the engine's target of 0.04. The FVF window, about Vth(M2) - Vdsat(M1), is
+       not open at every corner: it is -28 mV wide at ff_hot, and node B lies under Vdsat(M2) at both hot
+       corners, so the shunt devices and their copies run in the linear region there. The rows are met in
+       spite of it. The window is left to the engine, with a level shift or a corner-following vag, and is
+       named in the reason of ``todo:engine:cdu``.
+     - The ``cdu_track_p``, ``cdu_track_n``, ``cdu_track_p_mc`` and ``cdu_track_n_mc`` rows, the last two
+       with every one of 40 mismatch samples within 0.05 (worst 0.023 and 0.025 in the run given in the
+       CDU reference, section Results). They run on the ``cdu_ac`` bench, which holds z at the source of a
+       replica FVF, so that the mirror drain voltages are equal. The CDU reference (``doc/cdu.md``),
+       sections Sizing, Design review findings 3 and 4 and FVF window, gives the hand estimate of sigma
+       and the window at each corner. The engine test of predicted sigma(alpha) against a 40-sample run
+       (within 25 %) is not built yet (``todo:engine:cdu``).
+   * - 4
+     - The p-side cascode leaves an AC tracking error.
+     - A cascode copying M1 holds the M3 drain only at DC. In AC, alpha_p is about 1 - gds3/gm3c, an
+       error of 5.6 % at tt and 6.3 % at ss_hot with L = 0.13 um devices. Without the PMOS cascode, M7
+       and M8 err by 7.5 % at ff_cold.
+     - high
+     - A regulated cascode (``m9``, driven by the booster pair ``mba`` and ``mbb``) holds the M3 drain at
+       the p node voltage, so the p path does not depend on the output conductance of M3. M7 and M8 are
+       cascoded by ``m7c`` and ``m8c``. The n path needs no cascode because z rests at the analog ground,
+       and its error is mostly gds5 times the FVF input resistance (154 Ohm at tt).
+     - The ``cdu_track_p`` row at the five corners (worst 0.0099 at ss_cold on the extracted cell). The
+       hand calculation in the CDU reference gives the M3 drain error gds3 Zd3 as 0.095 % at tt, under
+       0.5 %, and ``tests/test_handcalc.py`` compares its alpha and bandwidth with the ``cdu_ac`` bench at
+       tt. ``tests/test_netlist.py`` checks that the bench reads alpha and bandwidth correctly on an
+       ideal cell.
+   * - 5
+     - A strong CMFB loads the filter's xp node.
+     - In the low-pass of *Implementation of Analog Circuits Using CD-DITA*, section 4.3.2, at tt
+       (C1 = C2 = 5 pF, R1 = 4 kOhm, xn held), a CMFB with gm_cm near 500 uA/V puts gm_cm/2 = 250 uA/V
+       on xp, equal to 1/R1. Ixn/Iin becomes (1 - s/w0)/(1 + s/w0)^2, Q falls from 1 to 0.5, and the
+       model of section 4.3.4 cannot match.
+     - high
+     - The loads are biased open loop from a replica of half the tail. The CMFB common-mode
+       transconductance stays below 0.15/R1 with at least 10 dB of loop gain (see row 12). The residual
+       cross-conductance gcx is extracted and added to the model.
+     - Not built yet. The filter bench printing f0 and Q errors at the five corners
+       (``todo:extract:filter``), the zin bench printing gcx (``todo:bench:zin``) and the ``cmfb_pm`` row
+       (``cddita:spec:cmfb_pm``).
+   * - 6
+     - gm_bw measured a capacitive divider.
+     - With x loaded only by 200 fF through the probe, the probe current is high-passed at
+       1/(2 pi Rout C), about 16 MHz for 40 kOhm and 245 fF. A ``when`` measure returns that rising edge
+       and fails the 200 MHz row, while ``fall=1`` finds nothing and voids the run.
+     - high
+     - One instance is measured. Each x pin has 200 fF to ground and reaches vag through its probe and
+       500 Ohm (the input of a following p or n terminal). gm at 100 kHz and the falling crossing come
+       from the same run, and the locked ``gm_bw`` row says so.
+     - Not built yet. The ``gm`` and ``gm_bw`` rows (``cddita:spec:gm``, ``cddita:spec:gm_bw``) on the
+       gm_ac bench (``todo:bench:gm_ac``), and a hand calculation of the load pole (1.6 GHz) against the
+       bench.
+   * - 7
+     - The CMFB loop cannot be opened in a plain deck.
+     - The ``signoff`` command simulates the flat extracted netlist, in which the CMFB trim net is one
+       net. A deck can probe it but cannot cut it, so no Tian or Middlebrook probe fits and ``cmfb_pm``
+       could never be measured after extraction.
+     - high
+     - ``cmfb_loop`` is a command bench that copies the extracted netlist, moves the load gates to a new
+       node and inserts the probe there.
+     - Not built yet. The ``cmfb_pm`` row on the extracted layout (``cddita:spec:cmfb_pm``), and a second
+       simulation of the loop gain on the schematic netlist (``todo:bench:cmfb_loop``).
+   * - 8
+     - A quarter-width CMFB sense pair raises the margin.
+     - At a quarter of the width and the same current, the sense pair's gm/ID falls from 12 to about 6.5
+       and its gm to 0.54 times. The crossover falls while the diode-node pole stays, and the margin
+       rises (72 to 80 degrees, or 79 to 84 degrees in a second estimate). That fault could never fail
+       ``cmfb_pm``.
+     - medium
+     - The design is not changed to catch it. The planted fault is a pair below the engine's headroom
+       bound (the kit's minimum width), the sizing error that really breaks the loop. The quarter-width
+       case is kept as an engine test of the sign of the margin's sensitivity.
+     - Not built yet. The ``undersized_cmfb_sense`` fault entry (``todo:fault:undersized_cmfb_sense``,
+       ``cddita:faults:undersized_cmfb_sense``) and the engine sensitivity test (``todo:engine:ota``). If
+       the minimum-width fault is not caught, it stays a listed miss.
+   * - 9
+     - halved_tail had no build step.
+     - The patch changed ``sizes.toml`` only, so the copy's extracted netlist kept the full tail and Gm
+       still passed.
+     - medium
+     - Every fault's build regenerates each view its patch reaches (``make annotate netlist layout`` for
+       ``halved_tail``).
+     - Not built yet. The ``halved_tail`` fault entry (``todo:fault:halved_tail``). The two fault entries
+       of the CDU rebuild with ``make layout``, since their patches touch only the layout script.
+       ``tests/faults/cut_spacing.patch`` puts two Via1 cuts 0.20 um apart (V1.b is 0.22 um) and is
+       caught by DRC, and ``tests/faults/shorted_output.patch`` joins the z column to the n column in
+       Metal2 and is caught by LVS, both in ``signoff run signoff/cddita.toml``.
+   * - 10
+     - swapped_tables reaches Gm only through the engine.
+     - With the bias core built from copies of the input device, Gm follows 1/R. Tables with the NMOS and
+       PMOS arrays exchanged then move Gm only through the engine's choice of R and of the devices'
+       current density, and may leave Gm inside its window.
+     - medium
+     - The engine predicts Gm for the swapped copy before the fault entry lands. If the shift is inside
+       15 %, the fault stays a listed miss with that prediction, and the design is not changed to catch
+       it.
+     - Not built yet. The ``gm`` row, through the ``swapped_tables`` fault entry
+       (``todo:fault:swapped_tables``, ``todo:tables:corners``).
+   * - 11
+     - The start-up bench passes a core that never starts.
+     - The beta multiplier can rest in its zero-current state at ss_cold. The planned bench (*hatchsize
+       architecture*, section Benches) asks for the core current above 90 % of the run's own final value,
+       which a core stuck at zero meets.
+     - high
+     - The bench compares the settled core current with the engine's predicted working current at that
+       corner, not with the run's own final value, and adds a slow supply ramp of 10 ms.
+     - Not built yet. The rule is held in ``todo:bench:startup``.
+   * - 12
+     - The two CMFB transconductance bounds exclude each other.
+     - Taking the loop gain as gm_cm times the output resistance, gm_cm below 0.15/R1 = 37 uA/V with
+       40 kOhm per output gives at most 37 uA/V x 40 kOhm = 1.48 (3.4 dB). A loop gain of 10 dB (3.16)
+       needs 3.16/40 kOhm = 79 uA/V (0.32/R1). At ff_hot the output resistance falls to about 27 kOhm,
+       where the bound gives a loop gain near 1.
+     - high
+     - The engine holds the common-mode output resistance to at least 86 kOhm per output at every corner
+       (3.16 / 37 uA/V = 85.5 kOhm). The CMFB loop bench fails when ``dc_gain_db`` is below 10. The
+       figures in this row are arithmetic on the planned values, not simulated.
+     - Not built yet (``todo:engine:ota``, ``todo:bench:cmfb_loop``).
+   * - 13
+     - Supply current is never checked at 1.32 V and 125 C.
+     - The locked hot corners ss_hot and ff_hot run at 1.08 V, so no locked corner combines the highest
+       supply with the highest temperature. The CDU alone drew 178 uA in a schematic-level ``cdu_ac``
+       run at ff, 1.32 V and 125 C (plain ngspice, outside CI).
+     - high
+     - 1.32 V at 125 C with fast passives, with both slow and fast transistors, is added to the engine's
+       corners and to ``make crossings`` (``ss_bcs_hot_1v32`` and ``ff_bcs_hot_1v32``). idd is held to
+       600 uA there.
+     - Not built yet. The whole block does not exist, so its idd is not measured at any corner
+       (``todo:study:crossings``, ``todo:engine:bias``). ``make crossings`` runs only the ``cdu_ac`` bench
+       so far.
+
+Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
+in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built
+yet stays on the pending list until its part exists.

@@ -1,0 +1,360 @@
+"""Hand calculation of the cdu from one ngspice operating point.
+
+The operating point is taken with the bias of the cdu_ac bench. Tracking and bandwidth then follow from
+first-order small-signal models of the flipped voltage followers and of the PMOS output mirror, so the
+figures can be compared with the bench and used to check a sizing by hand.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cdd", "css")
+NODES = ("p", "n", "ap", "an", "d3", "x", "xc", "zc", "z", "vb", "bt", "g9", "vc")
+
+
+class HandcalcError(Exception):
+    pass
+
+
+def device_kinds(sizes):
+    try:
+        with open(sizes, "rb") as handle:
+            cell = tomllib.load(handle)["cdu"]
+        return {device["name"]: device["kind"] for device in cell["device"]}, cell
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise HandcalcError(f"{sizes}: cannot read the cdu sizes ({error})") from None
+
+
+def deck(netlist, cell, kinds, corner, vdd, temp):
+    """op deck with the bias of the cdu_ac bench"""
+    size = {device["name"]: device for device in cell["device"]}
+    ratio = size["mpp"]["w"] / size["mpr"]["w"]
+
+    def copy(name):
+        device = size[name]
+        return f"sg13_lv_{device['kind']} w={device['w']:g}u l={device['l']:g}u ng={device['ng']}"
+
+    lines = [
+        "* cdu operating point for hatchsize.handcalc",
+        f".include {netlist}",
+        "xdut vdd 0 ib1 vb p n z cdu",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Iref ib1 0 {cell['ib1_ua']:g}u",
+        f"Vag vag 0 {cell['vag']:g}",
+        f"Ivb 0 vb {ratio * cell['ib1_ua']:g}u",
+        f"Iar 0 ar {ratio * cell['ib1_ua']:g}u",
+        f"XMR vb vb vag 0 {copy('m1p')}",
+        f"XM1R ar vb br 0 {copy('m1p')}",
+        f"XM2R br ar 0 0 {copy('m2p')}",
+        "Ez zh 0 br 0 1",
+        "Vpz z zh 0",
+        f".lib cornerMOSlv.lib mos_{corner}",
+        f".temp {temp:g}",
+        ".control",
+        "op",
+        "echo handcalc begin",
+        "let idd = -i(vdd)",
+        "print idd",
+    ]
+    for node in NODES:
+        net = node if node in ("p", "n", "z", "vb") else f"xdut.{node}"
+        lines += [f"let v_{node} = v({net})", f"print v_{node}"]
+    for name, kind in kinds.items():
+        for quantity in QUANTITIES:
+            lines += [f"let {name}_{quantity} = @n.xdut.x{name}.nsg13_lv_{kind}[{quantity}]", f"print {name}_{quantity}"]
+    lines += ["echo handcalc end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(log, kinds):
+    """values between the begin and end markers, every one of them present"""
+    if "handcalc begin" not in log or "handcalc end" not in log:
+        raise HandcalcError("ngspice did not reach the end of the operating point")
+    body = log.split("handcalc begin", 1)[1].split("handcalc end", 1)[0]
+    values = {}
+    for line in body.strip().split("\n"):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", line)
+        if not match:
+            raise HandcalcError(f"unparsed ngspice line: {line.strip()!r}")
+        values[match[1]] = float(match[2])
+    wanted = ["idd"] + [f"v_{node}" for node in NODES]
+    wanted += [f"{name}_{quantity}" for name in kinds for quantity in QUANTITIES]
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise HandcalcError(f"ngspice printed no {', '.join(missing[:5])}")
+    point = {"idd": values["idd"], "v": {node: values[f"v_{node}"] for node in NODES}}
+    point["device"] = {name: {quantity: values[f"{name}_{quantity}"] for quantity in QUANTITIES} for name in kinds}
+    return point
+
+
+def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None):
+    if corner not in CORNERS:
+        raise HandcalcError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice").resolve()
+    if not netlist.is_file():
+        raise HandcalcError(f"{netlist}: no cell netlist, run make netlist first")
+    kinds, cell = device_kinds(sizes or ROOT / "sizes.toml")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise HandcalcError(f"{spiceinit}: the kit's .spiceinit is missing")
+    if not shutil.which("ngspice"):
+        raise HandcalcError("ngspice is not installed")
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    (run_dir / "op.spice").write_text(deck(netlist, cell, kinds, corner, vdd, temp))
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "op.spice"], cwd=run_dir, capture_output=True, text=True,
+                              env=environment, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise HandcalcError("ngspice took longer than 300 s") from None
+    (run_dir / "op.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise HandcalcError(f"ngspice failed with exit code {done.returncode}, see {run_dir / 'op.out'}")
+    return parse(done.stdout, kinds)
+
+
+# small-signal models
+
+def follower(point, shunt, copy, common_gate, source):
+    """terms of one flipped voltage follower: shunt device, its copy, the common-gate device, its load"""
+    device = point["device"]
+    m1, m2, m3, load = device[common_gate], device[shunt], device[copy], device[source]
+    g1 = m1["gm"] + m1["gmb"] + m1["gds"]
+    conductance = m1["gds"] + load["gds"]
+    gain = g1 / conductance
+    # charge for the gate node comes through the common-gate device from the input
+    c_gate = m2["cgg"] + m3["cgg"] + m1["cdd"] + load["cdd"]
+    c_input = m2["cdd"] + m1["css"]
+    return {"g1": g1, "ga": conductance, "gain": gain, "gm_shunt": m2["gm"], "gds_shunt": m2["gds"],
+            "gm_copy": m3["gm"], "gds_load": load["gds"], "c_gate": c_gate, "c_input": c_input}
+
+
+def follower_response(terms, frequency):
+    """copy current over input current at one frequency"""
+    s = 2j * math.pi * frequency
+    per_gate = (terms["gm_shunt"] + terms["gds_load"] + s * terms["c_gate"]
+                + (terms["gds_shunt"] + s * terms["c_input"]) * (terms["ga"] + s * terms["c_gate"]) / terms["g1"])
+    return terms["gm_copy"] / per_gate
+
+
+def mirror(point):
+    """pmos output mirror, diode through its cascode at x"""
+    device = point["device"]
+    m7, m8 = device["m7"], device["m8"]
+    c_x = m7["cgg"] + m8["cgg"] + device["m7c"]["cdd"] + device["m9"]["cdd"]
+    return {"gm7": m7["gm"], "gm8": m8["gm"], "c_x": c_x}
+
+
+def mirror_response(terms, frequency):
+    s = 2j * math.pi * frequency
+    return (terms["gm8"] / terms["gm7"]) / (1 + s * terms["c_x"] / terms["gm7"])
+
+
+def bandwidth(response, low=1e5, high=1e11):
+    """-3 dB frequency of |response| relative to its value at low, by bisection on a log scale"""
+    edge = abs(response(low)) / math.sqrt(2)
+    if abs(response(high)) >= edge:
+        raise HandcalcError("no -3 dB crossing below 100 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(response(middle)) > edge:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def window(point, side, common_gate, shunt):
+    """node B must sit between Vdsat of the shunt device and its VGS less Vdsat of the common-gate device"""
+    m1, m2 = point["device"][common_gate], point["device"][shunt]
+    return {
+        f"window_{side}": m2["vgs"] - m1["vdss"] - m2["vdss"],
+        f"margin_low_{side}": m2["vds"] - m2["vdss"],
+        f"margin_high_{side}": m1["vds"] - m1["vdss"],
+    }
+
+
+def estimate(point):
+    """alpha and bandwidth of both paths"""
+    p = follower(point, "m2p", "m3p", "m1p", "mpp")
+    n = follower(point, "m5n", "m4n", "m1n", "mpn")
+    out = mirror(point)
+
+    def path_p(frequency):
+        return follower_response(p, frequency) * mirror_response(out, frequency)
+
+    def path_n(frequency):
+        return follower_response(n, frequency)
+
+    # the booster holds d3 at p, so the output conductance of m2p and m3p cancels on the p side
+    device = point["device"]
+    booster_gain = device["mbb"]["gm"] / (device["mbb"]["gds"] + device["mbo"]["gds"])
+    z_d3 = 1 / (device["m9"]["gm"] * (1 + booster_gain))
+    p_static = dict(p, gds_shunt=0.0)
+    alpha_p = (follower_response(p_static, 0) * mirror_response(out, 0)).real
+    alpha_n = follower_response(n, 0).real
+    return {
+        "alpha_p": alpha_p,
+        "alpha_n": alpha_n,
+        "bw_p_mhz": bandwidth(path_p) / 1e6,
+        "bw_n_mhz": bandwidth(path_n) / 1e6,
+        "fvf_gain_p": p["gain"],
+        "fvf_gain_n": n["gain"],
+        "r_in_p": 1 / (p["gm_shunt"] * p["gain"]),
+        "r_in_n": 1 / (n["gm_shunt"] * n["gain"]),
+        "booster_gain": booster_gain,
+        "z_d3": z_d3,
+        "m3_drain_error": device["m3p"]["gds"] * z_d3,
+        "pole_ap_mhz": p["gm_shunt"] / (2 * math.pi * p["c_gate"]) / 1e6,
+        "pole_an_mhz": n["gm_shunt"] / (2 * math.pi * n["c_gate"]) / 1e6,
+        "pole_x_mhz": out["gm7"] / (2 * math.pi * out["c_x"]) / 1e6,
+        **window(point, "p", "m1p", "m2p"),
+        **window(point, "n", "m1n", "m5n"),
+        "idd_ua": point["idd"] * 1e6,
+    }
+
+
+# comparison with the cdu_ac bench
+
+BENCH_FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz")
+COMPARED = ("alpha_p", "alpha_n", "bw_p_mhz", "bw_n_mhz")
+
+# alpha within 0.01, its error 1 - alpha within a factor of 1.5, bandwidth within 25 %
+ALPHA_TOLERANCE = 0.01
+ERROR_FACTOR = 1.5
+BANDWIDTH_TOLERANCE = 0.25
+
+
+def bench_figures(log):
+    """the figures the cdu_ac bench prints as 'name = value', every one of them present"""
+    figures = {}
+    for line in log.split("\n"):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match[1] in BENCH_FIGURES:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise HandcalcError(f"unparsed bench figure: {line.strip()!r}") from None
+    missing = [name for name in BENCH_FIGURES if name not in figures]
+    if missing:
+        raise HandcalcError(f"the bench printed no {', '.join(missing)}")
+    return figures
+
+
+def run_bench(run_dir, bench=None, netlist=None):
+    """the cdu_ac bench on the schematic netlist at tt"""
+    bench = Path(bench or ROOT / "benches" / "cdu_ac.spice")
+    netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice").resolve()
+    for path in (bench, netlist):
+        if not path.is_file():
+            raise HandcalcError(f"{path}: missing, run make netlist first")
+    title, body = bench.read_text().split("\n", 1)
+    if ".lib cornerMOSlv.lib mos_tt" not in body:
+        raise HandcalcError(f"{bench}: the bench does not load the tt corner")
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    (run_dir / "cdu_ac.spice").write_text(f"{title}\n.include {netlist}\n{body}")
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "cdu_ac.spice"], cwd=run_dir, capture_output=True, text=True,
+                              env=environment, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise HandcalcError("the bench took longer than 300 s") from None
+    (run_dir / "cdu_ac.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise HandcalcError(f"the bench failed with exit code {done.returncode}")
+    return bench_figures(done.stdout)
+
+
+def read_estimates(path):
+    """figures of the hand calculation table in doc/cdu.md: rows '| figure | estimate | ...'"""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise HandcalcError(f"{path}: {error.strerror}") from None
+    if "## Hand calculation" not in text:
+        raise HandcalcError(f"{path}: no section 'Hand calculation'")
+    section = text.split("## Hand calculation", 1)[1].split("\n## ", 1)[0]
+    estimates = {}
+    for line in section.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 2 or cells[0] not in COMPARED:
+            continue
+        try:
+            estimates[cells[0]] = float(cells[1])
+        except ValueError:
+            raise HandcalcError(f"{path}: {cells[0]} has no number but {cells[1]!r}") from None
+    missing = [name for name in COMPARED if name not in estimates]
+    if missing:
+        raise HandcalcError(f"{path}: the hand calculation table has no {', '.join(missing)}")
+    return estimates
+
+
+def disagreements(estimates, bench):
+    """figures where the hand calculation and the bench part by more than the tolerances"""
+    found = []
+    for side in "pn":
+        alpha, measured = estimates[f"alpha_{side}"], bench[f"alpha_{side}"]
+        if abs(alpha - measured) > ALPHA_TOLERANCE:
+            found.append(f"alpha_{side}: {alpha:.4f} against {measured:.4f}")
+        error, measured_error = abs(1 - alpha), abs(1 - measured)
+        if not measured_error / ERROR_FACTOR <= error <= measured_error * ERROR_FACTOR:
+            found.append(f"1 - alpha_{side}: {error:.4f} against {measured_error:.4f}")
+        width, measured_width = estimates[f"bw_{side}_mhz"], bench[f"bw_{side}_mhz"]
+        if abs(width - measured_width) > BANDWIDTH_TOLERANCE * measured_width:
+            found.append(f"bw_{side}_mhz: {width:.1f} against {measured_width:.1f}")
+    return found
+
+
+def report(point, figures):
+    lines = ["device    ids/uA  vgs/V  vds/V vdsat/V  gm/uS  gds/uS  gm/id  cgg/fF  cdd/fF"]
+    for name, values in point["device"].items():
+        ids = abs(values["ids"])
+        ratio = values["gm"] / ids if ids > 0 else float("nan")
+        lines.append(f"{name:<8}{ids * 1e6:8.2f}{abs(values['vgs']):7.3f}{abs(values['vds']):7.3f}"
+                     f"{abs(values['vdss']):8.3f}{values['gm'] * 1e6:7.1f}{values['gds'] * 1e6:8.2f}{ratio:7.1f}"
+                     f"{values['cgg'] * 1e15:8.1f}{abs(values['cdd']) * 1e15:8.1f}")
+    lines.append("")
+    lines.append("  ".join(f"{node}={value:.3f}" for node, value in point["v"].items()))
+    lines.append("")
+    lines += [f"{key} = {value:.5g}" for key, value in figures.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hatchsize.handcalc", description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--netlist", help="cell netlist (default build/netlist/cdu.spice)")
+    parser.add_argument("--sizes", help="sizes file (default sizes.toml)")
+    parser.add_argument("--run-dir", default=str(ROOT / "build" / "handcalc"))
+    args = parser.parse_args(argv)
+    try:
+        point = operating_point(args.run_dir, args.corner, args.vdd, args.temp, args.netlist, args.sizes)
+        print(report(point, estimate(point)))
+    except HandcalcError as error:
+        print(f"handcalc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from hatchsize import handcalc
+from hatchsize.handcalc import HandcalcError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DOC = ROOT / "doc" / "cdu.md"
+
+
+@pytest.fixture(scope="module")
+def point(tmp_path_factory):
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    return handcalc.operating_point(tmp_path_factory.mktemp("op"))
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    return handcalc.run_bench(tmp_path_factory.mktemp("bench"))
+
+
+def test_doc_holds_the_current_hand_calculation(point):
+    written = handcalc.read_estimates(DOC)
+    figures = handcalc.estimate(point)
+    for side in "pn":
+        assert written[f"alpha_{side}"] == pytest.approx(figures[f"alpha_{side}"], abs=2e-4)
+        assert written[f"bw_{side}_mhz"] == pytest.approx(figures[f"bw_{side}_mhz"], rel=0.01)
+
+
+def test_hand_calculation_agrees_with_the_bench(bench):
+    assert handcalc.disagreements(handcalc.read_estimates(DOC), bench) == []
+
+
+def test_swapped_or_doubled_estimates_are_caught(bench):
+    written = handcalc.read_estimates(DOC)
+    swapped = dict(written, bw_p_mhz=written["bw_n_mhz"], bw_n_mhz=written["bw_p_mhz"])
+    assert any("bw_" in item for item in handcalc.disagreements(swapped, bench))
+    doubled = dict(written, bw_n_mhz=2 * written["bw_n_mhz"])
+    assert any("bw_n" in item for item in handcalc.disagreements(doubled, bench))
+    halved = dict(written, bw_p_mhz=written["bw_p_mhz"] / 2)
+    assert any("bw_p" in item for item in handcalc.disagreements(halved, bench))
+    sense = dict(written, alpha_n=-written["alpha_n"])
+    assert any("alpha_n" in item for item in handcalc.disagreements(sense, bench))
+
+
+def test_operating_point_is_sane(point):
+    device = point["device"]
+    assert point["idd"] * 1e6 == pytest.approx(175, rel=0.1)
+    assert device["m2p"]["ids"] == pytest.approx(device["m3p"]["ids"], rel=0.01)
+    assert point["v"]["z"] == pytest.approx(point["v"]["n"], abs=2e-3)
+    assert point["v"]["d3"] == pytest.approx(point["v"]["p"], abs=5e-3)
+
+
+# tolerances: a case just inside and just past each, on both sides
+
+def nominal():
+    return {"alpha_p": 0.95, "alpha_n": 0.95, "track_err_p": 0.05, "track_err_n": 0.05,
+            "bw_p_mhz": 200.0, "bw_n_mhz": 200.0}
+
+
+def estimates(**changes):
+    values = {"alpha_p": 0.95, "alpha_n": 0.95, "bw_p_mhz": 200.0, "bw_n_mhz": 200.0}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("side", "pn")
+@pytest.mark.parametrize("alpha, agrees", [(0.9599, True), (0.9601, False), (0.9401, True), (0.9399, False)])
+def test_alpha_tolerance(side, alpha, agrees):
+    found = handcalc.disagreements(estimates(**{f"alpha_{side}": alpha}), nominal())
+    assert (found == []) == agrees, found
+
+
+@pytest.mark.parametrize("alpha, agrees", [(0.99701, True), (0.99699, False), (0.99866, True), (0.99868, False)])
+def test_error_factor(alpha, agrees):
+    bench = dict(nominal(), alpha_n=0.998)
+    found = handcalc.disagreements(estimates(alpha_n=alpha), bench)
+    assert (found == []) == agrees, found
+
+
+@pytest.mark.parametrize("side", "pn")
+@pytest.mark.parametrize("width, agrees", [(249.9, True), (250.1, False), (150.1, True), (149.9, False)])
+def test_bandwidth_tolerance(side, width, agrees):
+    found = handcalc.disagreements(estimates(**{f"bw_{side}_mhz": width}), nominal())
+    assert (found == []) == agrees, found
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("name, message", [
+    ("handcalc_garbled.md", "alpha_n has no number"),
+    ("handcalc_missing_row.md", "no bw_n_mhz"),
+    ("handcalc_no_section.md", "no section"),
+    ("no_such_file.md", "No such file"),
+])
+def test_bad_doc_fails(name, message):
+    with pytest.raises(HandcalcError, match=message):
+        handcalc.read_estimates(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("handcalc_bench_truncated.out", "no bw_n_mhz"),
+    ("handcalc_bench_garbled.out", "unparsed bench figure"),
+])
+def test_bad_bench_output_fails(name, message):
+    with pytest.raises(HandcalcError, match=message):
+        handcalc.bench_figures((CASES / name).read_text())
+
+
+def test_bad_operating_point_output_fails():
+    kinds = {"m2p": "nmos"}
+    with pytest.raises(HandcalcError, match="unparsed ngspice line"):
+        handcalc.parse((CASES / "handcalc_op_garbled.out").read_text(), kinds)
+    with pytest.raises(HandcalcError, match="did not reach the end"):
+        handcalc.parse("handcalc begin\nidd = 1e-4\n", kinds)
+    with pytest.raises(HandcalcError, match="printed no"):
+        handcalc.parse("handcalc begin\nidd = 1e-4\nhandcalc end\n", kinds)
+
+
+def test_bad_run_inputs_fail(tmp_path):
+    with pytest.raises(HandcalcError, match="unknown corner"):
+        handcalc.operating_point(tmp_path, corner="nokit")
+    with pytest.raises(HandcalcError, match="no cell netlist"):
+        handcalc.operating_point(tmp_path, netlist=tmp_path / "none.spice")
+    with pytest.raises(HandcalcError, match="cannot read the cdu sizes"):
+        handcalc.operating_point(tmp_path, sizes=CASES / "handcalc_garbled.md")
+    with pytest.raises(HandcalcError, match="missing"):
+        handcalc.run_bench(tmp_path, bench=tmp_path / "none.spice")

@@ -1,0 +1,189 @@
+import importlib.util
+import json
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+READER = CASES / "layout_summary.py"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+METALS = {8, 10, 30, 50, 67, 126, 134}
+METAL3 = 30
+TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
+
+
+def environment(tmp_path):
+    return os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "HOME": str(tmp_path),
+                         "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout")}
+
+
+def draw(tmp_path, sizes):
+    assert shutil.which("klayout"), "klayout is not installed"
+    output = tmp_path / "x.gds"
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "cdu.py"), "-rd", f"sizes={sizes}",
+                           "-rd", f"output={output}"], capture_output=True, text=True, env=environment(tmp_path),
+                          cwd=tmp_path)
+    return done, output
+
+
+def read_back(tmp_path, gds):
+    try:
+        import klayout.db as db
+    except ImportError:
+        # no kit on the path, so the cells are read as written and not drawn again by the kit's pcells
+        plain = {key: value for key, value in environment(tmp_path).items() if key != "KLAYOUT_PATH"}
+        done = subprocess.run(["klayout", "-zz", "-r", str(READER), "-rd", f"gds={gds}"], capture_output=True,
+                              text=True, env=plain, cwd=tmp_path)
+        assert done.returncode == 0, done.stderr
+        return json.loads(done.stdout.strip().split("\n")[-1])
+    spec = importlib.util.spec_from_file_location("layout_summary", READER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.summary(db, str(gds))
+
+
+def built(tmp_path, sizes, ports):
+    done, output = draw(tmp_path, sizes)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = read_back(tmp_path, output)
+    check(found, ports)
+    return found
+
+
+def failed(tmp_path, sizes, message):
+    done, output = draw(tmp_path, sizes)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+    assert not output.exists()
+
+
+def inside(box, outer):
+    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+
+
+def overlap(one, two):
+    return one[0] < two[2] and two[0] < one[2] and one[1] < two[3] and two[1] < one[3]
+
+
+def check(found, ports):
+    assert found["top"] == ["cdu"]
+    labelled = {text for text, layer, *_ in found["labels"] if layer in METALS}
+    assert set(ports) <= labelled, f"no metal label for {sorted(set(ports) - labelled)}"
+
+    # transistors inside their own guard ring, pmos in NWell
+    transistors = [item for item in found["instances"] if item["cell"] in TAPS]
+    assert transistors
+    for item in transistors:
+        taps = [tap["active"] for tap in found["instances"] if tap["cell"] == TAPS[item["cell"]]]
+        assert taps, f"no {TAPS[item['cell']]} around the {item['cell']} devices"
+        hull = [min(tap[0] for tap in taps), min(tap[1] for tap in taps),
+                max(tap[2] for tap in taps), max(tap[3] for tap in taps)]
+        assert inside(item["active"], hull) and not any(overlap(item["active"], tap) for tap in taps), item
+        assert item["well"] == ("inside" if item["cell"] == "pmos" else "outside"), item
+
+    # each gate extension starts on its own active area and ends above every active area of the row
+    actives = [item["active"] for item in transistors]
+    assert found["gates"]
+    for gate in found["gates"]:
+        own = [active for active in actives if abs(active[3] - gate[1]) < 1e-3 and active[0] < gate[0] < active[2]]
+        assert own, f"gate extension {gate} starts on no active area"
+        row = [active for active in actives if abs(active[1] - own[0][1]) < 1e-3]
+        assert gate[3] > max(active[3] for active in row), gate
+
+    # port columns right of every ring
+    rings = max(tap["active"][2] for tap in found["instances"] if tap["cell"] in TAPS.values())
+    columns = [x for text, layer, datatype, x, y in found["labels"] if layer == METAL3]
+    assert columns and min(columns) > rings
+
+
+def mos(name, kind="nmos", w=1.0, ng=2, l=0.13, d="z", g="a"):
+    rail = "vss" if kind == "nmos" else "vdd"
+    return {"name": name, "kind": kind, "d": d, "g": g, "s": rail, "b": rail, "w": w, "l": l, "ng": ng}
+
+
+def write_sizes(path, ports, devices):
+    lines = ["[cdu]", f"ports = {json.dumps(ports)}"]
+    for device in devices:
+        lines += ["", "[[cdu.device]]", *(f"{key} = {json.dumps(value)}" for key, value in device.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_sizes_toml_builds(tmp_path):
+    with open(ROOT / "sizes.toml", "rb") as handle:
+        section = tomllib.load(handle)["cdu"]
+    found = built(tmp_path, ROOT / "sizes.toml", section["ports"])
+
+    cells = {item["cell"] for item in found["instances"]}
+    assert {"nmos", "pmos", "ptap1", "ntap1"} <= cells
+    assert found["nwell"]
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    failed(tmp_path, tmp_path / "absent.toml", "FileNotFoundError")
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    failed(tmp_path, CASES / "layout_garbled.toml", "TOMLDecodeError")
+
+
+@pytest.mark.parametrize("field", ["b", "l"])
+def test_device_missing_field_fails(tmp_path, field):
+    device = mos("mz")
+    del device[field]
+    failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [device]), f"has no {field}")
+
+
+# contacted finger of 0.3 um, widths on a 10 nm grid
+@pytest.mark.parametrize("w, message", [(0.58, "under a contacted finger"), (0.61, "no multiple of 10 nm")])
+def test_finger_width_past_limit_fails(tmp_path, w, message):
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz", w=w)])
+    failed(tmp_path, sizes, message)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_finger_width_at_limit_builds(tmp_path, kind):
+    ports = ["vss" if kind == "nmos" else "vdd", "a", "z"]
+    found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, [mos("mz", kind, w=0.6)]), ports)
+    assert [item["cell"] for item in found["instances"] if item["cell"] in TAPS] == [kind]
+
+
+# gate length of at least 0.13 um, on a 10 nm grid
+@pytest.mark.parametrize("length", [0.12, 0.135])
+def test_gate_length_past_limit_fails(tmp_path, length):
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz", l=length)])
+    failed(tmp_path, sizes, "under 0.13 um or off the 10 nm grid")
+
+
+def test_gate_length_at_limit_builds(tmp_path):
+    ports = ["vss", "a", "z"]
+    built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, [mos("mz", l=0.13)]), ports)
+
+
+# devices outside the floor plan get a row each, and the ring must hold the longest
+@pytest.mark.parametrize("fingers", [(2, 12), (12, 2)])
+def test_longest_row_sets_the_ring(tmp_path, fingers):
+    devices = [mos("ma", ng=fingers[0], w=fingers[0] * 1.0), mos("mb", ng=fingers[1], w=fingers[1] * 1.0)]
+    built(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], devices), ["vss", "a", "z"])
+
+
+# m2p and m5n share the floor plan's first nmos row
+@pytest.mark.parametrize("widths", [(0.5, 2.0), (2.0, 0.5)])
+def test_widest_finger_sets_the_row(tmp_path, widths):
+    devices = [mos("m2p", w=2 * widths[0]), mos("m5n", w=2 * widths[1], d="y", g="b")]
+    ports = ["vss", "a", "b", "y", "z"]
+    found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, devices), ports)
+    bottoms = {round(item["active"][1], 3) for item in found["instances"] if item["cell"] == "nmos"}
+    assert len(bottoms) == 1
+
+
+@pytest.mark.parametrize("fingers", [(2, 12), (12, 2)])
+def test_widest_ring_sets_the_columns(tmp_path, fingers):
+    devices = [mos("mn", ng=fingers[0], w=fingers[0] * 1.0), mos("mp", "pmos", ng=fingers[1], w=fingers[1] * 1.0)]
+    ports = ["vdd", "vss", "a", "z"]
+    built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, devices), ports)

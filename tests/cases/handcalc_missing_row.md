@@ -1,0 +1,15 @@
+# CDU
+
+## Hand calculation
+
+| figure | estimate | bench at tt | intermediate terms |
+|---|---|---|---|
+| alpha_p | 0.9976 | 0.9969 | |
+| alpha_n | 0.9935 | 0.9935 | |
+| bw_p_mhz | 204 | 251 | |
+
+## Results
+
+| figure | estimate |
+|---|---|
+| bw_n_mhz | 414 |
