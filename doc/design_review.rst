@@ -72,7 +72,8 @@ at the five locked corners, and its other figures are hand calculations.
      - A regulated cascode (``m9``, driven by the booster pair ``mba`` and ``mbb``) holds the M3 drain at
        the p node voltage, so the p path does not depend on the output conductance of M3. M7 and M8 are
        cascoded by ``m7c`` and ``m8c``. The n path needs no cascode because z rests at the analog ground,
-       and its error is mostly gds5 times the FVF input resistance (154 Ohm at tt).
+       and its error at tt is gds(mpn)/gm5 (0.43 %) plus gds5 times the FVF input resistance of 154 Ohm
+       (0.24 %).
      - The ``cdu_track_p`` row at the five corners (worst 0.0099 at ss_cold on the extracted cell). The
        hand calculation in the CDU reference gives the M3 drain error gds3 Zd3 as 0.095 % at tt, under
        0.5 %, and ``tests/test_handcalc.py`` compares its alpha and bandwidth with the ``cdu_ac`` bench at
@@ -180,7 +181,7 @@ at the five locked corners, and its other figures are hand calculations.
        600 uA there.
      - Not built yet. The whole block does not exist, so its idd is not measured at any corner
        (``todo:study:crossings``, ``todo:engine:bias``). ``make crossings`` runs only the ``cdu_ac`` bench
-       so far.
+       so far, on the extracted CDU, which draws 176 uA (ss) and 178 uA (ff) at 1.32 V and 125 C.
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

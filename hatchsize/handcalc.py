@@ -283,6 +283,53 @@ def run_bench(run_dir, bench=None, netlist=None):
     return bench_figures(done.stdout)
 
 
+def drain_impedance(run_dir, bench=None, netlist=None):
+    """impedance at the m3p drain at 100 kHz: the cell is flattened into the bench and 1 A AC injected at d3"""
+    bench = Path(bench or ROOT / "benches" / "cdu_ac.spice")
+    netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice")
+    for path in (bench, netlist):
+        if not path.is_file():
+            raise HandcalcError(f"{path}: missing, run make netlist first")
+    cell = netlist.read_text().split("\n")
+    heads = [k for k, line in enumerate(cell) if line.startswith(".subckt cdu ")]
+    ends = [k for k, line in enumerate(cell) if line.strip().lower() == ".ends"]
+    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
+        raise HandcalcError(f"{netlist}: no single .subckt cdu")
+    body = [re.sub(r"\bvss\b", "0", line) for line in cell[heads[0] + 1:ends[-1]] if line.startswith("X")]
+    if not any(line.startswith("Xm3p d3 ") for line in body):
+        raise HandcalcError(f"{netlist}: no m3p with its drain on d3")
+
+    lines = bench.read_text().split("\n")
+    try:
+        control = next(k for k, line in enumerate(lines) if line.startswith(".control"))
+    except StopIteration:
+        raise HandcalcError(f"{bench}: no .control section") from None
+    sources = [line for line in lines[1:control] if not line.lower().startswith("xdut ")]
+    deck = ["* m3p drain impedance for hatchsize.handcalc", *body, *sources, "Iinj 0 d3 dc 0 ac 1",
+            ".control", "set num_threads=1", "op", "alter @iinp[acmag]=0", "ac dec 1 1e5 1e5",
+            "let zd3 = mag(v(d3))", "print zd3", ".endc", ".end", ""]
+
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    (run_dir / "zd3.spice").write_text("\n".join(deck))
+    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "zd3.spice"], cwd=run_dir, capture_output=True, text=True,
+                              env=environment, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise HandcalcError("the d3 impedance run took longer than 300 s") from None
+    (run_dir / "zd3.out").write_text(done.stdout + done.stderr)
+    match = re.search(r"(?m)^zd3\s*=\s*(\S+)\s*$", done.stdout)
+    if done.returncode != 0 or not match:
+        raise HandcalcError(f"the d3 impedance run printed no zd3, see {run_dir / 'zd3.out'}")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise HandcalcError(f"unparsed zd3: {match[1]!r}") from None
+
+
 def read_estimates(path):
     """figures of the hand calculation table in doc/cdu.md: rows '| figure | estimate | ...'"""
     try:

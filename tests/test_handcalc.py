@@ -130,3 +130,20 @@ def test_bad_run_inputs_fail(tmp_path):
         handcalc.operating_point(tmp_path, sizes=CASES / "handcalc_garbled.md")
     with pytest.raises(HandcalcError, match="missing"):
         handcalc.run_bench(tmp_path, bench=tmp_path / "none.spice")
+
+
+# m3p drain: the hand value of Zd3 against a simulation of the same node
+def test_drain_impedance_agrees_with_simulation(point, tmp_path):
+    simulated = handcalc.drain_impedance(tmp_path)
+    estimated = handcalc.estimate(point)["z_d3"]
+    assert estimated == pytest.approx(simulated, rel=0.25)
+    assert handcalc.estimate(point)["m3_drain_error"] < 0.005
+
+
+def test_drain_impedance_needs_its_inputs(tmp_path):
+    with pytest.raises(HandcalcError, match="missing"):
+        handcalc.drain_impedance(tmp_path, netlist=tmp_path / "none.spice")
+    cell = tmp_path / "cell.spice"
+    cell.write_text("* no cell here\n.subckt other a b\n.ends\n")
+    with pytest.raises(HandcalcError, match="no single .subckt cdu"):
+        handcalc.drain_impedance(tmp_path, netlist=cell)

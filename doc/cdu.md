@@ -60,8 +60,8 @@ for M4 and M5, and 0.47 % for M7 and M8 (20/0.75, gm/ID = 9.8). The p path then 
 0.88 %, so 3 sigma stays near 0.03 with room for the systematic error inside 0.04.
 
 The length of the shunt devices sets the bandwidth at the hot corners, where the threshold falls and node B
-moves below Vdsat(M2). L = 1.5 um keeps the sigma above and cuts the gate capacitance on node A by a
-third against L = 2 um (67 fF against 95 fF for each device at tt). The extracted bandwidth at ss_hot rose
+moves below Vdsat(M2). L = 1.5 um keeps the sigma above and cuts the gate capacitance on node A by
+30 % against L = 2 um (67 fF against 95 fF for each device at tt). The extracted bandwidth at ss_hot rose
 from 91 MHz (6/2) to 129 MHz (6/1.5) in `signoff run signoff/cddita.toml` on each size with the same layout
 script; the run of the 6/2 size was made before this change and is not kept.
 
@@ -96,21 +96,26 @@ The estimate of bw_p is 19 % low, because Cx is taken as the full gate capacitan
 drain of M7 moves with x. The bench figures are from `ngspice -b` of benches/cdu_ac.spice with the schematic
 netlist included, at tt.
 
-The error of the n path is mostly gds5 times the input resistance, since M5 runs at VDS = 0.256 V, close to
-its Vdsat of 0.225 V. The p path is immune to it because M3 sees the same drain voltage as M2.
+The error of the n path has two terms at tt. The output conductance of the PMOS source takes
+gds(mpn)/gm5 = 0.43 % of the signal as node A moves, and M5 takes gds5 times the input resistance, 0.24 %,
+since it runs at VDS = 0.256 V, close to its Vdsat of 0.225 V. The p path has the first term but not the
+second, because M3 sees the same drain voltage as M2, and the output mirror adds gm8/gm7 - 1 = +0.26 %.
 
 ## Design review findings 3 and 4
 
 Tracking under mismatch (finding 3) is met with |systematic| + 3 sigma of 0.033 for the p path and 0.032 for
 the n path. The systematic part is 1 minus the mean and sigma the sample standard deviation of the 40 alpha
 values that the mismatch runs of `signoff run signoff/cddita.toml` print at tt on the extracted netlist (p:
-mean 0.9920, sigma 0.0083; n: mean 0.9931, sigma 0.0083). The hand estimate above (1.0 % and 0.88 %) is 20 %
-and 6 % above these.
+mean 0.9920, sigma 0.0083; n: mean 0.9931, sigma 0.0083). `make mc SAMPLES=300` on the same netlist gives
+0.036 (p: mean 0.9930, sigma 0.0095) and 0.033 (n: mean 0.9913, sigma 0.0080), with the worst of 300 samples
+at 0.037 and 0.038. The hand estimate above (1.0 % and 0.88 %) is 5 % and 10 % above the 300-sample sigma.
 
 The mirror drain voltages are held equal in both paths. On the n side z is held by the bench at the source
 of a replica FVF (a copy of M1 and M2 at 4 Ib1), which is the voltage of node n (0.256 V each at tt). On the
 p side the regulated cascode holds d3 within 2 mV of p at tt (0.254 V against 0.256 V), and its small-signal
-error gds3 Zd3 is 0.095 % at tt, under the 0.5 % of finding 4. The PMOS mirror is cascoded at every corner.
+error gds3 Zd3 is 0.095 % at tt, under the 0.5 % of finding 4. The hand value Zd3 = 1/(gm9 (1 + booster
+gain)) = 59 Ohm compares with 67 Ohm from an AC current injected at d3 in the bench with the cell flattened
+(`handcalc.drain_impedance`, run by tests/test_handcalc.py), which puts the error at 0.11 %. The PMOS mirror is cascoded at every corner.
 
 ## FVF window
 
@@ -169,6 +174,10 @@ Extraction lowers the bandwidth by a fifth to a third. The wiring adds about 60 
 nodes A, x and d3 (`cdu.wiring_fF` is 513 fF over all nets), against about 140 fF of gate capacitance on
 node A.
 
-The 1.32 V and 125 C points were not run on the extracted netlist. The supply current of the cell alone
-changes by 1.4 % at most between 1.08 V and 1.32 V at 125 C, because Ib1 comes from the bench. Its dependence on the
-bias cell is part of the block's supply row.
+`make crossings` runs the bench on the extracted layout at nine further corners: slow transistors with
+fast passives and the reverse, each at 1.08 V and 1.32 V, hot and cold, and 1.32 V at 125 C with fast
+passives. The rows hold at all nine in that run (signoff sim, not a sign-off). The lowest bw_n is 150 MHz at
+ss, 1.32 V and 125 C, the largest tracking error 0.018 at ss, 1.08 V and 125 C, and the cell draws 176 uA
+(ss) and 178 uA (ff) at 1.32 V and 125 C. Ib1 comes from the bench there, so the supply current of the
+cell alone moves by 1.4 % at most between 1.08 V and 1.32 V at 125 C. Its dependence on the bias cell is
+part of the block's supply row.
