@@ -134,6 +134,8 @@ margins of node B against its lower and upper edge, from `python3 -m hatchsize.h
 The window is not open at ff_hot, and node B lies below Vdsat(M2) at both hot corners, so the shunt devices
 and their copies run in the linear region there, at equal drain voltages. The width is close to
 VT(M2) - Vdsat(M1), and at 125 C the fast NMOS threshold is down to the Vdsat of M1, whatever the size of M2.
+With 4/1.5 um shunt devices and vag = 0.30 V the same command gives -3 mV at ff_hot (a trial size whose runs
+are not kept), so a narrower M2 and a higher vag together still leave the window shut there.
 A wider window needs a level shift between node A and the gates of M2 and M3, or a vag that follows the
 corner from the bias cell. Both cost headroom at ss_cold, and the choice is left to the sizing engine. The
 tracking and bandwidth rows are met at both hot corners in spite of it, and the open window stays on the
