@@ -17,8 +17,10 @@ all: netlist layout signoff
 netlist:
 	sh xschem/netlist.sh
 
+# the kit's pcell library writes its preprocessed modules under the temp folder by fixed names, so
+# layouts built at the same time (the fault builds of signoff) each get a temp folder of their own
 layout:
-	klayout -zz -r layout/cdu.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/cdu.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 signoff: netlist layout
 	$(SIGNOFF) run signoff/cddita.toml

@@ -18,7 +18,7 @@ TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
 
 
 def environment(tmp_path):
-    return os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "HOME": str(tmp_path),
+    return os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "HOME": str(tmp_path), "TMPDIR": str(tmp_path),
                          "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout")}
 
 
