@@ -54,8 +54,9 @@ at the five locked corners, and its other figures are hand calculations.
        samples at tt, inside the engine's target of 0.04. The FVF window, about Vth(M2) - Vdsat(M1), is
        not open at every corner: it is -28 mV wide at ff_hot, and node B lies under Vdsat(M2) at both hot
        corners, so the shunt devices and their copies run in the linear region there. The rows are met in
-       spite of it. The window is left to the engine, with a level shift or a corner-following vag, and is
-       named in the reason of ``todo:engine:cdu``.
+       spite of it. A follower level shift opened the window in a schematic trial, at a cost of 44 uA that
+       the block's supply budget does not hold. The window is left to the engine, with a level shift or a
+       corner-following vag, and is named in the reason of ``todo:engine:cdu``.
      - The ``cdu_track_p``, ``cdu_track_n``, ``cdu_track_p_mc`` and ``cdu_track_n_mc`` rows, the last two
        with every one of 40 mismatch samples within 0.05 (worst 0.023 and 0.025 in the run given in the
        CDU reference, section Results). They run on the ``cdu_ac`` bench, which holds z at the source of a

@@ -137,9 +137,19 @@ VT(M2) - Vdsat(M1), and at 125 C the fast NMOS threshold is down to the Vdsat of
 With 4/1.5 um shunt devices and vag = 0.30 V the same command gives -3 mV at ff_hot (a trial size whose runs
 are not kept), so a narrower M2 and a higher vag together still leave the window shut there.
 A wider window needs a level shift between node A and the gates of M2 and M3, or a vag that follows the
-corner from the bias cell. Both cost headroom at ss_cold, and the choice is left to the sizing engine. The
-tracking and bandwidth rows are met at both hot corners in spite of it, and the open window stays on the
-pending list under todo:engine:cdu.
+corner from the bias cell.
+
+A level shift was tried in a schematic-level trial deck (not kept): an NMOS follower 32/1 um at 2 Ib1 from
+node A to the shunt gates on each side, shunt devices and copies at 12/1.5 um, and the PMOS sources doubled
+in width for headroom. It opens the window at every corner, with node B 28 to 31 mV above Vdsat(M2) at the
+hot corners and 70 mV under the upper edge at ff_hot, and it raises the hot-corner bandwidth on the
+schematic to about 228 MHz (p) and 260 MHz (n). It costs 44 uA, which brings the cell to 219 uA against a
+typical block budget of about 345 uA, of which the other cells need about 170 uA. It also raises the n-path
+error to 1.2 % at tt and 2.2 % at ss_cold, from the output conductance of the source on node A, which the
+follower gain of about 0.9 magnifies, and from an offset of about 10 mV of node n against the bench's plain replica. It was
+not adopted, and the choice between the window and the supply is left to the sizing engine. With the
+plain FVF the tracking and bandwidth rows are met at both hot corners in spite of the shut window, which
+stays on the pending list under todo:engine:cdu.
 
 The hot corners also take other devices out of saturation. At 1.08 V and 125 C the booster device mba (VDS
 0.10 to 0.11 V against a Vdsat of 0.17 V) and the cascode bias device mvs run in the linear region at ss and
