@@ -61,6 +61,7 @@ def deck(netlist, cell, kinds, corner, vdd, temp):
         f".lib cornerMOSlv.lib mos_{corner}",
         f".temp {temp:g}",
         ".control",
+        "set num_threads=1",
         "op",
         "echo handcalc begin",
         "let idd = -i(vdd)",
@@ -97,13 +98,8 @@ def parse(log, kinds):
     return point
 
 
-def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None):
-    if corner not in CORNERS:
-        raise HandcalcError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice").resolve()
-    if not netlist.is_file():
-        raise HandcalcError(f"{netlist}: no cell netlist, run make netlist first")
-    kinds, cell = device_kinds(sizes or ROOT / "sizes.toml")
+def ngspice(run_dir, name, text, what):
+    """one batch run in its own folder, with the kit's .spiceinit beside the deck; returns its output"""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
@@ -114,17 +110,29 @@ def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, size
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, run_dir / ".spiceinit")
-    (run_dir / "op.spice").write_text(deck(netlist, cell, kinds, corner, vdd, temp))
+    (run_dir / f"{name}.spice").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "op.spice"], cwd=run_dir, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=run_dir, capture_output=True, text=True,
                               env=environment, timeout=300)
     except subprocess.TimeoutExpired:
-        raise HandcalcError("ngspice took longer than 300 s") from None
-    (run_dir / "op.out").write_text(done.stdout + done.stderr)
+        raise HandcalcError(f"{what} took longer than 300 s") from None
+    log = run_dir / f"{name}.out"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise HandcalcError(f"ngspice failed with exit code {done.returncode}, see {run_dir / 'op.out'}")
-    return parse(done.stdout, kinds)
+        raise HandcalcError(f"{what} failed with exit code {done.returncode}, see {log}")
+    return done.stdout
+
+
+def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None):
+    if corner not in CORNERS:
+        raise HandcalcError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice").resolve()
+    if not netlist.is_file():
+        raise HandcalcError(f"{netlist}: no cell netlist, run make netlist first")
+    kinds, cell = device_kinds(sizes or ROOT / "sizes.toml")
+    log = ngspice(run_dir, "op", deck(netlist, cell, kinds, corner, vdd, temp), "the operating point")
+    return parse(log, kinds)
 
 
 # small-signal models
@@ -266,21 +274,8 @@ def run_bench(run_dir, bench=None, netlist=None):
     if ".lib cornerMOSlv.lib mos_tt" not in body:
         raise HandcalcError(f"{bench}: the bench does not load the tt corner")
     body = body.replace(".control", ".control\nset num_threads=1", 1)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-    (run_dir / "cdu_ac.spice").write_text(f"{title}\n.include {netlist}\n{body}")
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", "cdu_ac.spice"], cwd=run_dir, capture_output=True, text=True,
-                              env=environment, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise HandcalcError("the bench took longer than 300 s") from None
-    (run_dir / "cdu_ac.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise HandcalcError(f"the bench failed with exit code {done.returncode}")
-    return bench_figures(done.stdout)
+    log = ngspice(run_dir, "cdu_ac", f"{title}\n.include {netlist}\n{body}", "the bench")
+    return bench_figures(log)
 
 
 def drain_impedance(run_dir, bench=None, netlist=None):
@@ -305,25 +300,14 @@ def drain_impedance(run_dir, bench=None, netlist=None):
     except StopIteration:
         raise HandcalcError(f"{bench}: no .control section") from None
     sources = [line for line in lines[1:control] if not line.lower().startswith("xdut ")]
-    deck = ["* m3p drain impedance for hatchsize.handcalc", *body, *sources, "Iinj 0 d3 dc 0 ac 1",
+    text = ["* m3p drain impedance for hatchsize.handcalc", *body, *sources, "Iinj 0 d3 dc 0 ac 1",
             ".control", "set num_threads=1", "op", "alter @iinp[acmag]=0", "ac dec 1 1e5 1e5",
             "let zd3 = mag(v(d3))", "print zd3", ".endc", ".end", ""]
 
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-    (run_dir / "zd3.spice").write_text("\n".join(deck))
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", "zd3.spice"], cwd=run_dir, capture_output=True, text=True,
-                              env=environment, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise HandcalcError("the d3 impedance run took longer than 300 s") from None
-    (run_dir / "zd3.out").write_text(done.stdout + done.stderr)
-    match = re.search(r"(?m)^zd3\s*=\s*(\S+)\s*$", done.stdout)
-    if done.returncode != 0 or not match:
-        raise HandcalcError(f"the d3 impedance run printed no zd3, see {run_dir / 'zd3.out'}")
+    log = ngspice(run_dir, "zd3", "\n".join(text), "the d3 impedance run")
+    match = re.search(r"(?m)^zd3\s*=\s*(\S+)\s*$", log)
+    if not match:
+        raise HandcalcError(f"the d3 impedance run printed no zd3, see {Path(run_dir) / 'zd3.out'}")
     try:
         return float(match[1])
     except ValueError:

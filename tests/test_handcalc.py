@@ -147,3 +147,9 @@ def test_drain_impedance_needs_its_inputs(tmp_path):
     cell.write_text("* no cell here\n.subckt other a b\n.ends\n")
     with pytest.raises(HandcalcError, match="no single .subckt cdu"):
         handcalc.drain_impedance(tmp_path, netlist=cell)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(HandcalcError, match="spiceinit is missing"):
+        handcalc.ngspice(tmp_path / "run", "op", "* empty\n.end\n", "the operating point")

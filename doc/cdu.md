@@ -61,7 +61,8 @@ for M4 and M5, and 0.47 % for M7 and M8 (20/0.75, gm/ID = 9.8). The p path then 
 
 The length of the shunt devices sets the bandwidth at the hot corners, where the threshold falls and node B
 moves below Vdsat(M2). L = 1.5 um keeps the sigma above and cuts the gate capacitance on node A by
-30 % against L = 2 um (67 fF against 95 fF for each device at tt). The extracted bandwidth at ss_hot rose
+30 % against L = 2 um (cgg of 67 fF against 95 fF for each device, from `python3 -m hatchsize.handcalc` at tt
+on each size). The extracted bandwidth at ss_hot rose
 from 91 MHz (6/2) to 129 MHz (6/1.5) in `signoff run signoff/cddita.toml` on each size with the same layout
 script; the run of the 6/2 size was made before this change and is not kept.
 
@@ -183,8 +184,9 @@ last two columns are 1.32 V at 125 C, outside the locked corners:
 | idd (uA) | 175 | 174 | 177 | 173 | 176 | 176 | 178 |
 
 Extraction lowers the bandwidth by a fifth to a third. The wiring adds about 60 to 80 fF to each of the
-nodes A, x and d3 (`cdu.wiring_fF` is 513 fF over all nets), against about 140 fF of gate capacitance on
-node A.
+nodes A, x and d3, summed per net from the extracted netlist of the sign-off run above
+(build/signoff/cddita/netlists/cdu.spice; `cdu.wiring_fF` is 513 fF over all nets), against about 140 fF of
+gate capacitance on node A.
 
 `make crossings` runs the bench on the extracted layout at nine further corners: slow transistors with
 fast passives and the reverse, each at 1.08 V and 1.32 V, hot and cold, and 1.32 V at 125 C with fast
