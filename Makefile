@@ -31,9 +31,11 @@ pytest: netlist layout
 test: pytest
 	$(SIGNOFF) run signoff/cddita.toml
 
-# mismatch rows are left out here, since make mc covers them
+# mismatch rows are left out here, since make mc covers them; bias spans the core current over the corners
+CROSSING_BIAS ?= 0.6,1,1.5
+
 crossings: netlist layout
-	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --at bias=$(CROSSING_BIAS) --out build/signoff/crossings
 
 mc: netlist layout
 	$(SIGNOFF) sim signoff/cddita.toml cdu_ac --corner tt --samples $(SAMPLES) --out build/signoff/mc

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one
-case from that review's closing paragraph and three cases of a second reading of the plan. Each row gives
-the case that fails, the fix written into the plan and the sign-off row, test or run that covers it. A part
-that does not exist yet is marked not built yet, with the key of its row in the pending list. Figures that
-the design review marks as simulated came from short ngspice runs of a stand-in bias core and input device
-at the five locked corners, and its other figures are hand calculations.
+The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
+from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
+review that have been built (row 16). Each row gives the case that fails, the fix written into the plan and
+the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
+key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
+runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
+calculations.
 
 .. list-table::
    :header-rows: 1
@@ -49,21 +50,24 @@ at the five locked corners, and its other figures are hand calculations.
        0.025 the chance is about 8 %. Longer devices close the FVF window at ff_hot, where VGS(M2) lies
        0.30 to 0.34 V below vag + Vdsat(M1).
      - high
-     - The CDU mirrors are 6/1.5 um NMOS at gm/ID = 8 (9 um2 of gate) and 20/0.75 um PMOS. With the bench's
-       vag of 0.26 V the extracted cell gives \|systematic\| + 3 sigma of 0.033 (p) and 0.032 (n) over 40
-       samples at tt, inside the engine's target of 0.04. The FVF window, about Vth(M2) - Vdsat(M1), is
-       not open at every corner: it is -28 mV wide at ff_hot, and node B lies under Vdsat(M2) at both hot
-       corners, so the shunt devices and their copies run in the linear region there. The rows are met in
-       spite of it. A follower level shift opened the window in a schematic trial, at a cost of 44 uA that
-       the block's supply budget does not hold. The window is left to the engine, with a level shift or a
-       corner-following vag, and is named in the reason of ``todo:engine:cdu``.
+     - The CDU mirrors are 16/1.5 um NMOS at gm/ID = 12 (24 um2 of gate) and 20/0.75 um PMOS, and the FVF
+       is level-shifted: an NMOS follower at Ib1 lifts node A one VGS above the shunt gates, so that
+       node B lies above Vdsat(M2) at every corner and bias current from 0.6 to 1.5 times typical, and a
+       lead-lag network on node A (5.98 kOhm rppd and a 190 fF gate) holds the three-pole loop within
+       2 dB of flat. With the bench's vag of 0.26 V the extracted cell gives \|systematic\| + 3 sigma of
+       0.034 (p) and 0.039 (n) over 40 samples at tt, inside the engine's target of 0.04. The level
+       shift costs 2 Ib1 (17.5 uA at tt), and the cell draws 192 uA at tt. With fast transistors at 125 C
+       and Ib1 at 1.1 times typical or lower, M1 leaves saturation by up to 87 mV; the currents the
+       constant-gm core gives there keep it saturated (the CDU reference, section FVF window).
      - The ``cdu_track_p``, ``cdu_track_n``, ``cdu_track_p_mc`` and ``cdu_track_n_mc`` rows, the last two
-       with every one of 40 mismatch samples within 0.05 (worst 0.023 and 0.025 in the run given in the
-       CDU reference, section Results). They run on the ``cdu_ac`` bench, which holds z at the source of a
-       replica FVF, so that the mirror drain voltages are equal. The CDU reference (``doc/cdu.md``),
-       sections Sizing, Design review findings 3 and 4 and FVF window, gives the hand estimate of sigma
-       and the window at each corner. The engine test of predicted sigma(alpha) against a 40-sample run
-       (within 25 %) is not built yet (``todo:engine:cdu``).
+       with every one of 40 mismatch samples within 0.05 (worst 0.025 and 0.030 in the run given in the
+       CDU reference, section Results), and ``cdu_track_p_mc_ib_high`` and ``cdu_track_n_mc_ib_high`` at
+       ss_hot and ff_hot with Ib1 at 1.5 times typical (worst 0.027 and 0.028). They run on the
+       ``cdu_ac`` bench, which holds z at node B of a replica FVF, so that the mirror drain voltages are
+       equal. The CDU reference (``doc/cdu.md``), sections Sizing, Design review findings 3 and 4 and FVF
+       window, gives the hand estimate of sigma and the window at each corner and bias current. The engine
+       test of predicted sigma(alpha) against a 40-sample run (within 25 %) is not built yet
+       (``todo:engine:cdu``).
    * - 4
      - The p-side cascode leaves an AC tracking error.
      - A cascode copying M1 holds the M3 drain only at DC. In AC, alpha_p is about 1 - gds3/gm3c, an
@@ -73,10 +77,10 @@ at the five locked corners, and its other figures are hand calculations.
      - A regulated cascode (``m9``, driven by the booster pair ``mba`` and ``mbb``) holds the M3 drain at
        the p node voltage, so the p path does not depend on the output conductance of M3. M7 and M8 are
        cascoded by ``m7c`` and ``m8c``. The n path needs no cascode because z rests at the analog ground,
-       and its error at tt is gds(mpn)/gm5 (0.43 %) plus gds5 times the FVF input resistance of 154 Ohm
-       (0.24 %).
-     - The ``cdu_track_p`` row at the five corners (worst 0.0099 at ss_cold on the extracted cell). The
-       hand calculation in the CDU reference gives the M3 drain error gds3 Zd3 as 0.095 % at tt, under
+       and its error at tt is gds(mpn)/(gm5 aF) (0.47 %, aF the follower gain) plus gds5 times the FVF
+       input resistance of 127 Ohm (0.22 %).
+     - The ``cdu_track_p`` row at the five corners (worst 0.0176 at ss_cold on the extracted cell). The
+       hand calculation in the CDU reference gives the M3 drain error gds3 Zd3 as 0.10 % at tt, under
        0.5 %, and ``tests/test_handcalc.py`` compares its alpha and bandwidth with the ``cdu_ac`` bench at
        tt. ``tests/test_netlist.py`` checks that the bench reads alpha and bandwidth correctly on an
        ideal cell.
@@ -182,7 +186,32 @@ at the five locked corners, and its other figures are hand calculations.
        600 uA there.
      - Not built yet. The whole block does not exist, so its idd is not measured at any corner
        (``todo:study:crossings``, ``todo:engine:bias``). ``make crossings`` runs only the ``cdu_ac`` bench
-       so far, on the extracted CDU, which draws 176 uA (ss) and 178 uA (ff) at 1.32 V and 125 C.
+       so far, on the extracted CDU. The level-shifted CDU draws 194 uA (ss) and 196 uA (ff) there with
+       the typical Ib1, and 289 and 292 uA with 1.5 times typical (the CDU reference, section Crossings).
+
+   * - 16
+     - The CDU loses tracking at the constant-gm core's currents.
+     - The bias cell is a constant-gm core, whose current is about 1.5 times typical at ff_hot, 1.1 times
+       at ss_hot and 0.6 times at ss_cold. With Ib1 at 13.1 uA (1.5 times) the first CDU gave
+       track_err_p 0.056 and track_err_n 0.024 at ff, 1.08 V, 125 C, and 0.052 and 0.032 at ss, 1.08 V,
+       125 C, on the schematic netlist (``signoff sim --schematic`` on revision 5a41a45). The shunt devices
+       ran in the linear region, the booster pair had no room for g9, and d3 sat 30 mV above p.
+     - high
+     - The level-shifted FVF keeps M2 to M5 saturated at every corner and bias current, with wider shunt
+       devices and PMOS sources, a shorter M1 and a lead-lag network on node A against the peaking of its
+       three-pole loop; every current of the ``cdu_ac`` bench follows the parameter ``bias``. The same
+       points now give 0.0040 and 0.0104 (ff) and 0.0115 and 0.0143 (ss) on the schematic. The cell draws
+       17.5 uA more at tt.
+     - The rows of the project ``cdu_track_p_ib_high`` and ``cdu_track_n_ib_high`` at every locked corner
+       with Ib1 at 1.5 times (worst 0.027 and 0.024 at ss_cold), ``cdu_track_p_mc_ib_high`` and
+       ``cdu_track_n_mc_ib_high`` under 40 mismatch samples at ss_hot and ff_hot with 1.5 times (worst
+       0.027 and 0.028 at ss_hot), ``cdu_bw_p_ib_low`` and ``cdu_bw_n_ib_low`` at ss_cold with 0.6 times
+       (152 and 176 MHz), and ``cdu_peak_p`` and ``cdu_peak_n``, which hold the peaking to 3 dB at every
+       corner with 0.6, 1 and 1.5 times (worst 1.6 and 1.7 dB at ff_hot), all on the extracted cell in
+       ``signoff run signoff/cddita.toml``. ``make crossings`` runs them at the nine crossings, where the
+       bandwidth rows miss at the hot crossings with 0.6 times (86 to 99 MHz), a current the core does not
+       give there; the CDU reference, sections Bias current range and Crossings, gives both runs. The
+       engine's tracking prediction at 1.5 times is not built yet (``todo:engine:cdu``).
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -18,8 +18,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cdd", "css")
+QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cdd", "css", "cgsol", "cgdol",
+              "cjs", "cjd")
 NODES = ("p", "n", "ap", "an", "d3", "x", "xc", "zc", "z", "vb", "bt", "g9", "vc")
+# shunt gates of the level-shifted fvf, and the devices that make them
+SHIFT_NODES = ("gp", "gn")
+SHIFT = {"p": ("mfp", "msp"), "n": ("mfn", "msn")}
+# lead-lag network on node A: poly resistor and gate capacitor
+COMPENSATION = {"p": ("rcp", "mcp"), "n": ("rcn", "mcn")}
+# the kit's typical rppd model: sheet resistance in Ohm, both ends in Ohm m, and the width offset in m that
+# the subcircuit and the r3_cmc model each add
+RPPD_SHEET = 260.0
+RPPD_ENDS = 70e-6
+RPPD_DW = 12e-9
 
 
 class HandcalcError(Exception):
@@ -35,10 +46,32 @@ def device_kinds(sizes):
         raise HandcalcError(f"{sizes}: cannot read the cdu sizes ({error})") from None
 
 
-def deck(netlist, cell, kinds, corner, vdd, temp):
-    """op deck with the bias of the cdu_ac bench"""
+def resistance(part):
+    """typical resistance in Ohm of a straight rppd strip, w and l in um"""
+    if part.get("kind") != "rppd":
+        raise HandcalcError(f"{part.get('name')}: kind {part.get('kind')!r} is not an rppd")
+    width, length = part["w"] * 1e-6, part["l"] * 1e-6
+    return RPPD_ENDS / width + RPPD_SHEET * length / (width + RPPD_DW)
+
+
+def resistors(cell):
+    return {part["name"]: part for part in cell.get("resistor", [])}
+
+
+def shifted(kinds):
+    """true for the level-shifted fvf, whose shunt gates are driven by a follower from node A"""
+    return all(name in kinds for pair in SHIFT.values() for name in pair)
+
+
+def nodes(kinds):
+    return NODES + (SHIFT_NODES if shifted(kinds) else ())
+
+
+def deck(netlist, cell, kinds, corner, vdd, temp, bias=1.0):
+    """op deck with the bias of the cdu_ac bench, every bench current scaled by bias"""
     size = {device["name"]: device for device in cell["device"]}
     ratio = size["mpp"]["w"] / size["mpr"]["w"]
+    ib1 = bias * cell["ib1_ua"]
 
     def copy(name):
         device = size[name]
@@ -49,13 +82,23 @@ def deck(netlist, cell, kinds, corner, vdd, temp):
         f".include {netlist}",
         "xdut vdd 0 ib1 vb p n z cdu",
         f"Vdd vdd 0 {vdd:g}",
-        f"Iref ib1 0 {cell['ib1_ua']:g}u",
+        f"Iref ib1 0 {ib1:g}u",
         f"Vag vag 0 {cell['vag']:g}",
-        f"Ivb 0 vb {ratio * cell['ib1_ua']:g}u",
-        f"Iar 0 ar {ratio * cell['ib1_ua']:g}u",
+        f"Ivb 0 vb {ratio * ib1:g}u",
+        f"Iar 0 ar {ratio * ib1:g}u",
         f"XMR vb vb vag 0 {copy('m1p')}",
         f"XM1R ar vb br 0 {copy('m1p')}",
-        f"XM2R br ar 0 0 {copy('m2p')}",
+        ".lib cornerRES.lib res_typ",
+    ]
+    if shifted(kinds):
+        # replica follower on its own supply, at the sink's share of half the booster tail
+        sink, diode = size["msp"], size["mbl"]
+        share = (sink["w"] / sink["l"]) / (diode["w"] / diode["l"]) * size["mpt"]["w"] / size["mpr"]["w"] / 2
+        lines += [f"XM2R br gr 0 0 {copy('m2p')}", f"Vrep vrep 0 {vdd:g}", f"XMFR vrep ar gr 0 {copy('mfp')}",
+                  f"Ifr gr 0 {share * ib1:g}u"]
+    else:
+        lines += [f"XM2R br ar 0 0 {copy('m2p')}"]
+    lines += [
         "Ez zh 0 br 0 1",
         "Vpz z zh 0",
         f".lib cornerMOSlv.lib mos_{corner}",
@@ -67,7 +110,7 @@ def deck(netlist, cell, kinds, corner, vdd, temp):
         "let idd = -i(vdd)",
         "print idd",
     ]
-    for node in NODES:
+    for node in nodes(kinds):
         net = node if node in ("p", "n", "z", "vb") else f"xdut.{node}"
         lines += [f"let v_{node} = v({net})", f"print v_{node}"]
     for name, kind in kinds.items():
@@ -88,12 +131,12 @@ def parse(log, kinds):
         if not match:
             raise HandcalcError(f"unparsed ngspice line: {line.strip()!r}")
         values[match[1]] = float(match[2])
-    wanted = ["idd"] + [f"v_{node}" for node in NODES]
+    wanted = ["idd"] + [f"v_{node}" for node in nodes(kinds)]
     wanted += [f"{name}_{quantity}" for name in kinds for quantity in QUANTITIES]
     missing = [key for key in wanted if key not in values]
     if missing:
         raise HandcalcError(f"ngspice printed no {', '.join(missing[:5])}")
-    point = {"idd": values["idd"], "v": {node: values[f"v_{node}"] for node in NODES}}
+    point = {"idd": values["idd"], "v": {node: values[f"v_{node}"] for node in nodes(kinds)}}
     point["device"] = {name: {quantity: values[f"{name}_{quantity}"] for quantity in QUANTITIES} for name in kinds}
     return point
 
@@ -124,46 +167,90 @@ def ngspice(run_dir, name, text, what):
     return done.stdout
 
 
-def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None):
+def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None, bias=1.0):
     if corner not in CORNERS:
         raise HandcalcError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
     netlist = Path(netlist or ROOT / "build" / "netlist" / "cdu.spice").resolve()
     if not netlist.is_file():
         raise HandcalcError(f"{netlist}: no cell netlist, run make netlist first")
     kinds, cell = device_kinds(sizes or ROOT / "sizes.toml")
-    log = ngspice(run_dir, "op", deck(netlist, cell, kinds, corner, vdd, temp), "the operating point")
-    return parse(log, kinds)
+    if not bias > 0:
+        raise HandcalcError(f"bias {bias!r} must be above zero")
+    log = ngspice(run_dir, "op", deck(netlist, cell, kinds, corner, vdd, temp, bias), "the operating point")
+    point = parse(log, kinds)
+    point["resistor"] = {name: resistance(part) for name, part in resistors(cell).items()}
+    return point
 
 
 # small-signal models
 
-def follower(point, shunt, copy, common_gate, source):
-    """terms of one flipped voltage follower: shunt device, its copy, the common-gate device, its load"""
+# the model's cgg, cdd and css are intrinsic: overlap and junction capacitances are added here
+def gate_cap(device):
+    return device["cgg"] + device["cgsol"] + device["cgdol"]
+
+
+def drain_cap(device):
+    return device["cdd"] + device["cgdol"] + device["cjd"]
+
+
+def source_cap(device):
+    return device["css"] + device["cgsol"] + device["cjs"]
+
+
+def follower(point, shunt, copy, common_gate, source, shift=None, sensed=(), compensation=None):
+    """terms of one flipped voltage follower: shunt device, its copy, the common-gate device, its load,
+    where there is one the level shift (follower, sink) between node A and the shunt gates and the
+    lead-lag network (resistor, capacitor) on node A, and the devices whose gates sense node B"""
     device = point["device"]
     m1, m2, m3, load = device[common_gate], device[shunt], device[copy], device[source]
     g1 = m1["gm"] + m1["gmb"] + m1["gds"]
     conductance = m1["gds"] + load["gds"]
     gain = g1 / conductance
-    # charge for the gate node comes through the common-gate device from the input
-    c_gate = m2["cgg"] + m3["cgg"] + m1["cdd"] + load["cdd"]
-    c_input = m2["cdd"] + m1["css"]
-    return {"g1": g1, "ga": conductance, "gain": gain, "gm_shunt": m2["gm"], "gds_shunt": m2["gds"],
-            "gm_copy": m3["gm"], "gds_load": load["gds"], "c_gate": c_gate, "c_input": c_input}
+    # charge for node A comes through the common-gate device from the input
+    c_node = drain_cap(m1) + drain_cap(load)
+    c_input = drain_cap(m2) + source_cap(m1) + sum(gate_cap(device[name]) for name in sensed)
+    terms = {"g1": g1, "ga": conductance, "gain": gain, "gm_shunt": m2["gm"], "gds_shunt": m2["gds"],
+             "gds1": m1["gds"], "gm_copy": m3["gm"], "gds_load": load["gds"], "c_input": c_input,
+             "r_comp": None, "c_comp": None}
+    if compensation:
+        terms.update(r_comp=point["resistor"][compensation[0]], c_comp=gate_cap(device[compensation[1]]))
+    if shift:
+        mf, sink = device[shift[0]], device[shift[1]]
+        g_f = mf["gm"] + mf["gmb"] + mf["gds"] + sink["gds"]
+        # node A sees the follower's gate-drain and gate-bulk part, and the gate-source part less the
+        # share that the source follows
+        c_follower = gate_cap(mf) - (mf["cgs"] + mf["cgsol"]) * mf["gm"] / g_f
+        terms.update(c_gate=c_node + c_follower, gm_f=mf["gm"], g_f=g_f,
+                     c_shift=gate_cap(m2) + gate_cap(m3) + drain_cap(sink) + mf["cjs"])
+    else:
+        terms.update(c_gate=c_node + gate_cap(m2) + gate_cap(m3), gm_f=None)
+    return terms
+
+
+def shift_gain(terms, s):
+    """follower gain from node A to the shunt gates, 1 without a level shift"""
+    if terms["gm_f"] is None:
+        return 1.0
+    return terms["gm_f"] / (terms["g_f"] + s * terms["c_shift"])
 
 
 def follower_response(terms, frequency):
     """copy current over input current at one frequency"""
     s = 2j * math.pi * frequency
-    per_gate = (terms["gm_shunt"] + terms["gds_load"] + s * terms["c_gate"]
-                + (terms["gds_shunt"] + s * terms["c_input"]) * (terms["ga"] + s * terms["c_gate"]) / terms["g1"])
-    return terms["gm_copy"] / per_gate
+    shift = shift_gain(terms, s)
+    node = terms["gds_load"] + s * terms["c_gate"]
+    if terms["r_comp"] is not None and frequency > 0:
+        node += 1 / (terms["r_comp"] + 1 / (s * terms["c_comp"]))
+    per_node = (terms["gm_shunt"] * shift + node
+                + (terms["gds_shunt"] + s * terms["c_input"]) * (terms["gds1"] + node) / terms["g1"])
+    return terms["gm_copy"] * shift / per_node
 
 
 def mirror(point):
     """pmos output mirror, diode through its cascode at x"""
     device = point["device"]
     m7, m8 = device["m7"], device["m8"]
-    c_x = m7["cgg"] + m8["cgg"] + device["m7c"]["cdd"] + device["m9"]["cdd"]
+    c_x = gate_cap(m7) + gate_cap(m8) + drain_cap(device["m7c"]) + drain_cap(device["m9"])
     return {"gm7": m7["gm"], "gm8": m8["gm"], "c_x": c_x}
 
 
@@ -172,12 +259,22 @@ def mirror_response(terms, frequency):
     return (terms["gm8"] / terms["gm7"]) / (1 + s * terms["c_x"] / terms["gm7"])
 
 
+def scan(low=1e5, high=1e11, per_decade=100):
+    count = int(round(math.log10(high / low) * per_decade))
+    return [low * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
 def bandwidth(response, low=1e5, high=1e11):
-    """-3 dB frequency of |response| relative to its value at low, by bisection on a log scale"""
+    """first falling -3 dB frequency of |response| relative to its value at low: a log scan, then bisection"""
     edge = abs(response(low)) / math.sqrt(2)
-    if abs(response(high)) >= edge:
+    points = scan(low, high)
+    for before, after in zip(points, points[1:]):
+        if abs(response(after)) < edge:
+            break
+    else:
         raise HandcalcError("no -3 dB crossing below 100 GHz")
-    for _ in range(200):
+    low, high = before, after
+    for _ in range(60):
         middle = math.sqrt(low * high)
         if abs(response(middle)) > edge:
             low = middle
@@ -186,20 +283,35 @@ def bandwidth(response, low=1e5, high=1e11):
     return math.sqrt(low * high)
 
 
-def window(point, side, common_gate, shunt):
-    """node B must sit between Vdsat of the shunt device and its VGS less Vdsat of the common-gate device"""
-    m1, m2 = point["device"][common_gate], point["device"][shunt]
+def peaking(response, low=1e5, high=1e11):
+    """largest |response| over its value at low, in dB"""
+    level = abs(response(low))
+    return 20 * math.log10(max(abs(response(f)) for f in scan(low, high)) / level)
+
+
+def window(point, side, common_gate, shunt, source, shift=None):
+    """node B must sit between Vdsat of the shunt device and node A less Vdsat of the common-gate device,
+    where node A is VGS of the shunt device, plus VGS of the follower with a level shift; node A itself
+    must stay Vdsat of its PMOS source under vdd"""
+    device = point["device"]
+    m1, m2, load = device[common_gate], device[shunt], device[source]
+    node_a = m2["vgs"] + (device[shift[0]]["vgs"] if shift else 0.0)
     return {
-        f"window_{side}": m2["vgs"] - m1["vdss"] - m2["vdss"],
+        f"window_{side}": node_a - m1["vdss"] - m2["vdss"],
         f"margin_low_{side}": m2["vds"] - m2["vdss"],
         f"margin_high_{side}": m1["vds"] - m1["vdss"],
+        f"margin_source_{side}": abs(load["vds"]) - abs(load["vdss"]),
     }
 
 
 def estimate(point):
     """alpha and bandwidth of both paths"""
-    p = follower(point, "m2p", "m3p", "m1p", "mpp")
-    n = follower(point, "m5n", "m4n", "m1n", "mpn")
+    shift = SHIFT if shifted(point["device"]) else {"p": None, "n": None}
+    compensated = all(name in point.get("resistor", {}) or name in point["device"]
+                      for pair in COMPENSATION.values() for name in pair)
+    comp = COMPENSATION if compensated else {"p": None, "n": None}
+    p = follower(point, "m2p", "m3p", "m1p", "mpp", shift["p"], sensed=("mba",), compensation=comp["p"])
+    n = follower(point, "m5n", "m4n", "m1n", "mpn", shift["n"], compensation=comp["n"])
     out = mirror(point)
 
     def path_p(frequency):
@@ -220,18 +332,24 @@ def estimate(point):
         "alpha_n": alpha_n,
         "bw_p_mhz": bandwidth(path_p) / 1e6,
         "bw_n_mhz": bandwidth(path_n) / 1e6,
+        "peak_p_db": peaking(path_p),
+        "peak_n_db": peaking(path_n),
         "fvf_gain_p": p["gain"],
         "fvf_gain_n": n["gain"],
-        "r_in_p": 1 / (p["gm_shunt"] * p["gain"]),
-        "r_in_n": 1 / (n["gm_shunt"] * n["gain"]),
+        "shift_gain_p": shift_gain(p, 0),
+        "shift_gain_n": shift_gain(n, 0),
+        "r_in_p": 1 / (p["gm_shunt"] * shift_gain(p, 0) * p["gain"]),
+        "r_in_n": 1 / (n["gm_shunt"] * shift_gain(n, 0) * n["gain"]),
         "booster_gain": booster_gain,
         "z_d3": z_d3,
         "m3_drain_error": device["m3p"]["gds"] * z_d3,
-        "pole_ap_mhz": p["gm_shunt"] / (2 * math.pi * p["c_gate"]) / 1e6,
-        "pole_an_mhz": n["gm_shunt"] / (2 * math.pi * n["c_gate"]) / 1e6,
+        "pole_ap_mhz": p["gm_shunt"] * shift_gain(p, 0) / (2 * math.pi * p["c_gate"]) / 1e6,
+        "pole_an_mhz": n["gm_shunt"] * shift_gain(n, 0) / (2 * math.pi * n["c_gate"]) / 1e6,
+        **({"pole_gp_mhz": p["g_f"] / (2 * math.pi * p["c_shift"]) / 1e6,
+            "pole_gn_mhz": n["g_f"] / (2 * math.pi * n["c_shift"]) / 1e6} if p["gm_f"] else {}),
         "pole_x_mhz": out["gm7"] / (2 * math.pi * out["c_x"]) / 1e6,
-        **window(point, "p", "m1p", "m2p"),
-        **window(point, "n", "m1n", "m5n"),
+        **window(point, "p", "m1p", "m2p", "mpp", shift["p"]),
+        **window(point, "n", "m1n", "m5n", "mpn", shift["n"]),
         "idd_ua": point["idd"] * 1e6,
     }
 
@@ -355,13 +473,14 @@ def disagreements(estimates, bench):
 
 
 def report(point, figures):
-    lines = ["device    ids/uA  vgs/V  vds/V vdsat/V  gm/uS  gds/uS  gm/id  cgg/fF  cdd/fF"]
+    # capacitances with overlap and junction parts
+    lines = ["device    ids/uA  vgs/V  vds/V vdsat/V  gm/uS  gds/uS  gm/id   cg/fF   cd/fF"]
     for name, values in point["device"].items():
         ids = abs(values["ids"])
         ratio = values["gm"] / ids if ids > 0 else float("nan")
         lines.append(f"{name:<8}{ids * 1e6:8.2f}{abs(values['vgs']):7.3f}{abs(values['vds']):7.3f}"
                      f"{abs(values['vdss']):8.3f}{values['gm'] * 1e6:7.1f}{values['gds'] * 1e6:8.2f}{ratio:7.1f}"
-                     f"{values['cgg'] * 1e15:8.1f}{abs(values['cdd']) * 1e15:8.1f}")
+                     f"{gate_cap(values) * 1e15:8.1f}{drain_cap(values) * 1e15:8.1f}")
     lines.append("")
     lines.append("  ".join(f"{node}={value:.3f}" for node, value in point["v"].items()))
     lines.append("")
@@ -374,12 +493,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--bias", type=float, default=1.0, help="bench currents over their typical value")
     parser.add_argument("--netlist", help="cell netlist (default build/netlist/cdu.spice)")
     parser.add_argument("--sizes", help="sizes file (default sizes.toml)")
     parser.add_argument("--run-dir", default=str(ROOT / "build" / "handcalc"))
     args = parser.parse_args(argv)
     try:
-        point = operating_point(args.run_dir, args.corner, args.vdd, args.temp, args.netlist, args.sizes)
+        point = operating_point(args.run_dir, args.corner, args.vdd, args.temp, args.netlist, args.sizes,
+                                args.bias)
         print(report(point, estimate(point)))
     except HandcalcError as error:
         print(f"handcalc: {error}", file=sys.stderr)

@@ -6,21 +6,40 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(root, 'layout'))
 import lib
 
-# rows from the bottom of each guard ring; devices in one group are interdigitated
+# rows from the bottom of each guard ring; devices in one group are interdigitated. the p and n sides
+# keep rows of their own, so that their node A and gate tracks do not run side by side
 PLAN = {
     'nmos': [
-        [['m2p', 'm3p'], ['m5n', 'm4n']],
-        [['m1p'], ['m1n']],
+        [['m2p', 'm3p']],
+        [['m1p'], ['mfp'], ['msp'], ['mcp']],
+        [['m5n', 'm4n']],
+        [['m1n'], ['mfn'], ['msn'], ['mcn']],
         [['m9'], ['mbl', 'mbo', 'mvs']],
     ],
     'pmos': [
-        [['mpr', 'mpp', 'mpn', 'mpt']],
+        [['mpr', 'mpp', 'mpt']],
+        [['mpn']],
         [['m7', 'm8'], ['m7c', 'm8c']],
         [['mba', 'mbb'], ['mvc']],
     ],
 }
 MIN_LENGTH = 0.13
 FIELDS = {'name': str, 'kind': str, 'd': str, 'g': str, 's': str, 'b': str, 'w': float, 'l': float, 'ng': int}
+RESISTOR_FIELDS = {'name': str, 'kind': str, 'p': str, 'm': str, 'b': str, 'w': float, 'l': float}
+
+
+def checked(entry, fields, path):
+    item = {}
+    for key, kind in fields.items():
+        if key not in entry:
+            raise ValueError(f'{path}: device {entry.get("name")!r} has no {key}')
+        value = entry[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise ValueError(f'{path}: device {entry.get("name")!r} has {key} = {value!r}')
+        item[key] = value
+    return item
 
 
 def read_sizes(path):
@@ -31,16 +50,7 @@ def read_sizes(path):
         raise ValueError(f'{path}: [cdu] ports must be a list of net names')
     devices = {}
     for entry in cell['device']:
-        device = {}
-        for key, kind in FIELDS.items():
-            if key not in entry:
-                raise ValueError(f'{path}: device {entry.get("name")!r} has no {key}')
-            value = entry[key]
-            if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                value = float(value)
-            if not isinstance(value, kind) or isinstance(value, bool):
-                raise ValueError(f'{path}: device {entry.get("name")!r} has {key} = {value!r}')
-            device[key] = value
+        device = checked(entry, FIELDS, path)
         if device['ng'] < 1 or device['w'] <= 0 or device['l'] <= 0:
             raise ValueError(f'{path}: device {device["name"]} has a size out of range')
         if device['l'] < MIN_LENGTH - 1e-9 or abs(device['l'] - round(device['l'], 2)) > 1e-9:
@@ -49,22 +59,30 @@ def read_sizes(path):
         if device['name'] in devices:
             raise ValueError(f'{path}: device {device["name"]} is listed twice')
         devices[device['name']] = device
-    return ports, devices
+    parts = []
+    for entry in cell.get('resistor', []):
+        part = checked(entry, RESISTOR_FIELDS, path)
+        if part['w'] <= 0 or part['l'] <= 0:
+            raise ValueError(f'{path}: resistor {part["name"]} has a size out of range')
+        if part['name'] in devices or part['name'] in (other['name'] for other in parts):
+            raise ValueError(f'{path}: device {part["name"]} is listed twice')
+        parts.append(part)
+    return ports, devices, parts
 
 
 def main():
     sizes_path = globals().get('sizes') or os.path.join(root, 'sizes.toml')
     output = globals().get('output') or os.path.join(root, 'build', 'gds', 'cdu.gds')
-    ports, devices = read_sizes(sizes_path)
+    ports, devices, parts = read_sizes(sizes_path)
 
     layout = lib.new_layout()
     top = layout.create_cell('cdu')
-    lib.build(top, devices, PLAN, ports)
+    lib.build(top, devices, PLAN, ports, parts)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
     box = top.dbbox()
-    print(f'cdu: {len(devices)} devices, {box.width():.2f} x {box.height():.2f} um, written to {output}')
+    print(f'cdu: {len(devices)} transistors, {len(parts)} resistors, {box.width():.2f} x {box.height():.2f} um, written to {output}')
 
 
 main()

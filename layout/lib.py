@@ -18,7 +18,7 @@ SEGMENT_GAP = 0.40
 ROW_GAP = 0.30
 RING_SPACE = 0.60
 COLUMN = 0.30
-COLUMN_PITCH = 0.70
+COLUMN_PITCH = 1.00
 
 
 def snap(value, grid=GRID):
@@ -285,11 +285,31 @@ class Ring:
         self.outer = inner.enlarged(width, width)
 
 
+# contact array of the tap pcells: size, space and enclosure by the diffusion
+CONT, CONT_SPACE, CONT_OVER = 0.16, 0.18, 0.07
+
+
+def end_margin(length):
+    """distance from the end of a tap piece to its first contact, as the pcell centres its array"""
+    count = int((length - 2 * CONT_OVER + CONT_SPACE + 1e-6) // (CONT + CONT_SPACE))
+    used = count * (CONT + CONT_SPACE) - CONT_SPACE + 2 * CONT_OVER
+    return CONT_OVER + snap((length - used) / 2)
+
+
+def clear_length(length, width):
+    """the least length from length up whose end contacts keep their space to the abutting piece's"""
+    while end_margin(length) + end_margin(width) < CONT_SPACE - 1e-6:
+        length = snap(length + 0.01, 0.01)
+    return length
+
+
 def ring(cell, kind, net, box, width):
     """ptap1 or ntap1 pieces around box, abutting at the corners"""
     layout = cell.layout()
     inner = pya.DBox(snap(box.left - RING_SPACE, 0.01), snap(box.bottom - RING_SPACE, 0.01),
                      snap(box.right + RING_SPACE, 0.01), snap(box.top + RING_SPACE, 0.01))
+    # the side pieces run between the top and bottom pieces, whose contacts lie close to their edges
+    inner.top = inner.bottom + clear_length(inner.height(), width)
     result = Ring(net, inner, width)
     outer = result.outer
     name = 'ptap1' if kind == 'nmos' else 'ntap1'
@@ -325,6 +345,41 @@ def rail_taps(cell, ring, tracks):
         via(cell, x, box.center().y, 'Metal1', 'Metal2')
 
 
+# poly resistors
+
+RESISTOR_PITCH = 2.6
+TERMINAL_DROP = 0.9
+
+
+def resistors(cell, parts, x, y):
+    """rppd strips lying along x, one under the other from y downwards; each terminal gets a Metal2 track,
+    the right one at the strip and the left one below it, so that both can run right to the columns"""
+    layout = cell.layout()
+    tracks = {}
+    for k, part in enumerate(parts):
+        if part['kind'] != 'rppd':
+            raise ValueError(f"{part['name']}: kind {part['kind']!r} is not drawn")
+        master = pcell(layout, 'rppd', {'w': microns(part['w']), 'l': microns(part['l']), 'b': '0'})
+        metal1 = layout.layer(*LAYERS['Metal1'])
+        ends = sorted((shape.dbbox() for shape in master.shapes(metal1).each()), key=lambda box: box.bottom)
+        if len(ends) != 2:
+            raise RuntimeError(f"rppd pcell has {len(ends)} Metal1 terminals, expected 2")
+        centre = snap(y - k * RESISTOR_PITCH)
+        # rotated by 270 degrees: the pcell's bottom terminal comes to the left
+        trans = pya.DCplxTrans(1, 270, False, snap(x - ends[0].center().y), snap(centre + ends[0].center().x))
+        cell.insert(pya.DCellInstArray(master.cell_index(), trans))
+        left, right = (box.transformed(trans) for box in ends)
+        for box, net, drop in ((right, part['m'], 0.0), (left, part['p'], TERMINAL_DROP)):
+            cx, ty = snap(box.center().x), snap(centre - drop)
+            if drop:
+                rect(cell, 'Metal1', cx - STUB / 2, ty, cx + STUB / 2, centre)
+            via(cell, cx, ty, 'Metal1', 'Metal2')
+            track = rect(cell, 'Metal2', cx - 0.2, ty - TRACK / 2, cx + 0.2, ty + TRACK / 2)
+            tracks.setdefault(net, []).append(track)
+    bottom = snap(y - (len(parts) - 1) * RESISTOR_PITCH - TERMINAL_DROP - 0.5)
+    return tracks, bottom
+
+
 # blocks and the routing channel
 
 def stack(cell, kind, rows, x, y):
@@ -342,22 +397,24 @@ def stack(cell, kind, rows, x, y):
     return content, tracks
 
 
-def columns(cell, tracks, ports, supplies, x, bottom, top):
-    """one vertical Metal3 column per net that joins several tracks or is a port; ports get a pin at the top"""
-    nets = [net for net, boxes in tracks.items() if net not in supplies and (len(boxes) > 1 or net in ports)]
+def columns(cell, tracks, ports, supplies, x, bottom, top, foreign=()):
+    """one vertical Metal3 column per net that joins several tracks or is a port; ports get a pin at the top.
+    a supply gets a column only where it has tracks inside the other kind's ring, and no pin there"""
+    nets = [net for net, boxes in tracks.items()
+            if (net not in supplies and (len(boxes) > 1 or net in ports)) or net in foreign]
     nets.sort(key=lambda net: (net not in ports, ports.index(net) if net in ports else 0))
     pins = {}
     for k, net in enumerate(nets):
         cx = snap(x + k * COLUMN_PITCH)
         ys = [box.center().y for box in tracks[net]]
         low, high = min(ys), max(ys)
-        if net in ports:
+        if net in ports and net not in supplies:
             high = top
         rect(cell, 'Metal3', cx - COLUMN / 2, low - 0.15, cx + COLUMN / 2, high)
         for box in tracks[net]:
             rect(cell, 'Metal2', box.right - 0.1, box.bottom, cx + 0.15, box.top)
             via(cell, cx, box.center().y, 'Metal2', 'Metal3')
-        if net in ports:
+        if net in ports and net not in supplies:
             pins[net] = pin(cell, 'Metal3', net, cx - COLUMN / 2, top - 0.6, cx + COLUMN / 2, top)
     missing = [net for net in ports if net not in supplies and net not in nets]
     if missing:
@@ -365,8 +422,9 @@ def columns(cell, tracks, ports, supplies, x, bottom, top):
     return nets, pins
 
 
-def build(cell, devices, plan, ports):
-    """devices: {name: sizes}; plan: {'nmos': [[group, ...], ...], 'pmos': ...}, rows from the bottom"""
+def build(cell, devices, plan, ports, parts=()):
+    """devices: {name: sizes}; plan: {'nmos': [[group, ...], ...], 'pmos': ...}, rows from the bottom;
+    parts: poly resistors, drawn under the nmos ring"""
     bodies = {}
     for device in devices.values():
         if device['kind'] not in ('nmos', 'pmos'):
@@ -384,7 +442,7 @@ def build(cell, devices, plan, ports):
     for name in extra:
         plan.setdefault(devices[name]['kind'], []).append([[name]])
 
-    tracks, rings = {}, {}
+    tracks, rings, foreign = {}, {}, set()
     y = 0.0
     for kind in ('nmos', 'pmos'):
         rows = []
@@ -404,11 +462,18 @@ def build(cell, devices, plan, ports):
         rail_taps(cell, rings[kind], found)
         for net, boxes in found.items():
             tracks.setdefault(net, []).extend(boxes)
+            if net in rails.values() and net != rails[kind]:
+                foreign.add(net)
         y = rings[kind].outer.top + 1.2
+
+    if parts:
+        found, _ = resistors(cell, parts, (rings['nmos'].outer.left if 'nmos' in rings else 0.0) + 1.0, -2.0)
+        for net, boxes in found.items():
+            tracks.setdefault(net, []).extend(boxes)
 
     right = max(r.outer.right for r in rings.values()) + 0.9
     top = max(r.outer.top for r in rings.values()) + 0.8
-    nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top)
+    nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top, foreign)
 
     for kind, r in rings.items():
         side = r.outer.bottom + r.width / 2 if kind == 'nmos' else r.outer.top - r.width / 2

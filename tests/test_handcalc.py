@@ -49,10 +49,32 @@ def test_swapped_or_doubled_estimates_are_caught(bench):
 
 def test_operating_point_is_sane(point):
     device = point["device"]
-    assert point["idd"] * 1e6 == pytest.approx(175, rel=0.1)
+    assert point["idd"] * 1e6 == pytest.approx(192, rel=0.1)
     assert device["m2p"]["ids"] == pytest.approx(device["m3p"]["ids"], rel=0.01)
     assert point["v"]["z"] == pytest.approx(point["v"]["n"], abs=2e-3)
     assert point["v"]["d3"] == pytest.approx(point["v"]["p"], abs=5e-3)
+
+
+# the window edges from device quantities against the node voltages of the same run
+@pytest.mark.parametrize("side, shunt, shifter", [("p", "m2p", "mfp"), ("n", "m5n", "mfn")])
+def test_window_agrees_with_node_voltages(point, side, shunt, shifter):
+    device, node = point["device"], point["v"]
+    figures = handcalc.estimate(point)
+    assert node[f"a{side}"] == pytest.approx(device[shunt]["vgs"] + device[shifter]["vgs"], abs=1e-3)
+    assert node[f"g{side}"] == pytest.approx(device[shunt]["vgs"], abs=1e-3)
+    assert figures[f"margin_low_{side}"] == pytest.approx(node[side] - device[shunt]["vdss"], abs=1e-3)
+    assert figures[f"window_{side}"] == pytest.approx(
+        figures[f"margin_low_{side}"] + figures[f"margin_high_{side}"], abs=1e-3)
+    assert figures[f"margin_source_{side}"] == pytest.approx(
+        1.2 - node[f"a{side}"] - abs(device["mpp" if side == "p" else "mpn"]["vdss"]), abs=1e-3)
+
+
+def test_bias_scales_the_operating_point(point, tmp_path):
+    high = handcalc.operating_point(tmp_path, bias=1.5)
+    for name in ("mpr", "m2p", "m5n", "mfp", "msn"):
+        assert high["device"][name]["ids"] == pytest.approx(1.5 * point["device"][name]["ids"], rel=0.03), name
+    with pytest.raises(HandcalcError, match="must be above zero"):
+        handcalc.operating_point(tmp_path, bias=0)
 
 
 # tolerances: a case just inside and just past each, on both sides
@@ -153,3 +175,16 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(HandcalcError, match="spiceinit is missing"):
         handcalc.ngspice(tmp_path / "run", "op", "* empty\n.end\n", "the operating point")
+
+
+# the typical rppd resistance of the hand calculation against the kit's model in ngspice
+def test_resistance_agrees_with_the_model(tmp_path):
+    part = {"name": "rcp", "kind": "rppd", "w": 0.5, "l": 11.5}
+    deck = "\n".join([
+        "* rppd resistance", "Xr a 0 0 rppd w=0.5u l=11.5u m=1 b=0", "Va a 0 0.1", ".lib cornerRES.lib res_typ",
+        ".control", "set num_threads=1", "op", "let r_ohm = -0.1/i(va)", "print r_ohm", ".endc", ".end", ""])
+    log = handcalc.ngspice(tmp_path, "rppd", deck, "the resistor run")
+    simulated = float(next(line.split("=")[1] for line in log.split("\n") if line.startswith("r_ohm")))
+    assert handcalc.resistance(part) == pytest.approx(simulated, rel=0.01)
+    with pytest.raises(HandcalcError, match="is not an rppd"):
+        handcalc.resistance(dict(part, kind="rhigh"))

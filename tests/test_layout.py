@@ -106,12 +106,17 @@ def mos(name, kind="nmos", w=1.0, ng=2, l=0.13, d="z", g="a"):
     return {"name": name, "kind": kind, "d": d, "g": g, "s": rail, "b": rail, "w": w, "l": l, "ng": ng}
 
 
-def write_sizes(path, ports, devices):
+def write_sizes(path, ports, devices, parts=()):
     lines = ["[cdu]", f"ports = {json.dumps(ports)}"]
-    for device in devices:
-        lines += ["", "[[cdu.device]]", *(f"{key} = {json.dumps(value)}" for key, value in device.items())]
+    for table, items in (("device", devices), ("resistor", parts)):
+        for item in items:
+            lines += ["", f"[[cdu.{table}]]", *(f"{key} = {json.dumps(value)}" for key, value in item.items())]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def rppd(name, p="a", m="z", l=11.5):
+    return {"name": name, "kind": "rppd", "p": p, "m": m, "b": "vss", "w": 0.5, "l": l}
 
 
 def test_sizes_toml_builds(tmp_path):
@@ -172,10 +177,10 @@ def test_longest_row_sets_the_ring(tmp_path, fingers):
     built(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], devices), ["vss", "a", "z"])
 
 
-# m2p and m5n share the floor plan's first nmos row
+# m1p and mfp share a row of the floor plan, in groups of their own
 @pytest.mark.parametrize("widths", [(0.5, 2.0), (2.0, 0.5)])
 def test_widest_finger_sets_the_row(tmp_path, widths):
-    devices = [mos("m2p", w=2 * widths[0]), mos("m5n", w=2 * widths[1], d="y", g="b")]
+    devices = [mos("m1p", w=2 * widths[0]), mos("mfp", w=2 * widths[1], d="y", g="b")]
     ports = ["vss", "a", "b", "y", "z"]
     found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, devices), ports)
     bottoms = {round(item["active"][1], 3) for item in found["instances"] if item["cell"] == "nmos"}
@@ -187,3 +192,59 @@ def test_widest_ring_sets_the_columns(tmp_path, fingers):
     devices = [mos("mn", ng=fingers[0], w=fingers[0] * 1.0), mos("mp", "pmos", ng=fingers[1], w=fingers[1] * 1.0)]
     ports = ["vdd", "vss", "a", "z"]
     built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, devices), ports)
+
+
+# poly resistors lie under the nmos ring, outside it, with a column for each terminal net
+def test_resistor_builds(tmp_path):
+    ports = ["vss", "a", "z"]
+    found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, [mos("mz")], [rppd("ra")]), ports)
+    resistors = [item for item in found["instances"] if item["cell"] == "rppd"]
+    taps = [item["active"] for item in found["instances"] if item["cell"] == "ptap1"]
+    assert len(resistors) == 1
+    assert resistors[0]["box"][3] < min(tap[1] for tap in taps)
+
+
+@pytest.mark.parametrize("field", ["b", "m"])
+def test_resistor_missing_field_fails(tmp_path, field):
+    part = rppd("ra")
+    del part[field]
+    failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz")], [part]), f"has no {field}")
+
+
+def test_resistor_of_unknown_kind_fails(tmp_path):
+    part = dict(rppd("ra"), kind="rpoly")
+    failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz")], [part]), "is not drawn")
+
+
+# the tap pieces abut, so the contacts at the end of a side piece must keep the contact space from the
+# contacts along the edge of the top piece; side lengths are stretched where they would not
+TAP_CHECK = """
+import sys
+sys.path.insert(0, layout_dir)
+import lib
+for length in (2.30, 2.31, 2.33, 2.34, 2.36, 2.37):
+    print(length, lib.end_margin(length), lib.clear_length(length, 1.0))
+"""
+
+
+def test_tap_pieces_keep_the_contact_space(tmp_path):
+    script = tmp_path / "taps.py"
+    script.write_text(TAP_CHECK)
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"layout_dir={ROOT / 'layout'}"],
+                          capture_output=True, text=True, env=environment(tmp_path), cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    rows = [[float(word) for word in line.split()] for line in done.stdout.split("\n") if line.strip()]
+    assert len(rows) == 6
+    for length, margin, clear in rows:
+        # array of n contacts of 0.16 um at 0.34 um pitch, centred, 0.07 um from the diffusion edge
+        count = int((length - 0.14 + 0.18 + 1e-6) // 0.34)
+        assert margin == pytest.approx(0.07 + round((length - (count * 0.34 - 0.18 + 0.14)) / 2 / 0.005) * 0.005,
+                                       abs=1e-6)
+        assert clear >= length - 1e-9
+        # a 1 um wide top piece has its contacts 0.08 um from its edge
+        if margin + 0.08 >= 0.18 - 1e-9:
+            assert clear == pytest.approx(length)
+        else:
+            assert clear > length
+    assert any(clear > length for length, _, clear in rows)
+    assert any(clear == pytest.approx(length) for length, _, clear in rows)

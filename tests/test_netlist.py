@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -12,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech"
-FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz", "idd_ua")
+FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db",
+           "idd_ua")
 
 # an ideal cdu: Iz = Ip - 0.9 In through one pole at 100 MHz, and 100 uA from vdd besides the reference
 IDEAL_CDU = """\
@@ -46,9 +48,10 @@ def dump(section):
         return repr(item)
 
     lines = ["[cdu]"]
-    lines += [f"{key} = {value(item)}" for key, item in section.items() if key != "device"]
-    for device in section.get("device", []):
-        lines += ["", "[[cdu.device]]", *(f"{key} = {value(item)}" for key, item in device.items())]
+    lines += [f"{key} = {value(item)}" for key, item in section.items() if key not in ("device", "resistor")]
+    for table in ("device", "resistor"):
+        for device in section.get(table, []):
+            lines += ["", f"[[cdu.{table}]]", *(f"{key} = {value(item)}" for key, item in device.items())]
     return "\n".join(lines) + "\n"
 
 
@@ -106,6 +109,13 @@ def test_cell_netlist_holds_every_device(generated):
     section = cdu()
     assert re.search(rf"(?m)^\.subckt cdu {' '.join(section['ports'])}$", text)
 
+    # poly resistors: terminals, body net and size
+    for part in section["resistor"]:
+        line = re.search(rf"(?m)^X{part['name']} (\S+) (\S+) (\S+) rppd w=(\S+) l=(\S+) m=1 b=0$", text)
+        assert line, part["name"]
+        assert [line[1], line[2], line[3]] == [part["p"], part["m"], part["b"]]
+        assert (microns(line[4]), microns(line[5])) == pytest.approx((part["w"], part["l"]))
+
     found = devices(text)
     assert sorted(found) == sorted(device["name"] for device in section["device"])
     for device in section["device"]:
@@ -131,22 +141,59 @@ def test_bench_netlist(generated):
     nets = {"vss": "0"}
 
     assert re.search(rf"(?m)^xdut {' '.join(nets.get(port, port) for port in section['ports'])} cdu$", text)
-    # vb from a diode copy of m1p on vag, z held at the source of a replica flipped voltage follower
+    # vb from a diode copy of m1p on vag, z held at the source of a replica of the level-shifted fvf,
+    # whose follower has a supply of its own
     found = devices(text)
     for name, copy, nets in (("MR", "m1p", ["vb", "vb", "vag", "0"]), ("M1R", "m1p", ["ar", "vb", "br", "0"]),
-                             ("M2R", "m2p", ["br", "ar", "0", "0"])):
+                             ("M2R", "m2p", ["br", "gr", "0", "0"]), ("MFR", "mfp", ["vrep", "ar", "gr", "0"])):
         assert found[name]["nets"] == nets, name
         assert found[name]["model"] == f"sg13_lv_{size[copy]['kind']}"
         assert (found[name]["w"], found[name]["l"], found[name]["ng"]) == \
             (size[copy]["w"], size[copy]["l"], size[copy]["ng"]), name
 
-    for source in ("Ivb 0 vb", "Iar 0 ar"):
-        ratio = re.search(rf"(?m)^{source} \{{([\d.]+)\*ib1\}}$", text)
-        assert ratio and float(ratio[1]) == pytest.approx(size["mpp"]["w"] / size["mpr"]["w"]), source
-    for line in ("Vdd vdd 0 {vdd}", "Iref ib1 0 {ib1}", "Vag vag 0 {vag}", "Ez zh 0 br 0 1", "Vpz z zh 0",
-                 "Iinp 0 p dc 0 ac 1", "Iinn 0 n dc 0 ac 0", f".param vdd=1.2 vag={section['vag']:g} ib1={section['ib1_ua']:g}u"):
+    # every bench current follows bias; the follower's is the sink's share of half the booster tail
+    share = (size["msp"]["w"] / size["msp"]["l"]) / (size["mbl"]["w"] / size["mbl"]["l"]) \
+        * size["mpt"]["w"] / size["mpr"]["w"] / 2
+    for source, ratio in (("Ivb 0 vb", size["mpp"]["w"] / size["mpr"]["w"]),
+                          ("Iar 0 ar", size["mpp"]["w"] / size["mpr"]["w"]), ("Ifr gr 0", share)):
+        found_ratio = re.search(rf"(?m)^{source} \{{([\d.]+)\*bias\*ib1\}}$", text)
+        assert found_ratio and float(found_ratio[1]) == pytest.approx(ratio), source
+    for line in ("Vdd vdd 0 {vdd}", "Vrep vrep 0 {vdd}", "Iref ib1 0 {bias*ib1}", "Vag vag 0 {vag}",
+                 "Ez zh 0 br 0 1", "Vpz z zh 0", "Iinp 0 p dc 0 ac 1", "Iinn 0 n dc 0 ac 0",
+                 f".param vdd=1.2 vag={section['vag']:g} ib1={section['ib1_ua']:g}u bias=1"):
         assert line in text.split("\n"), line
     assert not re.search(r"(?i)num_threads", text)
+
+
+def test_bench_without_level_shift(tmp_path):
+    """a plain fvf: the replica shunt device takes its gate from node A and no follower is copied"""
+    section = cdu()
+    names = {"mfp", "mfn", "msp", "msn"}
+    section["device"] = [device for device in section["device"] if device["name"] not in names]
+    for device in section["device"]:
+        device["g"] = {"gp": "ap", "gn": "an"}.get(device["g"], device["g"])
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(dump(section))
+    for script in ("gen_cdu.py", "gen_bench.py"):
+        done = generate(script, sizes, tmp_path)
+        assert done.returncode == 0, done.stderr
+    text = netlist(tmp_path, "cdu_ac_tb")
+    found = devices(text)
+    assert found["M2R"]["nets"] == ["br", "ar", "0", "0"]
+    assert "MFR" not in found
+    assert not re.search(r"(?m)^(Vrep|Ifr) ", text)
+
+
+def test_bench_refuses_a_follower_on_other_nets(tmp_path):
+    section = cdu()
+    for device in section["device"]:
+        if device["name"] == "mfp":
+            device["g"] = "an"
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(dump(section))
+    done = generate("gen_bench.py", sizes, tmp_path)
+    assert done.returncode != 0
+    assert "mfp must follow" in done.stderr
 
 
 def garbled(section, case):
@@ -165,11 +212,18 @@ def garbled(section, case):
         del section["ports"]
     elif case == "loose port":
         section["ports"].append("spare")
+    elif case == "resistor without body":
+        del section["resistor"][0]["b"]
+    elif case == "unknown resistor kind":
+        section["resistor"][0]["kind"] = "rpoly"
+    elif case == "resistor named as a device":
+        section["resistor"][0]["name"] = devices[0]["name"]
     return section
 
 
 @pytest.mark.parametrize("case", ["missing ng", "unknown kind", "zero width", "fractional fingers", "repeated name",
-                                  "no ports", "loose port"])
+                                  "no ports", "loose port", "resistor without body", "unknown resistor kind",
+                                  "resistor named as a device"])
 def test_garbled_sizes_fail(tmp_path, case):
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(dump(garbled(cdu(), case)))
@@ -204,7 +258,8 @@ def simulate(folder, deck):
     assert done.returncode == 0, done.stdout[-2000:]
     figures = {}
     for line in done.stdout.split("\n"):
-        if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line):
+        # print lines, and meas lines with the point where they were taken
+        if match := re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*", line):
             figures[match[1]] = float(match[2])
     return figures, done.stdout
 
@@ -212,7 +267,7 @@ def simulate(folder, deck):
 def with_ideal_cell(bench, sweep=None):
     """The bench with the ideal cdu in front of its own copy, which ngspice then ignores."""
     if sweep:
-        bench = bench.replace("ac dec 20 1e3 1e11", sweep)
+        bench = bench.replace("ac dec 50 1e3 1e11", sweep)
     title, body = bench.split("\n", 1)
     return f"{title}\n{IDEAL_CDU}{body}"
 
@@ -225,11 +280,51 @@ def test_bench_measures_the_ideal_cell(generated):
     assert figures["track_err_n"] == pytest.approx(0.1, abs=1e-3)
     assert figures["bw_p_mhz"] == pytest.approx(100, rel=0.02)
     assert figures["bw_n_mhz"] == pytest.approx(100, rel=0.02)
+    assert figures["peak_p_db"] == pytest.approx(0, abs=0.01)
+    assert figures["peak_n_db"] == pytest.approx(0, abs=0.01)
     assert figures["idd_ua"] == pytest.approx(100 + cdu()["ib1_ua"], rel=1e-3)
 
 
+# a second-order cell: Iz/Ip and Iz/In through a series RLC driven from a buffer, with Q = sqrt(L/C)/R = 2 at
+# 100 MHz. Its peak over the DC value is Q / sqrt(1 - 1/(4 Q^2)) = 2.0656, or 6.30 dB
+RESONANT_CDU = """\
+.subckt cdu vdd vss ib1 vb p n z
+vsp p vss 0
+vsn n vss 0
+vref vdd ib1 0
+rload vdd vss 12k
+fp vss a vsp 1
+fn a vss vsn 0.9
+ra a vss 1k
+eb b vss a vss 1
+rs b c 250
+ls c d 795.77n
+cs d vss 3.1831p
+gz vss z d vss 1m
+.ends
+"""
+
+
+def test_bench_measures_peaking(generated):
+    title, body = netlist(generated, "cdu_ac_tb").split("\n", 1)
+    figures, _ = simulate(generated, f"{title}\n{RESONANT_CDU}{body}")
+    q = 2.0
+    peak = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+    assert figures["peak_p_db"] == pytest.approx(peak, abs=0.05)
+    assert figures["peak_n_db"] == pytest.approx(peak, abs=0.05)
+    assert figures["alpha_n"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_bias_scales_the_bench_currents(generated):
+    # signoff appends the row's parameters after the bench's own, and the last one holds
+    bench = netlist(generated, "cdu_ac_tb").replace(".control", ".param bias=1.5\n.control", 1)
+    figures, _ = simulate(generated, with_ideal_cell(bench))
+    assert figures["idd_ua"] == pytest.approx(100 + 1.5 * cdu()["ib1_ua"], rel=1e-3)
+    assert figures["alpha_n"] == pytest.approx(0.9, abs=1e-3)
+
+
 def test_bench_prints_no_bandwidth_without_a_crossing(generated):
-    figures, log = simulate(generated, with_ideal_cell(netlist(generated, "cdu_ac_tb"), "ac dec 20 1e3 5e7"))
+    figures, log = simulate(generated, with_ideal_cell(netlist(generated, "cdu_ac_tb"), "ac dec 50 1e3 5e7"))
     assert "bw_p_mhz" not in figures and "bw_n_mhz" not in figures
     assert re.search(r"(?m)^\s*meas ac f3db_p .*failed!", log)
     assert figures["alpha_p"] == pytest.approx(1, abs=1e-3)

@@ -18,7 +18,7 @@ let idd_ua = -i(vdd)*1e6
 print idd_ua
 
 * iz over ip
-ac dec 20 1e3 1e11
+ac dec 50 1e3 1e11
 let track = real(i(vpz))
 let level = mag(i(vpz))
 meas ac alpha_p find track at=1e5
@@ -26,6 +26,8 @@ meas ac level_p find level at=1e5
 let edge_p = level_p/sqrt(2)
 let track_err_p = abs(1-alpha_p)
 print track_err_p
+let gain_p = db(level/level_p)
+meas ac peak_p_db max gain_p from=1e5 to=1e11
 let f3db_p = 0
 meas ac f3db_p when level=$&edge_p fall=1 from=1e5
 if f3db_p > 0
@@ -36,7 +38,7 @@ end
 * iz over in, which enters with the opposite sign
 alter @iinp[acmag]=0
 alter @iinn[acmag]=1
-ac dec 20 1e3 1e11
+ac dec 50 1e3 1e11
 let track = -real(i(vpz))
 let level = mag(i(vpz))
 meas ac alpha_n find track at=1e5
@@ -44,6 +46,8 @@ meas ac level_n find level at=1e5
 let edge_n = level_n/sqrt(2)
 let track_err_n = abs(1-alpha_n)
 print track_err_n
+let gain_n = db(level/level_n)
+meas ac peak_n_db max gain_n from=1e5 to=1e11
 let f3db_n = 0
 meas ac f3db_n when level=$&edge_n fall=1 from=1e5
 if f3db_n > 0
@@ -93,6 +97,15 @@ def bench(cdu):
     gate = device(cdu, "m1p")
     if gate["kind"] != "nmos":
         raise SizesError("m1p must be an nmos for the vb replica")
+    shunt = device(cdu, "m2p")
+    follower = None
+    if shunt["g"] != gate["d"]:
+        # level shift: follower current is the sink's share of half the booster tail
+        follower = device(cdu, "mfp")
+        if (follower["g"], follower["s"]) != (gate["d"], shunt["g"]):
+            raise SizesError("mfp must follow the m1p drain onto the m2p gate")
+        sink, diode = device(cdu, "msp"), device(cdu, "mbl")
+        share = (sink["w"] / sink["l"]) / (diode["w"] / diode["l"]) * device(cdu, "mpt")["w"] / device(cdu, "mpr")["w"] / 2
 
     sheet = Sheet()
     sheet.text(NOTE, 0, -400, 0.5, "layer=4")
@@ -106,15 +119,20 @@ def bench(cdu):
 
     # supplies and bias
     two_terminal(sheet, "vsource.sym", "Vdd", "{vdd}", 0, 0, "vdd", "0")
-    two_terminal(sheet, "isource.sym", "Iref", "{ib1}", 150, 0, "ib1", "0")
+    two_terminal(sheet, "isource.sym", "Iref", "{bias*ib1}", 150, 0, "ib1", "0")
     two_terminal(sheet, "vsource.sym", "Vag", "{vag}", 300, 0, "vag", "0")
-    two_terminal(sheet, "isource.sym", "Ivb", f"{{{number(ratio)}*ib1}}", 450, 0, "0", "vb")
+    two_terminal(sheet, "isource.sym", "Ivb", f"{{{number(ratio)}*bias*ib1}}", 450, 0, "0", "vb")
 
     # vb replica of the common-gate device, and a replica sensor whose input node br is the analog ground
-    two_terminal(sheet, "isource.sym", "Iar", f"{{{number(ratio)}*ib1}}", 600, 300, "0", "ar")
+    two_terminal(sheet, "isource.sym", "Iar", f"{{{number(ratio)}*bias*ib1}}", 600, 300, "0", "ar")
     transistor(sheet, "MR", gate, 600, 0, {"d": "vb", "g": "vb", "s": "vag", "b": "0"})
     transistor(sheet, "M1R", gate, 750, 300, {"d": "ar", "g": "vb", "s": "br", "b": "0"})
-    transistor(sheet, "M2R", device(cdu, "m2p"), 750, 600, {"d": "br", "g": "ar", "s": "0", "b": "0"})
+    transistor(sheet, "M2R", shunt, 750, 600, {"d": "br", "g": "gr" if follower else "ar", "s": "0", "b": "0"})
+    if follower:
+        # replica follower on a supply of its own, so that idd stays the cell's
+        two_terminal(sheet, "vsource.sym", "Vrep", "{vdd}", 1150, 600, "vrep", "0")
+        transistor(sheet, "MFR", follower, 1300, 600, {"d": "vrep", "g": "ar", "s": "gr", "b": "0"})
+        two_terminal(sheet, "isource.sym", "Ifr", f"{{{number(share)}*bias*ib1}}", 1450, 600, "gr", "0")
 
     # z held at br through the probe
     x, y = 1300, 0
@@ -130,7 +148,8 @@ def bench(cdu):
     two_terminal(sheet, "isource.sym", "Iinn", "dc 0 ac 0", 150, 300, "0", "n")
 
     # parameters, models and analyses
-    setup = f".param vdd=1.2 vag={number(vag)} ib1={number(ib1)}u\n.lib cornerMOSlv.lib mos_tt\n"
+    # bias scales every bench current, as the constant-gm core moves Ib1 over the corners
+    setup = f".param vdd=1.2 vag={number(vag)} ib1={number(ib1)}u bias=1\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"
     sheet.lines.append(f"C {{code_shown.sym}} 0 900 0 0 {{name=SETUP only_toplevel=true value=\"{escape(setup)}\"}}")
     sheet.lines.append(f"C {{code_shown.sym}} 900 900 0 0 {{name=CONTROL only_toplevel=true value=\"{escape(CONTROL)}\"}}")
 

@@ -37,6 +37,7 @@ netlist() {
 
 ports=$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("sizes.toml", "rb"))["cdu"]["ports"]))')
 devices=$(python3 -c 'import tomllib; print(" ".join(d["name"] for d in tomllib.load(open("sizes.toml", "rb"))["cdu"]["device"]))')
+resistors=$(python3 -c 'import tomllib; print(" ".join(d["name"] for d in tomllib.load(open("sizes.toml", "rb"))["cdu"].get("resistor", [])))')
 
 # cell, as a top-level .subckt in port order
 netlist cdu "set top_is_subckt 1"
@@ -44,8 +45,12 @@ grep -q "^\.subckt cdu $ports\$" "$work/cdu.spice" || fail "cdu.spice has no '.s
 for name in $devices; do
     grep -q "^X$name .* sg13_lv_[np]mos w=.* l=.* ng=[0-9]* m=1\$" "$work/cdu.spice" || fail "cdu.spice has no device X$name"
 done
+for name in $resistors; do
+    grep -q "^X$name [^ ]* [^ ]* [^ ]* rppd w=.* l=.* m=1 b=0\$" "$work/cdu.spice" || fail "cdu.spice has no resistor X$name"
+done
 count=$(grep -c '^X' "$work/cdu.spice")
-[ "$count" -eq "$(echo $devices | wc -w)" ] || fail "cdu.spice has $count devices, sizes.toml $(echo $devices | wc -w)"
+expected=$(( $(echo $devices | wc -w) + $(echo $resistors | wc -w) ))
+[ "$count" -eq "$expected" ] || fail "cdu.spice has $count devices, sizes.toml $expected"
 
 # testbench
 netlist cdu_ac_tb ""

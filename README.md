@@ -18,11 +18,13 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 `.ci/run` does what CI does on a fresh machine: it installs the missing system packages, makes a virtual
 environment with pytest and this package, prints `signoff/pending` and calls `make test`.
 
-`python3 -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking
-and bandwidth (`--corner`, `--vdd` and `--temp` select another point); doc/cdu.md gives the figures.
+`python3 -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
+bandwidth and the FVF window (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
+bench current); doc/cdu.md gives the figures.
 
 `make crossings` runs the benches at corners outside the locked five (crossed process and passives, and 1.32 V
-at 125 C), and `make mc SAMPLES=300` runs the mismatch rows with more samples than CI does. Neither is part of CI.
+at 125 C), each at Ib1 of 0.6, 1 and 1.5 times typical (`CROSSING_BIAS`), and `make mc SAMPLES=300` runs the
+mismatch rows with more samples than CI does. Neither is part of CI.
 
 ## Sign-off
 
@@ -51,7 +53,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | cell | function | state |
 |---|---|---|
-| cdu | current differencing unit: two NMOS flipped voltage follower current sensors at p and n, output mirrors, a cascoded PMOS mirror to z | schematic, bench and layout; its six rows are met on the extracted layout (doc/cdu.md) |
+| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | schematic, bench and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout (doc/cdu.md) |
 | bias | constant-gm bias core with start-up, bias mirrors and the analog ground replica | not built |
 | ota | fully differential transconductor with common-mode feedback | not built |
 | cddita | the three cells above, with guard rings and pins | not built |

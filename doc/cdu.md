@@ -1,18 +1,29 @@
 # CDU
 
 The current differencing unit senses the currents entering p and n at a low impedance and delivers
-Iz = alpha_p Ip - alpha_n In at z. Each input is the source node B of a flipped voltage follower (FVF): M1
-is the common-gate device with its gate at vb, M2 (p side) or M5 (n side) is the shunt device whose gate is
-node A, and a PMOS source of 4 Ib1 feeds node A. An input current that enters B is taken by the shunt device,
-so its gate voltage carries the signal to the copies M3 and M4.
+Iz = alpha_p Ip - alpha_n In at z. Each input is the source node B of a level-shifted flipped voltage
+follower (FVF): M1 is the common-gate device with its gate at vb, a PMOS source of 4 Ib1 feeds node A at
+its drain, an NMOS follower (mfp, mfn) at Ib1 copies node A one VGS lower onto node G, and M2 (p side) or
+M5 (n side) is the shunt device whose gate is node G. An input current that enters B is taken by the shunt
+device, so node G carries the signal to the copies M3 and M4, which share that gate.
 
 M4 copies M5 straight into z. M3 copies M2 into node d3, which a regulated cascode holds at the voltage of
 p. The PMOS pair mba and mbb compares p with d3 and drives the gate of the cascode M9, which passes the M3
 current to the diode x of the cascoded PMOS mirror M7, M7c, M8 and M8c. The mirror returns the current to z
 with the sign of Ip, so the p path has two mirror poles and the n path one.
 
-The cell holds no ideal element. Until the bias cell exists the bench feeds Ib1 from a current source and
-makes vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.26 V, so node B sits near vag.
+The follower lifts node A by its VGS above the shunt gates, so that node B can sit above Vdsat(M2) with M1
+still saturated at every corner and at the bias currents of a constant-gm core (section FVF window). The
+followers' sinks msp and msn are copies of the booster load diode mbl. The level shift adds a third pole
+to the FVF loop (node G), so each node A carries a lead-lag network to ground, a poly resistor (rcp, rcn)
+in series with a gate capacitor (mcp, mcn), which holds the response within 2 dB of flat (section Loop
+compensation).
+
+The cell holds no ideal element. Until the bias cell exists the bench feeds Ib1 from a current source,
+scaled by the parameter bias (1 typical; the constant-gm core gives about 1.5 at ff_hot, 1.1 at ss_hot
+and 0.6 at ss_cold), and makes vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.26 V,
+so node B sits near vag. z is held at node B of a replica FVF (copies of M1, M2 and the follower, the
+follower on a supply of its own so that idd_ua stays the cell's).
 
 ## Ports
 
@@ -20,7 +31,7 @@ makes vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.26 
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground, NMOS bulk |
-| ib1 | input | bias current Ib1 = 8.75 uA into the diode mpr |
+| ib1 | input | bias current Ib1 = 8.75 uA typical into the diode mpr |
 | vb | input | gate bias of M1 (both sides), vag + VGS(M1) |
 | p | input | current input, alpha_p to z |
 | n | input | current input, -alpha_n to z |
@@ -29,169 +40,279 @@ makes vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.26 
 ## Devices
 
 Sizes are taken from sizes.toml, which the schematic generator and the layout script read. Widths are totals
-over ng fingers. The operating point is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C), on the
-schematic netlist with the bench bias.
+over ng fingers. The operating point is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C, bias 1),
+on the schematic netlist with the bench bias.
 
 | device | type | W/L (um) | ng | function | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
-| mpr | pmos | 8/2 | 2 | Ib1 diode | 8.75 | 8.2 |
-| mpp, mpn | pmos | 32/2 | 8 | 4 Ib1 into node A | 35.2 | 8.2 |
-| mpt | pmos | 16/2 | 4 | 2 Ib1, booster tail | 17.4 | 8.2 |
-| m1p, m1n | nmos | 48/1 | 12 | FVF common gate | 35.2 | 19.7 |
-| m2p, m5n | nmos | 6/1.5 | 4 | FVF shunt | 35.2 | 8.0 |
-| m3p, m4n | nmos | 6/1.5 | 4 | copies of the shunt devices | 35.2 | 8.0 |
+| mpr | pmos | 24/2 | 2 | Ib1 diode | 8.75 | 12.7 |
+| mpp, mpn | pmos | 96/2 | 8 | 4 Ib1 into node A | 35.2 | 12.7 |
+| mpt | pmos | 48/2 | 4 | 2 Ib1, booster tail | 17.5 | 12.7 |
+| m1p, m1n | nmos | 24/0.5 | 6 | FVF common gate | 35.2 | 19.1 |
+| m2p, m5n | nmos | 16/1.5 | 4 | FVF shunt | 35.2 | 12.1 |
+| m3p, m4n | nmos | 16/1.5 | 4 | copies of the shunt devices | 35.2 | 12.1 |
+| mfp, mfn | nmos | 32/0.5 | 8 | level shift, node A to node G | 8.4 | 28.3 |
+| msp, msn | nmos | 2/3 | 1 | follower sinks | 8.4 | 7.0 |
+| rcp, rcn | rppd | 0.5/11.5 | 1 | lead-lag resistor on node A, 5.98 kOhm | 0 | |
+| mcp, mcn | nmos | 4/4 | 1 | lead-lag capacitor, 190 fF gate | 0 | |
 | m9 | nmos | 32/0.3 | 8 | regulated cascode on d3 | 35.2 | 22.4 |
-| mba, mbb | pmos | 16/0.5 | 4 | booster pair, p against d3 | 8.7 | 17.1 |
-| mbl, mbo | nmos | 1/2 | 1 | booster load mirror | 8.7 | 6.0 |
-| mvs, mvc | nmos, pmos | 1/2, 1/1 | 1 | bias of the PMOS cascode gate vc | 8.4 | 6.1, 4.4 |
+| mba, mbb | pmos | 16/0.5 | 4 | booster pair, p against d3 | 8.7, 8.8 | 17.4, 16.9 |
+| mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.7, 8.8 | 7.0 |
+| mvs, mvc | nmos, pmos | 2/3, 1/1 | 1 | bias of the PMOS cascode gate vc | 8.5 | 7.0, 4.4 |
 | m7, m8 | pmos | 20/0.75 | 4 | output mirror | 35.2 | 9.8 |
 | m7c, m8c | pmos | 20/0.3 | 4 | output mirror cascodes | 35.2 | 13.4, 13.9 |
 
-The cell draws 175 uA from vdd at tt: Ib1 itself, 4 Ib1 in each sensor and in each side of the output
-mirror, 2 Ib1 in the booster and about Ib1 in the cascode bias.
+The cell draws 192 uA from vdd at tt, 22 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
+output mirror, 2 Ib1 in the booster, Ib1 in each follower and about Ib1 in the cascode bias. Every current
+follows Ib1, so the cell draws 289 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
 
 ## Sizing
 
 The mirror devices are sized for mismatch first. The gain error of a pair is the relative change of gm, which
 is k (gm/ID) sqrt(2) sigma(VT), where sigma(VT) = 3.9 mV um / sqrt(WL) for the kit's NMOS, 2.2 mV um /
 sqrt(WL) for its PMOS, and k = d ln gm / d ln ID lies between 0.5 in strong inversion and 1 in weak
-inversion (0.6 is taken at gm/ID = 8). With W/L = 6/1.5 and gm/ID = 8 this gives 0.88 % for M2 and M3 and
-for M4 and M5, and 0.47 % for M7 and M8 (20/0.75, gm/ID = 9.8). The p path then has 1.0 % and the n path
-0.88 %, so 3 sigma stays near 0.03 with room for the systematic error inside 0.04.
+inversion (0.75 is taken at gm/ID = 12). With W/L = 16/1.5 and gm/ID = 12.1 this gives 1.02 % for M2 and
+M3 and for M4 and M5, and 0.51 % for M7 and M8 (20/0.75, gm/ID = 9.8, k = 0.65). The p path then has
+1.14 % and the n path 1.02 %. M2 and M3 share node G, so the follower and its sink add no mismatch
+between them.
 
-The length of the shunt devices sets the bandwidth at the hot corners, where the threshold falls and node B
-moves below Vdsat(M2). L = 1.5 um keeps the sigma above and cuts the gate capacitance on node A by
-30 % against L = 2 um (cgg of 67 fF against 95 fF for each device, from `python3 -m hatchsize.handcalc` at tt
-on each size). The extracted bandwidth at ss_hot rose
-from 91 MHz (6/2) to 129 MHz (6/1.5) in `signoff run signoff/cddita.toml` on each size with the same layout
-script; the run of the 6/2 size was made before this change and is not kept.
+The shunt devices are wide (16/1.5 against 6/1.5 in the first CDU) so that their VGS, which with the
+follower's VGS sets node A, leaves the PMOS source of node A saturated at ss_cold with Ib1 at 1.5 times
+typical. The PMOS sources (mpr, mpp, mpn, mpt) are three times as wide as in the first CDU, at the same
+ratio and length, for a lower Vdsat under node A, and long (L = 2 um) for a high output resistance at node
+A, which sets the FVF loop gain. M1 is 24/0.5 um (gm/ID near 19), which keeps its Vdsat near the
+weak-inversion floor with a quarter of the source capacitance on node B of a 48/1 um device. The follower
+is wide and short (gm/ID 28) for a gain near 0.88 and a pole at node G near 125 MHz at tt. The booster load
+diodes and their copies (mbl, mbo, mvs, msp, msn) are 2/3 um, which lifts bl towards g9 and leaves d3 within
+3.6 mV of p at tt (`python3 -m hatchsize.handcalc` on this revision). The part each change plays is given
+in section Bias current range.
 
-M1 is wide (gm/ID near 20) so that its Vdsat is close to the weak-inversion floor, which leaves the most room
-between node B and node A. The PMOS sources are long (L = 2 um) for a high output resistance at node A,
-which sets the FVF loop gain.
+## Loop compensation
+
+The level-shifted FVF loop runs from node B through M1 to node A, through the follower to node G and
+through the shunt device back to B. Node A (about 32 kOhm and 110 fF at tt) and node G (1/gF of about
+3.7 kOhm and 350 fF of shunt gates) give two poles within a factor of three, and the loop gain of about 12
+puts its crossover above both, so the first trial of the level shift peaked by 10 to 12 dB on the schematic
+netlist without a network (last row of the table in section Bias current range), and the first trial of
+the level shift, with M1 at 48/1 um, by 12 to 20 dB, while its -3 dB figures passed. A
+larger follower current raised the peak, since it also raises the crossover, and a capacitor on node A
+alone damped it only to 4 to 5 dB at a bandwidth loss of a third (trial netlists, not kept). A resistor
+in series with the capacitor adds a zero near the node G pole: with R = 5.98 kOhm (rppd, 0.5/11.5 um) and
+C = 190 fF (NMOS gate, 4/4 um, biased in inversion by node A) the extracted cell peaks by at most 1.6 dB
+(p) and 1.7 dB (n) at any locked corner and bias from 0.6 to 1.5 times typical (section Results). A
+triode MOS resistor was tried first and does not conduct: node A sits at 0.45 to 0.8 V, which leaves a
+PMOS with its gate at vss or an NMOS with its gate at vdd near or below threshold at some corner.
+
+The cdu_ac bench prints the peaking of each path, the largest |Iz/Ip| or |Iz/In| over its 100 kHz value
+(from 50 points a decade), and the rows of the project `cdu_peak_p` and `cdu_peak_n` hold it to 3 dB at
+every locked corner with Ib1 at 0.6, 1 and 1.5 times typical.
+
+The layout keeps the p and n sides in rows of their own (M2 and M3; M1, follower, sink and capacitor of
+each side; then M5 and M4 likewise), and the node A sources mpp and mpn in separate PMOS rows, with the
+Metal3 columns at a pitch of 1.0 um. With both sides in shared rows the extraction put 27 fF between the
+two node A nets and 32 fF between the two node G nets, and bw_n fell to 111 MHz at ff_hot (`signoff run
+signoff/cddita.toml` on that floor plan, with the booster diodes still at 2/2 um). With separate rows the
+couplings between the node A, node G and lead-lag nets of the two sides are 1.2 fF or less, p and n keep
+4.9 fF between their adjacent port columns, and bw_n is 139 MHz at ff_hot (the sign-off run of section
+Results).
 
 ## Hand calculation
 
-The small-signal model of one FVF, with G1 = gm1 + gmb1 + gds1 and gA = gds1 + gds(source) at node A, gives
-the current of the copy over the input current as
+The small-signal model of one level-shifted FVF, with G1 = gm1 + gmb1 + gds1, YA(s) = gds(source) + s CA
++ 1/(R + 1/(s C)) at node A, and the follower gain aF(s) = gmF / (gmF + gmbF + gdsF + gds(sink) + s CG)
+from node A to node G, gives the current of the copy over the input current as
 
-    H(s) = gm(copy) / (gm(shunt) + gds(source) + s CA + (gds(shunt) + s CB)(gA + s CA) / G1)
+    H(s) = gm(copy) aF / (gm(shunt) aF + YA + (gds(shunt) + s CB)(gds1 + YA) / G1)
 
-where CA holds the gates of the shunt device and its copy and the drains at node A, and CB the drain of the
-shunt device and the source of M1. The charge for CA is drawn from the input through M1, so the first pole
-lies near gm(shunt)/(2 pi CA). The n path is H(s) of the n side. On the p side the booster holds d3 at p,
-so the output conductance of M2 and M3 cancels, and the mirror adds a pole at gm7/(2 pi Cx), where Cx holds
-the gates of M7 and M8 and the drains of M7c and M9. The -3 dB frequencies are found numerically from these
-expressions. `python3 -m hatchsize.handcalc` evaluates them on the operating point above, and
-tests/test_handcalc.py runs it again and compares this table with the cdu_ac bench at tt, on the schematic
-netlist (alpha within 0.01, 1 - alpha within a factor of 1.5, bandwidth within 25 %).
+where CA holds the drains at node A and the follower's gate less the part of its gate-source charge that
+its source follows, CG the gates of the shunt device and its copy, the sink's drain and the follower's
+source junction, CB the drain of the shunt device, the source of M1 and, on the p side, the gate of mba,
+and R and C the lead-lag network. Without a level shift aF = 1 and CA takes the shunt gates. The n path is
+H(s) of the n side. On the p side the booster holds d3 at p, so the output conductance of M2 and M3
+cancels, and the mirror adds a pole at gm7/(2 pi Cx), where Cx holds the gates of M7 and M8 and the drains
+of M7c and M9. The model's cgg, cdd and css are intrinsic, so the overlap and junction capacitances
+(cgsol, cgdol, cjs, cjd) are added to them. R is the kit's typical rppd model (260 Ohm a square over a width
+12 nm wider than drawn, and 70 Ohm um at the two ends), which tests/test_handcalc.py compares with an
+ngspice run of the resistor within 1 %. The -3 dB frequencies are found numerically from these expressions.
+`python3 -m hatchsize.handcalc` evaluates them on the operating point above, and tests/test_handcalc.py
+runs it again and compares this table with the cdu_ac bench at tt, on the schematic netlist (alpha within
+0.01, 1 - alpha within a factor of 1.5, bandwidth within 25 %).
 
 | figure | estimate | bench at tt | intermediate terms |
 |---|---|---|---|
-| alpha_p | 0.9976 | 0.9969 | M3 drain error gds3 Zd3 = 0.095 %, Zd3 = 59 Ohm, booster gain 20 |
-| alpha_n | 0.9935 | 0.9935 | FVF loop gain 23, input resistance 154 Ohm |
-| bw_p_mhz | 204 | 251 | node A pole 331 MHz, x pole 250 MHz |
-| bw_n_mhz | 414 | 396 | node A pole 331 MHz |
+| alpha_p | 0.9968 | 0.9960 | M3 drain error gds3 Zd3 = 0.10 %, Zd3 = 60 Ohm, booster gain 20 |
+| alpha_n | 0.9933 | 0.9933 | FVF loop gain 21, follower gain 0.878, input resistance 127 Ohm |
+| bw_p_mhz | 198 | 232 | node A pole 599 MHz, node G pole 125 MHz, x pole 192 MHz |
+| bw_n_mhz | 282 | 274 | node A pole 599 MHz, node G pole 125 MHz, R 5.98 kOhm, C 190 fF |
 
-The estimate of bw_p is 19 % low, because Cx is taken as the full gate capacitance of M7 and M8 while the
-drain of M7 moves with x. The bench figures are from `ngspice -b` of benches/cdu_ac.spice with the schematic
-netlist included, at tt.
+The bench figures are from `signoff sim signoff/crossings.toml cdu_ac --schematic --at bias=0.6,1,1.5` on
+this revision, which runs the same deck as `ngspice -b` of benches/cdu_ac.spice with the cell netlist
+included. The model leaves out the follower's gate-source feedthrough and reads 0.3 dB of peaking where the
+bench reads 0.7 (p) and 1.05 dB (n); bw_p is 15 % low, as Cx takes the full gate capacitance of M7 and M8
+while the drain of M7 moves with x.
 
 The error of the n path has two terms at tt. The output conductance of the PMOS source takes
-gds(mpn)/gm5 = 0.43 % of the signal as node A moves, and M5 takes gds5 times the input resistance, 0.24 %,
-since it runs at VDS = 0.256 V, close to its Vdsat of 0.225 V. The p path has the first term but not the
-second, because M3 sees the same drain voltage as M2, and the output mirror adds gm8/gm7 - 1 = +0.26 %.
+gds(mpn)/(gm5 aF) = 0.47 % of the signal as node A moves, and M5 takes gds5 times the input resistance,
+0.22 %. The p path has the first term but not the second, because M3 sees the same drain voltage as M2, and
+the output mirror adds gm8/gm7 - 1 = +0.29 %.
 
 ## Design review findings 3 and 4
 
-Tracking under mismatch (finding 3) is met with |systematic| + 3 sigma of 0.033 for the p path and 0.032 for
+Tracking under mismatch (finding 3) is met with |systematic| + 3 sigma of 0.034 for the p path and 0.039 for
 the n path. The systematic part is 1 minus the mean and sigma the sample standard deviation of the 40 alpha
 values that the mismatch runs of `signoff run signoff/cddita.toml` print at tt on the extracted netlist (p:
-mean 0.9920, sigma 0.0083; n: mean 0.9931, sigma 0.0083). `make mc SAMPLES=300` on the same netlist gives
-0.036 (p: mean 0.9930, sigma 0.0095) and 0.033 (n: mean 0.9913, sigma 0.0080), with the worst of 300 samples
-at 0.037 and 0.038. The hand estimate above (1.0 % and 0.88 %) is 5 % and 10 % above the 300-sample sigma.
+mean 0.9926, sigma 0.0088; n: mean 0.9899, sigma 0.0096). `make mc SAMPLES=300` on the same netlist gives
+0.037 (p: mean 0.9924, sigma 0.0099) and 0.035 (n: mean 0.9915, sigma 0.0087), with the worst of 300 samples
+at 0.037 and 0.031, and with Ib1 at 1.5 times typical 0.036 and 0.032 (worst 0.035 and 0.030). The hand
+estimate of sigma (1.14 % and 1.02 %, section Sizing) is 15 % and 17 % above the 300-sample figures. The wider
+shunt devices of the level-shifted FVF run at gm/ID 12 against 8 in the first CDU, which raised sigma from
+0.0083 (both paths, 40 samples on the first CDU) and leaves less of the engine's target of 0.04.
 
-The mirror drain voltages are held equal in both paths. On the n side z is held by the bench at the source
-of a replica FVF (a copy of M1 and M2 at 4 Ib1), which is the voltage of node n (0.256 V each at tt). On the
-p side the regulated cascode holds d3 within 2 mV of p at tt (0.254 V against 0.256 V), and its small-signal
-error gds3 Zd3 is 0.095 % at tt, under the 0.5 % of finding 4. The hand value Zd3 = 1/(gm9 (1 + booster
-gain)) = 59 Ohm compares with 67 Ohm from an AC current injected at d3 in the bench with the cell flattened
-(`handcalc.drain_impedance`, run by tests/test_handcalc.py), which puts the error at 0.11 %. The PMOS mirror is cascoded at every corner.
+The mirror drain voltages are held equal in both paths. On the n side z is held by the bench at node B of
+a replica FVF (copies of M1, M2 and the follower at 4 Ib1 and Ib1), which is the voltage of node n (0.261 V
+each at tt). On the p side the regulated cascode holds d3 within 4 mV of p at tt (0.257 V against
+0.261 V), and its small-signal error gds3 Zd3 is 0.10 % at tt, under the 0.5 % of finding 4. The hand
+value Zd3 = 1/(gm9 (1 + booster gain)) = 60 Ohm is compared by tests/test_handcalc.py with an AC current
+injected at d3 in the bench with the cell flattened (`handcalc.drain_impedance`), within 25 %. The PMOS
+mirror is cascoded at every corner.
 
 ## FVF window
 
-Node B must lie between Vdsat(M2) and VGS(M2) - Vdsat(M1). The table gives the width of that window and the
-margins of node B against its lower and upper edge, from `python3 -m hatchsize.handcalc --corner C --vdd V
---temp T` on the schematic netlist, with Vdsat as the model's vdss.
+Node B must lie between Vdsat(M2) and node A less Vdsat(M1), where node A is VGS(M2) + VGS(follower), and
+node A itself must stay Vdsat(source) under vdd. The table gives the margins of node B against the lower
+edge (B - Vdsat(M2)) and against the upper edge (A - B - Vdsat(M1)), in mV, from `python3 -m
+hatchsize.handcalc --corner C --vdd V --temp T --bias K` on the schematic netlist of this revision, with
+Vdsat as the model's vdss. The width of the window is the sum of the two.
 
-| corner | width (mV) | B - Vdsat(M2) (mV) | VGS(M2) - Vdsat(M1) - B (mV) |
-|---|---|---|---|
-| tt | 125 | 31 | 93 |
-| ss_hot | 66 | -38 | 104 |
-| ff_cold | 147 | 72 | 76 |
-| ss_cold | 240 | 70 | 170 |
-| ff_hot | -28 | -34 | 6 |
+| corner | bias 0.6 | bias 1 | bias 1.1 | bias 1.5 |
+|---|---|---|---|---|
+| tt | 111 / 183 | 95 / 237 | 91 / 247 | 77 / 284 |
+| ss_hot | 65 / 106 | 43 / 178 | 38 / 192 | 20 / 242 |
+| ff_cold | 140 / 202 | 125 / 244 | 122 / 252 | 110 / 281 |
+| ss_cold | 144 / 395 | 130 / 438 | 127 / 446 | 115 / 475 |
+| ff_hot | 52 / -83 | 37 / -17 | 33 / -3 | 16 / 45 |
+| ss, 1.32 V, 125 C | 63 / 101 | 42 / 172 | 37 / 186 | 18 / 236 |
+| ff, 1.32 V, 125 C | 50 / -87 | 36 / -22 | 32 / -8 | 14 / 39 |
 
-The window is not open at ff_hot, and node B lies below Vdsat(M2) at both hot corners, so the shunt devices
-and their copies run in the linear region there, at equal drain voltages. The width is close to
-VT(M2) - Vdsat(M1), and at 125 C the fast NMOS threshold is down to the Vdsat of M1, whatever the size of M2.
-With 4/1.5 um shunt devices and vag = 0.30 V the same command gives -3 mV at ff_hot (a trial size whose runs
-are not kept), so a narrower M2 and a higher vag together still leave the window shut there.
-A wider window needs a level shift between node A and the gates of M2 and M3, or a vag that follows the
-corner from the bias cell.
+Node B lies above Vdsat(M2) at every point, so the shunt devices and their copies are saturated at every
+corner and bias current. With the currents the constant-gm core gives (1.5 at ff_hot, 1.1 at ss_hot, 0.6
+at ss_cold) the window is open at every locked corner. At 125 C with fast transistors and Ib1 at 1.1 times
+typical or lower, node A is too low and M1 runs in the linear region (17 mV at ff_hot, bias 1; 83 mV at
+bias 0.6), which lowers the FVF loop gain; the locked rows at bias 1 still hold there (section Results). The
+least margin of node A under vdd less Vdsat(mpp) is 87 mV, at ss_cold with bias 1.5. A smaller follower
+lifts the upper edge at ff_hot but takes the same amount from node A's margin at ss_cold: with mfp and mfn
+at 8/0.5 um (ng 2) the hand calculation gave -25 mV at ff_hot, bias 0.6, and 39 mV under vdd at ss_cold,
+bias 1.5, with alpha_n 0.967 there (trial netlists of an earlier step of this repair, not kept). The choice
+is left to the sizing engine, which must report both margins at each corner's own bias current.
 
-A level shift was tried in a schematic-level trial deck (not kept): an NMOS follower 32/1 um at 2 Ib1 from
-node A to the shunt gates on each side, shunt devices and copies at 12/1.5 um, and the PMOS sources doubled
-in width for headroom. It opens the window at every corner, with node B 28 to 31 mV above Vdsat(M2) at the
-hot corners and 70 mV under the upper edge at ff_hot, and it raises the hot-corner bandwidth on the
-schematic to about 228 MHz (p) and 260 MHz (n). It costs 44 uA, which brings the cell to 219 uA against a
-typical block budget of about 345 uA, of which the other cells need about 170 uA. It also raises the n-path
-error to 1.2 % at tt and 2.2 % at ss_cold, from the output conductance of the source on node A, which the
-follower gain of about 0.9 magnifies, and from an offset of about 10 mV of node n against the bench's plain replica. It was
-not adopted, and the choice between the window and the supply is left to the sizing engine. With the
-plain FVF the tracking and bandwidth rows are met at both hot corners in spite of the shut window, which
-stays on the pending list under todo:engine:cdu.
+Other devices leave saturation at the edges of the range (same runs). The follower sinks msp and msn run in
+the linear region with fast transistors at 125 C (VDS 0.24 to 0.34 V against a Vdsat of 0.28 to 0.38 V), where
+node G is lowest, so the followers carry somewhat less than Ib1 there. The cascode bias device mvs runs in the
+linear region at ss_hot with bias 1 or more and at ff_hot with bias 1.1 or more, the cascode m7c with fast
+transistors at 125 C (0.13 to 0.16 V against 0.18 to 0.22 V), and mba and mbb by up to 60 mV at 125 C with
+bias 1.1 or more and mbb by up to 21 mV at ss_cold. The regulated cascode and the mirror still hold the
+tracking rows at every corner.
 
-The hot corners also take other devices out of saturation. At 1.08 V and 125 C the booster device mba (VDS
-0.10 to 0.11 V against a Vdsat of 0.17 V) and the cascode bias device mvs run in the linear region at ss and
-ff, and the cascode m7c (0.14 V against 0.20 V) at ff, because the diode voltage of M7 is barely larger than
-Vdsat(M7) + Vdsat(M7c) there. The regulated cascode and the mirror still hold the tracking rows at both
-corners, and these margins are left to the sizing engine.
+## Bias current range
+
+The first CDU lost tracking at the currents a constant-gm core gives it (design review finding 16). In
+`signoff sim signoff/crossings.toml cdu_ac --schematic --at ib1=...` on revision 5a41a45, the first CDU
+gave:
+
+| corner | Ib1 (uA) | track_err_p | track_err_n | idd (uA) |
+|---|---|---|---|---|
+| ff, 1.08 V, 125 C | 8.75 | 0.0020 | 0.0145 | 176 |
+| ff, 1.08 V, 125 C | 13.1 | 0.0559 | 0.0244 | 263 |
+| ss, 1.08 V, 125 C | 13.1 | 0.0522 | 0.0319 | 259 |
+| ff, 1.32 V, 125 C | 13.1 | 0.0405 | 0.0195 | 267 |
+
+At 13.1 uA the shunt devices ran in the linear region (node B under Vdsat(M2) with the window shut), so
+the 30 mV between p and d3 became a 3.5 % current error on the p side; the booster pair had no room for g9
+(bt at 0.698 V, g9 at 0.541 V), because the booster load diode mbl (1/2 um) took 0.53 V; and node n moved
+with the input while z was held. The level-shifted FVF keeps M2 to M5 saturated, so the copies no longer
+depend on their drain voltages, and the regulated cascode only has to hold d3 against a saturated M3.
+
+The part each change plays, from the schematic with one change undone at a time (cdu_ac bench through
+`ngspice -b`, trial netlists made by a script that is not kept), as track_err_p / track_err_n and, for the
+compensation, the peaking of p / n in dB:
+
+| schematic | ff_hot, bias 1.5 | ss_hot, bias 1.5 | ss_cold, bias 1.5 | ss_cold, bias 0.6 |
+|---|---|---|---|---|
+| this revision | 0.0040 / 0.0104 | 0.0115 / 0.0143 | 0.0216 / 0.0195 | 0.0084 / 0.0091 |
+| shunt devices 6/1.5 um | 0.0142 / 0.0332 | 0.146 / 0.162 | 0.232 / 0.235 | 0.0160 / 0.0179 |
+| PMOS sources a third as wide | 0.0042 / 0.0106 | 0.0172 / 0.0201 | 0.0404 / 0.0390 | 0.0082 / 0.0089 |
+| M1 48/1 um | 0.0066 / 0.0246 | 0.0136 / 0.0296 | 0.0224 / 0.0294 | 0.0090 / 0.0227 |
+| diodes and sinks 1/2 um | 0.0094 / 0.0105 | 0.0037 / 0.0143 | 0.0207 / 0.0195 | 0.0078 / 0.0090 |
+| peaking, this revision (dB) | 0.68 / 1.11 | 0.66 / 1.00 | 0.36 / 1.53 | 0.82 / 1.05 |
+| peaking without the lead-lag network (dB) | 11.7 / 10.9 | 11.3 / 10.4 | 10.3 / 10.0 | 10.2 / 9.8 |
+
+With the narrow shunt devices of the first CDU node A rises with the follower until its PMOS source leaves
+saturation, so the level shift needs the wider shunt devices, and the wider PMOS sources hold node A at
+ss_cold. The 48/1 um M1 doubles the n-path error at the hot corners and peaks by 2 to 4 dB with the same
+network. The diodes at 1/2 um move the figures by less than 0.008 either way; 2/3 um is kept for the d3
+offset at tt. The cost is 2 Ib1 in the followers, 17.5 uA at typical: the cell draws 192 uA at tt against
+175 uA before, and 292 uA at 1.32 V, 125 C and bias 1.5 with fast transistors.
+
+The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_high` and
+`cdu_track_n_ib_high` at every locked corner with bias 1.5, `cdu_track_p_mc_ib_high` and
+`cdu_track_n_mc_ib_high` under 40 mismatch samples at ss_hot and ff_hot with bias 1.5, and
+`cdu_bw_p_ib_low` and `cdu_bw_n_ib_low` at ss_cold with bias 0.6.
 
 ## Results
 
 Extracted layout, `signoff run signoff/cddita.toml` with signoff 1.6c on this revision (five corners, and 40
-mismatch samples at tt):
+mismatch samples at tt, at ss_hot and at ff_hot); bias 1 unless named:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| cdu_track_p | at most 0.05 | 0.0061 | 0.0030 | 0.0026 | 0.0099 | 0.0001 | 0.0099 (ss_cold) |
-| cdu_track_n | at most 0.05 | 0.0081 | 0.0179 | 0.0064 | 0.0091 | 0.0164 | 0.0179 (ss_hot) |
-| cdu_bw_p (MHz) | at least 100 | 198 | 129 | 244 | 232 | 129 | 129 (ss_hot) |
-| cdu_bw_n (MHz) | at least 100 | 284 | 153 | 379 | 369 | 152 | 152 (ff_hot) |
-| cdu_track_p_mc | at most 0.05 | 0.0233 | | | | | 0.0233 (worst of 40) |
-| cdu_track_n_mc | at most 0.05 | 0.0246 | | | | | 0.0246 (worst of 40) |
+| cdu_track_p | at most 0.05 | 0.0072 | 0.0113 | 0.0047 | 0.0176 | 0.0075 | 0.0176 (ss_cold) |
+| cdu_track_n | at most 0.05 | 0.0089 | 0.0117 | 0.0077 | 0.0155 | 0.0113 | 0.0155 (ss_cold) |
+| cdu_bw_p (MHz) | at least 100 | 186 | 134 | 236 | 237 | 126 | 126 (ff_hot) |
+| cdu_bw_n (MHz) | at least 100 | 215 | 150 | 280 | 281 | 139 | 139 (ff_hot) |
+| cdu_track_p_mc | at most 0.05 | 0.0250 | | | | | 0.0250 (worst of 40) |
+| cdu_track_n_mc | at most 0.05 | 0.0304 | | | | | 0.0304 (worst of 40) |
+| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0105 | 0.0155 | 0.0076 | 0.0273 | 0.0074 | 0.0273 (ss_cold) |
+| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0110 | 0.0169 | 0.0091 | 0.0237 | 0.0128 | 0.0237 (ss_cold) |
+| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0268 | | | 0.0192 | 0.0268 (ss_hot, worst of 40) |
+| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0276 | | | 0.0239 | 0.0276 (ss_hot, worst of 40) |
+| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 152 | | 152 (ss_cold) |
+| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 176 | | 176 (ss_cold) |
+| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.05 / 0.62 / 0.38 | 1.25 / 0.79 / 0.46 | 0.90 / 0.49 / 0.30 | 0.64 / 0.31 / 0.23 | 1.57 / 1.03 / 0.66 | 1.57 (ff_hot, 0.6) |
+| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.48 / 1.17 / 1.30 | 1.61 / 1.19 / 0.98 | 1.41 / 1.26 / 1.69 | 1.13 / 1.18 / 1.67 | 1.74 / 1.44 / 1.13 | 1.74 (ff_hot, 0.6) |
 
-Schematic netlist, `ngspice -b` of benches/cdu_ac.spice at each corner with the cell netlist included. The
-last two columns are 1.32 V at 125 C, outside the locked corners:
+Under mismatch with bias 1.5 the 40 alpha values give |systematic| + 3 sigma of 0.031 (p: mean 0.9845,
+sigma 0.0053) and 0.034 (n: mean 0.9825, sigma 0.0056) at ss_hot, and 0.024 (p: mean 0.9925, sigma
+0.0055) and 0.031 (n: mean 0.9866, sigma 0.0057) at ff_hot, from the run logs of the same sign-off run.
 
-| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss 1.32 V 125 C | ff 1.32 V 125 C |
-|---|---|---|---|---|---|---|---|
-| alpha_p | 0.9969 | 0.9992 | 1.0007 | 0.9935 | 1.0020 | 1.0034 | 1.0033 |
-| alpha_n | 0.9935 | 0.9841 | 0.9955 | 0.9929 | 0.9855 | 0.9878 | 0.9879 |
-| bw_p (MHz) | 251 | 173 | 300 | 291 | 167 | 181 | 171 |
-| bw_n (MHz) | 396 | 235 | 513 | 506 | 227 | 234 | 227 |
-| idd (uA) | 175 | 174 | 177 | 173 | 176 | 176 | 178 |
+Schematic netlist, `signoff sim signoff/crossings.toml cdu_ac --corner C --schematic --at bias=0.6,1,1.5`
+on this revision, as alpha_p / alpha_n, bw_p / bw_n (MHz) and idd (uA). The last two rows are 1.32 V at
+125 C, outside the locked corners:
 
-Extraction lowers the bandwidth by a fifth to a third. The wiring adds about 60 to 80 fF to each of the
-nodes A, x and d3, summed per net from the extracted netlist of the sign-off run above
-(build/signoff/cddita/netlists/cdu.spice; `cdu.wiring_fF` is 513 fF over all nets), against about 140 fF of
-gate capacitance on node A.
+| corner | bias 0.6 | bias 1 | bias 1.5 |
+|---|---|---|---|
+| tt | 0.9983 / 0.9944, 149 / 167, 116 | 0.9960 / 0.9933, 232 / 274, 192 | 0.9937 / 0.9919, 332 / 401, 287 |
+| ss_hot | 0.9952 / 0.9924, 113 / 123, 115 | 0.9916 / 0.9901, 168 / 190, 191 | 0.9885 / 0.9857, 226 / 268, 283 |
+| ff_cold | 1.0014 / 0.9958, 184 / 214, 118 | 0.9991 / 0.9950, 293 / 361, 195 | 0.9973 / 0.9943, 422 / 523, 291 |
+| ss_cold | 0.9916 / 0.9909, 188 / 222, 113 | 0.9864 / 0.9873, 299 / 366, 187 | 0.9784 / 0.9805, 419 / 506, 278 |
+| ff_hot | 0.9980 / 0.9832, 103 / 110, 117 | 0.9953 / 0.9904, 153 / 171, 194 | 0.9960 / 0.9896, 206 / 241, 288 |
+| ss, 1.32 V, 125 C | 0.9990 / 0.9939, 114 / 123, 117 | 0.9970 / 0.9928, 166 / 186, 194 | 0.9963 / 0.9910, 223 / 261, 289 |
+| ff, 1.32 V, 125 C | 1.0001 / 0.9829, 105 / 112, 118 | 0.9980 / 0.9915, 157 / 176, 196 | 0.9974 / 0.9917, 210 / 251, 292 |
 
-`make crossings` runs the bench on the extracted layout at nine further corners: slow transistors with
-fast passives and the reverse, each at 1.08 V and 1.32 V, hot and cold, and 1.32 V at 125 C with fast
-passives. The rows hold at all nine in that run (signoff sim, not a sign-off). The lowest bw_n is 150 MHz at
-ss, 1.32 V and 125 C, the largest tracking error 0.018 at ss, 1.08 V and 125 C, and the cell draws 176 uA
-(ss) and 178 uA (ff) at 1.32 V and 125 C. Ib1 comes from the bench there, so the supply current of the
-cell alone moves by 1.4 % at most between 1.08 V and 1.32 V at 125 C. Its dependence on the bias cell is
-part of the block's supply row.
+Extraction lowers the bandwidth by about a fifth: at ff_hot with bias 1, 126 / 139 MHz against 153 / 171
+MHz on the schematic. The wiring adds 72 fF to each node A, about 40 fF to each node G and 40 to 52 fF to
+p and n, summed per net from the extracted netlist of the sign-off run above
+(build/signoff/cddita/netlists/cdu.spice).
+
+## Crossings
+
+`make crossings` runs the cdu_ac bench on the extracted layout at nine further corners (slow transistors
+with fast passives and the reverse, each at 1.08 V and 1.32 V, hot and cold, and 1.32 V at 125 C with fast
+passives), each at bias 0.6, 1 and 1.5, and judges every cdu row on all 27 runs (signoff sim, not a
+sign-off). In its run on this revision every tracking row holds, worst 0.0273 (p) and 0.0237 (n) at ss,
+1.08 V, -40 C with bias 1.5, and both peaking rows hold, worst 1.60 dB (p, ff, 1.32 V, 125 C, bias 0.6) and
+2.27 dB (n, ff, 1.32 V, -40 C, bias 1.5). The bandwidth rows miss at the five hot crossings with bias 0.6:
+86 to 92 MHz with fast transistors and 89 to 99 MHz with slow ones. A constant-gm core is not expected to
+give 0.6 times typical when hot (about 1.1 at ss_hot and 1.5 at ff_hot); at bias 1 the same crossings give
+129 to 149 MHz, and at bias 1.5 168 to 210 MHz. The bias cell's own currents at each crossing will replace
+the fixed factors. The extracted cell draws 118 uA, 196 uA and 292 uA at ff, 1.32 V and 125 C with fast
+passives and bias 0.6, 1 and 1.5 in that run, and 117, 194 and 289 uA with slow transistors.
