@@ -129,8 +129,8 @@ calculations.
      - The design is not changed to catch it. The planted fault is a pair below the engine's headroom
        bound (the kit's minimum width), the sizing error that really breaks the loop. The quarter-width
        case is kept as an engine test of the sign of the margin's sensitivity.
-     - Not built yet. The ``undersized_cmfb_sense`` fault entry (``todo:fault:undersized_cmfb_sense``,
-       ``cddita:faults:undersized_cmfb_sense``) and the engine sensitivity test (``todo:engine:ota``). If
+     - Not built yet. The ``undersized_cmfb_sense`` fault entry (``todo:fault:undersized_cmfb_sense``)
+       and the engine sensitivity test (``todo:engine:ota``). If
        the minimum-width fault is not caught, it stays a listed miss.
    * - 9
      - halved_tail had no build step.
@@ -178,7 +178,7 @@ calculations.
    * - 13
      - Supply current is never checked at 1.32 V and 125 C.
      - The locked hot corners ss_hot and ff_hot run at 1.08 V, so no locked corner combines the highest
-       supply with the highest temperature. The CDU alone drew 178 uA in a schematic-level ``cdu_ac``
+       supply with the highest temperature. The first CDU alone drew 178 uA in a schematic-level ``cdu_ac``
        run at ff, 1.32 V and 125 C (plain ngspice, outside CI).
      - high
      - 1.32 V at 125 C with fast passives, with both slow and fast transistors, is added to the engine's
@@ -209,8 +209,8 @@ calculations.
        (152 and 176 MHz), and ``cdu_peak_p`` and ``cdu_peak_n``, which hold the peaking to 3 dB at every
        corner with 0.6, 1 and 1.5 times (worst 1.6 and 1.7 dB at ff_hot), all on the extracted cell in
        ``signoff run signoff/cddita.toml``. ``make crossings`` runs them at the nine crossings, where the
-       bandwidth rows miss at the hot crossings with 0.6 times (86 to 99 MHz), a current the core does not
-       give there; the CDU reference, sections Bias current range and Crossings, gives both runs. The
+       bandwidth rows miss at the hot crossings with 0.6 times (86 to 99 MHz), a current the core is not
+       expected to give there; the CDU reference, sections Bias current range and Crossings, gives both runs. The
        engine's tracking prediction at 1.5 times is not built yet (``todo:engine:cdu``).
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written

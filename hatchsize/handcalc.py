@@ -6,7 +6,6 @@ figures can be compared with the bench and used to check a sizing by hand.
 """
 
 import argparse
-import cmath
 import math
 import os
 import re
@@ -204,12 +203,11 @@ def follower(point, shunt, copy, common_gate, source, shift=None, sensed=(), com
     device = point["device"]
     m1, m2, m3, load = device[common_gate], device[shunt], device[copy], device[source]
     g1 = m1["gm"] + m1["gmb"] + m1["gds"]
-    conductance = m1["gds"] + load["gds"]
-    gain = g1 / conductance
+    gain = g1 / (m1["gds"] + load["gds"])
     # charge for node A comes through the common-gate device from the input
     c_node = drain_cap(m1) + drain_cap(load)
     c_input = drain_cap(m2) + source_cap(m1) + sum(gate_cap(device[name]) for name in sensed)
-    terms = {"g1": g1, "ga": conductance, "gain": gain, "gm_shunt": m2["gm"], "gds_shunt": m2["gds"],
+    terms = {"g1": g1, "gain": gain, "gm_shunt": m2["gm"], "gds_shunt": m2["gds"],
              "gds1": m1["gds"], "gm_copy": m3["gm"], "gds_load": load["gds"], "c_input": c_input,
              "r_comp": None, "c_comp": None}
     if compensation:
@@ -305,7 +303,7 @@ def window(point, side, common_gate, shunt, source, shift=None):
 
 
 def estimate(point):
-    """alpha and bandwidth of both paths"""
+    """alpha, bandwidth and peaking of both paths, the terms behind them, and the fvf window"""
     shift = SHIFT if shifted(point["device"]) else {"p": None, "n": None}
     compensated = all(name in point.get("resistor", {}) or name in point["device"]
                       for pair in COMPENSATION.values() for name in pair)

@@ -376,8 +376,7 @@ def resistors(cell, parts, x, y):
             via(cell, cx, ty, 'Metal1', 'Metal2')
             track = rect(cell, 'Metal2', cx - 0.2, ty - TRACK / 2, cx + 0.2, ty + TRACK / 2)
             tracks.setdefault(net, []).append(track)
-    bottom = snap(y - (len(parts) - 1) * RESISTOR_PITCH - TERMINAL_DROP - 0.5)
-    return tracks, bottom
+    return tracks
 
 
 # blocks and the routing channel
@@ -467,7 +466,10 @@ def build(cell, devices, plan, ports, parts=()):
         y = rings[kind].outer.top + 1.2
 
     if parts:
-        found, _ = resistors(cell, parts, (rings['nmos'].outer.left if 'nmos' in rings else 0.0) + 1.0, -2.0)
+        # the strips lie on the substrate, which the ptap ring ties to the nmos bulk net
+        if 'nmos' not in rails or any(part['b'] != rails['nmos'] for part in parts):
+            raise ValueError(f"resistor bodies must be on the nmos bulk net {rails.get('nmos')!r}")
+        found = resistors(cell, parts, rings['nmos'].outer.left + 1.0, -2.0)
         for net, boxes in found.items():
             tracks.setdefault(net, []).extend(boxes)
 

@@ -211,6 +211,11 @@ def test_resistor_missing_field_fails(tmp_path, field):
     failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz")], [part]), f"has no {field}")
 
 
+def test_resistor_off_the_substrate_net_fails(tmp_path):
+    part = dict(rppd("ra"), b="a")
+    failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz")], [part]), "nmos bulk net")
+
+
 def test_resistor_of_unknown_kind_fails(tmp_path):
     part = dict(rppd("ra"), kind="rpoly")
     failed(tmp_path, write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [mos("mz")], [part]), "is not drawn")

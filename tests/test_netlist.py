@@ -16,8 +16,8 @@ KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech"
 FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db",
            "idd_ua")
 
-# an ideal cdu: Iz = Ip - 0.9 In through one pole at 100 MHz, and 100 uA from vdd besides the reference
-IDEAL_CDU = """\
+# ideal cells: Ip - 0.9 In into node a, and 100 uA from vdd besides the reference
+IDEAL_INPUTS = """\
 .subckt cdu vdd vss ib1 vb p n z
 vsp p vss 0
 vsn n vss 0
@@ -26,6 +26,10 @@ rload vdd vss 12k
 fp vss a vsp 1
 fn a vss vsn 0.9
 ra a vss 1k
+"""
+
+# Iz = Ip - 0.9 In through one pole at 100 MHz
+IDEAL_CDU = IDEAL_INPUTS + """\
 ca a vss 1.5915494p
 gz vss z a vss 1m
 .ends
@@ -287,15 +291,7 @@ def test_bench_measures_the_ideal_cell(generated):
 
 # a second-order cell: Iz/Ip and Iz/In through a series RLC driven from a buffer, with Q = sqrt(L/C)/R = 2 at
 # 100 MHz. Its peak over the DC value is Q / sqrt(1 - 1/(4 Q^2)) = 2.0656, or 6.30 dB
-RESONANT_CDU = """\
-.subckt cdu vdd vss ib1 vb p n z
-vsp p vss 0
-vsn n vss 0
-vref vdd ib1 0
-rload vdd vss 12k
-fp vss a vsp 1
-fn a vss vsn 0.9
-ra a vss 1k
+RESONANT_CDU = IDEAL_INPUTS + """\
 eb b vss a vss 1
 rs b c 250
 ls c d 795.77n

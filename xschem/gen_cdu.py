@@ -51,6 +51,30 @@ def positive(value, what, integer=False):
     return value
 
 
+def checked(entries, table, terminals, kinds, names):
+    """name, kind, nets and size of each entry of one table; names must be unique over all tables"""
+    fields = ("name", "kind", *terminals, "w", "l", *(("ng",) if table == "device" else ()))
+    for index, entry in enumerate(entries):
+        where = f"[[cdu.{table}]] {entry.get('name', index + 1)}"
+        for field in fields:
+            if field not in entry:
+                raise SizesError(f"{where}: missing field {field}")
+        name = entry["name"]
+        if not isinstance(name, str) or not NET.fullmatch(name):
+            raise SizesError(f"{where}: bad {table} name {name!r}")
+        if name.lower() in names:
+            raise SizesError(f"{where}: device name used twice")
+        names.add(name.lower())
+        if entry["kind"] not in kinds:
+            raise SizesError(f"{where}: unknown kind {entry['kind']!r}, expected {' or '.join(kinds)}")
+        for terminal in terminals:
+            net = entry[terminal]
+            if not isinstance(net, str) or not NET.fullmatch(net):
+                raise SizesError(f"{where}: bad net {net!r} on terminal {terminal}")
+        positive(entry["w"], f"{where}: w")
+        positive(entry["l"], f"{where}: l")
+
+
 def load(path):
     """The [cdu] section, checked: ports, devices and the bias values."""
     try:
@@ -75,52 +99,17 @@ def load(path):
     devices = cdu.get("device")
     if not isinstance(devices, list) or not devices:
         raise SizesError("[cdu] has no [[cdu.device]] entries")
-    names = set()
-    for index, device in enumerate(devices):
-        where = f"[[cdu.device]] {device.get('name', index + 1)}"
-        for field in ("name", "kind", *TERMINALS, "w", "l", "ng"):
-            if field not in device:
-                raise SizesError(f"{where}: missing field {field}")
-        name = device["name"]
-        if not isinstance(name, str) or not NET.fullmatch(name):
-            raise SizesError(f"{where}: bad device name {name!r}")
-        if name.lower() in names:
-            raise SizesError(f"{where}: device name used twice")
-        names.add(name.lower())
-        if device["kind"] not in SYMBOLS:
-            raise SizesError(f"{where}: unknown kind {device['kind']!r}, expected nmos or pmos")
-        for terminal in TERMINALS:
-            net = device[terminal]
-            if not isinstance(net, str) or not NET.fullmatch(net):
-                raise SizesError(f"{where}: bad net {net!r} on terminal {terminal}")
-        positive(device["w"], f"{where}: w")
-        positive(device["l"], f"{where}: l")
-        positive(device["ng"], f"{where}: ng", integer=True)
-        if "group" in device and not isinstance(device["group"], str):
-            raise SizesError(f"{where}: group must be a string")
-
     resistors = cdu.setdefault("resistor", [])
     if not isinstance(resistors, list):
         raise SizesError("[[cdu.resistor]] must be a list of tables")
-    for index, resistor in enumerate(resistors):
-        where = f"[[cdu.resistor]] {resistor.get('name', index + 1)}"
-        for field in ("name", "kind", *RESISTOR_TERMINALS, "b", "w", "l"):
-            if field not in resistor:
-                raise SizesError(f"{where}: missing field {field}")
-        name = resistor["name"]
-        if not isinstance(name, str) or not NET.fullmatch(name):
-            raise SizesError(f"{where}: bad resistor name {name!r}")
-        if name.lower() in names:
-            raise SizesError(f"{where}: device name used twice")
-        names.add(name.lower())
-        if resistor["kind"] not in RESISTORS:
-            raise SizesError(f"{where}: unknown kind {resistor['kind']!r}, expected {', '.join(RESISTORS)}")
-        for terminal in (*RESISTOR_TERMINALS, "b"):
-            net = resistor[terminal]
-            if not isinstance(net, str) or not NET.fullmatch(net):
-                raise SizesError(f"{where}: bad net {net!r} on terminal {terminal}")
-        positive(resistor["w"], f"{where}: w")
-        positive(resistor["l"], f"{where}: l")
+    names = set()
+    checked(devices, "device", TERMINALS, SYMBOLS, names)
+    checked(resistors, "resistor", (*RESISTOR_TERMINALS, "b"), RESISTORS, names)
+    for device in devices:
+        where = f"[[cdu.device]] {device['name']}"
+        positive(device["ng"], f"{where}: ng", integer=True)
+        if "group" in device and not isinstance(device["group"], str):
+            raise SizesError(f"{where}: group must be a string")
 
     used = {device[terminal] for device in devices for terminal in TERMINALS}
     used |= {resistor[terminal] for resistor in resistors for terminal in (*RESISTOR_TERMINALS, "b")}

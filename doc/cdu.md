@@ -64,7 +64,7 @@ on the schematic netlist with the bench bias.
 
 The cell draws 192 uA from vdd at tt, 22 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
 output mirror, 2 Ib1 in the booster, Ib1 in each follower and about Ib1 in the cascode bias. Every current
-follows Ib1, so the cell draws 289 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
+follows Ib1, so the cell draws 288 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
 
 ## Sizing
 
@@ -90,18 +90,21 @@ in section Bias current range.
 ## Loop compensation
 
 The level-shifted FVF loop runs from node B through M1 to node A, through the follower to node G and
-through the shunt device back to B. Node A (about 32 kOhm and 110 fF at tt) and node G (1/gF of about
-3.7 kOhm and 350 fF of shunt gates) give two poles within a factor of three, and the loop gain of about 12
-puts its crossover above both, so the first trial of the level shift peaked by 10 to 12 dB on the schematic
-netlist without a network (last row of the table in section Bias current range), and the first trial of
-the level shift, with M1 at 48/1 um, by 12 to 20 dB, while its -3 dB figures passed. A
-larger follower current raised the peak, since it also raises the crossover, and a capacitor on node A
-alone damped it only to 4 to 5 dB at a bandwidth loss of a third (trial netlists, not kept). A resistor
-in series with the capacitor adds a zero near the node G pole: with R = 5.98 kOhm (rppd, 0.5/11.5 um) and
-C = 190 fF (NMOS gate, 4/4 um, biased in inversion by node A) the extracted cell peaks by at most 1.6 dB
-(p) and 1.7 dB (n) at any locked corner and bias from 0.6 to 1.5 times typical (section Results). A
-triode MOS resistor was tried first and does not conduct: node A sits at 0.45 to 0.8 V, which leaves a
-PMOS with its gate at vss or an NMOS with its gate at vdd near or below threshold at some corner.
+through the shunt device back to B. Node A (27 kOhm and 99 fF at tt, a pole at 60 MHz) and node G (1/gF of
+3.7 kOhm and 347 fF of gates, a pole at 125 MHz) give two poles a factor of two apart, and the loop gain of
+about 10 puts its crossover above both (`python3 -m hatchsize.handcalc` terms on this revision). Without a
+network this circuit peaks by 10 to 12 dB on the schematic netlist (last row of the table in section Bias
+current range), and the first trial of the level shift, with M1 at 48/1 um, peaked by 12 to 20 dB while its
+-3 dB figures passed. In that first trial a doubled follower current raised the peak, since it also raises
+the crossover, and a 150 fF capacitor on node A alone (with M1 at 24/0.5 um) damped it only to 4 to 5 dB at
+a bandwidth loss of a third (trial netlists, not kept). A resistor in series with the capacitor adds a zero
+near the node G pole: with R = 5.98 kOhm (rppd, 0.5/11.5 um) and C = 190 fF (NMOS gate, 4/4 um, biased in
+inversion by node A) the extracted cell peaks by at most 1.6 dB (p) and 1.7 dB (n) at any locked corner and
+bias from 0.6 to 1.5 times typical (section Results). A PMOS in the triode region with its gate at vss was
+tried first as the resistor and left the response as peaked as before in the same trial runs: its source and
+drain sit at node A, 0.45 to 0.8 V below its well at vdd, and the body effect lifts its threshold to about
+its gate drive. An NMOS with its gate at vdd would have 0.28 V of gate drive at ss_cold with 1.5 times
+typical (node A at 0.80 V, vdd 1.08 V); it was not simulated.
 
 The cdu_ac bench prints the peaking of each path, the largest |Iz/Ip| or |Iz/In| over its 100 kHz value
 (from 50 points a decade), and the rows of the project `cdu_peak_p` and `cdu_peak_n` hold it to 3 dB at
@@ -142,13 +145,13 @@ runs it again and compares this table with the cdu_ac bench at tt, on the schema
 |---|---|---|---|
 | alpha_p | 0.9968 | 0.9960 | M3 drain error gds3 Zd3 = 0.10 %, Zd3 = 60 Ohm, booster gain 20 |
 | alpha_n | 0.9933 | 0.9933 | FVF loop gain 21, follower gain 0.878, input resistance 127 Ohm |
-| bw_p_mhz | 198 | 232 | node A pole 599 MHz, node G pole 125 MHz, x pole 192 MHz |
-| bw_n_mhz | 282 | 274 | node A pole 599 MHz, node G pole 125 MHz, R 5.98 kOhm, C 190 fF |
+| bw_p_mhz | 198 | 232 | gm(shunt) aF / 2 pi CA 599 MHz, node G pole 125 MHz, x pole 192 MHz |
+| bw_n_mhz | 282 | 274 | gm(shunt) aF / 2 pi CA 599 MHz, node G pole 125 MHz, R 5.98 kOhm, C 190 fF |
 
 The bench figures are from `signoff sim signoff/crossings.toml cdu_ac --schematic --at bias=0.6,1,1.5` on
 this revision, which runs the same deck as `ngspice -b` of benches/cdu_ac.spice with the cell netlist
-included. The model leaves out the follower's gate-source feedthrough and reads 0.3 dB of peaking where the
-bench reads 0.7 (p) and 1.05 dB (n); bw_p is 15 % low, as Cx takes the full gate capacitance of M7 and M8
+included. The model leaves out the charge that the follower's gate-source capacitance feeds forward into node
+G, and reads 0 dB (p) and 0.3 dB (n) of peaking where the bench reads 0.71 and 1.05 dB; bw_p is 15 % low, as Cx takes the full gate capacitance of M7 and M8
 while the drain of M7 moves with x.
 
 The error of the n path has two terms at tt. The output conductance of the PMOS source takes
@@ -248,7 +251,7 @@ compensation, the peaking of p / n in dB:
 
 With the narrow shunt devices of the first CDU node A rises with the follower until its PMOS source leaves
 saturation, so the level shift needs the wider shunt devices, and the wider PMOS sources hold node A at
-ss_cold. The 48/1 um M1 doubles the n-path error at the hot corners and peaks by 2 to 4 dB with the same
+ss_cold. The 48/1 um M1 doubles the n-path error at the hot corners and peaks by 1.7 to 3.8 dB with the same
 network. The diodes at 1/2 um move the figures by less than 0.008 either way; 2/3 um is kept for the d3
 offset at tt. The cost is 2 Ib1 in the followers, 17.5 uA at typical: the cell draws 192 uA at tt against
 175 uA before, and 292 uA at 1.32 V, 125 C and bias 1.5 with fast transistors.
@@ -311,7 +314,7 @@ passives), each at bias 0.6, 1 and 1.5, and judges every cdu row on all 27 runs 
 sign-off). In its run on this revision every tracking row holds, worst 0.0273 (p) and 0.0237 (n) at ss,
 1.08 V, -40 C with bias 1.5, and both peaking rows hold, worst 1.60 dB (p, ff, 1.32 V, 125 C, bias 0.6) and
 2.27 dB (n, ff, 1.32 V, -40 C, bias 1.5). The bandwidth rows miss at the five hot crossings with bias 0.6:
-86 to 92 MHz with fast transistors and 89 to 99 MHz with slow ones. A constant-gm core is not expected to
+86 to 93 MHz with fast transistors and 89 to 99 MHz with slow ones. A constant-gm core is not expected to
 give 0.6 times typical when hot (about 1.1 at ss_hot and 1.5 at ff_hot); at bias 1 the same crossings give
 129 to 149 MHz, and at bias 1.5 168 to 210 MHz. The bias cell's own currents at each crossing will replace
 the fixed factors. The extracted cell draws 118 uA, 196 uA and 292 uA at ff, 1.32 V and 125 C with fast
