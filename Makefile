@@ -10,7 +10,7 @@ SAMPLES ?= 300
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac
 
-.PHONY: all netlist layout signoff pytest test crossings mc clean
+.PHONY: all netlist layout signoff pytest test crossings mc tables plot clean
 
 all: netlist layout signoff
 
@@ -39,6 +39,13 @@ crossings: netlist layout
 
 mc: netlist layout
 	$(SIGNOFF) sim signoff/cddita.toml cdu_ac --corner tt --samples $(SAMPLES) --out build/signoff/mc
+
+# the tables are committed; tests/test_tables.py fails when the kit's models or the table deck have changed
+tables:
+	$(PYTHON) -m hatchsize tables
+
+plot:
+	$(PYTHON) -m hatchsize plot
 
 clean:
 	rm -rf build benches/*.spice

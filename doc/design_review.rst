@@ -153,8 +153,11 @@ calculations.
      - The engine predicts Gm for the swapped copy before the fault entry lands. If the shift is inside
        15 %, the fault stays a listed miss with that prediction, and the design is not changed to catch
        it.
-     - Not built yet. The ``gm`` row, through the ``swapped_tables`` fault entry
-       (``todo:fault:swapped_tables``, ``todo:tables:corners``).
+     - Partly built. The tables exist at every corner (doc/tables.md), and
+       ``tests/test_tables.py`` reads each device's threshold and ID/W back from every committed table,
+       so an exchange of the two arrays fails the test suite (``test_exchanged_devices_are_caught`` runs
+       one on a copy). The engine and the ``swapped_tables`` fault entry are not built yet
+       (``todo:fault:swapped_tables``).
    * - 11
      - The start-up bench passes a core that never starts.
      - The beta multiplier can rest in its zero-current state at ss_cold. The planned bench (*hatchsize

@@ -7,13 +7,12 @@ figures can be compared with the bench and used to check a sizing by hand.
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from hatchsize import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -141,29 +140,7 @@ def parse(log, kinds):
 
 
 def ngspice(run_dir, name, text, what):
-    """one batch run in its own folder, with the kit's .spiceinit beside the deck; returns its output"""
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise HandcalcError(f"{spiceinit}: the kit's .spiceinit is missing")
-    if not shutil.which("ngspice"):
-        raise HandcalcError("ngspice is not installed")
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, run_dir / ".spiceinit")
-    (run_dir / f"{name}.spice").write_text(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=run_dir, capture_output=True, text=True,
-                              env=environment, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise HandcalcError(f"{what} took longer than 300 s") from None
-    log = run_dir / f"{name}.out"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise HandcalcError(f"{what} failed with exit code {done.returncode}, see {log}")
-    return done.stdout
+    return spice.run(run_dir, name, text, what, error=HandcalcError)
 
 
 def operating_point(run_dir, corner="tt", vdd=1.2, temp=27.0, netlist=None, sizes=None, bias=1.0):

@@ -1,0 +1,3 @@
+from hatchsize.cli import main
+
+raise SystemExit(main())

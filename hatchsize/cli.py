@@ -1,0 +1,129 @@
+"""hatchsize command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from hatchsize import lookup, tables
+from hatchsize.spice import KIT
+from hatchsize.tables import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+PLOT = ROOT / "build" / "tables" / "gm_id.png"
+
+# printed figures: key, label, scale, unit
+PRINTED = (
+    ("vgs", "VGS", 1, "V"),
+    ("id_w", "ID/W", 1e6, "uA/um"),
+    ("gm_id", "gm/ID", 1, "1/V"),
+    ("ft", "fT", 1e-9, "GHz"),
+    ("gm_gds", "gm/gds", 1, ""),
+    ("gmb_gm", "gmb/gm", 1, ""),
+    ("vth", "VT", 1, "V"),
+    ("vdsat", "Vdsat", 1, "V"),
+    ("cgg_w", "Cgg/W", 1e15, "fF/um"),
+    ("cgs_w", "Cgs/W", 1e15, "fF/um"),
+    ("cgd_w", "Cgd/W", 1e15, "fF/um"),
+    ("cdd_w", "Cdd/W", 1e15, "fF/um"),
+    ("cjd_w", "Cjd/W", 1e15, "fF/um"),
+)
+
+
+def run_tables(arguments):
+    if arguments.fingers:
+        print(f"{'device':8}{'L/um':>6}{'W/um':>6}{'VT/mV':>8}{'ID/W uA/um':>12}")
+        for row in tables.finger_study():
+            print(f"{row['device']:8}{row['l']:6g}{row['w']:6g}{row['vth'] * 1e3:8.1f}{row['id_w'] * 1e6:12.3f}")
+        return
+    for path in tables.make_all(arguments.corner, arguments.kit, arguments.out, jobs=arguments.jobs):
+        print(f"wrote {path}")
+
+
+def run_lookup(arguments):
+    id_w = None if arguments.id_w is None else arguments.id_w * 1e-6
+    result = lookup.lookup(arguments.device, arguments.corner, arguments.l, arguments.vds, arguments.vsb,
+                           gm_id=arguments.gm_id, id_w=id_w, vgs=arguments.vgs, fingers=arguments.fingers,
+                           kit=arguments.kit, folder=arguments.tables)
+    print(f"{arguments.device} {arguments.corner} L = {arguments.l:g} um, VDS = {arguments.vds:g} V, "
+          f"VSB = {arguments.vsb:g} V, {arguments.fingers} finger(s) of {tables.UNIT_WIDTH:g} um")
+    for key, label, scale, unit in PRINTED:
+        print(f"{label:8} {result[key] * scale:12.5g} {unit}")
+
+
+def run_plot(arguments):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    known = tables.corners()
+    figure, axes = plt.subplots(2, 2, figsize=(10, 8))
+    for row, device in enumerate(tables.DEVICES):
+        for corner in known:
+            table = lookup.load(corner, str(arguments.tables), arguments.kit)
+            spline = table.curve(device, arguments.l, arguments.vds, 0.0)
+            points = [lookup.figures(table, spline, vgs, 1) for vgs in np.linspace(0.05, table.vgs[-1], 200)]
+            gm_id = [point["gm_id"] for point in points]
+            label = f"{corner} ({known[corner]['process']}, {known[corner]['temp']:g} C)"
+            axes[row][0].semilogx([point["id_w"] * 1e6 for point in points], gm_id, label=label)
+            axes[row][1].semilogy(gm_id, [point["ft"] * 1e-9 for point in points], label=label)
+        axes[row][0].set(xlabel="ID/W (uA/um)", ylabel="gm/ID (1/V)", title=f"sg13_lv_{device}")
+        axes[row][1].set(xlabel="gm/ID (1/V)", ylabel="fT (GHz)", title=f"sg13_lv_{device}")
+        for axis in axes[row]:
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(fontsize=7)
+    figure.suptitle(f"L = {arguments.l:g} um, |VDS| = {arguments.vds:g} V, VSB = 0, "
+                    f"{tables.UNIT_WIDTH:g} um fingers (hatchsize plot)")
+    figure.tight_layout()
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+    print(f"wrote {out}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="hatchsize", description="sizing of current-mode blocks on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    made = commands.add_parser("tables", help="make the gm/ID tables, one ngspice run per corner")
+    made.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
+    made.add_argument("--kit", default=KIT)
+    made.add_argument("--out", type=Path, default=tables.TABLES)
+    made.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    made.add_argument("--fingers", action="store_true", help="print threshold against finger width instead")
+    made.set_defaults(run=run_tables)
+
+    query = commands.add_parser("lookup", help="figures of one device at one point")
+    query.add_argument("device", help="nmos or pmos")
+    query.add_argument("--corner", default="tt")
+    query.add_argument("--l", type=float, required=True, help="length in um")
+    query.add_argument("--vds", type=float, required=True, help="V, magnitude for the pmos")
+    query.add_argument("--vsb", type=float, default=0.0, help="V, magnitude for the pmos")
+    given = query.add_mutually_exclusive_group(required=True)
+    given.add_argument("--gm-id", type=float, help="1/V")
+    given.add_argument("--id-w", type=float, help="uA/um")
+    given.add_argument("--vgs", type=float, help="V, magnitude for the pmos")
+    query.add_argument("--fingers", type=int, default=1, help="unit fingers of the device")
+    query.add_argument("--kit", default=KIT)
+    query.add_argument("--tables", type=Path, default=tables.TABLES)
+    query.set_defaults(run=run_lookup)
+
+    plot = commands.add_parser("plot", help="gm/ID against ID/W and fT at every corner, for the datasheet")
+    plot.add_argument("--l", type=float, default=0.5, help="length in um")
+    plot.add_argument("--vds", type=float, default=0.6)
+    plot.add_argument("--kit", default=KIT)
+    plot.add_argument("--tables", type=Path, default=tables.TABLES)
+    plot.add_argument("--out", type=Path, default=PLOT)
+    plot.set_defaults(run=run_plot)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except TableError as error:
+        print(f"hatchsize: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -18,6 +18,17 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 `.ci/run` does what CI does on a fresh machine: it installs the missing system packages, makes a virtual
 environment with pytest and this package, prints `signoff/pending` and calls `make test`.
 
+The package installs the command `hatchsize` (also `python3 -m hatchsize`), which needs NumPy, SciPy and
+Matplotlib:
+
+| command | does |
+|---|---|
+| `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner |
+| `hatchsize lookup nmos --corner tt --l 0.5 --vds 0.6 --gm-id 12` | prints the figures of one device at one point (ID/W, gm/ID, fT, gm/gds, VGS, Vdsat, capacitances per width) |
+| `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
+
+doc/tables.md describes the tables and the lookup.
+
 `python3 -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
 bandwidth and the FVF window (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
 bench current); doc/cdu.md gives the figures.
@@ -41,6 +52,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | folder | contents |
 |---|---|
 | hatchsize/ | the Python package |
+| tables/ | gm/ID tables, one file per corner, made by `hatchsize tables` (committed) |
 | xschem/ | schematic and symbol generators, schematics, symbols, testbenches, xschemrc |
 | benches/ | ngspice decks netlisted from the xschem testbenches (built, not committed) |
 | layout/ | KLayout Python layout generators |
