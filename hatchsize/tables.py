@@ -296,18 +296,23 @@ def finger_study(run_dir=RUNS / "fingers", vgs=0.6, vds=0.6):
         log = spice.run(run_dir, "fingers", "\n".join(lines), "the finger width run")
     except SpiceError as error:
         raise TableError(str(error)) from None
+    found = parse_study(log, len(cases))
+    return [{"device": device, "l": length, "w": width, "vth": found[index]["vth"],
+             "id_w": found[index]["ids"] / width} for index, (device, length, width) in enumerate(cases)]
+
+
+def parse_study(log, count):
     if "study begin" not in log or "study end" not in log:
         raise TableError("the finger width run did not reach its end")
-    values = []
+    found = {}
     for line in log.split("study begin", 1)[1].split("study end", 1)[0].strip().split("\n"):
         match = re.fullmatch(r"\s*@n\.x(\d+)\.\w+\[(vth|ids)\]\s*=\s*(\S+)\s*", line)
         if not match:
             raise TableError(f"unparsed line of the finger width run: {line.strip()!r}")
-        values.append((int(match[1]), match[2], float(match[3])))
-    found = {}
-    for index, quantity, value in values:
-        found.setdefault(index, {})[quantity] = value
-    if sorted(found) != list(range(len(cases))) or any(len(item) != 2 for item in found.values()):
+        try:
+            found.setdefault(int(match[1]), {})[match[2]] = float(match[3])
+        except ValueError:
+            raise TableError(f"unparsed line of the finger width run: {line.strip()!r}") from None
+    if sorted(found) != list(range(count)) or any(len(item) != 2 for item in found.values()):
         raise TableError("the finger width run printed too few values")
-    return [{"device": device, "l": length, "w": width, "vth": found[index]["vth"],
-             "id_w": found[index]["ids"] / width} for index, (device, length, width) in enumerate(cases)]
+    return found

@@ -341,6 +341,34 @@ def test_unknown_corner_is_refused(tmp_path):
         tables.corners(CASES / "no_such_limits.toml")
 
 
+# finger width study
+
+def test_finger_study_agrees_with_the_doc(tmp_path):
+    text = (ROOT / "doc" / "tables.md").read_text()
+    rows = re.findall(r"(?m)^\| ([\d.]+) \| ([\d./ ]+) \| ([\d./ ]+) \|$", text)
+    written = {}
+    for width, nmos, pmos in rows:
+        for device, values in (("nmos", nmos), ("pmos", pmos)):
+            for length, value in zip(tables.STUDY_LENGTHS, values.split(" / ")):
+                written[device, length, float(width)] = float(value)
+    assert len(written) == 2 * len(tables.STUDY_LENGTHS) * len(tables.STUDY_WIDTHS)
+    for row in tables.finger_study(tmp_path):
+        assert row["vth"] * 1e3 == pytest.approx(written[row["device"], row["l"], row["w"]], abs=0.06)
+
+
+def test_garbled_finger_study_output_is_refused():
+    good = "study begin\n@n.x0.nsg13_lv_nmos[vth] = 4.5e-01\n@n.x0.nsg13_lv_nmos[ids] = 4.2e-05\nstudy end\n"
+    assert tables.parse_study(good, 1)[0] == {"vth": 0.45, "ids": 4.2e-05}
+    with pytest.raises(TableError, match="unparsed line"):
+        tables.parse_study(good.replace("4.5e-01", "4.5e-01 V"), 1)
+    with pytest.raises(TableError, match="unparsed line"):
+        tables.parse_study(good.replace("4.5e-01", "four"), 1)
+    with pytest.raises(TableError, match="too few values"):
+        tables.parse_study(good, 2)
+    with pytest.raises(TableError, match="did not reach its end"):
+        tables.parse_study(good.replace("study end", ""), 1)
+
+
 # command line
 
 def test_lookup_command_prints_the_point():

@@ -35,7 +35,7 @@ Every device of the engine and of the layout is built from fingers 2 um wide, an
 that finger width. The kit's NMOS threshold depends on the width of a finger, not on the total width. It
 stays within 8 mV of its 0.5 um and 1 um values up to 2 um, and each further doubling lowers it by 10 to
 16 mV, so 2 um is the widest finger that keeps a device on the narrow-finger threshold with the fewest
-fingers. The PMOS threshold is flat from 1 um to 8 um. Threshold and ID/W of single-finger devices at tt,
+fingers. The PMOS threshold moves by 7 mV or less from 1 um to 8 um. Threshold and ID/W of single-finger devices at tt,
 |VGS| = |VDS| = 0.6 V, VSB = 0, printed by `hatchsize tables --fingers`:
 
 | finger width (um) | NMOS VT (mV), L 0.13 / 0.5 / 2 um | PMOS VT (mV), L 0.13 / 0.5 / 2 um |
