@@ -52,7 +52,8 @@ The CDU of sizes.toml was sized by hand before the tables existed, and most of i
 
 Currents, conductances and intrinsic capacitances of a device of n fingers are exactly n times those of one
 finger. The overlap capacitance is not: the kit's model adds a fixed part to each of Cgs and Cgd of every
-device, 0.398 fF for the NMOS and 0.2015 fF for the PMOS, at every bias, length and corner. The drain
+device, 0.398 fF for the NMOS and 0.2015 fF for the PMOS, at every bias, length and corner (the cgs_end and
+cgd_end arrays of every committed table, read back whole). The drain
 junction follows the kit's area formula, which gives an odd finger count a drain of its own and lets even
 counts share a drain between two fingers. Each run therefore sweeps a pair of fingers beside each single
 finger, and the table holds the capacitances of the second finger of the pair, the fixed overlap parts and
@@ -138,7 +139,8 @@ largest difference is taken over ID/W, gm/ID, gm/gds, fT, VT, Vdsat and the five
 
 The last two rows are the ten-finger check: a device of ten 2 um fingers (w = 20 um, ng = 10) against the
 table for ten fingers. Taking ten times the single finger instead puts Cgg/W 30 % high for the NMOS at
-L = 0.13 um, because the fixed overlap part is then counted ten times.
+L = 0.13 um in the same run, because the fixed overlap part is then counted ten times
+(`test_single_finger_overlap_does_not_scale` holds it above 20 %).
 
 Between the table's points the interpolation is least accurate in the triode region and between the two
 shortest lengths. The test suite holds three such queries at tt to 2 % as well:
