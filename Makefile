@@ -10,7 +10,7 @@ SAMPLES ?= 300
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac
 
-.PHONY: all netlist layout signoff pytest test crossings mc tables plot clean
+.PHONY: all netlist layout signoff pytest test crossings mc tables plot size clean
 
 all: netlist layout signoff
 
@@ -46,6 +46,10 @@ tables:
 
 plot:
 	$(PYTHON) -m hatchsize plot
+
+# sizes.toml is committed; the engine exits with status 1 while a target of spec/cddita.toml is missed
+size:
+	$(PYTHON) -m hatchsize size spec/cddita.toml
 
 clean:
 	rm -rf build benches/*.spice

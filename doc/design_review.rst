@@ -65,9 +65,11 @@ calculations.
        ss_hot and ff_hot with Ib1 at 1.5 times typical (worst 0.027 and 0.028). They run on the
        ``cdu_ac`` bench, which holds z at node B of a replica FVF, so that the mirror drain voltages are
        equal. The CDU reference (``doc/cdu.md``), sections Sizing, Design review findings 3 and 4 and FVF
-       window, gives the hand estimate of sigma and the window at each corner and bias current. The engine
-       test of predicted sigma(alpha) against a 40-sample run (within 25 %) is not built yet
-       (``todo:engine:cdu``).
+       window, gives the hand estimate of sigma and the window at each corner and bias current.
+       ``tests/test_predictions.py`` holds the engine's predicted sigma(alpha) at tt to 40 mismatch
+       samples on the extracted cell within 25 % (0.0107 against 0.0100 for p and 0.0088 against 0.0084 for n,
+       in the run given in the engine reference, doc/engine.md). The engine's own target of 0.04 is
+       missed at ss_cold with 0.6 and 1.5 times typical (``todo:engine:cdu``).
    * - 4
      - The p-side cascode leaves an AC tracking error.
      - A cascode copying M1 holds the M3 drain only at DC. In AC, alpha_p is about 1 - gds3/gm3c, an
@@ -156,7 +158,8 @@ calculations.
      - Partly built. The tables exist at every corner (doc/tables.md), and
        ``tests/test_tables.py`` reads each device's threshold and ID/W back from every committed table,
        so an exchange of the two arrays fails the test suite (``test_exchanged_devices_are_caught`` runs
-       one on a copy). The engine and the ``swapped_tables`` fault entry are not built yet
+       one on a copy). The engine sizes the CDU from the tables (doc/engine.md), and the
+       ``swapped_tables`` fault entry waits for the ``gm`` row it must fail
        (``todo:fault:swapped_tables``).
    * - 11
      - The start-up bench passes a core that never starts.

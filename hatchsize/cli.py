@@ -4,7 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
+import hashlib
+
 from hatchsize import lookup, tables
+from hatchsize.engine import EngineError, cdu, check, read_spec
 from hatchsize.spice import KIT
 from hatchsize.tables import TableError
 
@@ -82,6 +85,57 @@ def run_plot(arguments):
     print(f"wrote {out}")
 
 
+def run_size(arguments):
+    spec, corners = read_spec(arguments.spec)
+    targets = cdu.Spec(spec, corners, str(arguments.spec))
+    digest = hashlib.sha256(Path(arguments.spec).read_bytes()).hexdigest()
+    topology, found = cdu.size(targets, arguments.tables, log=print)
+    text = cdu.render(topology, found, arguments.spec.as_posix(), digest, targets)
+    arguments.out.write_text(text)
+    print(f"wrote {arguments.out}: {topology} fvf, Ib1 {found[topology]['cell']['ib1_ua']:g} uA, "
+          f"vag {found[topology]['cell']['vag']:g} V")
+    missed = found[topology]["missed"]
+    if missed:
+        for miss in missed:
+            print(f"missed {cdu.describe(miss)}")
+        raise EngineError(f"not every target is met; {cdu.binding(missed)[0]} binds "
+                          f"({cdu.describe(cdu.binding(missed))})")
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise EngineError(f"{path}: cannot read the {what} ({error.strerror})") from None
+
+
+def run_check(arguments):
+    predicted = check.predictions(arguments.sizes)
+    measured = check.parse_sim(read_text(arguments.sim, "signoff sim output"), str(arguments.sim))
+    mismatch = None
+    if arguments.mismatch:
+        mismatch = check.parse_sim(read_text(arguments.mismatch, "signoff sim output"), str(arguments.mismatch))
+    rows, wrong = check.compare(predicted, measured, mismatch)
+    if arguments.netlist:
+        spec, corners = read_spec(arguments.spec)
+        allowance = cdu.Spec(spec, corners, str(arguments.spec)).wiring
+        more_rows, more_wrong = check.wiring_rows(allowance, check.wiring(arguments.netlist))
+        rows, wrong = rows + more_rows, wrong + more_wrong
+    print(f"{'point':10}{'figure':12}{'predicted':>12}{'bench':>12}  verdict")
+    for point, name, guess, value, verdict in rows:
+        print(f"{point:10}{name:12}{guess:12.5g}{value:12.5g}  {verdict}")
+    if wrong:
+        raise EngineError(f"{len(wrong)} predictions differ by more than {check.TOLERANCE:.0%}: " + "; ".join(wrong))
+
+
+def run_wiring(arguments):
+    extracted = check.wiring(arguments.netlist)
+    for net in cdu.WIRED:
+        if net not in extracted:
+            raise EngineError(f"{arguments.netlist}: no net {net}")
+        print(f"{net} = {extracted[net] * 1e15:.0f}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="hatchsize", description="sizing of current-mode blocks on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -116,6 +170,23 @@ def parser():
     plot.add_argument("--tables", type=Path, default=tables.TABLES)
     plot.add_argument("--out", type=Path, default=PLOT)
     plot.set_defaults(run=run_plot)
+    sizing = commands.add_parser("size", help="size the cdu from the targets of a spec file")
+    sizing.add_argument("spec", type=Path)
+    sizing.add_argument("--out", type=Path, default=ROOT / "sizes.toml")
+    sizing.add_argument("--tables", type=Path, default=tables.TABLES)
+    sizing.set_defaults(run=run_size)
+
+    compared = commands.add_parser("check", help="predictions of sizes.toml against signoff sim output")
+    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac zin at tt, ss_hot and ff_hot")
+    compared.add_argument("--mismatch", type=Path, help="output of signoff sim cdu_ac with 40 samples at tt")
+    compared.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
+    compared.add_argument("--netlist", type=Path, help="extracted cdu, to hold the wiring allowance to")
+    compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml")
+    compared.set_defaults(run=run_check)
+
+    wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu")
+    wired.add_argument("netlist", type=Path)
+    wired.set_defaults(run=run_wiring)
     return top
 
 
@@ -123,7 +194,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except TableError as error:
+    except (TableError, EngineError) as error:
         print(f"hatchsize: {error}", file=sys.stderr)
         return 1
     return 0

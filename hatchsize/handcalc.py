@@ -279,8 +279,25 @@ def window(point, side, common_gate, shunt, source, shift=None):
     }
 
 
-def estimate(point):
-    """alpha, bandwidth and peaking of both paths, the terms behind them, and the fvf window"""
+def add_wiring(terms, wiring, node_b, node_a, node_g):
+    """wiring capacitance of the extracted layout on node B, node A and, with a level shift, node G"""
+    terms["c_input"] += wiring[node_b]
+    terms["c_gate"] += wiring[node_a]
+    if terms["gm_f"] is not None:
+        terms["c_shift"] += wiring[node_g]
+
+
+def output_resistance(point):
+    """resistance at z with p and n open: the drain of m4n beside the cascoded drain of m8c"""
+    device = point["device"]
+    m8, m8c = device["m8"], device["m8c"]
+    cascode = m8["gds"] * m8c["gds"] / (m8c["gm"] + m8c["gmb"] + m8c["gds"] + m8["gds"])
+    return 1 / (device["m4n"]["gds"] + cascode)
+
+
+def estimate(point, wiring=None):
+    """alpha, bandwidth and peaking of both paths, the terms behind them, and the fvf window; wiring adds
+    capacitance in F on the nets p, n, ap, an, gp, gn and x"""
     shift = SHIFT if shifted(point["device"]) else {"p": None, "n": None}
     compensated = all(name in point.get("resistor", {}) or name in point["device"]
                       for pair in COMPENSATION.values() for name in pair)
@@ -288,6 +305,10 @@ def estimate(point):
     p = follower(point, "m2p", "m3p", "m1p", "mpp", shift["p"], sensed=("mba",), compensation=comp["p"])
     n = follower(point, "m5n", "m4n", "m1n", "mpn", shift["n"], compensation=comp["n"])
     out = mirror(point)
+    if wiring:
+        add_wiring(p, wiring, "p", "ap", "gp")
+        add_wiring(n, wiring, "n", "an", "gn")
+        out["c_x"] += wiring["x"]
 
     def path_p(frequency):
         return follower_response(p, frequency) * mirror_response(out, frequency)
@@ -323,6 +344,7 @@ def estimate(point):
         **({"pole_gp_mhz": p["g_f"] / (2 * math.pi * p["c_shift"]) / 1e6,
             "pole_gn_mhz": n["g_f"] / (2 * math.pi * n["c_shift"]) / 1e6} if p["gm_f"] else {}),
         "pole_x_mhz": out["gm7"] / (2 * math.pi * out["c_x"]) / 1e6,
+        "r_out_z": output_resistance(point),
         **window(point, "p", "m1p", "m2p", "mpp", shift["p"]),
         **window(point, "n", "m1n", "m5n", "mpn", shift["n"]),
         "idd_ua": point["idd"] * 1e6,

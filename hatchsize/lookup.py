@@ -7,7 +7,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline, RegularGridInterpolator
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from hatchsize.spice import KIT
@@ -43,9 +43,7 @@ class Table:
         self.vds = content["vds"][1:]
         self.width = self.meta["unit_width_um"]
         self.columns = {device: self.transform(content[device][:, :, 1:]) for device in DEVICES}
-        self.interpolators = {device: RegularGridInterpolator((np.log(self.length), self.vsb, self.vds), columns,
-                                                              method="pchip")
-                              for device, columns in self.columns.items()}
+        self.axes = (np.log(self.length), self.vsb, self.vds)
 
     def check(self, content, corner, kit):
         missing = [key for key in ("meta", "length", "vsb", "vds", "vgs", "quantities", *DEVICES)
@@ -107,8 +105,51 @@ class Table:
             low, high = edges[name]
             if not low <= value <= high:
                 raise TableError(f"{name} = {value:g} is outside the {self.corner} table ({low:g} to {high:g})")
-        values = self.interpolators[device]([[math.log(l), vsb, vds]])[0]
+        point = (math.log(l), vsb, vds)
+        # pchip on an interval needs only the two grid points on either side, so the interpolator is built
+        # on that window alone; over the whole grid it takes some 50 ms a call
+        window = tuple(neighbours(axis, value) for axis, value in zip(self.axes, point))
+        values = self.columns[device][window]
+        # folded from the last axis down, in the order of scipy's RegularGridInterpolator
+        for index in reversed(range(len(window))):
+            values = pchip(self.axes[index][window[index]], np.moveaxis(values, index, 0), point[index])
         return CubicSpline(self.vgs, values, axis=0)
+
+
+def pchip(x, y, value):
+    """monotone cubic interpolation along the first axis of y at one value, as scipy's PchipInterpolator"""
+    steps = np.diff(x)
+    slopes = np.diff(y, axis=0) / steps.reshape((-1,) + (1,) * (y.ndim - 1))
+    derivatives = np.empty_like(y)
+    for k in range(1, len(x) - 1):
+        before, after = slopes[k - 1], slopes[k]
+        w1, w2 = 2 * steps[k] + steps[k - 1], steps[k] + 2 * steps[k - 1]
+        flat = (np.sign(before) != np.sign(after)) | (before == 0) | (after == 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            mean = (w1 / before + w2 / after) / (w1 + w2)
+            derivatives[k] = np.where(flat, 0.0, 1.0 / mean)
+    derivatives[0] = end_derivative(steps[0], steps[1], slopes[0], slopes[1])
+    derivatives[-1] = end_derivative(steps[-1], steps[-2], slopes[-1], slopes[-2])
+
+    k = int(np.clip(np.searchsorted(x, value, side="right") - 1, 0, len(x) - 2))
+    h = steps[k]
+    t = (value - x[k]) / h
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * derivatives[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * derivatives[k + 1])
+
+
+def end_derivative(h0, h1, m0, m1):
+    d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    wrong_sign = np.sign(d) != np.sign(m0)
+    overshoot = (np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0))
+    return np.where(wrong_sign, 0.0, np.where(overshoot, 3 * m0, d))
+
+
+def neighbours(axis, value):
+    """slice of the grid points that a pchip interval around value depends on"""
+    interval = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    start = min(max(interval - 1, 0), len(axis) - 4)
+    return slice(start, start + 4)
 
 
 @functools.lru_cache(maxsize=16)

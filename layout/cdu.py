@@ -7,7 +7,9 @@ sys.path.insert(0, os.path.join(root, 'layout'))
 import lib
 
 # rows from the bottom of each guard ring; devices in one group are interdigitated. the p and n sides
-# keep rows of their own, so that their node A and gate tracks do not run side by side
+# keep rows of their own, so that their node A and gate tracks do not run side by side, and mpp and mpn
+# have rows without the reference mpr, so that a node A track runs only along its own source. a planned
+# row longer than lib.ROW_LENGTH is spread over as many rows as it needs, a matched group in equal parts
 PLAN = {
     'nmos': [
         [['m2p', 'm3p']],
@@ -17,7 +19,8 @@ PLAN = {
         [['m9'], ['mbl', 'mbo', 'mvs']],
     ],
     'pmos': [
-        [['mpr', 'mpp', 'mpt']],
+        [['mpr', 'mpt']],
+        [['mpp']],
         [['mpn']],
         [['m7', 'm8'], ['m7c', 'm8c']],
         [['mba', 'mbb'], ['mvc']],

@@ -1,3 +1,5 @@
+import math
+
 import pya
 
 GRID = 0.005
@@ -19,6 +21,10 @@ ROW_GAP = 0.30
 RING_SPACE = 0.60
 COLUMN = 0.30
 COLUMN_PITCH = 1.00
+
+# the ring is the only tie of its well or substrate, and the latch-up rules LU.a and LU.b keep every diffusion
+# within 20 um of a tie, so a row is at most twice that less its space to the ring
+ROW_LENGTH = round(2 * (20.0 - RING_SPACE - 0.15), 3)
 
 
 def snap(value, grid=GRID):
@@ -216,7 +222,7 @@ class Row:
         self.height = max(segment.width for segment in segments)
         self.below = FIRST_TRACK + (len(self.bottom_nets) - 1) * PITCH + RAIL / 2
         self.above = HEAD + FIRST_TRACK + (len(self.top_nets) - 1) * PITCH + TRACK / 2
-        self.width = sum(active_width(segment) for segment in segments) + SEGMENT_GAP * (len(segments) - 1)
+        self.width = span(segments)
 
     def track_width(self, net):
         return RAIL if net == self.rail else TRACK
@@ -224,6 +230,68 @@ class Row:
 
 def active_width(segment):
     return 0.3 + len(segment.fingers) * (segment.length + 0.38)
+
+
+def span(segments):
+    return sum(active_width(segment) for segment in segments) + SEGMENT_GAP * (len(segments) - 1)
+
+
+# rows of the floor plan
+
+def slices(group, count):
+    """the group as count groups of the same devices, each with its share of every device's fingers"""
+    pieces = []
+    for k in range(count):
+        piece = []
+        for device in group:
+            fingers = device['ng'] // count + (1 if k < device['ng'] % count else 0)
+            piece.append(dict(device, ng=fingers, w=snap(finger_width(device) * fingers, 0.01)))
+        pieces.append(piece)
+    return pieces
+
+
+def split(group, rail, length):
+    """segments of a group in the fewest pieces no longer than length, one piece a row"""
+    whole = interleave(group, rail)
+    if length is None or span(whole) <= length + 1e-6:
+        return [whole]
+
+    # a matched group splits only into equal pieces, so that every row holds the same pattern
+    counts = [device['ng'] for device in group]
+    common = math.gcd(*counts)
+    if len(group) == 1:
+        candidates = range(2, common + 1)
+    else:
+        candidates = [count for count in range(2, common + 1) if common % count == 0]
+    for count in candidates:
+        pieces = [interleave(piece, rail) for piece in slices(group, count)]
+        if max(span(piece) for piece in pieces) <= length + 1e-6:
+            return pieces
+
+    names = '+'.join(device['name'] for device in group)
+    if len(group) == 1:
+        finger = 0.3 + group[0]['l'] + 0.38
+        raise ValueError(f'{names}: one finger is {finger:.2f} um long, over the row length of {length:g} um')
+    raise ValueError(f'{names}: {span(whole):.2f} um long with {counts} fingers, over the row length of '
+                     f'{length:g} um, and the counts share no factor that splits the group into rows that fit')
+
+
+def plan_rows(kind, plan, devices, rail, length=ROW_LENGTH):
+    """rows of one kind from its planned rows; the rows made from one planned row hold no other device"""
+    rows = []
+    for groups in plan:
+        current = []
+        for group in groups:
+            if not group:
+                continue
+            for piece in split([devices[name] for name in group], rail, length):
+                if current and length is not None and span(current + piece) > length + 1e-6:
+                    rows.append(Row(kind, current, devices, rail))
+                    current = []
+                current = current + piece
+        if current:
+            rows.append(Row(kind, current, devices, rail))
+    return rows
 
 
 def draw_row(cell, row, x, y):
@@ -421,9 +489,9 @@ def columns(cell, tracks, ports, supplies, x, bottom, top, foreign=()):
     return nets, pins
 
 
-def build(cell, devices, plan, ports, parts=()):
+def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH):
     """devices: {name: sizes}; plan: {'nmos': [[group, ...], ...], 'pmos': ...}, rows from the bottom;
-    parts: poly resistors, drawn under the nmos ring"""
+    parts: poly resistors, drawn under the nmos ring; row_length: longest row in um, None for no split"""
     bodies = {}
     for device in devices.values():
         if device['kind'] not in ('nmos', 'pmos'):
@@ -435,6 +503,10 @@ def build(cell, devices, plan, ports, parts=()):
     rails = {kind: nets.pop() for kind, nets in bodies.items()}
 
     placed = {name for rows in plan.values() for groups in rows for group in groups for name in group}
+    for kind, rows in plan.items():
+        for name in [name for groups in rows for group in groups for name in group]:
+            if name in devices and devices[name]['kind'] != kind:
+                raise ValueError(f"{name}: a {devices[name]['kind']} device in a row of the {kind} ring")
     extra = [name for name in devices if name not in placed]
     plan = {kind: [[[name for name in group if name in devices] for group in groups] for groups in rows]
             for kind, rows in plan.items()}
@@ -444,14 +516,7 @@ def build(cell, devices, plan, ports, parts=()):
     tracks, rings, foreign = {}, {}, set()
     y = 0.0
     for kind in ('nmos', 'pmos'):
-        rows = []
-        for groups in plan.get(kind, []):
-            segments = []
-            for group in groups:
-                if group:
-                    segments += interleave([devices[name] for name in group], rails[kind])
-            if segments:
-                rows.append(Row(kind, segments, devices, rails[kind]))
+        rows = plan_rows(kind, plan.get(kind, []), devices, rails.get(kind), row_length)
         if not rows:
             continue
         width = 0.6 if kind == 'nmos' else 1.0

@@ -15,6 +15,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 METALS = {8, 10, 30, 50, 67, 126, 134}
 METAL3 = 30
 TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
+# rows of at most 38.5 um keep every diffusion within 20 um of its ring (LU.a, LU.b)
+ROW_LENGTH = 38.5
 
 
 def environment(tmp_path):
@@ -101,6 +103,14 @@ def check(found, ports):
     assert columns and min(columns) > rings
 
 
+def rows_of(found, kind):
+    actives = [item["active"] for item in found["instances"] if item["cell"] == kind]
+    rows = {}
+    for active in actives:
+        rows.setdefault(round(active[1], 3), []).append(active)
+    return [[min(active[0] for active in row), max(active[2] for active in row)] for row in rows.values()]
+
+
 def mos(name, kind="nmos", w=1.0, ng=2, l=0.13, d="z", g="a"):
     rail = "vss" if kind == "nmos" else "vdd"
     return {"name": name, "kind": kind, "d": d, "g": g, "s": rail, "b": rail, "w": w, "l": l, "ng": ng}
@@ -119,14 +129,18 @@ def rppd(name, p="a", m="z", l=11.5):
     return {"name": name, "kind": "rppd", "p": p, "m": m, "b": "vss", "w": 0.5, "l": l}
 
 
-def test_sizes_toml_builds(tmp_path):
-    with open(ROOT / "sizes.toml", "rb") as handle:
+# sizes.toml and the same cell in 2 um fingers, with the pmos mirror at l = 2 um and at l = 1 um
+@pytest.mark.parametrize("sizes", ["sizes.toml", "tests/cases/sizes_2um.toml", "tests/cases/sizes_2um_l1.toml"])
+def test_sizes_toml_builds(tmp_path, sizes):
+    with open(ROOT / sizes, "rb") as handle:
         section = tomllib.load(handle)["cdu"]
-    found = built(tmp_path, ROOT / "sizes.toml", section["ports"])
+    found = built(tmp_path, ROOT / sizes, section["ports"])
 
     cells = {item["cell"] for item in found["instances"]}
     assert {"nmos", "pmos", "ptap1", "ntap1"} <= cells
     assert found["nwell"]
+    for kind in TAPS:
+        assert all(right - left <= ROW_LENGTH + 1e-6 for left, right in rows_of(found, kind))
 
 
 def test_missing_sizes_file_fails(tmp_path):
@@ -253,3 +267,111 @@ def test_tap_pieces_keep_the_contact_space(tmp_path):
             assert clear > length
     assert any(clear > length for length, _, clear in rows)
     assert any(clear == pytest.approx(length) for length, _, clear in rows)
+
+
+# 74 fingers of 0.13 um give 38.04 um, 75 give 38.55 um and split 38 and 37
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("fingers, count", [(74, 1), (75, 2)])
+def test_long_device_splits_over_rows(tmp_path, kind, fingers, count):
+    ports = ["vss" if kind == "nmos" else "vdd", "a", "z"]
+    device = mos("mz", kind, w=float(fingers), ng=fingers)
+    found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, [device]), ports)
+    rows = rows_of(found, kind)
+    assert len(rows) == count
+    assert all(right - left <= ROW_LENGTH + 1e-6 for left, right in rows)
+    assert len(found["gates"]) == fingers
+
+
+# a single finger of l + 0.68 um
+@pytest.mark.parametrize("length, builds", [(37.82, True), (37.83, False)])
+def test_finger_longer_than_a_row_fails(tmp_path, length, builds):
+    ports = ["vss", "a", "z"]
+    sizes = write_sizes(tmp_path / "sizes.toml", ports, [mos("mz", ng=1, l=length)])
+    if builds:
+        assert len(rows_of(built(tmp_path, sizes, ports), "nmos")) == 1
+    else:
+        failed(tmp_path, sizes, "one finger is 38.51 um long, over the row length of 38.5 um")
+
+
+def test_device_in_the_other_ring_fails(tmp_path):
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vdd", "a", "z"], [mos("m1p", "pmos")])
+    failed(tmp_path, sizes, "m1p: a pmos device in a row of the nmos ring")
+
+
+# m2p and m3p form a matched group of the floor plan, which splits only into equal parts
+@pytest.mark.parametrize("fingers", [(40, 80), (80, 40)])
+def test_matched_group_splits_over_rows(tmp_path, fingers):
+    ports = ["vss", "gp", "p", "d3"]
+    devices = [mos("m2p", w=float(fingers[0]), ng=fingers[0], d="p", g="gp"),
+               mos("m3p", w=float(fingers[1]), ng=fingers[1], d="d3", g="gp")]
+    found = built(tmp_path, write_sizes(tmp_path / "sizes.toml", ports, devices), ports)
+    rows = rows_of(found, "nmos")
+    assert len(rows) == 2
+    assert all(right - left <= ROW_LENGTH + 1e-6 for left, right in rows)
+
+
+# 81 fingers of 0.51 um and no dummies, since a drain of the odd device ends the row
+@pytest.mark.parametrize("fingers", [(41, 40), (40, 41)])
+def test_group_without_a_common_factor_fails(tmp_path, fingers):
+    devices = [mos("m2p", w=float(fingers[0]), ng=fingers[0], d="p", g="gp"),
+               mos("m3p", w=float(fingers[1]), ng=fingers[1], d="d3", g="gp")]
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vss", "gp", "p", "d3"], devices)
+    failed(tmp_path, sizes, f"m2p+m3p: 41.61 um long with [{fingers[0]}, {fingers[1]}] fingers, over the row length "
+                            "of 38.5 um, and the counts share no factor")
+
+
+# the fingers and the diffusion nets on either side of each, as lib.plan_rows gives them to draw_row
+ROW_CHECK = """
+import json
+import sys
+sys.path.insert(0, layout_dir)
+import lib
+rows = lib.plan_rows(kind, json.loads(plan), json.loads(devices), rail)
+print(json.dumps([[[segment.fingers, segment.stripes, segment.width, segment.length] for segment in row.segments]
+                  for row in rows]))
+"""
+
+
+def planned(tmp_path, devices, plan, kind="nmos", rail="vss"):
+    script = tmp_path / "rows.py"
+    script.write_text(ROW_CHECK)
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"layout_dir={ROOT / 'layout'}",
+                           "-rd", f"kind={kind}", "-rd", f"rail={rail}", "-rd", f"plan={json.dumps(plan)}",
+                           "-rd", f"devices={json.dumps(devices)}"],
+                          capture_output=True, text=True, env=environment(tmp_path), cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return json.loads(done.stdout.strip().split("\n")[-1])
+
+
+def fingers_and_nets(rows, devices, rail="vss"):
+    """finger count of each device in each row, checking the gate's diffusion nets and size"""
+    counts = []
+    for row in rows:
+        found = {}
+        for fingers, stripes, width, length in row:
+            assert len(stripes) == len(fingers) + 1
+            for k, name in enumerate(fingers):
+                if name is None:
+                    assert stripes[k] == stripes[k + 1] == rail
+                    continue
+                device = devices[name]
+                assert {stripes[k], stripes[k + 1]} == {device["s"], device["d"]}, (name, stripes[k:k + 2])
+                assert width == pytest.approx(device["w"] / device["ng"]) and length == device["l"]
+                found[name] = found.get(name, 0) + 1
+        counts.append(found)
+    return counts
+
+
+# equal finger widths share diffusion, unequal ones take pcells of two fingers
+@pytest.mark.parametrize("fingers, width, count", [((40, 80), 1.0, 2), ((80, 40), 1.0, 2), ((40, 80), 2.0, 4)])
+def test_split_group_keeps_fingers_and_nets(tmp_path, fingers, width, count):
+    devices = {"ma": mos("ma", w=float(fingers[0]), ng=fingers[0], d="y", g="a"),
+               "mb": mos("mb", w=width * fingers[1], ng=fingers[1], d="z", g="a")}
+    counts = fingers_and_nets(planned(tmp_path, devices, [[["ma", "mb"]]]), devices)
+    assert counts == [{"ma": fingers[0] // count, "mb": fingers[1] // count}] * count
+
+
+def test_split_device_keeps_fingers_and_nets(tmp_path):
+    devices = {"mz": mos("mz", w=75.0, ng=75, d="z", g="a"), "my": mos("my", w=4.0, ng=4, d="y", g="b")}
+    counts = fingers_and_nets(planned(tmp_path, devices, [[["mz"], ["my"]]]), devices)
+    assert counts == [{"mz": 38}, {"mz": 37, "my": 4}]

@@ -45,6 +45,8 @@ def dump(section):
     """sizes.toml text for a [cdu] section."""
 
     def value(item):
+        if isinstance(item, bool):
+            return "true" if item else "false"
         if isinstance(item, str):
             return f'"{item}"'
         if isinstance(item, list):
@@ -52,7 +54,9 @@ def dump(section):
         return repr(item)
 
     lines = ["[cdu]"]
-    lines += [f"{key} = {value(item)}" for key, item in section.items() if key not in ("device", "resistor")]
+    # the engine's predictions are tables of their own, which the generators do not read
+    lines += [f"{key} = {value(item)}" for key, item in section.items()
+              if key not in ("device", "resistor") and not (isinstance(item, list) and isinstance(item[0], dict))]
     for table in ("device", "resistor"):
         for device in section.get(table, []):
             lines += ["", f"[[cdu.{table}]]", *(f"{key} = {value(item)}" for key, item in device.items())]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the cdu_ac testbench schematic from the [cdu] section of sizes.toml."""
+"""Write the cdu testbench schematics (cdu_ac, zin) from the [cdu] section of sizes.toml."""
 
 import argparse
 import sys
@@ -57,6 +57,31 @@ end
 .endc
 """
 
+# terminal resistances at 100 kHz: 1 A into p, then n, then 1 V at z in series with its hold
+ZIN_CONTROL = """.control
+ac dec 10 1e4 1e6
+let zp = mag(v(p))
+meas ac rp find zp at=1e5
+
+alter @iinp[acmag]=0
+alter @iinn[acmag]=1
+ac dec 10 1e4 1e6
+let zn = mag(v(n))
+meas ac rn find zn at=1e5
+
+* p and n open, z driven through its probe
+alter @iinn[acmag]=0
+alter @vpz[acmag]=1
+ac dec 10 1e4 1e6
+let level = mag(i(vpz))
+meas ac level_z find level at=1e5
+if level_z > 0
+  let rz = 1/level_z
+  print rz
+end
+.endc
+"""
+
 
 def escape(text):
     return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
@@ -86,7 +111,9 @@ def transistor(sheet, name, size, x, y, nets):
         f"spiceprefix=X\n}}")
 
 
-def bench(cdu):
+def network(cdu, hold="0"):
+    """sheet with the cell, its supplies and bias, the replica fvf, z held at the replica's node B through
+    the probe Vpz (value hold), and the current inputs of p and n"""
     ib1 = positive(cdu.get("ib1_ua"), "[cdu].ib1_ua")
     vag = positive(cdu.get("vag"), "[cdu].vag")
     if unknown := [port for port in cdu["ports"] if port not in PORT_NETS]:
@@ -141,19 +168,31 @@ def bench(cdu):
     sheet.stub(x, y + 30, 0, 30, "0")
     sheet.stub(x - 40, y - 20, -40, 0, "br")
     sheet.stub(x - 40, y + 20, -40, 0, "0")
-    two_terminal(sheet, "vsource.sym", "Vpz", "0", 1450, 0, "z", "zh")
+    two_terminal(sheet, "vsource.sym", "Vpz", hold, 1450, 0, "z", "zh")
 
     # ac current inputs
     two_terminal(sheet, "isource.sym", "Iinp", "dc 0 ac 1", 0, 300, "0", "p")
     two_terminal(sheet, "isource.sym", "Iinn", "dc 0 ac 0", 150, 300, "0", "n")
 
-    # parameters, models and analyses
     # bias scales every bench current, as the constant-gm core moves Ib1 over the corners
     setup = f".param vdd=1.2 vag={number(vag)} ib1={number(ib1)}u bias=1\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"
-    sheet.lines.append(f"C {{code_shown.sym}} 0 900 0 0 {{name=SETUP only_toplevel=true value=\"{escape(setup)}\"}}")
-    sheet.lines.append(f"C {{code_shown.sym}} 900 900 0 0 {{name=CONTROL only_toplevel=true value=\"{escape(CONTROL)}\"}}")
+    return sheet, setup
 
+
+def finish(sheet, setup, control):
+    """parameters, models and analyses"""
+    sheet.lines.append(f"C {{code_shown.sym}} 0 900 0 0 {{name=SETUP only_toplevel=true value=\"{escape(setup)}\"}}")
+    sheet.lines.append(f"C {{code_shown.sym}} 900 900 0 0 {{name=CONTROL only_toplevel=true value=\"{escape(control)}\"}}")
     return "\n".join([HEADER, "G {}", "K {}", "V {}", "S {}", "E {}", *sheet.lines]) + "\n"
+
+
+def cdu_ac(cdu):
+    return finish(*network(cdu), CONTROL)
+
+
+def zin(cdu):
+    # the probe of z carries the ac source of rz
+    return finish(*network(cdu, hold="dc 0 ac 0"), ZIN_CONTROL)
 
 
 def main(argv=None):
@@ -162,12 +201,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "xschem")
     args = parser.parse_args(argv)
     try:
-        text = bench(load(args.sizes))
+        cdu = load(args.sizes)
+        texts = {"cdu_ac_tb.sch": cdu_ac(cdu), "zin_tb.sch": zin(cdu)}
     except SizesError as error:
         print(f"gen_bench: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "cdu_ac_tb.sch").write_text(text)
+    for name, text in texts.items():
+        (args.out / name).write_text(text)
     return 0
 
 

@@ -1,0 +1,687 @@
+"""CDU sizing: gm/ID design of each device group, the operating point and small-signal figures at every
+corner point from the gm/ID tables, the choice of Ib1, vag and the FVF topology."""
+
+import math
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from hatchsize import handcalc, lookup
+from hatchsize.engine import EngineError, number, section
+from hatchsize.tables import TABLES, TableError, UNIT_WIDTH
+
+PORTS = ["vdd", "vss", "ib1", "vb", "p", "n", "z"]
+TOPOLOGIES = ("plain", "shifted")
+
+# name, kind, drain, gate, source, bulk, group, current in units of Ib1
+DEVICES = (
+    ("mpr", "pmos", "ib1", "ib1", "vdd", "vdd", "source", 1),
+    ("mpp", "pmos", "ap", "ib1", "vdd", "vdd", "source", 4),
+    ("mpn", "pmos", "an", "ib1", "vdd", "vdd", "source", 4),
+    ("mpt", "pmos", "bt", "ib1", "vdd", "vdd", "source", 2),
+    ("m1p", "nmos", "ap", "vb", "p", "vss", "common_gate", 4),
+    ("m1n", "nmos", "an", "vb", "n", "vss", "common_gate", 4),
+    ("m2p", "nmos", "p", "gp", "vss", "vss", "shunt", 4),
+    ("m3p", "nmos", "d3", "gp", "vss", "vss", "shunt", 4),
+    ("m5n", "nmos", "n", "gn", "vss", "vss", "shunt", 4),
+    ("m4n", "nmos", "z", "gn", "vss", "vss", "shunt", 4),
+    ("mfp", "nmos", "vdd", "ap", "gp", "vss", "follower", 1),
+    ("mfn", "nmos", "vdd", "an", "gn", "vss", "follower", 1),
+    ("msp", "nmos", "gp", "bl", "vss", "vss", "sink", 1),
+    ("msn", "nmos", "gn", "bl", "vss", "vss", "sink", 1),
+    ("mcp", "nmos", "vss", "cp", "vss", "vss", "capacitor", 0),
+    ("mcn", "nmos", "vss", "cn", "vss", "vss", "capacitor", 0),
+    ("m9", "nmos", "x", "g9", "d3", "vss", "cascode", 4),
+    ("mba", "pmos", "bl", "p", "bt", "vdd", "booster", 1),
+    ("mbb", "pmos", "g9", "d3", "bt", "vdd", "booster", 1),
+    ("mbl", "nmos", "bl", "bl", "vss", "vss", "diode", 1),
+    ("mbo", "nmos", "g9", "bl", "vss", "vss", "diode", 1),
+    ("mvs", "nmos", "vc", "bl", "vss", "vss", "diode", 1),
+    ("mvc", "pmos", "vc", "vc", "vdd", "vdd", "cascode_bias", 1),
+    ("m7", "pmos", "xc", "x", "vdd", "vdd", "mirror", 4),
+    ("m8", "pmos", "zc", "x", "vdd", "vdd", "mirror", 4),
+    ("m7c", "pmos", "x", "vc", "xc", "vdd", "mirror_cascode", 4),
+    ("m8c", "pmos", "z", "vc", "zc", "vdd", "mirror_cascode", 4),
+)
+RESISTORS = (("rcp", "ap", "cp"), ("rcn", "an", "cn"))
+# the level shift and its lead-lag network; the plain fvf drives the shunt gates from node A
+SHIFT_ONLY = ("mfp", "mfn", "msp", "msn", "mcp", "mcn", "rcp", "rcn")
+PLAIN_NETS = {"gp": "ap", "gn": "an"}
+GROUPS = ("source", "common_gate", "shunt", "follower", "diode", "booster", "cascode", "mirror", "mirror_cascode")
+WIRED = ("p", "n", "ap", "an", "gp", "gn", "x")
+
+# the kit's mismatch parameters (sg13g2_moslv_mismatch.lib): threshold in V um, mobility factor in um,
+# and the absolute spread of the drawn length in um, each one sigma per device
+MISMATCH = {"nmos": (0.0039, 0.005, 0.002), "pmos": (0.0022, 0.0033, 0.002)}
+# mirror pairs of each path, reference first
+PAIRS = {"p": (("m2p", "m3p"), ("m7", "m8")), "n": (("m5n", "m4n"),)}
+
+# the rppd model of hatchsize.handcalc, typical corner; its ends are counted in resistance()
+SWEEPS = 200
+DAMPED = 12
+TOLERANCE = 1e-4
+
+
+class Spec:
+    """the [cdu] part of the spec file, checked"""
+
+    def __init__(self, spec, corners, where="spec"):
+        cdu = section(spec, "cdu", where)
+        target = section(cdu, "target", f"{where} [cdu]")
+        self.track = number(target, "track", f"{where} [cdu.target]", 1e-4, 0.05)
+        self.bw_mhz = number(target, "bw_mhz", f"{where} [cdu.target]", 1, 1e5)
+        self.supply_ua = number(target, "supply_ua", f"{where} [cdu.target]", 1, 1e4)
+        self.window = number(target, "window_mv", f"{where} [cdu.target]", 0, 300) * 1e-3
+
+        bias = section(cdu, "bias", f"{where} [cdu]")
+        self.points = []
+        for name, corner in corners.items():
+            factor = number(bias, name, f"{where} [cdu.bias]", 0.1, 3)
+            self.points.append({"name": name, "table": name, "vdd": corner["vdd"], "temp": corner["temp"],
+                                "process": corner["process"], "bias": factor, "locked": True})
+        for index, extra in enumerate(cdu.get("point", [])):
+            label = f"{where} [[cdu.point]] {index + 1}"
+            table = extra.get("table") if isinstance(extra, dict) else None
+            if table not in corners:
+                raise EngineError(f"{label}: table {table!r} is not a corner of the limits file")
+            if not isinstance(extra.get("name"), str):
+                raise EngineError(f"{label}: no name")
+            self.points.append({"name": extra["name"], "table": table, "vdd": number(extra, "vdd", label, 0.9, 1.5),
+                                "temp": corners[table]["temp"], "process": corners[table]["process"],
+                                "bias": number(extra, "bias", label, 0.1, 3), "locked": False})
+        self.track_bias = number(section(cdu, "track_bias", f"{where} [cdu]"), "bias", f"{where} [cdu.track_bias]",
+                                 0.1, 3)
+
+        search = section(cdu, "search", f"{where} [cdu]")
+        self.ib1_range = self.range(search, "ib1_ua", f"{where} [cdu.search]", 0.5, 100)
+        self.vag_range = self.range(search, "vag", f"{where} [cdu.search]", 0.1, 0.6)
+
+        wiring = section(cdu, "wiring", f"{where} [cdu]")
+        self.wiring = {net: number(wiring, net, f"{where} [cdu.wiring]", 0, 1e4) * 1e-15 for net in WIRED}
+
+        groups = section(cdu, "group", f"{where} [cdu]")
+        self.groups = {}
+        for name in GROUPS:
+            group = section(groups, name, f"{where} [cdu.group]")
+            self.groups[name] = {"l": number(group, "l", f"{where} [cdu.group.{name}]", 0.13, 4),
+                                 "gm_id": number(group, "gm_id", f"{where} [cdu.group.{name}]", 2, 30)}
+        shift = section(cdu, "shift", f"{where} [cdu]")
+        self.follower_ratio = int(number(shift, "follower_ratio", f"{where} [cdu.shift]", 1, 4))
+        if self.follower_ratio != shift["follower_ratio"]:
+            raise EngineError(f"{where} [cdu.shift]: follower_ratio must be a whole number")
+        compensation = section(cdu, "compensation", f"{where} [cdu]")
+        label = f"{where} [cdu.compensation]"
+        self.compensation = {"r_ohm": number(compensation, "r_ohm", label, 100, 1e5),
+                             "c_ff": number(compensation, "c_ff", label, 1, 5000),
+                             "r_width": number(compensation, "r_width", label, 0.5, 10),
+                             "c_length": number(compensation, "c_length", label, 0.13, 4)}
+
+    @staticmethod
+    def range(table, key, where, low, high):
+        value = table.get(key)
+        if not (isinstance(value, list) and len(value) == 3
+                and all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value)):
+            raise EngineError(f"{where}: {key} must be [first, last, step]")
+        first, last, step = (float(item) for item in value)
+        if not (low <= first <= last <= high and step > 0):
+            raise EngineError(f"{where}: {key} = {value} is outside {low:g} to {high:g} or has no step")
+        count = int(round((last - first) / step))
+        return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+# device figures from the tables
+
+def figures(device, table, vds, vsb, folder, ids=None, vgs=None):
+    """one device at one point in the form of hatchsize.handcalc: magnitudes, capacitances with overlap"""
+    width = device["w"]
+    if vds < lookup_low(table, folder):
+        raise EngineError(f"{device['name']}: VDS = {vds * 1e3:.0f} mV at {table} is below the tables")
+    try:
+        if ids is not None:
+            found = lookup.lookup(device["kind"], table, device["l"], vds, vsb, id_w=ids / width,
+                                  fingers=device["ng"], folder=folder)
+        else:
+            found = lookup.lookup(device["kind"], table, device["l"], vds, vsb, vgs=vgs, fingers=device["ng"],
+                                  folder=folder)
+    except TableError as error:
+        raise EngineError(f"{device['name']} at {table}: {error}") from None
+    current = found["id_w"] * width
+    gm = found["gm_id"] * current
+    # source junction taken equal to the drain junction at the same finger count
+    return {"ids": current, "vgs": found["vgs"], "vds": vds, "vsb": vsb, "vth": found["vth"],
+            "vdss": found["vdsat"], "gm": gm, "gmb": found["gmb_gm"] * gm, "gds": gm / found["gm_gds"],
+            "cgg": found["cgg_w"] * width, "cgs": found["cgs_w"] * width, "cdd": found["cdd_w"] * width,
+            "css": found["cgs_w"] * width, "cgsol": 0.0, "cgdol": 0.0, "cjs": found["cjd_w"] * width,
+            "cjd": found["cjd_w"] * width}
+
+
+def load(table, folder):
+    try:
+        return lookup.load(table, str(folder))
+    except TableError as error:
+        raise EngineError(str(error)) from None
+
+
+def lookup_low(table, folder):
+    return load(table, folder).vds[0]
+
+
+def slope(device, table, vds, vsb, vgs, folder, step=0.004):
+    """k = d ln gm / d ln ID at one point, from two lookups either side"""
+    low = figures(device, table, vds, vsb, folder, vgs=vgs - step)
+    high = figures(device, table, vds, vsb, folder, vgs=vgs + step)
+    return math.log(high["gm"] / low["gm"]) / math.log(high["ids"] / low["ids"])
+
+
+# sizing
+
+def fingers(width):
+    return max(1, int(round(width / UNIT_WIDTH)))
+
+
+def size_group(kind, group, current, vds, vsb, folder):
+    """whole unit fingers for the group's gm/ID at tt"""
+    try:
+        found = lookup.lookup(kind, "tt", group["l"], vds, vsb, gm_id=group["gm_id"], folder=folder)
+    except TableError as error:
+        raise EngineError(f"gm/ID {group['gm_id']:g} at L = {group['l']:g} um: {error}") from None
+    return fingers(current / found["id_w"])
+
+
+def rppd_length(r_ohm, width):
+    """drawn length in um of a straight rppd strip of r_ohm, the inverse of handcalc.resistance"""
+    w = width * 1e-6
+    body = r_ohm - handcalc.RPPD_ENDS / w
+    if body <= 0:
+        raise EngineError(f"{r_ohm:g} Ohm is below the two ends of a {width:g} um rppd strip")
+    return round(body * (w + handcalc.RPPD_DW) / handcalc.RPPD_SHEET * 1e6, 2)
+
+
+def design(spec, topology, ib1_ua, vag, folder=TABLES):
+    """device list of one topology at Ib1, every group at its gm/ID with the expected VDS at tt"""
+    ib1 = ib1_ua * 1e-6
+    # expected magnitudes at tt: vds, vsb of each group
+    where = {"source": (0.35, 0), "common_gate": (0.45, vag), "shunt": (vag, 0), "follower": (0.7, 0.4),
+             "diode": (0.25, 0), "booster": (0.3, 0), "cascode": (0.4, vag), "mirror": (0.25, 0),
+             "mirror_cascode": (0.3, 0.25), "cascode_bias": (0.6, 0)}
+    counts = {}
+    for name, kind, *_nets, group, ratio in DEVICES:
+        if group in ("capacitor", "cascode_bias", "sink") or group in counts:
+            continue
+        current = ib1 if group in ("source", "diode") else ratio * ib1
+        if group == "follower":
+            current = spec.follower_ratio * ib1
+        counts[group] = size_group(kind, spec.groups[group], current, *where[group], folder)
+    # the follower sinks are copies of the booster load diode
+    counts["sink"] = spec.follower_ratio * counts["diode"]
+
+    devices = {}
+    for name, kind, drain, gate, source, bulk, group, ratio in DEVICES:
+        if topology == "plain" and name in SHIFT_ONLY:
+            continue
+        nets = [PLAIN_NETS.get(net, net) if topology == "plain" else net for net in (drain, gate, source, bulk)]
+        if group == "capacitor":
+            count, length = capacitor_fingers(spec, vag, folder), spec.compensation["c_length"]
+        elif group == "cascode_bias":
+            count, length = 1, cascode_bias_length(spec, ib1, folder)
+        else:
+            count = counts[group] * (ratio if group == "source" else 1)
+            length = spec.groups["diode" if group == "sink" else group]["l"]
+        devices[name] = {"name": name, "kind": kind, "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
+                         "w": count * UNIT_WIDTH, "l": length, "ng": count, "group": group}
+    resistors = {}
+    if topology == "shifted":
+        width = spec.compensation["r_width"]
+        for name, plus, minus in RESISTORS:
+            resistors[name] = {"name": name, "kind": "rppd", "p": plus, "m": minus, "b": "vss", "w": width,
+                               "l": rppd_length(spec.compensation["r_ohm"], width)}
+    return {"topology": topology, "ib1_ua": ib1_ua, "vag": vag, "device": devices, "resistor": resistors}
+
+
+def cascode_bias_length(spec, ib1, folder):
+    """length of the one-finger pmos diode mvc whose VSG at Ib1 centres the output mirror's cascode gate vc at
+    tt: m7 needs VSG(mvc) above VSG(m7c) + Vdsat(m7), m7c needs it below VSG(m7) + VSG(m7c) - Vdsat(m7c)"""
+    mirror, cascode = spec.groups["mirror"], spec.groups["mirror_cascode"]
+    try:
+        m7 = lookup.lookup("pmos", "tt", mirror["l"], 0.25, 0.0, gm_id=mirror["gm_id"], folder=folder)
+        m7c = lookup.lookup("pmos", "tt", cascode["l"], 0.3, 0.25, gm_id=cascode["gm_id"], folder=folder)
+    except TableError as error:
+        raise EngineError(f"output mirror: {error}") from None
+    low, high = m7c["vgs"] + m7["vdsat"], m7["vgs"] + m7c["vgs"] - m7c["vdsat"]
+    if high <= low:
+        raise EngineError(f"the output mirror leaves no room for its cascode gate ({low:.3f} to {high:.3f} V)")
+    target = (low + high) / 2
+    lengths = load("tt", folder).length
+
+    def excess(length):
+        found = lookup.lookup("pmos", "tt", length, target, 0.0, vgs=target, folder=folder)
+        return math.log(found["id_w"] * UNIT_WIDTH / ib1)
+
+    if excess(lengths[0]) < 0 or excess(lengths[-1]) > 0:
+        raise EngineError(f"no length of a {UNIT_WIDTH:g} um pmos diode gives VSG = {target:.3f} V at Ib1")
+    return round(brentq(excess, lengths[0], lengths[-1], xtol=1e-4), 2)
+
+
+def capacitor_fingers(spec, vag, folder):
+    """nmos gate capacitor for c_ff at tt, its gate at node A (about vag + 0.5 V), source and drain at vss"""
+    length = spec.compensation["c_length"]
+    probe = {"name": "mcp", "kind": "nmos", "w": UNIT_WIDTH, "l": length, "ng": 1}
+    point = figures(probe, "tt", 0.04, 0.0, folder, vgs=min(vag + 0.5, 1.2))
+    return fingers(spec.compensation["c_ff"] * 1e-15 / point["cgg"] * UNIT_WIDTH)
+
+
+# operating point
+
+def operating_point(cell, point, folder=TABLES, bias=None):
+    """node voltages and device figures at one corner point, with the bias of the cdu_ac bench"""
+    table, vdd = point["table"], point["vdd"]
+    factor = point["bias"] if bias is None else bias
+    device = cell["device"]
+    shifted = cell["topology"] == "shifted"
+    ib1 = factor * cell["ib1_ua"] * 1e-6
+    ratio = device["mpp"]["w"] / device["mpr"]["w"]
+    vag = cell["vag"]
+    high = load(table, folder).vsb[-1]
+    floor = lookup_low(table, folder)
+    fig, clamped, starved = {}, set(), set()
+
+    def at(name, vds, vsb=0.0, **given):
+        # a pmos bulk at vdd 1.32 V can sit a little beyond the last vsb of the tables, and a sweep on its way
+        # a little below zero
+        if high < vsb <= high + 0.1:
+            clamped.add(name)
+            vsb = high
+        elif -0.02 <= vsb < 0:
+            clamped.add(name)
+            vsb = 0.0
+        # the sweeps may pass below the first vds of the tables on their way; the settled point may not
+        if vds < floor:
+            starved.add(name)
+            vds = floor
+        fig[name] = figures(device[name], table, vds, vsb, folder, **given)
+        return fig[name]
+
+    def diode(name, current, vsb=0.0, start=0.5):
+        value = start
+        for _ in range(100):
+            new = at(name, value, vsb, ids=current)["vgs"]
+            if abs(new - value) < TOLERANCE:
+                return new
+            value = new
+        raise EngineError(f"the diode {name} did not settle at {point['name']}")
+
+    # bench bias: ib1 into the diode mpr, vb from a diode copy of m1p at ratio Ib1 on vag
+    vsg_r = diode("mpr", ib1)
+    replica = dict(device["m1p"], name="m1p replica")
+    value = 0.5
+    for _ in range(100):
+        new = figures(replica, table, value, vag, folder, ids=ratio * ib1)["vgs"]
+        if abs(new - value) < TOLERANCE:
+            break
+        value = new
+    vb = vag + new
+
+    sides = {"p": ("mpp", "m1p", "m2p", "mfp", "msp"), "n": ("mpn", "m1n", "m5n", "mfn", "msn")}
+    v = {"ap": 0.7 if shifted else 0.45, "an": 0.7 if shifted else 0.45, "p": vag, "n": vag, "gp": 0.4,
+         "gn": 0.4, "bt": vag + 0.45, "bl": 0.45, "vc": vdd - 0.6, "x": vdd - 0.5, "xc": vdd - 0.15,
+         "zc": vdd - 0.15}
+    for sweep in range(SWEEPS):
+        old = dict(v)
+        starved.clear()
+        tail = at("mpt", vdd - v["bt"], vgs=vsg_r)["ids"]
+        v["bl"] = at("mbl", v["bl"], ids=tail / 2)["vgs"]
+        for side, (source, common, shunt, follower, sink) in sides.items():
+            current = at(source, vdd - v["a" + side], vgs=vsg_r)["ids"]
+            v[side] = vb - at(common, v["a" + side] - v[side], v[side], ids=current)["vgs"]
+            v["g" + side] = at(shunt, v[side], ids=current)["vgs"]
+            if shifted:
+                sunk = at(sink, v["g" + side], vgs=v["bl"])["ids"]
+                v["a" + side] = v["g" + side] + at(follower, vdd - v["g" + side], v["g" + side], ids=sunk)["vgs"]
+            else:
+                v["a" + side] = v["g" + side]
+        v["bt"] = v["p"] + at("mba", v["bt"] - v["bl"], vdd - v["bt"], ids=tail / 2)["vgs"]
+        sunk = at("mvs", v["vc"], vgs=v["bl"])["ids"]
+        v["vc"] = vdd - at("mvc", vdd - v["vc"], ids=sunk)["vgs"]
+        # copies: the booster holds d3 at p, the bench holds z at node B of its replica
+        i3 = at("m3p", v["p"], vgs=v["gp"])["ids"]
+        v["xc"] = v["vc"] + at("m7c", v["xc"] - v["x"], vdd - v["xc"], ids=i3)["vgs"]
+        v["x"] = vdd - at("m7", vdd - v["xc"], ids=i3)["vgs"]
+        i8 = at("m8", vdd - v["zc"], vgs=vdd - v["x"])["ids"]
+        v["zc"] = v["vc"] + at("m8c", v["zc"] - v["n"], vdd - v["zc"], ids=i8)["vgs"]
+        if max(abs(v[key] - old[key]) for key in v) < TOLERANCE:
+            break
+        # a sweep that has not settled by now is damped, which stops the swing of a stage near the linear region
+        if sweep >= DAMPED:
+            v = {key: old[key] + 0.4 * (v[key] - old[key]) for key in v}
+    else:
+        raise EngineError(f"the operating point at {point['name']} did not settle in {SWEEPS} sweeps")
+
+    if starved:
+        raise EngineError(f"{', '.join(sorted(starved))} at {point['name']}: VDS under the first point of the "
+                          f"tables, {floor * 1e3:.0f} mV")
+    v.update(d3=v["p"], z=v["n"], vb=vb, ib1=vdd - vsg_r)
+    at("m4n", v["z"], vgs=v["gn"])
+    v["g9"] = v["d3"] + at("m9", v["x"] - v["d3"], v["d3"], ids=i3)["vgs"]
+    at("mbb", v["bt"] - v["g9"], vdd - v["bt"], ids=fig["mba"]["ids"])
+    at("mbo", v["g9"], vgs=v["bl"])
+    if shifted:
+        for name, net in (("mcp", "ap"), ("mcn", "an")):
+            fig[name] = figures(device[name], table, lookup_low(table, folder), 0.0, folder, vgs=v[net])
+    if not shifted:
+        v.pop("gp"), v.pop("gn")
+    idd = sum(fig[name]["ids"] for name in ("mpr", "mpp", "mpn", "mpt", "mvc", "m7", "m8"))
+    if shifted:
+        idd += fig["mfp"]["ids"] + fig["mfn"]["ids"]
+    resistors = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    return {"idd": idd, "v": v, "device": fig, "resistor": resistors, "vdd": vdd, "clamped": sorted(clamped)}
+
+
+def from_sizes(path):
+    """the cell of a sizes file, as design() returns it"""
+    from hatchsize.engine import read_toml
+    cell = read_toml(path, "sizes file").get("cdu")
+    if not isinstance(cell, dict) or "device" not in cell:
+        raise EngineError(f"{path}: no [cdu] devices")
+    try:
+        devices = {entry["name"]: dict(entry) for entry in cell["device"]}
+        resistors = {entry["name"]: dict(entry) for entry in cell.get("resistor", [])}
+        shifted = all(name in devices or name in resistors for name in SHIFT_ONLY)
+        return {"topology": "shifted" if shifted else "plain", "ib1_ua": float(cell["ib1_ua"]),
+                "vag": float(cell["vag"]), "device": devices, "resistor": resistors}
+    except (KeyError, TypeError, ValueError) as error:
+        raise EngineError(f"{path}: garbled [cdu] section ({error})") from None
+
+
+# figures at one point
+
+def sigma(op, table, folder):
+    """one sigma of alpha for each path: every mirror pair's gm ratio from the kit's mismatch parameters"""
+    result = {}
+    for side, pairs in PAIRS.items():
+        total = 0.0
+        for pair in pairs:
+            for name in pair:
+                device, point = op["device_size"][name], op["device"][name]
+                area = device["w"] * device["l"]
+                threshold, mobility, length = MISMATCH[device["kind"]]
+                k = slope(device, table, point["vds"], point["vsb"], point["vgs"], folder)
+                gm_id = point["gm"] / point["ids"]
+                total += ((k * gm_id * threshold) ** 2 + mobility ** 2) / area + (length / device["l"]) ** 2
+        result[side] = math.sqrt(total)
+    return result
+
+
+def predict(cell, spec, point, folder=TABLES, bias=None):
+    """figures of the cell at one point"""
+    op = operating_point(cell, point, folder, bias)
+    op["device_size"] = cell["device"]
+    figures_ = handcalc.estimate(op, spec.wiring)
+    spread = sigma(op, point["table"], folder)
+    result = {"point": point["name"], "bias": point["bias"] if bias is None else bias, "vdd": point["vdd"],
+              "temp": point["temp"], "process": point["process"]}
+    for side in "pn":
+        alpha = figures_[f"alpha_{side}"]
+        result[f"alpha_{side}"] = alpha
+        result[f"sigma_{side}"] = spread[side]
+        result[f"track_{side}"] = abs(1 - alpha) + 3 * spread[side]
+    for side in "pn":
+        result[f"bw_{side}_mhz"] = figures_[f"bw_{side}_mhz"]
+    for side in "pn":
+        result[f"peak_{side}_db"] = figures_[f"peak_{side}_db"]
+    result.update(rp=figures_["r_in_p"], rn=figures_["r_in_n"], rz=figures_["r_out_z"],
+                  idd_ua=op["idd"] * 1e6)
+    for side in "pn":
+        result[f"margin_low_{side}"] = figures_[f"margin_low_{side}"]
+        result[f"margin_high_{side}"] = figures_[f"margin_high_{side}"]
+        result[f"margin_source_{side}"] = figures_[f"margin_source_{side}"]
+    result["v"] = {net: round(value, 4) for net, value in op["v"].items()}
+    result["clamped"] = op["clamped"]
+    return result
+
+
+# constraints
+
+def shortfalls(cell, spec, results):
+    """every target missed, as (target, point, value, limit, amount) with amount in the figure's unit"""
+    missed = []
+    for result in results:
+        name = result["point"] + ("" if result["kind"] == "core" else f" at bias {result['bias']:g}")
+        for side in "pn":
+            if result[f"track_{side}"] > spec.track:
+                missed.append((f"track_{side}", name, result[f"track_{side}"], spec.track,
+                               result[f"track_{side}"] - spec.track))
+        if result["kind"] != "core":
+            continue
+        for side in "pn":
+            if result[f"bw_{side}_mhz"] < spec.bw_mhz:
+                missed.append((f"bw_{side}_mhz", name, result[f"bw_{side}_mhz"], spec.bw_mhz,
+                               spec.bw_mhz - result[f"bw_{side}_mhz"]))
+            edges = ["margin_high", "margin_source"]
+            # the plain fvf may run its shunt devices in the linear region, since each mirror pair sees equal
+            # drain voltages (d3 held at p, z at node B)
+            if cell["topology"] == "shifted":
+                edges.append("margin_low")
+            for edge in edges:
+                if result[f"{edge}_{side}"] < 0:
+                    missed.append((f"{edge}_{side}", name, result[f"{edge}_{side}"], 0.0,
+                                   -result[f"{edge}_{side}"]))
+        if result["point"] == "tt" and result["idd_ua"] > spec.supply_ua:
+            missed.append(("supply_ua", name, result["idd_ua"], spec.supply_ua, result["idd_ua"] - spec.supply_ua))
+    return missed
+
+
+def evaluate(cell, spec, folder=TABLES):
+    """figures at every point at its core bias, and the tracking points at the tracking bias; a point whose
+    operating point cannot be found is returned as a miss"""
+    results, failed = [], []
+    runs = [(point, None, "core") for point in spec.points]
+    runs += [(point, spec.track_bias, "track") for point in spec.points
+             if point["locked"] and point["bias"] != spec.track_bias]
+    for point, bias, kind in runs:
+        try:
+            results.append(dict(predict(cell, spec, point, folder, bias), kind=kind))
+        except EngineError as error:
+            where = point["name"] + ("" if bias is None else f" at bias {bias:g}")
+            failed.append(("operating point", where, math.nan, math.nan, math.inf, str(error)))
+    return results, failed
+
+
+# search
+
+def window_margins(cell, spec, folder):
+    """least margin of node B against the lower and the upper window edge over the points at their core bias"""
+    low = high = math.inf
+    for point in spec.points:
+        try:
+            op = operating_point(cell, point, folder)
+        except EngineError:
+            return -math.inf, -math.inf
+        shift = handcalc.SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
+        for side, common, shunt, source in (("p", "m1p", "m2p", "mpp"), ("n", "m1n", "m5n", "mpn")):
+            edges = handcalc.window(op, side, common, shunt, source, shift[side])
+            low = min(low, edges[f"margin_low_{side}"])
+            high = min(high, edges[f"margin_high_{side}"])
+    return low, high
+
+
+def choose_vag(spec, topology, ib1_ua, folder):
+    """the lowest vag on the search grid whose window keeps the margin target at both edges at every point,
+    since the transconductor's input pair sits on vag and loses headroom at ss_cold as vag rises; where no vag
+    keeps it, the one with the most room against the nearer edge"""
+    grid = spec.vag_range
+    scores = {}
+
+    def score(value):
+        if value not in scores:
+            scores[value] = window_margins(design(spec, topology, ib1_ua, value, folder), spec, folder)
+        return scores[value]
+
+    start = grid[len(grid) // 2]
+    low, high = score(start)
+    # node B follows vag while node A hardly moves, so the lower margin moves one for one with vag
+    index = min(range(len(grid)), key=lambda k: abs(grid[k] - (start + spec.window - low)))
+    while index > 0 and score(grid[index - 1])[0] >= spec.window:
+        index -= 1
+    while index < len(grid) - 1 and score(grid[index])[0] < spec.window:
+        index += 1
+    if min(score(grid[index])) >= spec.window:
+        return grid[index], min(score(grid[index]))
+    best = max(sorted(scores), key=lambda value: min(scores[value]))
+    return best, min(scores[best])
+
+
+TARGETS = ("track_p", "track_n", "bw_p_mhz", "bw_n_mhz", "supply_ua")
+
+
+def relative(miss):
+    name, point, value, limit, amount = miss[:5]
+    return amount / abs(limit) if limit else amount / 0.1
+
+
+def hard(missed):
+    """misses that no current can trade: the window edges, the headroom and an operating point that fails"""
+    return [miss for miss in missed if miss[0] not in TARGETS]
+
+
+def attempt(spec, topology, ib1_ua, vag, folder):
+    cell = design(spec, topology, ib1_ua, vag, folder)
+    results, failed = evaluate(cell, spec, folder)
+    return cell, results, failed + shortfalls(cell, spec, results)
+
+
+def search(spec, topology, folder=TABLES, log=print):
+    """the least Ib1 on the search grid that meets every target, at the vag of choose_vag; where no Ib1
+    in the supply share does, the largest one with its misses"""
+    grid = spec.ib1_range
+    middle = grid[len(grid) // 2]
+    probe = design(spec, topology, middle, spec.vag_range[len(spec.vag_range) // 2], folder)
+    per_ib1 = operating_point(probe, spec.points[0], folder, bias=1.0)["idd"] * 1e6 / middle
+    allowed = [value for value in grid if value * per_ib1 <= spec.supply_ua] or grid[:1]
+    top = allowed[-1]
+    vag, room = choose_vag(spec, topology, top, folder)
+    log(f"{topology}: {per_ib1:.2f} Ib1 from vdd, Ib1 up to {top:g} uA in the supply share, vag {vag:g} V "
+        f"leaves {room * 1e3:.0f} mV")
+    cell, results, missed = attempt(spec, topology, top, vag, folder)
+    if missed:
+        log(f"{topology}: Ib1 {top:g} uA misses {', '.join(sorted({miss[0] for miss in missed}))}")
+        return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1}
+
+    low, high = 0, len(allowed) - 1
+    best = (cell, results)
+    while low < high:
+        middle = (low + high) // 2
+        trial = attempt(spec, topology, allowed[middle], vag, folder)
+        log(f"{topology}: Ib1 {allowed[middle]:g} uA "
+            f"{'meets every target' if not trial[2] else 'misses ' + trial[2][0][0]}")
+        if trial[2]:
+            low = middle + 1
+        else:
+            high, best = middle, trial[:2]
+    cell, results = best
+    revised, room = choose_vag(spec, topology, cell["ib1_ua"], folder)
+    if revised != vag:
+        trial = attempt(spec, topology, cell["ib1_ua"], revised, folder)
+        if not trial[2]:
+            cell, results = trial[:2]
+    log(f"{topology}: Ib1 {cell['ib1_ua']:g} uA, vag {cell['vag']:g} V meets every target")
+    return {"cell": cell, "results": results, "missed": [], "room": room, "per_ib1": per_ib1}
+
+
+def binding(missed):
+    return max(missed, key=relative)
+
+
+def size(spec, folder=TABLES, log=print):
+    """both topologies: the plain fvf where it meets every target, else the level shift where it does; else the
+    topology whose misses are targets only, the smaller largest miss first"""
+    found = {topology: search(spec, topology, folder, log) for topology in TOPOLOGIES}
+    for topology in TOPOLOGIES:
+        if not found[topology]["missed"]:
+            return topology, found
+    usable = [topology for topology in TOPOLOGIES if not hard(found[topology]["missed"])]
+    if not usable:
+        raise EngineError(f"no sizing holds the window: {describe(binding(hard(found['shifted']['missed'])))}")
+    return min(usable, key=lambda topology: relative(binding(found[topology]["missed"]))), found
+
+
+def describe(miss):
+    name, point, value, limit, amount = miss[:5]
+    if not math.isfinite(amount):
+        return f"{name} at {point}: {miss[5]}"
+    return f"{name} at {point}: {value:.4g} against {limit:.4g}, short by {amount:.3g}"
+
+
+# sizes file
+
+NOTES = {
+    "source": "bias mirror: Ib1 diode, 4 Ib1 into each node A, 2 Ib1 to the booster",
+    "common_gate": "fvf common-gate devices",
+    "shunt": "fvf shunt devices and their copies",
+    "follower": "level shift from node A to the shunt gates",
+    "sink": "follower sinks, copies of the booster load diode",
+    "capacitor": "lead-lag capacitors on node A",
+    "cascode": "regulated cascode on the m3p drain",
+    "booster": "booster pair, p against d3",
+    "diode": "booster load mirror and the cascode bias sink",
+    "cascode_bias": "cascode gate bias of the output mirror",
+    "mirror": "pmos output mirror",
+    "mirror_cascode": "output mirror cascodes",
+}
+PREDICTED = ("alpha_p", "alpha_n", "sigma_p", "sigma_n", "track_p", "track_n", "bw_p_mhz", "bw_n_mhz",
+             "peak_p_db", "peak_n_db", "rp", "rn", "rz", "idd_ua", "margin_low_p", "margin_high_p",
+             "margin_source_p", "margin_low_n", "margin_high_n", "margin_source_n")
+
+
+def value(number, digits=5):
+    if isinstance(number, str):
+        return '"' + number.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(number, bool):
+        return "true" if number else "false"
+    if isinstance(number, int):
+        return str(number)
+    text = f"{number:.{digits}g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"
+
+
+def render(topology, found, spec_path, spec_hash, spec):
+    cell, results, missed = found[topology]["cell"], found[topology]["results"], found[topology]["missed"]
+    lines = [f"# generated by hatchsize size from {spec_path} (hatchsize.engine.cdu); edit the spec, not this file",
+             f"# w is the total width in um over ng fingers of {UNIT_WIDTH:g} um, l in um", "",
+             "[cdu]", f"ports = [{', '.join(value(port) for port in PORTS)}]", f"topology = {value(topology)}",
+             f"ib1_ua = {value(cell['ib1_ua'])}", f"vag = {value(cell['vag'])}", f"spec_sha256 = {value(spec_hash)}",
+             f"targets_met = {value(not missed)}"]
+    group = None
+    for name, device in cell["device"].items():
+        if device["group"] != group:
+            group = device["group"]
+            lines += ["", f"# {NOTES[group]}"]
+        else:
+            lines.append("")
+        lines.append("[[cdu.device]]")
+        lines += [f"{key} = {value(device[key])}" for key in ("name", "kind", "d", "g", "s", "b", "w", "l", "ng")]
+    for index, (name, part) in enumerate(cell["resistor"].items()):
+        lines += ["", "# lead-lag resistors on node A, in series with the capacitors" if index == 0 else "",
+                  "[[cdu.resistor]]"]
+        lines += [f"{key} = {value(part[key])}" for key in ("name", "kind", "p", "m", "b", "w", "l")]
+
+    lines += ["", "# predicted figures at each point, at the core bias or, kind = track, at the tracking bias;",
+              "# bandwidths in MHz with the wiring allowance, resistances in Ohm, margins in V"]
+    for result in results:
+        lines += ["", "[[cdu.prediction]]", f"point = {value(result['point'])}", f"kind = {value(result['kind'])}",
+                  f"process = {value(result['process'])}", f"vdd = {value(result['vdd'])}",
+                  f"temp = {value(result['temp'])}", f"bias = {value(result['bias'])}"]
+        lines += [f"{key} = {value(result[key])}" for key in PREDICTED]
+        lines.append("v = {" + ", ".join(f"{net} = {value(level, 4)}" for net, level in result["v"].items()) + "}")
+
+    lines += ["", "# window margins of node B of both topologies at the core bias, least of the two sides, in V"]
+    for name in TOPOLOGIES:
+        other = found[name]
+        lines += ["", "[[cdu.fvf]]", f"name = {value(name)}", f"ib1_ua = {value(other['cell']['ib1_ua'])}",
+                  f"vag = {value(other['cell']['vag'])}", f"chosen = {value(name == topology)}"]
+        for result in [item for item in other["results"] if item["kind"] == "core"]:
+            low = min(result["margin_low_p"], result["margin_low_n"])
+            high = min(result["margin_high_p"], result["margin_high_n"])
+            lines.append(f"{result['point']} = {{low = {value(low, 3)}, high = {value(high, 3)}, "
+                         f"idd_ua = {value(result['idd_ua'], 4)}}}")
+        lines.append(f"missed = [{', '.join(value(describe(miss)) for miss in other['missed'])}]")
+    return "\n".join(lines) + "\n"

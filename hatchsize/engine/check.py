@@ -1,0 +1,155 @@
+"""Predictions of sizes.toml against the benches on the extracted cdu, as printed by signoff sim."""
+
+import math
+import re
+from pathlib import Path
+
+from hatchsize.engine import EngineError, read_toml
+from hatchsize.engine.cdu import WIRED
+
+TOLERANCE = 0.25
+# compared figures at each point: prediction key, bench, bench figure
+FIGURES = {
+    "alpha_p": ("cdu_ac", "alpha_p"),
+    "alpha_n": ("cdu_ac", "alpha_n"),
+    "bw_p_mhz": ("cdu_ac", "bw_p_mhz"),
+    "bw_n_mhz": ("cdu_ac", "bw_n_mhz"),
+    "rp": ("zin", "rp"),
+    "rn": ("zin", "rn"),
+    "rz": ("zin", "rz"),
+    "idd_ua": ("cdu_ac", "idd_ua"),
+}
+# the window is closed at ff_hot below its core bias, so only alpha and rz are held there
+POINTS = {"tt": tuple(FIGURES), "ss_hot": tuple(FIGURES), "ff_hot": ("alpha_p", "alpha_n", "rz")}
+SIGMA_POINT = "tt"
+
+LINE = re.compile(r"^(\w+) (\w+) bias=([0-9.]+)( mismatch)?: (.*)$")
+PAIR = re.compile(r"^(\w+)=(\S+)$")
+SPREAD = re.compile(r"^(\w+)=\S+\.\.\S+\(sigma ([-+0-9.eE]+)\)$")
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise EngineError(f"{where}: unparsed value {text!r}") from None
+    if not math.isfinite(value):
+        raise EngineError(f"{where}: value {text!r} is not finite")
+    return value
+
+
+def parse_sim(text, where="signoff sim output"):
+    """bench figures by (bench, corner, bias) from the lines 'BENCH CORNER bias=B: name=value, ...', and the
+    sigma of each figure from the mismatch lines under the key (bench, corner, bias, 'sigma')"""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        bench, corner, bias, mismatch, body = match.groups()
+        key = (bench, corner, round(float(bias), 4)) + (("sigma",) if mismatch else ())
+        figures = {}
+        for item in body.split(", "):
+            pattern = SPREAD if mismatch else PAIR
+            part = pattern.match(item.strip())
+            if not part:
+                raise EngineError(f"{where}: unparsed figure {item.strip()!r} in {line.strip()!r}")
+            figures[part[1]] = number(part[2], where)
+        found[key] = figures
+    if not found:
+        raise EngineError(f"{where}: no bench figures")
+    return found
+
+
+def predictions(sizes):
+    cell = read_toml(sizes, "sizes file").get("cdu", {})
+    entries = cell.get("prediction")
+    if not isinstance(entries, list) or not entries:
+        raise EngineError(f"{sizes}: no [[cdu.prediction]] entries")
+    table = {}
+    for entry in entries:
+        if isinstance(entry, dict) and entry.get("kind") == "core" and isinstance(entry.get("point"), str):
+            table[entry["point"]] = entry
+    return table
+
+
+def compare(predicted, measured, mismatch=None):
+    """rows (point, figure, predicted, measured, verdict) and the list of disagreements"""
+    rows, wrong = [], []
+    for point, names in POINTS.items():
+        entry = predicted.get(point)
+        if entry is None:
+            raise EngineError(f"no prediction at {point}")
+        bias = round(float(entry["bias"]), 4)
+        for name in names:
+            bench, figure = FIGURES[name]
+            key = (bench, point, bias)
+            if key not in measured:
+                raise EngineError(f"no {bench} run at {point} with bias {bias:g}")
+            if figure not in measured[key]:
+                raise EngineError(f"the {bench} run at {point} with bias {bias:g} printed no {figure}")
+            if name not in entry:
+                raise EngineError(f"no predicted {name} at {point}")
+            guess, value = float(entry[name]), measured[key][figure]
+            good = value != 0 and abs(guess - value) <= TOLERANCE * abs(value)
+            rows.append((point, name, guess, value, "agrees" if good else "differs"))
+            if not good:
+                wrong.append(f"{name} at {point}: predicted {guess:.4g}, bench {value:.4g}")
+        # the p path is the slower one: a prediction with the paths exchanged fails here
+        if "bw_p_mhz" in names:
+            said = float(entry["bw_p_mhz"]) < float(entry["bw_n_mhz"])
+            seen = measured[("cdu_ac", point, bias)]["bw_p_mhz"] < measured[("cdu_ac", point, bias)]["bw_n_mhz"]
+            if said != seen:
+                wrong.append(f"bandwidth order at {point}: predicted p {'below' if said else 'above'} n, bench "
+                             f"p {'below' if seen else 'above'} n")
+    if mismatch is not None:
+        entry = predicted[SIGMA_POINT]
+        key = ("cdu_ac", SIGMA_POINT, round(float(entry["bias"]), 4), "sigma")
+        if key not in mismatch:
+            raise EngineError(f"no mismatch run of cdu_ac at {SIGMA_POINT}")
+        for side in "pn":
+            figure = f"alpha_{side}"
+            if figure not in mismatch[key]:
+                raise EngineError(f"the mismatch run printed no sigma of {figure}")
+            guess, value = float(entry[f"sigma_{side}"]), mismatch[key][figure]
+            good = value > 0 and abs(guess - value) <= TOLERANCE * value
+            rows.append((SIGMA_POINT, f"sigma_{side}", guess, value, "agrees" if good else "differs"))
+            if not good:
+                wrong.append(f"sigma_{side} at {SIGMA_POINT}: predicted {guess:.4g}, 40 samples {value:.4g}")
+    return rows, wrong
+
+
+def wiring(netlist):
+    """capacitance in F on each net of an extracted netlist, every capacitor counted on both of its nets"""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise EngineError(f"{netlist}: {error.strerror}") from None
+    total = {}
+    for line in lines:
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise EngineError(f"{netlist}: unparsed capacitor {line!r}")
+        value = number(fields[3], str(netlist))
+        for node in fields[1:3]:
+            net = node.split("__")[0]
+            total[net] = total.get(net, 0.0) + value
+    if not total:
+        raise EngineError(f"{netlist}: no capacitors")
+    return total
+
+
+def wiring_rows(allowance, extracted):
+    """allowance against the extracted wiring on each net of the engine's model"""
+    rows, wrong = [], []
+    for net in WIRED:
+        if net not in extracted:
+            raise EngineError(f"the extracted netlist has no net {net}")
+        guess, value = allowance[net], extracted[net]
+        good = abs(guess - value) <= TOLERANCE * value
+        rows.append(("wiring", net, guess * 1e15, value * 1e15, "agrees" if good else "differs"))
+        if not good:
+            wrong.append(f"wiring on {net}: allowance {guess * 1e15:.1f} fF, extracted {value * 1e15:.1f} fF")
+    return rows, wrong

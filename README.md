@@ -26,8 +26,11 @@ Matplotlib:
 | `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner |
 | `hatchsize lookup nmos --corner tt --l 0.5 --vds 0.6 --gm-id 12` | prints the figures of one device at one point (ID/W, gm/ID, fT, gm/gds, VGS, Vdsat, capacitances per width) |
 | `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
+| `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point; exits with status 1 when a target is missed |
+| `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu |
+| `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` |
 
-doc/tables.md describes the tables and the lookup.
+doc/tables.md describes the tables and the lookup, doc/engine.md the sizing engine.
 
 `python3 -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
 bandwidth and the FVF window (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
@@ -53,6 +56,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | hatchsize/ | the Python package |
 | tables/ | gm/ID tables, one file per corner, made by `hatchsize tables` (committed) |
+| spec/ | the sizing engine's targets |
 | xschem/ | schematic and symbol generators, schematics, symbols, testbenches, xschemrc |
 | benches/ | ngspice decks netlisted from the xschem testbenches (built, not committed) |
 | layout/ | KLayout Python layout generators |
@@ -65,7 +69,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | cell | function | state |
 |---|---|---|
-| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | schematic, bench and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout (doc/cdu.md) |
+| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | sized by the engine (doc/engine.md); schematic, cdu_ac and zin benches and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout (doc/cdu.md) |
 | bias | constant-gm bias core with start-up, bias mirrors and the analog ground replica | not built |
 | ota | fully differential transconductor with common-mode feedback | not built |
 | cddita | the three cells above, with guard rings and pins | not built |

@@ -39,34 +39,41 @@ follower on a supply of its own so that idd_ua stays the cell's).
 
 ## Devices
 
-Sizes are taken from sizes.toml, which the schematic generator and the layout script read. Widths are totals
-over ng fingers. The operating point is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C, bias 1),
-on the schematic netlist with the bench bias.
+sizes.toml is written by the sizing engine (doc/engine.md), and the schematic generator and the layout script
+read it. Every device is built from fingers of 2 um, and widths are totals over ng fingers. The operating point
+is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C, bias 1), on the schematic netlist with the bench
+bias, and vag is 0.27 V.
 
 | device | type | W/L (um) | ng | function | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
-| mpr | pmos | 24/2 | 2 | Ib1 diode | 8.75 | 12.7 |
-| mpp, mpn | pmos | 96/2 | 8 | 4 Ib1 into node A | 35.2 | 12.7 |
-| mpt | pmos | 48/2 | 4 | 2 Ib1, booster tail | 17.5 | 12.7 |
-| m1p, m1n | nmos | 24/0.5 | 6 | FVF common gate | 35.2 | 19.1 |
-| m2p, m5n | nmos | 16/1.5 | 4 | FVF shunt | 35.2 | 12.1 |
-| m3p, m4n | nmos | 16/1.5 | 4 | copies of the shunt devices | 35.2 | 12.1 |
-| mfp, mfn | nmos | 32/0.5 | 8 | level shift, node A to node G | 8.4 | 28.3 |
+| mpr | pmos | 22/2 | 11 | Ib1 diode | 8.75 | 12.7 |
+| mpp, mpn | pmos | 88/2 | 44 | 4 Ib1 into node A | 35.2 | 12.7 |
+| mpt | pmos | 44/2 | 22 | 2 Ib1, booster tail | 17.5 | 12.7 |
+| m1p, m1n | nmos | 24/0.5 | 12 | FVF common gate | 35.2 | 18.9 |
+| m2p, m5n | nmos | 16/1.5 | 8 | FVF shunt | 35.2 | 12.0 |
+| m3p, m4n | nmos | 16/1.5 | 8 | copies of the shunt devices | 35.1, 35.2 | 12.0 |
+| mfp, mfn | nmos | 34/0.5 | 17 | level shift, node A to node G | 8.4 | 28.4 |
 | msp, msn | nmos | 2/3 | 1 | follower sinks | 8.4 | 7.0 |
-| rcp, rcn | rppd | 0.5/11.5 | 1 | lead-lag resistor on node A, 5.98 kOhm | 0 | |
-| mcp, mcn | nmos | 4/4 | 1 | lead-lag capacitor, 190 fF gate | 0 | |
-| m9 | nmos | 32/0.3 | 8 | regulated cascode on d3 | 35.2 | 22.4 |
-| mba, mbb | pmos | 16/0.5 | 4 | booster pair, p against d3 | 8.7, 8.8 | 17.4, 16.9 |
-| mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.7, 8.8 | 7.0 |
-| mvs, mvc | nmos, pmos | 2/3, 1/1 | 1 | bias of the PMOS cascode gate vc | 8.5 | 7.0, 4.4 |
-| m7, m8 | pmos | 20/0.75 | 4 | output mirror | 35.2 | 9.8 |
-| m7c, m8c | pmos | 20/0.3 | 4 | output mirror cascodes | 35.2 | 13.4, 13.9 |
+| rcp, rcn | rppd | 0.5/11.54 | 1 | lead-lag resistor on node A, 6.0 kOhm | 0 | |
+| mcp, mcn | nmos | 4/4 | 2 | lead-lag capacitor, 190 fF gate | 0 | |
+| m9 | nmos | 30/0.3 | 15 | regulated cascode on d3 | 35.1 | 21.9 |
+| mba, mbb | pmos | 14/0.5 | 7 | booster pair, p against d3 | 8.6, 8.8 | 16.9, 16.2 |
+| mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.6, 8.8 | 7.0 |
+| mvs, mvc | nmos, pmos | 2/3, 2/2.01 | 1 | bias of the PMOS cascode gate vc | 8.5 | 7.0, 4.3 |
+| m7, m8 | pmos | 20/0.75 | 10 | output mirror | 35.1, 35.2 | 10.0 |
+| m7c, m8c | pmos | 20/0.3 | 10 | output mirror cascodes | 35.1, 35.2 | 13.6, 14.1 |
 
 The cell draws 192 uA from vdd at tt, 22 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
 output mirror, 2 Ib1 in the booster, Ib1 in each follower and about Ib1 in the cascode bias. Every current
-follows Ib1, so the cell draws 288 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
+follows Ib1, so the cell draws 287 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
 
 ## Sizing
+
+The sections Sizing, Loop compensation, Design review findings 3 and 4, FVF window, Bias current range and
+Crossings were written for the hand-sized cell of revision 36a4307, with 4 um NMOS fingers, 4 to 12 um PMOS
+fingers and vag = 0.26 V, and their figures are from runs of that revision. The engine keeps each device's
+length and gm/ID, so their reasoning holds for the engine's cell. Sections Hand calculation and Results are of
+this revision.
 
 The mirror devices are sized for mismatch first. The gain error of a pair is the relative change of gm, which
 is k (gm/ID) sqrt(2) sigma(VT), where sigma(VT) = 3.9 mV um / sqrt(WL) for the kit's NMOS, 2.2 mV um /
@@ -84,7 +91,7 @@ A, which sets the FVF loop gain. M1 is 24/0.5 um (gm/ID near 19), which keeps it
 weak-inversion floor with a quarter of the source capacitance on node B of a 48/1 um device. The follower
 is wide and short (gm/ID 28) for a gain near 0.88 and a pole at node G near 125 MHz at tt. The booster load
 diodes and their copies (mbl, mbo, mvs, msp, msn) are 2/3 um, which lifts bl towards g9 and leaves d3 within
-3.6 mV of p at tt (`python3 -m hatchsize.handcalc` on this revision). The part each change plays is given
+3.6 mV of p at tt (`python3 -m hatchsize.handcalc` on revision 36a4307). The part each change plays is given
 in section Bias current range.
 
 ## Loop compensation
@@ -92,7 +99,7 @@ in section Bias current range.
 The level-shifted FVF loop runs from node B through M1 to node A, through the follower to node G and
 through the shunt device back to B. Node A (27 kOhm and 99 fF at tt, a pole at 60 MHz) and node G (1/gF of
 3.7 kOhm and 347 fF of gates, a pole at 125 MHz) give two poles a factor of two apart, and the loop gain of
-about 10 puts its crossover above both (`python3 -m hatchsize.handcalc` terms on this revision). Without a
+about 10 puts its crossover above both (`python3 -m hatchsize.handcalc` terms on revision 36a4307). Without a
 network this circuit peaks by 10 to 12 dB on the schematic netlist (last row of the table in section Bias
 current range), and the first trial of the level shift, with M1 at 48/1 um, peaked by 12 to 20 dB while its
 -3 dB figures passed. In that first trial a doubled follower current raised the peak, since it also raises
@@ -143,18 +150,18 @@ runs it again and compares this table with the cdu_ac bench at tt, on the schema
 
 | figure | estimate | bench at tt | intermediate terms |
 |---|---|---|---|
-| alpha_p | 0.9968 | 0.9960 | M3 drain error gds3 Zd3 = 0.10 %, Zd3 = 60 Ohm, booster gain 20 |
-| alpha_n | 0.9933 | 0.9933 | FVF loop gain 21, follower gain 0.878, input resistance 127 Ohm |
-| bw_p_mhz | 198 | 232 | gm(shunt) aF / 2 pi CA 599 MHz, node G pole 125 MHz, x pole 192 MHz |
-| bw_n_mhz | 282 | 274 | gm(shunt) aF / 2 pi CA 599 MHz, node G pole 125 MHz, R 5.98 kOhm, C 190 fF |
+| alpha_p | 0.9961 | 0.9949 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 76 Ohm, booster gain 16 |
+| alpha_n | 0.9932 | 0.9932 | FVF loop gain 21, follower gain 0.876, input resistance 128 Ohm |
+| bw_p_mhz | 200 | 234 | gm(shunt) aF / 2 pi CA 614 MHz, node G pole 125 MHz, x pole 200 MHz |
+| bw_n_mhz | 284 | 277 | gm(shunt) aF / 2 pi CA 614 MHz, node G pole 125 MHz, R 6.0 kOhm, C 190 fF |
 
-The bench figures are from `signoff sim signoff/crossings.toml cdu_ac --schematic --at bias=0.6,1,1.5` on
+The bench figures are from `signoff sim signoff/cddita.toml cdu_ac zin --schematic --corner tt --at bias=1` on
 this revision, which runs the same deck as `ngspice -b` of benches/cdu_ac.spice with the cell netlist
 included. The model leaves out the charge that the follower's gate-source capacitance feeds forward into node
-G, and reads 0 dB (p) and 0.3 dB (n) of peaking where the bench reads 0.71 and 1.05 dB; bw_p is 15 % low, as Cx takes the full gate capacitance of M7 and M8
-while the drain of M7 moves with x.
+G, and reads 0 dB (p) and 0.3 dB (n) of peaking where the bench reads 0.64 and 1.03 dB; bw_p is 15 % low, as
+Cx takes the full gate capacitance of M7 and M8 while the drain of M7 moves with x.
 
-The error of the n path has two terms at tt. The output conductance of the PMOS source takes
+The error of the n path has two terms at tt (revision 36a4307). The output conductance of the PMOS source takes
 gds(mpn)/(gm5 aF) = 0.47 % of the signal as node A moves, and M5 takes gds5 times the input resistance,
 0.22 %. The p path has the first term but not the second, because M3 sees the same drain voltage as M2, and
 the output mirror adds gm8/gm7 - 1 = +0.29 %.
@@ -184,7 +191,7 @@ mirror is cascoded at every corner.
 Node B must lie between Vdsat(M2) and node A less Vdsat(M1), where node A is VGS(M2) + VGS(follower), and
 node A itself must stay Vdsat(source) under vdd. The table gives the margins of node B against the lower
 edge (B - Vdsat(M2)) and against the upper edge (A - B - Vdsat(M1)), in mV, from `python3 -m
-hatchsize.handcalc --corner C --vdd V --temp T --bias K` on the schematic netlist of this revision, with
+hatchsize.handcalc --corner C --vdd V --temp T --bias K` on the schematic netlist of revision 36a4307, with
 Vdsat as the model's vdss. The width of the window is the sum of the two.
 
 | corner | bias 0.6 | bias 1 | bias 1.1 | bias 1.5 |
@@ -241,12 +248,12 @@ compensation, the peaking of p / n in dB:
 
 | schematic | ff_hot, bias 1.5 | ss_hot, bias 1.5 | ss_cold, bias 1.5 | ss_cold, bias 0.6 |
 |---|---|---|---|---|
-| this revision | 0.0040 / 0.0104 | 0.0115 / 0.0143 | 0.0216 / 0.0195 | 0.0084 / 0.0091 |
+| revision 36a4307 | 0.0040 / 0.0104 | 0.0115 / 0.0143 | 0.0216 / 0.0195 | 0.0084 / 0.0091 |
 | shunt devices 6/1.5 um | 0.0142 / 0.0332 | 0.146 / 0.162 | 0.232 / 0.235 | 0.0160 / 0.0179 |
 | PMOS sources a third as wide | 0.0042 / 0.0106 | 0.0172 / 0.0201 | 0.0404 / 0.0390 | 0.0082 / 0.0089 |
 | M1 48/1 um | 0.0066 / 0.0246 | 0.0136 / 0.0296 | 0.0224 / 0.0294 | 0.0090 / 0.0227 |
 | diodes and sinks 1/2 um | 0.0094 / 0.0105 | 0.0037 / 0.0143 | 0.0207 / 0.0195 | 0.0078 / 0.0090 |
-| peaking, this revision (dB) | 0.68 / 1.11 | 0.66 / 1.00 | 0.36 / 1.53 | 0.82 / 1.05 |
+| peaking, revision 36a4307 (dB) | 0.68 / 1.11 | 0.66 / 1.00 | 0.36 / 1.53 | 0.82 / 1.05 |
 | peaking without the lead-lag network (dB) | 11.7 / 10.9 | 11.3 / 10.4 | 10.3 / 10.0 | 10.2 / 9.8 |
 
 With the narrow shunt devices of the first CDU node A rises with the follower until its PMOS source leaves
@@ -263,32 +270,40 @@ The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_hi
 
 ## Results
 
-Extracted layout, `signoff run signoff/cddita.toml` with signoff 1.6c on this revision (five corners, and 40
-mismatch samples at tt, at ss_hot and at ff_hot); bias 1 unless named:
+Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.27 V, 59.8 by 120.1 um, 7181 um2),
+`signoff run signoff/cddita.toml` with signoff 1.6c (five corners, and 40 mismatch samples at tt, at ss_hot and
+at ff_hot); bias 1 unless named:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| cdu_track_p | at most 0.05 | 0.0072 | 0.0113 | 0.0047 | 0.0176 | 0.0075 | 0.0176 (ss_cold) |
-| cdu_track_n | at most 0.05 | 0.0089 | 0.0117 | 0.0077 | 0.0155 | 0.0113 | 0.0155 (ss_cold) |
-| cdu_bw_p (MHz) | at least 100 | 186 | 134 | 236 | 237 | 126 | 126 (ff_hot) |
-| cdu_bw_n (MHz) | at least 100 | 215 | 150 | 280 | 281 | 139 | 139 (ff_hot) |
-| cdu_track_p_mc | at most 0.05 | 0.0250 | | | | | 0.0250 (worst of 40) |
-| cdu_track_n_mc | at most 0.05 | 0.0304 | | | | | 0.0304 (worst of 40) |
-| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0105 | 0.0155 | 0.0076 | 0.0273 | 0.0074 | 0.0273 (ss_cold) |
-| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0110 | 0.0169 | 0.0091 | 0.0237 | 0.0128 | 0.0237 (ss_cold) |
-| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0268 | | | 0.0192 | 0.0268 (ss_hot, worst of 40) |
-| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0276 | | | 0.0239 | 0.0276 (ss_hot, worst of 40) |
-| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 152 | | 152 (ss_cold) |
-| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 176 | | 176 (ss_cold) |
-| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.05 / 0.62 / 0.38 | 1.25 / 0.79 / 0.46 | 0.90 / 0.49 / 0.30 | 0.64 / 0.31 / 0.23 | 1.57 / 1.03 / 0.66 | 1.57 (ff_hot, 0.6) |
-| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.48 / 1.17 / 1.30 | 1.61 / 1.19 / 0.98 | 1.41 / 1.26 / 1.69 | 1.13 / 1.18 / 1.67 | 1.74 / 1.44 / 1.13 | 1.74 (ff_hot, 0.6) |
+| cdu_track_p | at most 0.05 | 0.0060 | 0.0117 | 0.0030 | 0.0185 | 0.0075 | 0.0185 (ss_cold) |
+| cdu_track_n | at most 0.05 | 0.0081 | 0.0112 | 0.0065 | 0.0158 | 0.0103 | 0.0158 (ss_cold) |
+| cdu_bw_p (MHz) | at least 100 | 181 | 131 | 229 | 226 | 123 | 123 (ff_hot) |
+| cdu_bw_n (MHz) | at least 100 | 199 | 142 | 257 | 256 | 132 | 132 (ff_hot) |
+| cdu_track_p_mc | at most 0.05 | 0.0262 | | | | | 0.0262 (worst of 40) |
+| cdu_track_n_mc | at most 0.05 | 0.0282 | | | | | 0.0282 (worst of 40) |
+| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0088 | 0.0184 | 0.0050 | 0.0314 | 0.0087 | 0.0314 (ss_cold) |
+| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0100 | 0.0167 | 0.0077 | 0.0272 | 0.0118 | 0.0272 (ss_cold) |
+| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0300 | | | 0.0212 | 0.0300 (ss_hot, worst of 40) |
+| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0281 | | | 0.0236 | 0.0281 (ss_hot, worst of 40) |
+| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 149 | | 149 (ss_cold) |
+| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 164 | | 164 (ss_cold) |
+| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.36 / 0.94 / 0.75 | 1.49 / 1.02 / 0.69 | 1.25 / 0.87 / 0.82 | 0.94 / 1.80 / 0.64 | 1.75 / 1.21 / 0.83 | 1.80 (ss_cold, 1) |
+| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.55 / 1.24 / 1.29 | 1.62 / 1.21 / 0.99 | 1.52 / 1.34 / 1.64 | 1.22 / 2.45 / 1.46 | 1.74 / 1.47 / 1.17 | 2.45 (ss_cold, 1) |
+| zin_rp / zin_rn (Ohm), no limit | | 159 / 154 | 247 / 242 | 119 / 114 | 119 / 114 | 350 / 345 | |
+| zin_rz (kOhm), no limit | | 58.9 | 62.8 | 52.4 | 54.1 | 61.1 | |
 
-Under mismatch with bias 1.5 the 40 alpha values give |systematic| + 3 sigma of 0.031 (p: mean 0.9845,
-sigma 0.0053) and 0.034 (n: mean 0.9825, sigma 0.0056) at ss_hot, and 0.024 (p: mean 0.9925, sigma
-0.0055) and 0.031 (n: mean 0.9866, sigma 0.0057) at ff_hot, from the run logs of the same sign-off run.
+The peaking at ss_cold with bias 1 is not a broad peak. The response of that run has a narrow feature near
+525 MHz, 30 dB under the pass band in an AC sweep of 2000 points a decade, and one of the 50 points a decade of
+the bench falls on it. With vag at 0.28 V the bench read 4.3 dB (p) and 4.7 dB (n) at 525 MHz, while the fine
+sweep of the same deck and operating point gave -26 dB at that frequency, and with vag at 0.26 V the bench read
+0.65 and 1.20 dB (trial runs of `signoff sim` on copies of this revision, not kept). The cause was not found.
 
-Schematic netlist, `signoff sim signoff/crossings.toml cdu_ac --corner C --schematic --at bias=0.6,1,1.5`
-on this revision, as alpha_p / alpha_n, bw_p / bw_n (MHz) and idd (uA). The last two rows are 1.32 V at
+The rows at the ends of the bias range and under mismatch are met as before the engine. Against the hand-sized
+cell of revision 36a4307 the longer PMOS rows add 31 fF of wiring to each node A (103 fF against 72 fF), and
+bw_p at ff_hot falls from 126 to 123 MHz.
+
+Schematic netlist of revision 36a4307, `signoff sim signoff/crossings.toml cdu_ac --corner C --schematic --at bias=0.6,1,1.5`, as alpha_p / alpha_n, bw_p / bw_n (MHz) and idd (uA). The last two rows are 1.32 V at
 125 C, outside the locked corners:
 
 | corner | bias 0.6 | bias 1 | bias 1.5 |
@@ -301,17 +316,17 @@ on this revision, as alpha_p / alpha_n, bw_p / bw_n (MHz) and idd (uA). The last
 | ss, 1.32 V, 125 C | 0.9990 / 0.9939, 114 / 123, 117 | 0.9970 / 0.9928, 166 / 186, 194 | 0.9963 / 0.9910, 223 / 261, 289 |
 | ff, 1.32 V, 125 C | 1.0001 / 0.9829, 105 / 112, 118 | 0.9980 / 0.9915, 157 / 176, 196 | 0.9974 / 0.9917, 210 / 251, 292 |
 
-Extraction lowers the bandwidth by about a fifth: at ff_hot with bias 1, 126 / 139 MHz against 153 / 171
-MHz on the schematic. The wiring adds 72 fF to each node A, about 40 fF to each node G and 40 to 52 fF to
-p and n, summed per net from the extracted netlist of the sign-off run above
-(build/signoff/cddita/netlists/cdu.spice).
+On revision 36a4307 extraction lowered the bandwidth by about a fifth: at ff_hot with bias 1, 126 / 139 MHz
+against 153 / 171 MHz on the schematic. On this revision the wiring adds 103 fF to each node A, 34 and 35 fF to
+the nodes G, 57 and 45 fF to p and n and 71 fF to x (`hatchsize wiring` on the extracted netlist of the sign-off
+run above), which the engine takes as its wiring allowance (doc/engine.md).
 
 ## Crossings
 
 `make crossings` runs the cdu_ac bench on the extracted layout at nine further corners (slow transistors
 with fast passives and the reverse, each at 1.08 V and 1.32 V, hot and cold, and 1.32 V at 125 C with fast
 passives), each at bias 0.6, 1 and 1.5, and judges every cdu row on all 27 runs (signoff sim, not a
-sign-off). In its run on this revision every tracking row holds, worst 0.0273 (p) and 0.0237 (n) at ss,
+sign-off). In its run on revision 36a4307 every tracking row holds, worst 0.0273 (p) and 0.0237 (n) at ss,
 1.08 V, -40 C with bias 1.5, and both peaking rows hold, worst 1.60 dB (p, ff, 1.32 V, 125 C, bias 0.6) and
 2.27 dB (n, ff, 1.32 V, -40 C, bias 1.5). The bandwidth rows miss at the five hot crossings with bias 0.6:
 86 to 93 MHz with fast transistors and 89 to 99 MHz with slow ones. A constant-gm core is not expected to
