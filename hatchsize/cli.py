@@ -90,7 +90,7 @@ def run_size(arguments):
     targets = cdu.Spec(spec, corners, str(arguments.spec))
     digest = hashlib.sha256(Path(arguments.spec).read_bytes()).hexdigest()
     topology, found = cdu.size(targets, arguments.tables, log=print)
-    text = cdu.render(topology, found, arguments.spec.as_posix(), digest, targets)
+    text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
     arguments.out.write_text(text)
     print(f"wrote {arguments.out}: {topology} fvf, Ib1 {found[topology]['cell']['ib1_ua']:g} uA, "
           f"vag {found[topology]['cell']['vag']:g} V")

@@ -2,13 +2,12 @@ import hashlib
 import math
 import os
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from hatchsize import cli, handcalc
-from hatchsize.engine import EngineError, cdu, check, read_spec
+from hatchsize.engine import EngineError, cdu, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
