@@ -6,8 +6,9 @@ from pathlib import Path
 
 import hashlib
 
-from hatchsize import lookup, tables
+from hatchsize import features, lookup, tables
 from hatchsize.engine import EngineError, cdu, check, read_spec
+from hatchsize.features import FeatureError
 from hatchsize.spice import KIT
 from hatchsize.tables import TableError
 
@@ -187,14 +188,18 @@ def parser():
     wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu")
     wired.add_argument("netlist", type=Path)
     wired.set_defaults(run=run_wiring)
+
+    swept = commands.add_parser("features", help="narrow peaks and notches in dense AC sweeps (wrdata files)")
+    features.add_arguments(swept)
+    swept.set_defaults(run=features.run)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (TableError, EngineError) as error:
+        status = arguments.run(arguments)
+    except (TableError, EngineError, FeatureError) as error:
         print(f"hatchsize: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
