@@ -83,9 +83,11 @@ def deck(netlist, cell, kinds, corner, vdd, temp, bias=1.0):
         f"Iref ib1 0 {ib1:g}u",
         f"Vag vag 0 {cell['vag']:g}",
         f"Ivb 0 vb {ratio * ib1:g}u",
-        f"Iar 0 ar {ratio * ib1:g}u",
         f"XMR vb vb vag 0 {copy('m1p')}",
-        f"XM1R ar vb br 0 {copy('m1p')}",
+        f"Ivr 0 vr {ratio * ib1:g}u",
+        f"XMRR vr vr vag 0 {copy('m1p')}",
+        f"Iar 0 ar {ratio * ib1:g}u",
+        f"XM1R ar vr br 0 {copy('m1p')}",
         ".lib cornerRES.lib res_typ",
     ]
     if shifted(kinds):
@@ -97,12 +99,15 @@ def deck(netlist, cell, kinds, corner, vdd, temp, bias=1.0):
     else:
         lines += [f"XM2R br ar 0 0 {copy('m2p')}"]
     lines += [
-        "Ez zh 0 br 0 1",
+        f"Vhold zh 0 {cell['vag']:g}",
         "Vpz z zh 0",
         f".lib cornerMOSlv.lib mos_{corner}",
         f".temp {temp:g}",
         ".control",
         "set num_threads=1",
+        "op",
+        "let hold = v(br)",
+        "alter @vhold[dc] = hold",
         "op",
         "echo handcalc begin",
         "let idd = -i(vdd)",
@@ -416,7 +421,8 @@ def drain_impedance(run_dir, bench=None, netlist=None):
         raise HandcalcError(f"{bench}: no .control section") from None
     sources = [line for line in lines[1:control] if not line.lower().startswith("xdut ")]
     text = ["* m3p drain impedance for hatchsize.handcalc", *body, *sources, "Iinj 0 d3 dc 0 ac 1",
-            ".control", "set num_threads=1", "op", "alter @iinp[acmag]=0", "ac dec 1 1e5 1e5",
+            ".control", "set num_threads=1", "op", "let hold = v(br)", "alter @vhold[dc] = hold",
+            "alter @iinp[acmag]=0", "ac dec 1 1e5 1e5",
             "let zd3 = mag(v(d3))", "print zd3", ".endc", ".end", ""]
 
     log = ngspice(run_dir, "zd3", "\n".join(text), "the d3 impedance run")

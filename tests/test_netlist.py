@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -13,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech"
-FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz", "peak_p_db", "peak_n_db",
-           "idd_ua")
+FIGURES = ("alpha_p", "alpha_n", "track_err_p", "track_err_n", "bw_p_mhz", "bw_n_mhz", "idd_ua")
 
 # ideal cells: Ip - 0.9 In into node a, and 100 uA from vdd besides the reference
 IDEAL_INPUTS = """\
@@ -149,11 +147,12 @@ def test_bench_netlist(generated):
     nets = {"vss": "0"}
 
     assert re.search(rf"(?m)^xdut {' '.join(nets.get(port, port) for port in section['ports'])} cdu$", text)
-    # vb from a diode copy of m1p on vag, z held at the source of a replica of the level-shifted fvf,
-    # whose follower has a supply of its own
+    # vb from a diode copy of m1p on vag; z held at the level of the source of a replica of the level-shifted
+    # fvf, whose common-gate copy has a gate diode of its own and whose follower has a supply of its own
     found = devices(text)
-    for name, copy, nets in (("MR", "m1p", ["vb", "vb", "vag", "0"]), ("M1R", "m1p", ["ar", "vb", "br", "0"]),
-                             ("M2R", "m2p", ["br", "gr", "0", "0"]), ("MFR", "mfp", ["vrep", "ar", "gr", "0"])):
+    for name, copy, nets in (("MR", "m1p", ["vb", "vb", "vag", "0"]), ("MRR", "m1p", ["vr", "vr", "vag", "0"]),
+                             ("M1R", "m1p", ["ar", "vr", "br", "0"]), ("M2R", "m2p", ["br", "gr", "0", "0"]),
+                             ("MFR", "mfp", ["vrep", "ar", "gr", "0"])):
         assert found[name]["nets"] == nets, name
         assert found[name]["model"] == f"sg13_lv_{size[copy]['kind']}"
         assert (found[name]["w"], found[name]["l"], found[name]["ng"]) == \
@@ -163,13 +162,18 @@ def test_bench_netlist(generated):
     share = (size["msp"]["w"] / size["msp"]["l"]) / (size["mbl"]["w"] / size["mbl"]["l"]) \
         * size["mpt"]["w"] / size["mpr"]["w"] / 2
     for source, ratio in (("Ivb 0 vb", size["mpp"]["w"] / size["mpr"]["w"]),
+                          ("Ivr 0 vr", size["mpp"]["w"] / size["mpr"]["w"]),
                           ("Iar 0 ar", size["mpp"]["w"] / size["mpr"]["w"]), ("Ifr gr 0", share)):
         found_ratio = re.search(rf"(?m)^{source} \{{([\d.]+)\*bias\*ib1\}}$", text)
         assert found_ratio and float(found_ratio[1]) == pytest.approx(ratio), source
     for line in ("Vdd vdd 0 {vdd}", "Vrep vrep 0 {vdd}", "Iref ib1 0 {bias*ib1}", "Vag vag 0 {vag}",
-                 "Ez zh 0 br 0 1", "Vpz z zh 0", "Iinp 0 p dc 0 ac 1", "Iinn 0 n dc 0 ac 0",
+                 "Vhold zh 0 {vag}", "Vpz z zh 0", "Iinp 0 p dc 0 ac 1", "Iinn 0 n dc 0 ac 0",
                  f".param vdd=1.2 vag={section['vag']:g} ib1={section['ib1_ua']:g}u bias=1"):
         assert line in text.split("\n"), line
+    assert not re.search(r"(?m)^E", text), "z must not be held by a controlled source"
+    # the hold is set from the first operating point, before every analysis
+    control = text.split(".control", 1)[1]
+    assert control.index("alter @vhold[dc] = hold") < control.index("ac dec")
     assert not re.search(r"(?i)num_threads", text)
 
 
@@ -288,31 +292,7 @@ def test_bench_measures_the_ideal_cell(generated):
     assert figures["track_err_n"] == pytest.approx(0.1, abs=1e-3)
     assert figures["bw_p_mhz"] == pytest.approx(100, rel=0.02)
     assert figures["bw_n_mhz"] == pytest.approx(100, rel=0.02)
-    assert figures["peak_p_db"] == pytest.approx(0, abs=0.01)
-    assert figures["peak_n_db"] == pytest.approx(0, abs=0.01)
     assert figures["idd_ua"] == pytest.approx(100 + cdu()["ib1_ua"], rel=1e-3)
-
-
-# a second-order cell: Iz/Ip and Iz/In through a series RLC driven from a buffer, with Q = sqrt(L/C)/R = 2 at
-# 100 MHz. Its peak over the DC value is Q / sqrt(1 - 1/(4 Q^2)) = 2.0656, or 6.30 dB
-RESONANT_CDU = IDEAL_INPUTS + """\
-eb b vss a vss 1
-rs b c 250
-ls c d 795.77n
-cs d vss 3.1831p
-gz vss z d vss 1m
-.ends
-"""
-
-
-def test_bench_measures_peaking(generated):
-    title, body = netlist(generated, "cdu_ac_tb").split("\n", 1)
-    figures, _ = simulate(generated, f"{title}\n{RESONANT_CDU}{body}")
-    q = 2.0
-    peak = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
-    assert figures["peak_p_db"] == pytest.approx(peak, abs=0.05)
-    assert figures["peak_n_db"] == pytest.approx(peak, abs=0.05)
-    assert figures["alpha_n"] == pytest.approx(0.9, abs=1e-3)
 
 
 def test_bias_scales_the_bench_currents(generated):
