@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (row 16). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 16 and 18). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -218,6 +218,29 @@ calculations.
        bandwidth rows miss at the hot crossings with 0.6 times (86 to 99 MHz), a current the core is not
        expected to give there; the CDU reference, sections Bias current range and Crossings, gives both runs. The
        engine's tracking prediction at 1.5 times is not built yet (``todo:engine:cdu``).
+   * - 18
+     - The z hold of the benches is an unstable FVF.
+     - The ``cdu_ac`` and ``zin`` benches held z through a unity VCVS from node B of a replica FVF (M1, M2 and
+       follower copies, an ideal current into node A, no lead-lag network) whose M1 copy shared vb with the
+       cell. At ss_cold it rang at 525 MHz, and an AC sweep of 50 points a decade put one point on a feature
+       1 MHz wide there, reading 1.80 dB (p) and 2.45 dB (n) of peaking with vag at 0.27 V and 4.3 and 4.7 dB
+       at 0.28 V, which broke ``cdu_peak`` and moved the engine's vag rule.
+     - high
+     - z is held by a DC source (``Vhold``) set to the replica's node B level from a first operating point,
+       with the M1 copy on a gate diode of its own, in ``cdu_ac``, ``zin`` and the new ``cdu_peak`` bench.
+       Peaking moved to ``cdu_peak`` (20 MHz to 2 GHz at 1000 points a decade, without and with 350 fF on p
+       and n). The engine's vag rule was decided again on the mended benches: the centre of the window under
+       the transconductor's headroom ceiling, 0.28 V (doc/engine.md, section Sizing).
+     - ``tests/test_peak.py``: on the extracted cell at ss_cold with bias 1, ``cdu_peak`` at 2100 points a
+       decade shows no peak or notch narrower than 10 % of its frequency between 100 MHz and 2 GHz
+       (``hatchsize features``), while the same deck with the old hold shows its resonance at 524.8 MHz; with
+       ideal cells, a cell that drives vb with its input currents leaves every figure of the three benches
+       unchanged. The rows ``cdu_peak_p`` and ``cdu_peak_n`` on the mended bench at every corner with 0.6, 1
+       and 1.5 times (worst 1.71 and 1.72 dB at ff_hot with 0.6), and ``cdu_peak_p_loaded`` and
+       ``cdu_peak_n_loaded``, printed and not met yet (``cddita:spec:cdu_peak_p_loaded``,
+       ``cddita:spec:cdu_peak_n_loaded``; worst 4.12 and 5.38 dB at ff_cold with 1.5), all in ``signoff run
+       signoff/cddita.toml``; the CDU reference, sections Testbenches and Results. The loop gain of each FVF
+       loop (``fvf_loop``) and the vag replica of the bias cell are not built yet.
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from hatchsize import cli, handcalc
+from hatchsize import cli, handcalc, spice
 from hatchsize.engine import EngineError, cdu, read_spec
+from hatchsize.tables import TABLES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -174,6 +175,86 @@ def test_topology_with_the_smaller_miss_is_taken_in_either_order(monkeypatch, or
     monkeypatch.setattr(cdu, "search", lambda spec, topology, folder, log: {"missed": found[topology]})
     chosen, _ = cdu.size(None, log=quiet)
     assert chosen == cdu.TOPOLOGIES[0 if order == 1 else 1]
+
+
+# vag: centred in the window, under the headroom ceiling
+
+GRID = [round(0.20 + 0.01 * index, 2) for index in range(16)]
+
+
+def margins(centre):
+    """lower margin rising and upper margin falling one for one with vag, equal at centre"""
+    calls = []
+
+    def score(vag):
+        calls.append(vag)
+        return vag - centre + 0.03, centre - vag + 0.03
+
+    return score, calls
+
+
+@pytest.mark.parametrize("centre, picked", [(0.234, 0.23), (0.326, 0.33), (0.275, 0.27), (0.285, 0.28)])
+def test_vag_is_centred_from_either_side(centre, picked):
+    score, calls = margins(centre)
+    vag, room = cdu.pick_vag(GRID, score, ceiling=1.0)
+    assert vag == picked
+    assert room == pytest.approx(0.03 - abs(picked - centre))
+    assert len(set(calls)) <= 5
+
+
+def test_vag_stays_under_the_ceiling():
+    score, _ = margins(0.326)
+    assert cdu.pick_vag(GRID, score, ceiling=0.30)[0] == 0.30
+    assert cdu.pick_vag(GRID, score, ceiling=0.2999)[0] == 0.29
+    assert cdu.pick_vag(GRID, score, ceiling=0.10)[0] == 0.20
+
+
+def test_vag_with_no_operating_point_falls_to_the_lowest():
+    assert cdu.pick_vag(GRID, lambda vag: (-math.inf, -math.inf), ceiling=1.0)[0] == 0.20
+
+
+def with_headroom(**changes):
+    spec, corners = read_spec(TWO)
+    spec["cdu"]["headroom"].update(changes)
+    return cdu.Spec(spec, corners, str(TWO))
+
+
+def test_vag_over_the_ceiling_is_a_hard_miss():
+    assert cdu.headroom_miss(with_headroom(), 0.28, TABLES) == []
+    missed = cdu.headroom_miss(with_headroom(tail_v=0.9), 0.28, TABLES)
+    assert [miss[:2] for miss in missed] == [("headroom", "tt")]
+    assert cdu.hard(missed) == missed
+
+
+@pytest.mark.parametrize("change", [{"point": "ss_cold"}, {"l": "long"}, {"tail_v": -0.1}])
+def test_garbled_headroom_fails(change):
+    with pytest.raises(EngineError, match="headroom"):
+        with_headroom(**change)
+
+
+def test_spec_without_headroom_fails():
+    spec, corners = read_spec(TWO)
+    del spec["cdu"]["headroom"]
+    with pytest.raises(EngineError, match="headroom"):
+        cdu.Spec(spec, corners, str(TWO))
+
+
+def test_ceiling_agrees_with_a_diode_in_ngspice(tmp_path):
+    """the input device as a diode (gate and drain on one node, as on vag) at the ceiling's current density"""
+    spec, corners = read_spec(SPEC)
+    engine = cdu.Spec(spec, corners)
+    ceiling, vsg = cdu.vag_ceiling(engine, TABLES)
+    headroom = engine.headroom
+    assert ceiling == pytest.approx(1.08 - vsg - headroom["tail_v"], abs=1e-9)
+    sized = cdu.lookup.lookup("pmos", "tt", headroom["l"], 0.5, 0.0, gm_id=headroom["gm_id"])
+    current = headroom["bias"] * sized["id_w"] * 4.0
+    deck = "\n".join(["* input device diode at ss_cold", f"is 0 s {current:.6e}",
+                      f"xm 0 0 s s sg13_lv_pmos w=4u l={headroom['l']:g}u ng=2", ".lib cornerMOSlv.lib mos_ss",
+                      ".temp -40", ".control", "set num_threads=1", "op", "let vsg = v(s)", "print vsg", ".endc",
+                      ".end", ""])
+    log = spice.run(tmp_path, "diode", deck, "the input diode")
+    simulated = float(log.split("vsg = ", 1)[1].split()[0])
+    assert vsg == pytest.approx(simulated, abs=0.005)
 
 
 # operating point against ngspice

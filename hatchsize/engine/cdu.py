@@ -108,6 +108,15 @@ class Spec:
         self.follower_ratio = int(number(shift, "follower_ratio", f"{where} [cdu.shift]", 1, 4))
         if self.follower_ratio != shift["follower_ratio"]:
             raise EngineError(f"{where} [cdu.shift]: follower_ratio must be a whole number")
+        headroom = section(cdu, "headroom", f"{where} [cdu]")
+        label = f"{where} [cdu.headroom]"
+        names = [point["name"] for point in self.points]
+        if headroom.get("point") not in names:
+            raise EngineError(f"{label}: point {headroom.get('point')!r} is not one of {', '.join(names)}")
+        self.headroom = {"point": headroom["point"], "bias": number(headroom, "bias", label, 0.1, 3),
+                         "l": number(headroom, "l", label, 0.13, 4),
+                         "gm_id": number(headroom, "gm_id", label, 2, 30),
+                         "tail_v": number(headroom, "tail_v", label, 0, 1)}
         compensation = section(cdu, "compensation", f"{where} [cdu]")
         label = f"{where} [cdu.compensation]"
         self.compensation = {"r_ohm": number(compensation, "r_ohm", label, 100, 1e5),
@@ -503,11 +512,49 @@ def window_margins(cell, spec, folder):
     return low, high
 
 
+def vag_ceiling(spec, folder):
+    """highest vag that leaves the transconductor's tail its headroom at the headroom point: the pmos input pair,
+    sized at its gm/ID at tt and run at bias times that current, sits VSG above vag with its drain on vag, and
+    the tail needs tail_v under vdd"""
+    headroom = spec.headroom
+    point = next(item for item in spec.points if item["name"] == headroom["point"])
+    try:
+        # the width follows the current, so only the current density at tt and the bias enter
+        sized = lookup.lookup("pmos", "tt", headroom["l"], 0.5, 0.0, gm_id=headroom["gm_id"], folder=folder)
+        density = headroom["bias"] * sized["id_w"]
+        vsg = 0.5
+        for _ in range(4):
+            vsg = lookup.lookup("pmos", point["table"], headroom["l"], vsg, 0.0, id_w=density, folder=folder)["vgs"]
+    except TableError as error:
+        raise EngineError(f"transconductor input pair at {point['name']}: {error}") from None
+    return point["vdd"] - vsg - headroom["tail_v"], vsg
+
+
+def pick_vag(grid, score, ceiling):
+    """the vag on the grid, at or under the ceiling, whose nearer window edge is farthest, the lower of two equal
+    ones; where no grid value is under the ceiling, the lowest
+
+    Node B follows vag while node A hardly moves, so the lower margin rises and the upper one falls about one for
+    one with vag, and the least of the two has a single maximum: the climb starts where the margins of the middle
+    value put the centre, and moves while a neighbour is better.
+    """
+    allowed = [value for value in grid if value <= ceiling + 1e-9] or grid[:1]
+    least = lambda index: min(score(allowed[index]))
+    middle = len(allowed) // 2
+    low, high = score(allowed[middle])
+    step = allowed[1] - allowed[0] if len(allowed) > 1 else 1.0
+    index = middle
+    if math.isfinite(low) and math.isfinite(high):
+        index = min(len(allowed) - 1, max(0, middle + round((high - low) / 2 / step)))
+    while index > 0 and least(index - 1) >= least(index):
+        index -= 1
+    while index < len(allowed) - 1 and least(index + 1) > least(index):
+        index += 1
+    return allowed[index], least(index)
+
+
 def choose_vag(spec, topology, ib1_ua, folder):
-    """the lowest vag on the search grid whose window keeps the margin target at both edges at every point,
-    since the transconductor's input pair sits on vag and loses headroom at ss_cold as vag rises; where no vag
-    keeps it, the one with the most room against the nearer edge"""
-    grid = spec.vag_range
+    """vag centred in the fvf window at the worst points, under the headroom ceiling of the transconductor"""
     scores = {}
 
     def score(value):
@@ -515,18 +562,15 @@ def choose_vag(spec, topology, ib1_ua, folder):
             scores[value] = window_margins(design(spec, topology, ib1_ua, value, folder), spec, folder)
         return scores[value]
 
-    start = grid[len(grid) // 2]
-    low, high = score(start)
-    # node B follows vag while node A hardly moves, so the lower margin moves one for one with vag
-    index = min(range(len(grid)), key=lambda k: abs(grid[k] - (start + spec.window - low)))
-    while index > 0 and score(grid[index - 1])[0] >= spec.window:
-        index -= 1
-    while index < len(grid) - 1 and score(grid[index])[0] < spec.window:
-        index += 1
-    if min(score(grid[index])) >= spec.window:
-        return grid[index], min(score(grid[index]))
-    best = max(sorted(scores), key=lambda value: min(scores[value]))
-    return best, min(scores[best])
+    ceiling, _ = vag_ceiling(spec, folder)
+    return pick_vag(spec.vag_range, score, ceiling)
+
+
+def headroom_miss(spec, vag, folder):
+    ceiling, _ = vag_ceiling(spec, folder)
+    if vag > ceiling + 1e-9:
+        return [("headroom", spec.headroom["point"], vag, ceiling, vag - ceiling)]
+    return []
 
 
 TARGETS = ("track_p", "track_n", "bw_p_mhz", "bw_n_mhz", "supply_ua")
@@ -545,7 +589,7 @@ def hard(missed):
 def attempt(spec, topology, ib1_ua, vag, folder):
     cell = design(spec, topology, ib1_ua, vag, folder)
     results, failed = evaluate(cell, spec, folder)
-    return cell, results, failed + shortfalls(cell, spec, results)
+    return cell, results, failed + shortfalls(cell, spec, results) + headroom_miss(spec, vag, folder)
 
 
 def search(spec, topology, folder=TABLES, log=print):
@@ -557,13 +601,15 @@ def search(spec, topology, folder=TABLES, log=print):
     per_ib1 = operating_point(probe, spec.points[0], folder, bias=1.0)["idd"] * 1e6 / middle
     allowed = [value for value in grid if value * per_ib1 <= spec.supply_ua] or grid[:1]
     top = allowed[-1]
+    ceiling, vsg = vag_ceiling(spec, folder)
     vag, room = choose_vag(spec, topology, top, folder)
     log(f"{topology}: {per_ib1:.2f} Ib1 from vdd, Ib1 up to {top:g} uA in the supply share, vag {vag:g} V "
         f"leaves {room * 1e3:.0f} mV")
     cell, results, missed = attempt(spec, topology, top, vag, folder)
     if missed:
         log(f"{topology}: Ib1 {top:g} uA misses {', '.join(sorted({miss[0] for miss in missed}))}")
-        return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1}
+        return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1,
+                "ceiling": ceiling, "vsg": vsg}
 
     low, high = 0, len(allowed) - 1
     best = (cell, results)
@@ -583,7 +629,8 @@ def search(spec, topology, folder=TABLES, log=print):
         if not trial[2]:
             cell, results = trial[:2]
     log(f"{topology}: Ib1 {cell['ib1_ua']:g} uA, vag {cell['vag']:g} V meets every target")
-    return {"cell": cell, "results": results, "missed": [], "room": room, "per_ib1": per_ib1}
+    return {"cell": cell, "results": results, "missed": [], "room": room, "per_ib1": per_ib1, "ceiling": ceiling,
+            "vsg": vsg}
 
 
 def binding(missed):
@@ -647,7 +694,10 @@ def render(topology, found, spec_path, spec_hash):
     lines = [f"# generated by hatchsize size from {spec_path} (hatchsize.engine.cdu); edit the spec, not this file",
              f"# w is the total width in um over ng fingers of {UNIT_WIDTH:g} um, l in um", "",
              "[cdu]", f"ports = [{', '.join(value(port) for port in PORTS)}]", f"topology = {value(topology)}",
-             f"ib1_ua = {value(cell['ib1_ua'])}", f"vag = {value(cell['vag'])}", f"spec_sha256 = {value(spec_hash)}",
+             f"ib1_ua = {value(cell['ib1_ua'])}", f"vag = {value(cell['vag'])}",
+             "# highest vag that leaves the transconductor's tail its headroom, and the input pair's VSG there",
+             f"vag_ceiling = {value(found[topology]['ceiling'])}", f"headroom_vsg = {value(found[topology]['vsg'])}",
+             f"spec_sha256 = {value(spec_hash)}",
              f"targets_met = {value(not missed)}"]
     group = None
     for name, device in cell["device"].items():

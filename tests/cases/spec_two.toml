@@ -9,8 +9,7 @@ track = 0.04
 bw_mhz = 150
 # the cdu's part of the 345 uA typical budget: 84 tail, 20 cmfb, 30 bias core and 15 vag replica leave 196
 supply_ua = 196
-# least margin of node B against both window edges at every point at its core bias; vag is the lowest that
-# keeps it, for the headroom of the transconductor's input pair at ss_cold
+# least margin of node B against both window edges at every point at its core bias
 window_mv = 15
 
 [cdu.bias]
@@ -20,6 +19,14 @@ ff_hot = 1.5
 # tracking is also held at this bias at every corner, as the rows cdu_track_*_ib_high
 [cdu.track_bias]
 bias = 1.5
+
+# the headroom ceiling on vag, at tt since this case has no ss_cold
+[cdu.headroom]
+point = "tt"
+bias = 1.0
+l = 0.26
+gm_id = 12
+tail_v = 0.2
 
 # search ranges
 [cdu.search]

@@ -29,6 +29,7 @@ Matplotlib:
 | `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point; exits with status 1 when a target is missed |
 | `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu |
 | `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` |
+| `hatchsize features FILE...` | peaks and notches of a dense AC sweep written by ngspice wrdata; exits with status 1 when one is narrower than 10 % of its frequency |
 
 doc/tables.md describes the tables and the lookup, doc/engine.md the sizing engine.
 
@@ -69,7 +70,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | cell | function | state |
 |---|---|---|
-| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | sized by the engine (doc/engine.md); schematic, cdu_ac and zin benches and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout (doc/cdu.md) |
+| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | sized by the engine (doc/engine.md); schematic, cdu_ac, cdu_peak and zin benches and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout, and the two peaking rows with p and n loaded as in a filter are not (doc/cdu.md) |
 | bias | constant-gm bias core with start-up, bias mirrors and the analog ground replica | not built |
 | ota | fully differential transconductor with common-mode feedback | not built |
 | cddita | the three cells above, with guard rings and pins | not built |

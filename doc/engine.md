@@ -16,7 +16,8 @@ allowance and the design choices of each device group.
 | tracking, &#124;1 - alpha&#124; + 3 sigma of alpha | at most 0.04, each path | every point at its core bias, and every locked corner at 1.5 times typical |
 | bandwidth of each path, with the wiring allowance | at least 150 MHz | every point at its core bias |
 | supply current of the cell | at most 196 uA | tt, bias 1 |
-| window margin of node B, both edges | at least 15 mV, for the choice of vag | every point at its core bias |
+| window margin of node B, both edges | at least 15 mV | every point at its core bias |
+| vag under the transconductor's headroom ceiling | vdd - VSG(input pair) - 0.2 V | ss_cold, typical tail current |
 
 The supply target is the CDU's part of the typical budget of 345 uA, after 84 uA for the transconductor tail,
 20 uA for the CMFB, 30 uA for the bias core and 15 uA for the vag replica (architecture, First-cut budgets).
@@ -60,9 +61,24 @@ VSG(m7) + VSG(m7c) - Vdsat(m7c). The lead-lag capacitors mcp and mcn take as man
 190 fF of gate at node A, and the resistors rcp and rcn the rppd length that gives 6 kOhm with the typical model
 of hatchsize.handcalc.
 
-vag is the lowest value on its 10 mV grid at which node B keeps 15 mV from both window edges at every point,
-since the transconductor's input pair sits on vag and loses headroom at ss_cold as vag rises (architecture,
-First-cut budgets). Ib1 is the least value on its 0.25 uA grid that meets every target, within the supply target.
+vag is set by two needs. Node B follows vag while node A hardly moves, so the margin of node B over Vdsat(M2)
+rises and its margin under node A less Vdsat(M1) falls about one for one as vag rises, and the window is best
+used with node B in its middle at the worst points. The transconductor's PMOS input pair sits on vag with its
+sources VSG higher, and its cascoded tail needs about 0.2 V under vdd at ss_cold (architecture, First-cut
+budgets), which puts a ceiling on vag. The engine takes the vag on its 10 mV grid, at or under that ceiling,
+whose nearer window edge is farthest at every point, the lower of two equal ones. The ceiling comes from the
+input device of [cdu.headroom] in the spec file (L = 0.26 um at gm/ID 12 at tt), looked up at ss_cold at its
+typical current density with its drain on vag, and sizes.toml records it with the VSG it found. A vag above
+the ceiling is a miss. Ib1 is the least value on its 0.25 uA grid that meets every target, within the supply
+target.
+
+The rule was first the lowest vag that kept 15 mV on both edges, and gave 0.27 V. It replaced the centred
+rule after the centred vag of 0.28 V read 4.3 dB (p) and 4.7 dB (n) of peaking at ss_cold with bias 1 in the
+sign-off run, which broke the row cdu_peak. That reading was a resonance of the benches' own z hold at
+525 MHz, not of the cell (doc/cdu.md, section Testbenches; design review, finding 18). On the mended benches
+the cell at 0.28 V meets every cdu row at every corner and bias (doc/cdu.md, section Results), so the rule
+follows what the cell and the transconductor need. At 0.28 V the least margins are 34.0 mV (lower edge) and
+33.5 mV (upper edge), against 24.5 and 43.7 mV at 0.27 V, and the ceiling is 0.302 V (VSG 0.578 V).
 Where no Ib1 in the supply target meets them all, the engine keeps the largest, writes sizes.toml with every
 miss listed, names the target that misses by the largest fraction, and exits with status 1.
 
@@ -98,23 +114,22 @@ m4n.
 
 ## Results
 
-`hatchsize size spec/cddita.toml` on this revision takes the level-shifted FVF at Ib1 = 8.75 uA and vag = 0.27 V
-and exits with status 1. The plain FVF leaves M1 in the linear region at every point but ss_cold (upper window
-margin -16 mV at tt and -91 mV at ff_hot), at Ib1 = 9.5 uA, the most its supply target allows. The level shift
-keeps both edges open everywhere, with the least margins at ff_hot_1v32 (25 mV low, 44 mV high), and draws 192.6
-uA at tt.
+`hatchsize size spec/cddita.toml` on this revision takes the level-shifted FVF at Ib1 = 8.75 uA and vag = 0.28 V
+and exits with status 1. The plain FVF leaves M1 in the linear region at every point but ss_cold at Ib1 = 9.5 uA,
+the most its supply target allows, at whatever vag. The level shift keeps both edges open everywhere, with the least
+margins at ff_hot_1v32 (34 mV low, 33 mV high), and draws 192.6 uA at tt.
 
 The level-shifted FVF misses these targets, which it cannot meet inside the supply target (the figures of
 sizes.toml):
 
 | target | point | predicted | target |
 |---|---|---|---|
-| tracking, p | ss_cold at bias 1.5 | 0.0523 | 0.04 |
-| tracking, n | ss_cold at bias 1.5 | 0.0502 | 0.04 |
-| tracking, p | ss_cold | 0.0508 | 0.04 |
+| tracking, p | ss_cold at bias 1.5 | 0.0522 | 0.04 |
+| tracking, n | ss_cold at bias 1.5 | 0.0501 | 0.04 |
+| tracking, p | ss_cold | 0.0509 | 0.04 |
 | tracking, n | ss_cold | 0.0487 | 0.04 |
-| bw_p | ss_hot | 126.7 MHz | 150 MHz |
-| bw_p | ss_hot_1v32 | 130.0 MHz | 150 MHz |
+| bw_p | ss_hot | 126.9 MHz | 150 MHz |
+| bw_p | ss_hot_1v32 | 130.3 MHz | 150 MHz |
 | bw_p | ss_cold | 134.3 MHz | 150 MHz |
 
 At ss_cold with 0.6 times the typical current the mirror devices run near weak inversion, where k gm/ID is
@@ -136,22 +151,22 @@ or the bandwidths of the two paths change order.
 
 | figure | tt, bias 1 | ss_hot, bias 1.1 | ff_hot, bias 1.5 |
 |---|---|---|---|
-| alpha_p | 0.9976 / 0.9940 | 0.9945 / 0.9870 | 0.9988 / 0.9913 |
-| alpha_n | 0.9931 / 0.9919 | 0.9893 / 0.9880 | 0.9896 / 0.9882 |
-| bw_p (MHz) | 161 / 181 | 127 / 141 | |
-| bw_n (MHz) | 206 / 199 | 154 / 153 | |
-| rp (Ohm) | 127 / 159 | 201 / 232 | |
-| rn (Ohm) | 127 / 154 | 201 / 227 | |
-| rz (kOhm) | 59.1 / 58.9 | 58.1 / 57.4 | 39.9 / 38.9 |
-| idd (uA) | 192.6 / 192.2 | 209.1 / 208.8 | |
+| alpha_p | 0.9976 / 0.9939 | 0.9945 / 0.9869 | 0.9988 / 0.9904 |
+| alpha_n | 0.9932 / 0.9919 | 0.9894 / 0.9881 | 0.9899 / 0.9885 |
+| bw_p (MHz) | 161 / 183 | 127 / 142 | |
+| bw_n (MHz) | 206 / 201 | 154 / 155 | |
+| rp (Ohm) | 129 / 161 | 203 / 235 | |
+| rn (Ohm) | 129 / 156 | 203 / 229 | |
+| rz (kOhm) | 59.9 / 59.8 | 60.7 / 60.0 | 43.2 / 42.1 |
+| idd (uA) | 192.6 / 192.1 | 209.0 / 208.8 | |
 | sigma of alpha_p, 40 samples | 0.0107 / 0.0100 | | |
-| sigma of alpha_n, 40 samples | 0.0088 / 0.0084 | | |
+| sigma of alpha_n, 40 samples | 0.0088 / 0.0088 | | |
 
-Each cell gives the prediction, then the bench. The model reads rp and rn 17 % to 20 % low, because the
-extracted cell adds the resistance of the wiring between the pins and the devices, and bw_p 10 % low, because
+Each cell gives the prediction, then the bench. The model reads rp and rn 13 % to 20 % low, because the
+extracted cell adds the resistance of the wiring between the pins and the devices, and bw_p 11 % low, because
 the mirror pole takes the whole gate capacitance of m7 and m8 (doc/cdu.md, section Hand calculation). The
 tracking errors 1 - alpha are not held to 25 %: at tt the prediction is 0.0024 (p) and 0.0069 (n) against
-0.0060 and 0.0081 on the bench. The wiring allowance agrees with the same extraction within 1 %.
+0.0061 and 0.0081 on the bench. The wiring allowance agrees with the same extraction within 1 %.
 
 ## Commands
 
