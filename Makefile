@@ -2,7 +2,25 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-PYTHON ?= python3
+# the virtual environment is made from the first Python of 3.11 or later on the path
+ifndef SYSTEM_PYTHON
+SYSTEM_PYTHON := $(shell for candidate in python3 python3.13 python3.12 python3.11; do \
+	"$$candidate" -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null && command -v "$$candidate" && break; \
+	done)
+endif
+ifeq ($(SYSTEM_PYTHON),)
+$(error no Python 3.11 or later on the path)
+endif
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+
+TABLE_CORNERS := $(shell $(SYSTEM_PYTHON) -c 'import tomllib; \
+	print(*(corner["name"] for corner in tomllib.load(open("signoff/cddita.limits.toml", "rb"))["corner"]))')
+ifeq ($(TABLE_CORNERS),)
+$(error no corners in signoff/cddita.limits.toml)
+endif
+TABLE_FILES := $(TABLE_CORNERS:%=tables/%.npz)
+
 SIGNOFF ?= signoff
 SAMPLES ?= 300
 
@@ -12,7 +30,12 @@ CROSSING_BENCHES ?= cdu_ac
 
 .PHONY: all netlist layout signoff pytest test crossings mc tables plot size clean
 
-all: netlist layout signoff
+all: tables netlist layout signoff
+
+$(VENV)/installed: pyproject.toml
+	[ -x $(VENV)/bin/python ] || $(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
 
 netlist:
 	sh xschem/netlist.sh
@@ -25,7 +48,7 @@ layout:
 signoff: netlist layout
 	$(SIGNOFF) run signoff/cddita.toml
 
-pytest: netlist layout
+pytest: $(VENV)/installed tables netlist layout
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
@@ -40,16 +63,19 @@ crossings: netlist layout
 mc: netlist layout
 	$(SIGNOFF) sim signoff/cddita.toml cdu_ac --corner tt --samples $(SAMPLES) --out build/signoff/mc
 
-# the tables are committed; tests/test_tables.py fails when the kit's models or the table deck have changed
-tables:
+# one run makes every corner, with an ngspice run per corner in parallel; it fails when the kit's files or the
+# table deck differ from tables/manifest.toml
+tables: $(TABLE_FILES)
+
+$(TABLE_FILES) &: tables/manifest.toml hatchsize/tables.py signoff/cddita.limits.toml | $(VENV)/installed
 	$(PYTHON) -m hatchsize tables
 
-plot:
+plot: tables
 	$(PYTHON) -m hatchsize plot
 
 # sizes.toml is committed; the engine exits with status 1 while a target of spec/cddita.toml is missed
-size:
+size: tables
 	$(PYTHON) -m hatchsize size spec/cddita.toml
 
 clean:
-	rm -rf build benches/*.spice
+	rm -rf build benches/*.spice $(TABLE_FILES)

@@ -156,9 +156,10 @@ calculations.
        15 %, the fault stays a listed miss with that prediction, and the design is not changed to catch
        it.
      - Partly built. The tables exist at every corner (doc/tables.md), and
-       ``tests/test_tables.py`` reads each device's threshold and ID/W back from every committed table,
+       ``tests/test_tables.py`` reads each device's threshold and ID/W back from every built table,
        so an exchange of the two arrays fails the test suite (``test_exchanged_devices_are_caught`` runs
-       one on a copy). The engine sizes the CDU from the tables (doc/engine.md), and the
+       one on a copy, and ``test_writer_that_exchanges_the_devices_builds_and_is_caught`` builds tt with
+       a writer patched to exchange them, which passes the manifest check). The engine sizes the CDU from the tables (doc/engine.md), and the
        ``swapped_tables`` fault entry waits for the ``gm`` row it must fail
        (``todo:fault:swapped_tables``).
    * - 11

@@ -38,7 +38,11 @@ def run_tables(arguments):
         for row in tables.finger_study():
             print(f"{row['device']:8}{row['l']:6g}{row['w']:6g}{row['vth'] * 1e3:8.1f}{row['id_w'] * 1e6:12.3f}")
         return
-    for path in tables.make_all(arguments.corner, arguments.kit, arguments.out, jobs=arguments.jobs):
+    if arguments.write_manifest:
+        print(f"wrote {tables.write_manifest(arguments.manifest, arguments.kit)}")
+        return
+    for path in tables.make_all(arguments.corner, arguments.kit, arguments.out, jobs=arguments.jobs,
+                                manifest=arguments.manifest):
         print(f"wrote {path}")
 
 
@@ -146,6 +150,9 @@ def parser():
     made.add_argument("--out", type=Path, default=tables.TABLES)
     made.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
     made.add_argument("--fingers", action="store_true", help="print threshold against finger width instead")
+    made.add_argument("--manifest", type=Path, default=tables.MANIFEST, help="SHA-256 of the inputs")
+    made.add_argument("--write-manifest", action="store_true",
+                      help="write the manifest from the kit and the deck instead, when either is meant to change")
     made.set_defaults(run=run_tables)
 
     query = commands.add_parser("lookup", help="figures of one device at one point")

@@ -10,8 +10,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from hatchsize import spice, tables
 from hatchsize.spice import KIT
-from hatchsize.tables import DEVICES, GENERATOR, QUANTITIES, TABLES, TableError
+from hatchsize.tables import DEVICES, GENERATOR, MANIFEST, QUANTITIES, TABLES, TableError
 
 # interpolated columns: log of ID/W, ratios to ID, capacitances of one finger of a device of several, and
 # the fixed overlap and drain junction terms
@@ -25,7 +26,7 @@ FINE = 1001
 class Table:
     """the tables of one corner, read from a file of hatchsize.tables"""
 
-    def __init__(self, path, corner, kit=KIT):
+    def __init__(self, path, corner, kit=KIT, manifest=MANIFEST):
         self.path = Path(path)
         if not self.path.is_file():
             raise TableError(f"no table for corner {corner!r} ({self.path} is missing, run hatchsize tables)")
@@ -35,6 +36,7 @@ class Table:
         except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
             raise TableError(f"{self.path}: garbled or truncated table file ({error})") from None
         self.check(content, corner, kit)
+        self.check_inputs(corner, kit, manifest)
         self.corner = corner
         self.length = content["length"]
         self.vsb = content["vsb"]
@@ -82,6 +84,19 @@ class Table:
             raise TableError(f"{self.path}: garbled table file, the VDS axis does not start at zero")
         if not self.meta.get("unit_width_um", 0) > 0:
             raise TableError(f"{self.path}: garbled table file, no unit width")
+
+    def check_inputs(self, corner, kit, manifest):
+        """the table's recorded inputs against the manifest, which the kit must match as well"""
+        recorded = inputs(corner, kit, str(manifest), str(spice.pdk_root()))
+        files = self.meta.get("model_files")
+        if not isinstance(files, dict) or not files:
+            raise TableError(f"{self.path}: garbled table file, no model files in its metadata")
+        for name, entry in sorted(files.items()):
+            made = entry.get("sha256") if isinstance(entry, dict) else None
+            if made != recorded["files"].get(name):
+                raise TableError(f"{self.path}: made with another {name} than {manifest} records, run make tables")
+        if self.meta.get("deck_sha256") != recorded["decks"].get(corner):
+            raise TableError(f"{self.path}: made with another table deck than {manifest} records, run make tables")
 
     def transform(self, array):
         array = array.astype(np.float64)
@@ -153,10 +168,16 @@ def neighbours(axis, value):
 
 
 @functools.lru_cache(maxsize=16)
-def load(corner, folder=TABLES, kit=KIT):
+def inputs(corner, kit, manifest, root):
+    """the manifest, once the kit under root and the corner's deck are found to match it"""
+    return tables.check_inputs([corner], kit, manifest)
+
+
+@functools.lru_cache(maxsize=16)
+def load(corner, folder=TABLES, kit=KIT, manifest=MANIFEST):
     if kit != KIT:
         raise TableError(f"hatchsize has tables for {KIT} only, not for kit {kit!r}")
-    return Table(Path(folder) / f"{corner}.npz", corner, kit)
+    return Table(Path(folder) / f"{corner}.npz", corner, kit, manifest)
 
 
 def figures(table, spline, vgs, fingers):

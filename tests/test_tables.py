@@ -16,6 +16,7 @@ from hatchsize.tables import TableError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLES = ROOT / "tables"
+MANIFEST = TABLES / "manifest.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # threshold and ID/W of one 2 um finger at L = 0.5 um, |VGS| = |VDS| = 0.6 V, VSB = 0, from ngspice operating
@@ -90,7 +91,7 @@ def differences(table, direct, limit):
             if abs(table[key] / direct[key] - 1) > limit]
 
 
-# committed data
+# built tables
 
 @pytest.mark.parametrize("corner", EXPECTED)
 def test_each_device_holds_its_own_data(corner):
@@ -118,19 +119,187 @@ def test_tables_are_from_this_kit_and_generator(corner):
     process, temp = PROCESS[corner]
     assert meta["generator"] == "hatchsize.tables" and meta["kit"] == "ihp-sg13g2"
     assert (meta["process"], meta["temp"]) == (process, temp)
-    assert meta["model_files"] == tables.model_files(KIT), "the kit's models changed, run make tables"
+    assert meta["model_files"] == tables.model_files(KIT), "the kit's models changed"
     deck = tables.deck(process, temp)
-    assert meta["deck_sha256"] == tables.hashlib.sha256(deck.encode()).hexdigest(), "run make tables"
+    assert meta["deck_sha256"] == tables.hashlib.sha256(deck.encode()).hexdigest()
     assert size < 5e6
 
 
-def test_committed_table_is_what_the_generator_makes(tmp_path):
+def test_two_builds_are_equal(tmp_path):
     corner = tables.corners()["tt"]
     path = tables.make("tt", corner, out=tmp_path / "tables", runs=tmp_path / "runs")
-    with np.load(path, allow_pickle=False) as made, np.load(TABLES / "tt.npz", allow_pickle=False) as committed:
-        assert made.files == committed.files
+    with np.load(path, allow_pickle=False) as made, np.load(TABLES / "tt.npz", allow_pickle=False) as built:
+        assert made.files == built.files
         for key in made.files:
-            assert np.array_equal(made[key], committed[key]), key
+            assert np.array_equal(made[key], built[key]), key
+
+
+def test_writer_that_exchanges_the_devices_builds_and_is_caught(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "hatchsize", copy / "hatchsize", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("tables/manifest.toml", "signoff/cddita.limits.toml"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
+    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "swapped_writer.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # the copy's package comes first on the path, and its build passes the manifest check
+    out = tmp_path / "out"
+    done = subprocess.run([sys.executable, "-m", "hatchsize", "tables", "--corner", "tt", "--out", str(out)], cwd=copy,
+                          capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(copy)})
+    assert done.returncode == 0, done.stderr
+    assert lookup.Table(out / "tt.npz", "tt").meta == lookup.load("tt").meta
+
+    faults = device_faults(out / "tt.npz", "tt")
+    assert any("nmos: threshold" in fault for fault in faults)
+    assert any("pmos: ID/W" in fault for fault in faults)
+    answer = lookup.lookup("nmos", "tt", 0.5, 0.6, vgs=0.6, folder=out)
+    assert answer["vth"] == pytest.approx(EXPECTED["tt"]["pmos"][0], abs=1e-3)
+
+
+# manifest of the table inputs
+
+def copy_kit(tmp_path, monkeypatch):
+    """the kit's files that the manifest names, under a PDK_ROOT of their own"""
+    source = KIT / "libs.tech" / "ngspice"
+    target = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    for name in tables.read_manifest(MANIFEST)["files"]:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / name, target / name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return target
+
+
+def test_manifest_is_what_the_command_writes(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "hatchsize", "tables", "--write-manifest", "--manifest",
+                           str(tmp_path / "manifest.toml")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "manifest.toml").read_text() == MANIFEST.read_text()
+
+
+def test_matching_inputs_pass(tmp_path, monkeypatch):
+    recorded = tables.check_inputs()
+    assert sorted(recorded["decks"]) == sorted(tables.corners())
+    assert {"osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi", "osdi/mosvar.osdi"} <= set(recorded["files"])
+    copy_kit(tmp_path, monkeypatch)
+    assert tables.check_inputs() == recorded
+
+
+def test_osdi_binaries_are_read_from_the_spiceinit():
+    assert tables.osdi_files(KIT) == ["osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi",
+                                      "osdi/mosvar.osdi"]
+
+
+@pytest.mark.parametrize("name", ["models/cornerMOSlv.lib", "models/sg13g2_moslv_mod.lib",
+                                  "models/sg13g2_moslv_parm.lib", "osdi/psp103.osdi", "osdi/r3_cmc.osdi",
+                                  ".spiceinit"])
+def test_changed_kit_file_is_named(tmp_path, monkeypatch, name):
+    kit = copy_kit(tmp_path, monkeypatch)
+    with open(kit / name, "ab") as handle:
+        handle.write(b"\n* changed\n")
+    with pytest.raises(TableError, match=re.escape(f"{kit / name} differs")) as caught:
+        tables.check_inputs()
+    assert str(caught.value).count(" differs") == 1
+    # refused before any run
+    with pytest.raises(TableError, match=re.escape(f"{kit / name} differs")):
+        tables.make_all(out=tmp_path / "tables", runs=tmp_path / "runs")
+    assert not (tmp_path / "tables").exists() and not (tmp_path / "runs").exists()
+
+
+def test_missing_osdi_binary_is_named(tmp_path, monkeypatch):
+    kit = copy_kit(tmp_path, monkeypatch)
+    (kit / "osdi" / "mosvar.osdi").unlink()
+    with pytest.raises(TableError, match=re.escape(f"it loads {kit / 'osdi' / 'mosvar.osdi'}, which is missing")):
+        tables.check_inputs()
+
+
+def test_osdi_binary_added_to_the_spiceinit_is_named(tmp_path, monkeypatch):
+    kit = copy_kit(tmp_path, monkeypatch)
+    shutil.copy(kit / "osdi" / "r3_cmc.osdi", kit / "osdi" / "extra.osdi")
+    with open(kit / ".spiceinit", "a") as handle:
+        handle.write("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/extra.osdi'\n")
+    with pytest.raises(TableError, match=re.escape(f"{kit / '.spiceinit'} differs; {kit / 'osdi' / 'extra.osdi'} "
+                                                    "is not in it")):
+        tables.check_inputs()
+
+
+def test_changed_deck_is_named(tmp_path, monkeypatch):
+    original = tables.deck
+
+    def changed(process, temp):
+        text = original(process, temp)
+        return text.replace(".temp 125", ".temp 126") if process == "ss" else text
+
+    monkeypatch.setattr(tables, "deck", changed)
+    with pytest.raises(TableError, match="the table deck of corner ss_hot differs \\("):
+        tables.check_inputs()
+    tables.check_inputs(["tt", "ss_cold", "ff_cold"])
+    with pytest.raises(TableError, match="the table deck of corner ss_hot differs"):
+        tables.make_all(["ss_hot"], out=tmp_path / "tables", runs=tmp_path / "runs")
+    assert not (tmp_path / "tables").exists()
+
+
+def test_missing_manifest_fails(tmp_path):
+    with pytest.raises(TableError, match="no manifest of the table inputs"):
+        tables.make_all(out=tmp_path / "tables", manifest=tmp_path / "manifest.toml")
+    done = subprocess.run([sys.executable, "-m", "hatchsize", "tables", "--manifest", str(tmp_path / "manifest.toml"),
+                           "--out", str(tmp_path / "tables")], capture_output=True, text=True)
+    assert done.returncode == 1 and "manifest.toml: no manifest" in done.stderr
+    assert not (tmp_path / "tables").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "garbled manifest \\("),
+    (('kit = "ihp-sg13g2"\n', ""), "garbled manifest, no kit"),
+    (("[decks]", "[corners]"), "garbled manifest, no \\[decks\\]"),
+    (('"osdi/psp103.osdi" = "a', '"osdi/psp103.osdi" = "'), "files entry 'osdi/psp103.osdi' is not a SHA-256"),
+    (("tt = ", "tt = 1\n# "), "decks entry 'tt' is not a SHA-256"),
+    (('kit = "ihp-sg13g2"', 'kit = "nokit"'), "a manifest of kit 'nokit'"),
+])
+def test_garbled_manifest_fails(tmp_path, change, message):
+    if change is None:
+        manifest = CASES / "manifest_garbled.toml"
+    else:
+        text = MANIFEST.read_text()
+        assert change[0] in text
+        manifest = tmp_path / "manifest.toml"
+        manifest.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(TableError, match=message):
+        tables.check_inputs(manifest=manifest)
+    with pytest.raises(TableError, match=message):
+        lookup.load("tt", str(TABLES), manifest=manifest)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("model_files", "osdi/psp103.osdi"), "made with another osdi/psp103.osdi than"),
+    (("model_files", ".spiceinit"), "made with another .spiceinit than"),
+    (("deck_sha256", None), "made with another table deck than"),
+])
+def test_table_from_other_inputs_is_refused(tmp_path, change, message):
+    with np.load(TABLES / "tt.npz", allow_pickle=False) as data:
+        content = {key: data[key] for key in data.files}
+    meta = json.loads(str(content["meta"]))
+    if change[0] == "model_files":
+        meta["model_files"][change[1]]["sha256"] = "0" * 64
+    else:
+        meta["deck_sha256"] = "0" * 64
+    content["meta"] = np.array(json.dumps(meta, sort_keys=True))
+    np.savez_compressed(tmp_path / "tt.npz", **content)
+    with pytest.raises(TableError, match=re.escape(f"{tmp_path / 'tt.npz'}: ") + message):
+        lookup.lookup("nmos", "tt", 0.5, 0.6, vgs=0.6, folder=tmp_path)
+
+
+def test_table_is_refused_once_the_kit_differs_from_the_manifest(tmp_path, monkeypatch):
+    shutil.copy(TABLES / "tt.npz", tmp_path / "tt.npz")
+    kit = copy_kit(tmp_path, monkeypatch)
+    assert lookup.lookup("nmos", "tt", 0.5, 0.6, vgs=0.6, folder=tmp_path)["vth"] > 0
+    with open(kit / "models" / "sg13g2_moslv_parm.lib", "a") as handle:
+        handle.write("* changed\n")
+    lookup.load.cache_clear()
+    lookup.inputs.cache_clear()
+    with pytest.raises(TableError, match=re.escape(f"{kit / 'models' / 'sg13g2_moslv_parm.lib'} differs")):
+        lookup.lookup("nmos", "tt", 0.5, 0.6, vgs=0.6, folder=tmp_path)
 
 
 # lookup against ngspice

@@ -12,18 +12,24 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 
 | command | runs |
 |---|---|
-| `make` | the main job from source: netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
-| `make test` | the same netlists and layout, then `python3 -m pytest -q tests`, then the same sign-off run |
+| `make` | the main job from source: the gm/ID tables, netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
+| `make test` | the same tables, netlists and layout, then `pytest -q tests`, then the same sign-off run |
 
-`.ci/run` does what CI does on a fresh machine: it installs the missing system packages, makes a virtual
-environment with pytest and this package, prints `signoff/pending` and calls `make test`.
+Both commands do their own set-up on a fresh clone. Every Python step of the Makefile runs in the virtual
+environment .venv (`PYTHON`, default `.venv/bin/python`), which make creates with the first Python 3.11 or later
+on the path (`SYSTEM_PYTHON`) and into which it installs this package with its test extras
+(`pip install -e '.[test]'`). The install is repeated when pyproject.toml is newer than the stamp
+.venv/installed. The gm/ID tables are then built before anything that reads them.
 
-The package installs the command `hatchsize` (also `python3 -m hatchsize`), which needs NumPy, SciPy and
-Matplotlib:
+`.ci/run` does what CI does on a fresh machine: it installs the missing system packages, prints
+`signoff/pending` and calls `make test` with the Python it found.
+
+The package installs the command `hatchsize` in .venv/bin (also `.venv/bin/python -m hatchsize`), which needs
+NumPy, SciPy and Matplotlib:
 
 | command | does |
 |---|---|
-| `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner |
+| `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner, once the kit's files and the table deck agree with tables/manifest.toml (`--write-manifest` writes the manifest anew) |
 | `hatchsize lookup nmos --corner tt --l 0.5 --vds 0.6 --gm-id 12` | prints the figures of one device at one point (ID/W, gm/ID, fT, gm/gds, VGS, Vdsat, capacitances per width) |
 | `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
 | `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point; exits with status 1 when a target is missed |
@@ -55,7 +61,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | folder | contents |
 |---|---|
 | hatchsize/ | the Python package |
-| tables/ | gm/ID tables, one file per corner, made by `hatchsize tables` (committed) |
+| tables/ | gm/ID tables, one file per corner, made by `hatchsize tables` (built, not committed), and manifest.toml, the SHA-256 of their inputs |
 | spec/ | the sizing engine's targets |
 | xschem/ | schematic and symbol generators, schematics, symbols, testbenches, xschemrc |
 | benches/ | ngspice decks netlisted from the xschem testbenches (built, not committed) |

@@ -53,7 +53,7 @@ The CDU of sizes.toml was sized by hand before the tables existed, and most of i
 Currents, conductances and intrinsic capacitances of a device of n fingers are exactly n times those of one
 finger. The overlap capacitance is not: the kit's model adds a fixed part to each of Cgs and Cgd of every
 device, 0.398 fF for the NMOS and 0.2015 fF for the PMOS, at every bias, length and corner (the cgs_end and
-cgd_end arrays of every committed table, read back whole). The drain
+cgd_end arrays of every table, read back whole). The drain
 junction follows the kit's area formula, which gives an odd finger count a drain of its own and lets even
 counts share a drain between two fingers. Each run therefore sweeps a pair of fingers beside each single
 finger, and the table holds the capacitances of the second finger of the pair, the fixed overlap parts and
@@ -76,9 +76,33 @@ model file, the corner, the unit width and the SHA-256 of the deck. Each file is
 | vth | V | threshold at the point |
 | vdss | V | saturation voltage |
 
-`make tables` rebuilds every file. The files are committed and CI does not rebuild them.
-`tests/test_tables.py` fails when the kit's model files or the table deck differ from those recorded in
-a file, and rebuilds tt.npz to compare it with the committed file bit for bit.
+The files are built, not committed. `make tables` builds them when one is missing or older than
+tables/manifest.toml, hatchsize/tables.py or signoff/cddita.limits.toml, and `make`, `make test`, `make size`
+and `make plot` run it first. One `hatchsize tables` run makes every corner, with the ngspice runs in parallel,
+in 18 s on two cores (`taskset -c 2,3 make tables` from an empty tables/ folder). Two builds of a corner
+are equal array for array, and `test_two_builds_are_equal` rebuilds tt to hold them so.
+
+## Manifest
+
+tables/manifest.toml holds the SHA-256 of every input of a table run: the model files that the deck loads
+(cornerMOSlv.lib, sg13g2_moslv_mod.lib and sg13g2_moslv_parm.lib), each OSDI binary that the kit's
+.spiceinit loads, the .spiceinit itself, and the deck text of each corner. The list of OSDI binaries is read
+from the .spiceinit, and one that it names but that is missing is an error. `hatchsize tables` compares the
+inputs with the manifest before any run and stops with an error that names each file or corner deck that
+differs. A missing or garbled manifest stops it as well.
+
+The manifest holds no hash of the table writer or of the written tables, so a writer that stores wrong arrays
+still builds. The contents are judged by `test_each_device_holds_its_own_data`, which holds the threshold and
+ID/W of both devices at every corner to ngspice operating points, and `test_writer_that_exchanges_the_devices_builds_and_is_caught`
+shows that a writer patched to exchange the two devices builds and is caught there.
+
+The lookup refuses a table whose metadata records a model file or a deck hash other than the manifest's,
+and it refuses every table while the kit's files differ from the manifest, so that tables of another kit are
+not read.
+
+When the kit or the deck is meant to change, `hatchsize tables --write-manifest` writes the manifest anew from
+the installed kit and the current deck, and `make tables` then rebuilds the tables. The new manifest is
+committed with the change.
 
 ## Lookup
 
@@ -115,7 +139,7 @@ both devices at every corner, L = 0.5 um, |VDS| = 0.6 V.
 
 Threshold and ID/W of one finger at L = 0.5 um, |VGS| = |VDS| = 0.6 V, VSB = 0. The values are read from the
 tables and agree with ngspice operating points of the same devices to the printed digits; the test suite
-holds each committed table to them.
+holds each built table to them.
 
 | corner | NMOS VT (mV) | NMOS ID/W (uA/um) | PMOS VT (mV) | PMOS ID/W (uA/um) |
 |---|---|---|---|---|
@@ -126,7 +150,8 @@ holds each committed table to them.
 | ff_hot | 168.1 | 37.88 | 255.7 | 8.202 |
 
 Lookup against ngspice operating points of the same device at the VGS that the lookup returned, printed by
-the helpers of tests/test_tables.py (`lookup.lookup` and `operating_point`) on the committed tables. The
+the helpers of tests/test_tables.py (`lookup.lookup` and `operating_point`) on tables made from the inputs
+that tables/manifest.toml records. The
 largest difference is taken over ID/W, gm/ID, gm/gds, fT, VT, Vdsat and the five capacitances per width.
 
 | device | corner | L (um) | VDS (V) | VSB (V) | given | fingers | largest difference |
