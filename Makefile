@@ -34,7 +34,7 @@ all: tables netlist layout signoff
 
 $(VENV)/installed: pyproject.toml
 	[ -x $(VENV)/bin/python ] || $(SYSTEM_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 netlist:

@@ -78,9 +78,10 @@ model file, the corner, the unit width and the SHA-256 of the deck. Each file is
 
 The files are built, not committed. `make tables` builds them when one is missing or older than
 tables/manifest.toml, hatchsize/tables.py or signoff/cddita.limits.toml, and `make`, `make test`, `make size`
-and `make plot` run it first. One `hatchsize tables` run makes every corner, with the ngspice runs in parallel,
-in 18 s on two cores (`taskset -c 2,3 make tables` from an empty tables/ folder). Two builds of a corner
-are equal array for array, and `test_two_builds_are_equal` rebuilds tt to hold them so.
+and `make plot` run it first. One `hatchsize tables` run makes every corner, with the ngspice runs in parallel.
+It took 15 to 22 s on two cores in three runs of `taskset -c 2,3 make tables` from an empty tables/ folder, on a
+machine shared with other work. Two builds of a corner are equal array for array, and
+`test_two_builds_are_equal` rebuilds tt to hold them so.
 
 ## Manifest
 
