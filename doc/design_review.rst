@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (rows 16 and 18). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 16, 18 and 21). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -242,6 +242,20 @@ calculations.
        ``cddita:spec:cdu_peak_n_loaded``; worst 4.12 and 5.38 dB at ff_cold with 1.5), all in ``signoff run
        signoff/cddita.toml``; the CDU reference, sections Testbenches and Results. The loop gain of each FVF
        loop (``fvf_loop``) and the vag replica of the bias cell are not built yet.
+   * - 21
+     - Uncommitted, hash-gated tables leave no way to plant swapped_tables.
+     - A patch cannot act on a table that is not in the tree, and a build step that damages a built table
+       trips a gate on the table's own hash and crashes, which counts as no catch.
+     - high
+     - The tables are built from source by ``make`` before anything reads them and are not committed.
+       tables/manifest.toml gates only their inputs (the kit's model files, the OSDI binaries that its
+       .spiceinit loads, the .spiceinit and each corner's deck), and a test compares their contents with
+       ngspice operating points. The planned fault patches the table writer (doc/tables.md, section Manifest).
+     - ``tests/test_tables.py``: ``test_each_device_holds_its_own_data`` at every corner, the manifest tests
+       (a changed model file, OSDI binary, .spiceinit or deck each fails naming it; a missing or garbled
+       manifest fails), and ``test_writer_that_exchanges_the_devices_builds_and_is_caught``, which builds tt
+       with tests/cases/swapped_writer.patch applied to a copy of the writer. The ``swapped_tables`` fault
+       entry comes with the transconductor (``todo:fault:swapped_tables``).
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -39,7 +39,7 @@ NumPy, SciPy and Matplotlib:
 
 doc/tables.md describes the tables and the lookup, doc/engine.md the sizing engine.
 
-`python3 -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
+`.venv/bin/python -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
 bandwidth and the FVF window (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
 bench current); doc/cdu.md gives the figures.
 
