@@ -1,13 +1,17 @@
 import math
 import os
 import re
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hatchsize import features
-from test_netlist import IDEAL_CDU, IDEAL_INPUTS, cdu, netlist, simulate
+from test_netlist import IDEAL_CDU, IDEAL_INPUTS, ROOT, cdu, generate, netlist, simulate
+from test_zin import head, with_cell
 
 # a second-order cell: Iz/Ip and Iz/In through a series RLC driven from a buffer, with Q = sqrt(L/C)/R = 2 at
 # 100 MHz. Its peak over the DC value is Q / sqrt(1 - 1/(4 Q^2)) = 2.0656, or 6.30 dB
@@ -33,24 +37,12 @@ KICKING = LEAKY.replace(".ends", "fkp vss vb vsp 1\nfkn vss vb vsn 1\n.ends")
 
 @pytest.fixture(scope="module")
 def generated(tmp_path_factory):
-    from test_netlist import generate, ROOT
-    import shutil
     folder = tmp_path_factory.mktemp("peak")
     shutil.copy(ROOT / "sizes.toml", folder / "sizes.toml")
     for script in ("gen_cdu.py", "gen_bench.py"):
         done = generate(script, folder / "sizes.toml", folder)
         assert done.returncode == 0, done.stderr
     return folder
-
-
-def with_cell(text, cell):
-    title, body = text.split("\n", 1)
-    return f"{title}\n{cell}{body}"
-
-
-def head(text):
-    lines = text.split("**** begin user architecture code", 1)[0].split("\n")[1:]
-    return [line for line in lines if line and not line.startswith("*")]
 
 
 def second_order(frequency, q=2.0, f0=100e6):
@@ -153,9 +145,6 @@ def replica_hold(text):
 
 @pytest.fixture(scope="module")
 def dense():
-    import subprocess
-    import tempfile
-    from test_netlist import ROOT
     bench = ROOT / "benches" / "cdu_peak.spice"
     assert bench.is_file(), f"{bench} is missing, run make netlist first"
     (ROOT / "build" / "tests").mkdir(parents=True, exist_ok=True)
