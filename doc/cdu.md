@@ -155,11 +155,11 @@ is an FVF loop of its own with an ideal current into node A and no lead-lag netw
 rang at 525 MHz. An input current kicked it through vb, and its response reached z through the VCVS. In an
 AC sweep of the extracted cell at ss_cold with bias 1 the replica shows as a peak 1 MHz wide at 524.8 MHz
 (design review, finding 18), which one point of the old sweep of 50 points a decade hit, reading 1.80 dB
-(p) and 2.45 dB (n) of peaking. With the present hold the same deck reads 0.64 dB (p) at 118 MHz and
-1.25 dB (n) at 143 MHz. tests/test_peak.py runs the cdu_peak bench on the extracted cell at ss_cold with
+(p) and 2.45 dB (n) of peaking. With the present hold the cdu_peak bench on the same cell and vag (`signoff sim
+signoff/cddita.toml cdu_peak --corner ss_cold --at bias=1`) reads 0.64 dB (p) and 1.25 dB (n). tests/test_peak.py runs the cdu_peak bench on the extracted cell at ss_cold with
 bias 1 at 2100 points a decade from 90 MHz to 2.2 GHz, and `hatchsize features` finds no peak or notch
 narrower than 10 % of its frequency between 100 MHz and 2 GHz in any of the four sweeps, while the same deck
-with the old hold shows a peak 6.2 MHz wide (p) and 2.8 MHz wide (n) at 524.8 MHz. The same file also
+with the old hold shows a peak 6.2 MHz wide (p) and 2.8 MHz wide (n) at 524.8 MHz (its run on this revision). The same file also
 checks, with ideal cells, that a cell driving vb with its input currents leaves every figure of the three
 benches unchanged, and that z sits at the replica's br.
 

@@ -76,8 +76,9 @@ The rule was first the lowest vag that kept 15 mV on both edges, and gave 0.27 V
 rule after the centred vag of 0.28 V read 4.3 dB (p) and 4.7 dB (n) of peaking at ss_cold with bias 1 in the
 sign-off run, which broke the row cdu_peak. That reading was a resonance of the benches' own z hold at
 525 MHz, not of the cell (doc/cdu.md, section Testbenches; design review, finding 18). On the mended benches
-the cell at 0.28 V meets every cdu row at every corner and bias (doc/cdu.md, section Results), so the rule
-follows what the cell and the transconductor need. At 0.28 V the least margins are 34.0 mV (lower edge) and
+the cell at 0.28 V meets every cdu row without the filter load at every corner and bias, and the two rows
+with it miss at 0.27 V and at 0.28 V alike (doc/cdu.md, section Results), so the rule follows what the cell
+and the transconductor need. At 0.28 V the least margins are 34.0 mV (lower edge) and
 33.5 mV (upper edge), against 24.5 and 43.7 mV at 0.27 V, and the ceiling is 0.302 V (VSG 0.578 V).
 Where no Ib1 in the supply target meets them all, the engine keeps the largest, writes sizes.toml with every
 miss listed, names the target that misses by the largest fraction, and exits with status 1.
