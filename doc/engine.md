@@ -79,7 +79,9 @@ sign-off run, which broke the row cdu_peak. That reading was a resonance of the 
 the cell at 0.28 V meets every cdu row without the filter load at every corner and bias, and the two rows
 with it miss at 0.27 V and at 0.28 V alike (doc/cdu.md, section Results), so the rule follows what the cell
 and the transconductor need. At 0.28 V the least margins are 34.0 mV (lower edge) and
-33.5 mV (upper edge), against 24.5 and 43.7 mV at 0.27 V, and the ceiling is 0.302 V (VSG 0.578 V).
+33.5 mV (upper edge), against 24.5 and 43.7 mV at 0.27 V (`hatchsize.engine.cdu.window_margins` of the
+level-shifted design at Ib1 = 8.75 uA, run for each vag outside the tests), and the ceiling is 0.302 V (VSG
+0.578 V, sizes.toml).
 Where no Ib1 in the supply target meets them all, the engine keeps the largest, writes sizes.toml with every
 miss listed, names the target that misses by the largest fraction, and exits with status 1.
 
