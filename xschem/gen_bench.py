@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the cdu testbench schematics (cdu_ac, cdu_peak, zin) from the [cdu] section of sizes.toml."""
+"""Write the cdu testbench schematics (cdu_ac, cdu_peak, zin, fvf_loop) from the [cdu] section of sizes.toml."""
 
 import argparse
 import sys
@@ -99,6 +99,26 @@ print {name}_db
 PEAK_CONTROL = (".control\nset wr_singlescale\nset wr_vecnames\n" + HOLD
                 + "".join(peak_case(side, loaded) for loaded in (False, True) for side in "pn") + ".endc\n")
 
+# loop gain of each fvf loop and of the booster loop by Tian's probe (hatchsize/loop.py): the probe sits where
+# the loop's driver meets the gates it drives, once at ac 1 as a voltage, once at ac 1 as a current
+LOOP_SWEEP = "ac dec 50 1e5 1e11"
+LOOP_DEVICES = (("p", "m2p"), ("n", "m5n"), ("boost", "m9"))
+
+
+def loop_case(name, drive):
+    return f"""
+* loop {name}: voltage run, then current run
+alter @vtian_{name}[acmag]=1
+{LOOP_SWEEP}
+wrdata tian_{name}_v.txt v({drive}) v({drive}_gates)
+alter @vtian_{name}[acmag]=0
+alter @itian_{name}[acmag]=1
+{LOOP_SWEEP}
+wrdata tian_{name}_i.txt i(vtian_{name})
+alter @itian_{name}[acmag]=0
+"""
+
+
 # terminal resistances at 100 kHz: 1 A into p, then n, then 1 V at z in series with its hold
 ZIN_CONTROL = """.control
 """ + HOLD + """ac dec 10 1e4 1e6
@@ -153,7 +173,7 @@ def transistor(sheet, name, size, x, y, nets):
         f"spiceprefix=X\n}}")
 
 
-def network(cdu, hold="0", loads=False):
+def network(cdu, hold="0", loads=False, load=f"{LOAD_FF}f"):
     """sheet with the cell, its supplies and bias, the replica fvf, z held at the replica's node B by Vhold
     through the probe Vpz (value hold), and the current inputs of p and n, each with its load capacitor
     where loads is set"""
@@ -217,8 +237,8 @@ def network(cdu, hold="0", loads=False):
     two_terminal(sheet, "isource.sym", "Iinp", "dc 0 ac 1", 0, 300, "0", "p")
     two_terminal(sheet, "isource.sym", "Iinn", "dc 0 ac 0", 150, 300, "0", "n")
     if loads:
-        two_terminal(sheet, "capa.sym", "Clp", f"{LOAD_FF}f", 0, 600, "p", "0")
-        two_terminal(sheet, "capa.sym", "Cln", f"{LOAD_FF}f", 150, 600, "n", "0")
+        two_terminal(sheet, "capa.sym", "Clp", load, 0, 600, "p", "0")
+        two_terminal(sheet, "capa.sym", "Cln", load, 150, 600, "n", "0")
 
     # bias scales every bench current, as the constant-gm core moves Ib1 over the corners
     setup = f".param vdd=1.2 vag={number(vag)} ib1={number(ib1)}u bias=1\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"
@@ -245,6 +265,25 @@ def zin(cdu):
     return finish(*network(cdu, hold="dc 0 ac 0"), ZIN_CONTROL)
 
 
+def loop_nets(cdu):
+    return [(name, device(cdu, part)["g"]) for name, part in LOOP_DEVICES]
+
+
+def fvf_loop(cdu):
+    """p and n carry no signal and each the load of the row's load_ff; the probes' nets reach the cell only
+    once hatchsize.loop opens its loops, as the bench's command"""
+    sheet, setup = network(cdu, loads=True, load="{load_ff*1e-15}")
+    sheet.lines = [line.replace('value="dc 0 ac 1"}', 'value="dc 0 ac 0"}') for line in sheet.lines]
+    control = ".control\nset wr_singlescale\nset wr_vecnames\n" + HOLD
+    for index, (name, drive) in enumerate(loop_nets(cdu)):
+        two_terminal(sheet, "vsource.sym", f"Vtian_{name}", "dc 0 ac 0", 1700 + 300 * index, 300, drive,
+                     f"{drive}_gates")
+        two_terminal(sheet, "isource.sym", f"Itian_{name}", "dc 0 ac 0", 1850 + 300 * index, 300, "0", drive)
+        control += loop_case(name, drive)
+    setup = setup.replace(" bias=1\n", " bias=1 load_ff=0\n")
+    return finish(sheet, setup, control + ".endc\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
@@ -252,7 +291,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cdu = load(args.sizes)
-        texts = {"cdu_ac_tb.sch": cdu_ac(cdu), "cdu_peak_tb.sch": cdu_peak(cdu), "zin_tb.sch": zin(cdu)}
+        texts = {"cdu_ac_tb.sch": cdu_ac(cdu), "cdu_peak_tb.sch": cdu_peak(cdu), "zin_tb.sch": zin(cdu),
+                 "fvf_loop_tb.sch": fvf_loop(cdu)}
     except SizesError as error:
         print(f"gen_bench: {error}", file=sys.stderr)
         return 1
