@@ -30,6 +30,8 @@ PROBE = re.compile(r"(?im)^vtian_(\w+)\s+(\S+)\s+(\S+)\s")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 # the first point must be past the loop's low-frequency poles by this much at most, or the sense is unknown
 SENSE_LIMIT_DEG = 60.0
+# past this turn from one point to the next, the unwrapped phase may be a whole turn out
+PHASE_STEP_LIMIT_DEG = 90.0
 
 
 class LoopError(Exception):
@@ -106,7 +108,8 @@ def _unwrapped_degrees(values):
 def margin(frequency, loop):
     """Phase margin: 180 degrees plus the phase of the loop gain where its magnitude crosses 1, the least over
     every crossing, with the phase unwrapped from the first point. A loop whose gain never exceeds 1 does not
-    regulate and reads 0. A sweep that ends above 1 is undecided and fails."""
+    regulate and reads 0. A sweep that ends above 1, or whose phase turns by more than PHASE_STEP_LIMIT_DEG
+    from one point to the next, is undecided and fails."""
     if len(frequency) != len(loop) or len(loop) < 2:
         raise LoopError("the loop gain and its frequencies differ in length, or hold fewer than two points")
     magnitude = [abs(value) for value in loop]
@@ -124,6 +127,12 @@ def margin(frequency, loop):
     if abs(phase[0]) > SENSE_LIMIT_DEG:
         raise LoopError(f"the loop gain's phase is {phase[0]:.1f} degrees at the first point, so the loop is "
                         f"not negative feedback there or the sweep starts too high")
+    steps = [abs(b - a) for a, b in zip(phase, phase[1:])]
+    widest = max(range(len(steps)), key=steps.__getitem__)
+    if steps[widest] > PHASE_STEP_LIMIT_DEG:
+        raise LoopError(f"the loop gain's phase turns by {steps[widest]:.1f} degrees between {frequency[widest]:.4g} "
+                        f"and {frequency[widest + 1]:.4g} Hz, so it cannot be unwrapped there: the sweep is too "
+                        f"coarse for a narrow feature of the loop")
     crossings = []
     for index in range(len(loop) - 1):
         a, b = decibels[index], decibels[index + 1]
