@@ -12,11 +12,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy
+
 from hatchsize import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cdd", "css", "cgsol", "cgdol",
+QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css", "cgsol", "cgdol",
               "cjs", "cjd")
 NODES = ("p", "n", "ap", "an", "d3", "x", "xc", "zc", "z", "vb", "bt", "g9", "vc")
 # shunt gates of the level-shifted fvf, and the devices that make them
@@ -335,8 +337,9 @@ def estimate(point, wiring=None):
         "bw_n_mhz": bandwidth(path_n) / 1e6,
         "peak_p_db": peaking(path_p),
         "peak_n_db": peaking(path_n),
-        "fvf_gain_p": p["gain"],
-        "fvf_gain_n": n["gain"],
+        # voltage gain of the common-gate device from node B to node A, not the loop gain (see loops())
+        "cg_gain_p": p["gain"],
+        "cg_gain_n": n["gain"],
         "shift_gain_p": shift_gain(p, 0),
         "shift_gain_n": shift_gain(n, 0),
         "r_in_p": 1 / (p["gm_shunt"] * shift_gain(p, 0) * p["gain"]),
@@ -354,6 +357,184 @@ def estimate(point, wiring=None):
         **window(point, "n", "m1n", "m5n", "mpn", shift["n"]),
         "idd_ua": point["idd"] * 1e6,
     }
+
+
+# loop gains
+
+# drain's share of the channel charge that a gate swing moves in saturation, as Cdg over Cgs: the charge
+# partition of a long channel (4/15 over 2/3). Cdg makes a common-source device's transconductance gm - s Cdg,
+# a right-half-plane zero near a third of its fT, which the first-order model above leaves out. The booster
+# device mbb runs at the edge of saturation, where the share is taken smaller (saturation())
+DRAIN_PARTITION = 0.4
+SATURATION_V = 0.05
+FVF_DEVICES = {"p": ("m1p", "mpp", "mfp", "msp", "m2p", "m3p", "rcp", "mcp"),
+               "n": ("m1n", "mpn", "mfn", "msn", "m5n", "m4n", "rcn", "mcn")}
+WIRED_NODES = {"p": ("p", "ap", "gp"), "n": ("n", "an", "gn")}
+
+
+def saturation(device):
+    """how far into saturation a device runs, from 0 at VDS = Vdsat to 1 at SATURATION_V beyond it: the
+    drain's share of the gate charge is that of a pinched channel only past the edge"""
+    if "vds" not in device or "vdss" not in device:
+        return 1.0
+    return min(1.0, max(0.0, (abs(device["vds"]) - abs(device["vdss"])) / SATURATION_V))
+
+
+class Network:
+    """small-signal nodal model; None is ac ground (supplies, bulks and the bias nets)"""
+
+    def __init__(self):
+        self.nodes, self.parts = [], []
+
+    def index(self, node):
+        if node is None:
+            return None
+        if node not in self.nodes:
+            self.nodes.append(node)
+        return self.nodes.index(node)
+
+    def admittance(self, a, b, value):
+        """value(s) between nodes a and b"""
+        self.parts.append(("y", self.index(a), self.index(b), value))
+
+    def transfer(self, node, control, value):
+        """a current value(s) v(control) leaving node"""
+        self.parts.append(("g", self.index(node), self.index(control), value))
+
+    def conductance(self, a, b, value):
+        self.admittance(a, b, lambda s: value)
+
+    def capacitor(self, a, b, value):
+        self.admittance(a, b, lambda s: s * value)
+
+    def mos(self, device, drain, gate, source):
+        """channel, gate capacitances and the drain's share of the gate charge; the bulk is ac ground"""
+        gm, gmb, gds = device["gm"], device["gmb"], device["gds"]
+        for node, sign in ((drain, 1), (source, -1)):
+            self.transfer(node, gate, lambda s, g=sign * gm: g)
+            self.transfer(node, source, lambda s, g=-sign * (gm + gmb): g)
+        self.conductance(drain, source, gds)
+        intrinsic = device.get("cgd", 0.0)
+        self.capacitor(gate, source, device["cgs"] + device["cgsol"])
+        self.capacitor(gate, drain, intrinsic + device["cgdol"])
+        self.capacitor(gate, None, device["cgg"] - device["cgs"] - intrinsic)
+        self.capacitor(drain, None, device["cdd"] - intrinsic + device["cjd"])
+        # the source's own charge is css, of which cgs is already coupled to the gate
+        self.capacitor(source, None, device["css"] - device["cgs"] + device["cjs"])
+        partition = DRAIN_PARTITION * device["cgs"] * saturation(device)
+        self.transfer(drain, gate, lambda s: -s * partition)
+        self.transfer(source, gate, lambda s: s * partition)
+
+    def loop(self, drive, gates, frequency):
+        """Tian's loop gain at the wire from node drive to node gates, as the fvf_loop bench takes it, at one
+        frequency or an array of them"""
+        s = 2j * math.pi * numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
+        size = len(self.nodes)
+        matrix = numpy.zeros((len(s), size + 1, size + 1), dtype=complex)
+        for kind, a, b, value in self.parts:
+            y = numpy.broadcast_to(value(s), s.shape)
+            if kind == "y":
+                for one, other in ((a, b), (b, a)):
+                    if one is not None:
+                        matrix[:, one, one] += y
+                        if other is not None:
+                            matrix[:, one, other] -= y
+            elif a is not None and b is not None:
+                matrix[:, a, b] += y
+        x, y = self.nodes.index(drive), self.nodes.index(gates)
+        # probe source from drive to gates, its current the last unknown
+        matrix[:, x, size] += 1
+        matrix[:, y, size] -= 1
+        matrix[:, size, x], matrix[:, size, y] = 1, -1
+        vectors = numpy.zeros((len(s), size + 1, 2), dtype=complex)
+        vectors[:, size, 0] = 1
+        vectors[:, x, 1] = 1
+        try:
+            solved = numpy.linalg.solve(matrix, vectors)
+        except numpy.linalg.LinAlgError:
+            raise HandcalcError("the loop model's node matrix is singular") from None
+        tv = -solved[:, x, 0] / solved[:, y, 0]
+        current = solved[:, size, 1]
+        ti = (1 - current) / current
+        gain = (tv * ti - 1) / (tv + ti + 2)
+        return gain if numpy.ndim(frequency) else complex(gain[0])
+
+
+def fvf_network(point, side, load=0.0, wiring=None):
+    """one fvf: node A (the drains of the common-gate device and its source, the follower's gate, the lead-lag
+    network), node G (the follower's source and its sink, opened before the gates of the shunt device and its
+    copy) and node B (the input, with load in F); without a level shift the gates hang on node A"""
+    device = point["device"]
+    common, source, follower, sink, shunt, copy, resistor, capacitor = FVF_DEVICES[side]
+    wired = dict(zip(("b", "a", "g"), (wiring[net] for net in WIRED_NODES[side]))) if wiring else {}
+    shift = follower in device and sink in device
+    network = Network()
+    drive = "g" if shift else "a"
+    network.mos(device[common], "a", None, "b")
+    network.mos(device[source], "a", None, None)
+    network.mos(device[shunt], "b", "gates", None)
+    network.mos(device[copy], None, "gates", None)
+    if shift:
+        network.mos(device[follower], None, "a", "g")
+        network.mos(device[sink], "g", None, None)
+        network.capacitor("g", None, wired.get("g", 0.0))
+        if resistor in point.get("resistor", {}) and capacitor in device:
+            network.conductance("a", "m", 1 / point["resistor"][resistor])
+            network.mos(device[capacitor], None, "m", None)
+    else:
+        network.capacitor("a", None, wired.get("g", 0.0))
+    if side == "p":
+        network.mos(device["mba"], None, "b", None)
+    network.capacitor("a", None, wired.get("a", 0.0))
+    network.capacitor("b", None, wired.get("b", 0.0) + load)
+    return network, drive, "gates"
+
+
+def booster_network(point):
+    """the regulated cascode, opened before the cascode's gate: nodes g9, d3, the booster tail bt and the load
+    diode bl, with p held by its own fvf loop; x is the cascoded diode of the output mirror"""
+    device = point["device"]
+    network = Network()
+    network.mos(device["m9"], "x", "gates", "d3")
+    network.mos(device["m7c"], "x", None, "xc")
+    network.mos(device["m7"], "xc", "x", None)
+    network.mos(device["m8"], None, "x", None)
+    network.mos(device["m3p"], "d3", None, None)
+    network.mos(device["mbb"], "g9", "d3", "bt")
+    network.mos(device["mba"], "bl", None, "bt")
+    network.mos(device["mpt"], "bt", None, None)
+    network.mos(device["mbl"], "bl", "bl", None)
+    network.mos(device["mbo"], "g9", "bl", None)
+    for name in ("msp", "msn", "mvs"):
+        if name in device:
+            network.mos(device[name], None, "bl", None)
+    return network, "g9", "gates"
+
+
+def loop_margin(function, low=1e5, high=1e11, per_decade=100):
+    """gain at low in dB, phase margin in degrees and unity-gain frequency in Hz of a loop gain function of an
+    array of frequencies, by the rules of the fvf_loop bench"""
+    from hatchsize import loop
+    frequencies = scan(low, high, per_decade)
+    try:
+        found = loop.margin(frequencies, [complex(value) for value in function(numpy.array(frequencies))])
+    except loop.LoopError as error:
+        raise HandcalcError(f"loop model: {error}") from None
+    return {"gain_db": found.gain_db, "pm_deg": found.pm_deg, "ugf_hz": found.ugf_hz}
+
+
+def loops(point, loads=(0.0, 350e-15), wiring=None):
+    """gain at 100 kHz, phase margin and unity-gain frequency of the p and n fvf loops at each load on p and n,
+    and of the booster loop, as {name: figures}; names as the fvf_loop bench prints them"""
+    result = {}
+    for load in loads:
+        suffix = "" if load == 0 else f"_{load * 1e15:.0f}ff"
+        for side in "pn":
+            network, drive, gates = fvf_network(point, side, load, wiring)
+            result[f"{side}{suffix}"] = loop_margin(lambda frequency: network.loop(drive, gates, frequency))
+    network, drive, gates = booster_network(point)
+    result["boost"] = loop_margin(lambda frequency: network.loop(drive, gates, frequency))
+    return result
 
 
 # comparison with the cdu_ac bench
@@ -505,6 +686,9 @@ def main(argv=None):
         point = operating_point(args.run_dir, args.corner, args.vdd, args.temp, args.netlist, args.sizes,
                                 args.bias)
         print(report(point, estimate(point)))
+        for name, found in loops(point).items():
+            print(f"loop_{name}: gain {found['gain_db']:.2f} dB at 100 kHz, unity gain at "
+                  f"{found['ugf_hz'] / 1e6:.1f} MHz, phase margin {found['pm_deg']:.1f} degrees")
     except HandcalcError as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 1

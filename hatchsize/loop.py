@@ -109,7 +109,7 @@ def margin(frequency, loop):
     """Phase margin: 180 degrees plus the phase of the loop gain where its magnitude crosses 1, the least over
     every crossing, with the phase unwrapped from the first point. A loop whose gain never exceeds 1 does not
     regulate and reads 0. A sweep that ends above 1, or whose phase turns by more than PHASE_STEP_LIMIT_DEG
-    from one point to the next, is undecided and fails."""
+    from one point to the next up to the last crossing, is undecided and fails."""
     if len(frequency) != len(loop) or len(loop) < 2:
         raise LoopError("the loop gain and its frequencies differ in length, or hold fewer than two points")
     magnitude = [abs(value) for value in loop]
@@ -127,7 +127,9 @@ def margin(frequency, loop):
     if abs(phase[0]) > SENSE_LIMIT_DEG:
         raise LoopError(f"the loop gain's phase is {phase[0]:.1f} degrees at the first point, so the loop is "
                         f"not negative feedback there or the sweep starts too high")
-    steps = [abs(b - a) for a, b in zip(phase, phase[1:])]
+    # past the last point above 1 the phase plays no part in any margin
+    last = max(index for index, value in enumerate(decibels) if value >= 0)
+    steps = [abs(b - a) for a, b in zip(phase[:last + 2], phase[1:last + 2])]
     widest = max(range(len(steps)), key=steps.__getitem__)
     if steps[widest] > PHASE_STEP_LIMIT_DEG:
         raise LoopError(f"the loop gain's phase turns by {steps[widest]:.1f} degrees between {frequency[widest]:.4g} "

@@ -193,3 +193,80 @@ def test_resistance_agrees_with_the_model(tmp_path):
     assert handcalc.resistance(part) == pytest.approx(simulated, rel=0.01)
     with pytest.raises(HandcalcError, match="is not an rppd"):
         handcalc.resistance(dict(part, kind="rhigh"))
+
+
+# loop gains: the nodal model against the fvf_loop bench on the schematic netlist at tt
+
+LOOP_KEYS = {"p": ("p", 0), "n": ("n", 0), "p_350ff": ("p", 350), "n_350ff": ("n", 350), "boost": ("boost", 0)}
+
+
+@pytest.fixture(scope="module")
+def loop_bench(tmp_path_factory):
+    import subprocess
+    out = tmp_path_factory.mktemp("loop")
+    done = subprocess.run(["signoff", "sim", "signoff/cddita.toml", "fvf_loop", "--corner", "tt", "--schematic",
+                           "--at", "bias=1", "--samples", "0", "--out", str(out)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
+    figures = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("fvf_loop tt bias=1.0 load_ff="):
+            head, body = line.split(": ", 1)
+            load = int(float(head.rsplit("=", 1)[1]))
+            figures[load] = {key: float(value) for key, value in (item.split("=") for item in body.split(", "))}
+    assert sorted(figures) == [0, 350], done.stdout[-2000:] + done.stderr[-2000:]
+    return figures
+
+
+def test_loop_model_agrees_with_the_bench(point, loop_bench):
+    model = handcalc.loops(point)
+    for key, (name, load) in LOOP_KEYS.items():
+        bench = loop_bench[load]
+        assert model[key]["gain_db"] == pytest.approx(bench[f"gain_{name}_db"], abs=1.0), key
+        # the booster model reads low: it holds p at ac ground and leaves out the bias lines that bl drives
+        allowed = 12.0 if name == "boost" else 5.0
+        assert model[key]["pm_deg"] == pytest.approx(bench[f"pm_{name}_deg"], abs=allowed), key
+        assert model[key]["ugf_hz"] == pytest.approx(bench[f"ugf_{name}_mhz"] * 1e6, rel=0.15), key
+
+
+def test_loop_model_loses_margin_to_the_load(point):
+    model = handcalc.loops(point)
+    for side in "pn":
+        assert model[f"{side}_350ff"]["pm_deg"] < model[side]["pm_deg"] - 5
+        assert model[f"{side}_350ff"]["gain_db"] == pytest.approx(model[side]["gain_db"], abs=0.1)
+
+
+def test_loop_margin_of_a_known_loop():
+    """a two-pole loop, 100 / ((1 + s/w1)(1 + s/w2)) with poles at 1 MHz and 100 MHz: unity gain near 78.6 MHz
+    and 180 - atan(f/1 MHz) - atan(f/100 MHz) degrees of margin there"""
+    import math
+    import numpy
+
+    def gain(frequency):
+        return 100 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 1e8))
+
+    found = handcalc.loop_margin(gain)
+    low, high = 1e6, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e6) + math.atan(low / 1e8))
+    assert found["ugf_hz"] == pytest.approx(low, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(expected, abs=0.2)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(abs(gain(1e5))), abs=1e-6)
+    assert numpy.isclose(abs(gain(low)), 1)
+
+
+def test_loop_margin_fails_where_the_sweep_ends_above_one():
+    with pytest.raises(HandcalcError, match="undecided"):
+        handcalc.loop_margin(lambda frequency: 10 / (1 + 1j * frequency / 1e12))
+
+
+def test_loop_under_one_reads_no_margin():
+    assert handcalc.loop_margin(lambda frequency: 0.5 / (1 + 1j * frequency / 1e6))["pm_deg"] == 0
+
+
+@pytest.mark.parametrize("vds, share", [(0.10, 0.0), (0.09, 0.0), (0.125, 0.5), (0.15, 1.0), (0.4, 1.0),
+                                        (-0.125, 0.5)])
+def test_drain_share_grows_past_the_edge_of_saturation(vds, share):
+    assert handcalc.saturation({"vds": vds, "vdss": 0.1 if vds > 0 else -0.1}) == pytest.approx(share)
+    assert handcalc.saturation({"gm": 1e-3}) == 1.0

@@ -217,6 +217,14 @@ def test_phase_jump_past_the_step_limit_fails(degrees):
         loop.margin(*phase_jump(degrees))
 
 
+def test_phase_jump_past_the_last_crossing_is_left_alone():
+    """far above the crossing, where the gain is 40 dB under 1, a narrow feature turns no margin"""
+    frequency, values = shaped(ONE_CROSSING, [-10, -30, -50, -70, -90, -110, -130])
+    turned = values[:-1] + [values[-1] * cmath.exp(-1j * math.radians(190))]
+    assert abs(turned[-1]) < 0.1
+    assert loop.margin(frequency, turned).pm_deg == pytest.approx(loop.margin(frequency, values).pm_deg)
+
+
 def test_gain_under_one_reads_no_margin():
     found = loop.margin(*shaped([-0.01, -5, -10, -20, -30, -40, -50], [0, -45, -90, -90, -90, -90, -90]))
     assert found.pm_deg == 0 and math.isnan(found.ugf_hz)

@@ -134,11 +134,21 @@ DENSE = "ac dec 2100 90e6 2.2e9"
 SWEEPS = ("peak_p", "peak_n", "peak_p_loaded", "peak_n_loaded")
 
 
+# the replica devices of the first benches, which copied the cell of that time (follower at Ib1, m1 at 24/0.5 um)
+FIRST_REPLICA = {"XM1R ": "XM1R ar vb br 0 sg13_lv_nmos w=24u l=0.5u ng=12 m=1",
+                 "XMFR ": "XMFR vrep ar gr 0 sg13_lv_nmos w=34u l=0.5u ng=17 m=1",
+                 "Ifr ": "Ifr gr 0 {1*bias*ib1}"}
+
+
 def replica_hold(text):
     """the first benches' hold: z driven by a unity vcvs from the replica's node B, whose common-gate copy
-    shares vb with the cell"""
+    shares vb with the cell, with the replica devices of those benches"""
     lines = [line for line in text.split("\n") if not line.startswith(("Ivr ", "XMRR ", "alter @vhold"))]
-    text = "\n".join(lines).replace("XM1R ar vr br ", "XM1R ar vb br ")
+    for start, line in FIRST_REPLICA.items():
+        found = [index for index, old in enumerate(lines) if old.startswith(start)]
+        assert len(found) == 1, start
+        lines[found[0]] = line
+    text = "\n".join(lines)
     assert "Vhold zh 0 {vag}" in text
     return text.replace("Vhold zh 0 {vag}", "Ez zh 0 br 0 1")
 
