@@ -120,7 +120,7 @@ def run_check(arguments):
     mismatch = None
     if arguments.mismatch:
         mismatch = check.parse_sim(read_text(arguments.mismatch, "signoff sim output"), str(arguments.mismatch))
-    rows, wrong = check.compare(predicted, measured, mismatch)
+    rows, wrong = check.compare(predicted, measured, mismatch, loops=True)
     if arguments.netlist:
         spec, corners = read_spec(arguments.spec)
         allowance = cdu.Spec(spec, corners, str(arguments.spec)).wiring
@@ -130,7 +130,7 @@ def run_check(arguments):
     for point, name, guess, value, verdict in rows:
         print(f"{point:10}{name:12}{guess:12.5g}{value:12.5g}  {verdict}")
     if wrong:
-        raise EngineError(f"{len(wrong)} predictions differ by more than {check.TOLERANCE:.0%}: " + "; ".join(wrong))
+        raise EngineError(f"{len(wrong)} predictions differ by more than their tolerances: " + "; ".join(wrong))
 
 
 def run_wiring(arguments):
@@ -185,7 +185,7 @@ def parser():
     sizing.set_defaults(run=run_size)
 
     compared = commands.add_parser("check", help="predictions of sizes.toml against signoff sim output")
-    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac zin at tt, ss_hot and ff_hot")
+    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac zin fvf_loop at tt, ss_hot and ff_hot")
     compared.add_argument("--mismatch", type=Path, help="output of signoff sim cdu_ac with 40 samples at tt")
     compared.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
     compared.add_argument("--netlist", type=Path, help="extracted cdu, to hold the wiring allowance to")

@@ -296,3 +296,60 @@ def test_sigma_follows_the_kits_mismatch_parameters():
                            + (0.002 / device["l"]) ** 2)
     assert base["n"] == pytest.approx(math.sqrt(2) * per_device, rel=1e-6)
     assert 0.3 < k < 1.0
+
+
+# lead-lag network and loop targets
+
+def candidate(name, margin, width):
+    return ({"name": name}, (margin, f"p at {name}"), width)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compensation_is_the_widest_that_meets_the_margin(order):
+    found = [candidate("narrow", 55.0, 110.0), candidate("wide", 48.0, 120.0), candidate("short", 47.99, 200.0)]
+    assert cdu.pick_compensation(found[::order], 48.0)[0]["name"] == "wide"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compensation_is_the_largest_margin_where_none_meets(order):
+    found = [candidate("wide", 40.0, 150.0), candidate("stable", 44.0, 90.0)]
+    assert cdu.pick_compensation(found[::order], 48.0)[0]["name"] == "stable"
+
+
+def test_loop_target_past_reach_is_a_miss_at_its_point():
+    spec = targets(pm_deg=80.0)
+    topology, found = cdu.size(spec, log=quiet)
+    missed = [miss for miss in found[topology]["missed"] if miss[0] == "pm_deg"]
+    assert len(missed) == 1 and "350 fF" in missed[0][1]
+    assert missed[0][2] < 80 and missed[0][4] == pytest.approx(80 - missed[0][2])
+    assert cdu.hard(found[topology]["missed"]) == []
+
+
+def test_loop_figures_are_written_for_each_core_point(two, tmp_path):
+    spec, (topology, found) = two
+    text = cdu.render(topology, found, "spec.toml", "0" * 64)
+    cores = [result for result in found[topology]["results"] if result["kind"] == "core"]
+    for key in cdu.LOOP_PREDICTED:
+        assert text.count(f"\n{key} = ") == len(cores), key
+    for result in cores:
+        # the filter load lowers the node B pole, so it costs margin
+        assert result["pm_p_loaded_deg"] < result["pm_p_deg"] and result["pm_n_loaded_deg"] < result["pm_n_deg"]
+        assert 20 < result["gain_p_db"] < 60 and 5 < result["gain_boost_db"] < 40
+
+
+@pytest.mark.parametrize("section, key, value", [("loop", "bias", "one"), ("loop", "load_ff", []),
+                                                 ("loop", "bias", [0.6, 9.0]), ("compensation", "r_ohm", 6000),
+                                                 ("compensation", "c_ff", [190, 95, 95]),
+                                                 ("target", "pm_deg", "45")])
+def test_garbled_loop_spec_fails(section, key, value):
+    spec, corners = read_spec(TWO)
+    spec["cdu"][section][key] = value
+    with pytest.raises(EngineError, match=key):
+        cdu.Spec(spec, corners, str(TWO))
+
+
+def test_spec_without_loop_points_fails():
+    spec, corners = read_spec(TWO)
+    del spec["cdu"]["loop"]
+    with pytest.raises(EngineError, match="loop"):
+        cdu.Spec(spec, corners, str(TWO))

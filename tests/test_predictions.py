@@ -24,7 +24,7 @@ def signoff_sim(out, *arguments):
 def extracted(tmp_path_factory):
     """the benches on the extracted cdu at each compared corner and core bias, and 40 mismatch samples at tt"""
     out = tmp_path_factory.mktemp("predictions")
-    corners = signoff_sim(out / "corners", "cdu_ac", "zin", "--corner", "tt,ss_hot,ff_hot", "--at",
+    corners = signoff_sim(out / "corners", "cdu_ac", "zin", "fvf_loop", "--corner", "tt,ss_hot,ff_hot", "--at",
                           "bias=1,1.1,1.5", "--samples", "0")
     samples = signoff_sim(out / "mismatch", "cdu_ac", "--corner", "tt", "--at", "bias=1", "--samples", "40")
     return check.parse_sim(corners), check.parse_sim(samples), out / "corners" / "netlists" / "cdu.spice"
@@ -32,8 +32,8 @@ def extracted(tmp_path_factory):
 
 def test_predictions_agree_with_the_extracted_benches(extracted):
     measured, mismatch, _ = extracted
-    rows, wrong = check.compare(check.predictions(ROOT / "sizes.toml"), measured, mismatch)
-    assert len(rows) == 8 + 8 + 3 + 2
+    rows, wrong = check.compare(check.predictions(ROOT / "sizes.toml"), measured, mismatch, loops=True)
+    assert len(rows) == 8 + 8 + 3 + 2 + 3 * len(check.LOOP_FIGURES)
     assert wrong == []
 
 
@@ -52,8 +52,50 @@ def predicted():
 
 
 def test_recorded_runs_agree():
-    rows, wrong = check.compare(predicted(), check.parse_sim(SIM), check.parse_sim(MISMATCH))
-    assert wrong == [] and len(rows) == 21
+    rows, wrong = check.compare(predicted(), check.parse_sim(SIM), check.parse_sim(MISMATCH), loops=True)
+    assert wrong == [] and len(rows) == 21 + 24
+
+
+@pytest.mark.parametrize("name, point, change, fails", [
+    ("pm_p_loaded_deg", "tt", 7.9, False), ("pm_p_loaded_deg", "tt", 8.1, True),
+    ("pm_n_deg", "ss_hot", -7.9, False), ("pm_n_deg", "ss_hot", -8.1, True),
+    ("gain_boost_db", "ff_hot", 1.4, False), ("gain_boost_db", "ff_hot", -1.6, True)])
+def test_loop_tolerance_edge(name, point, change, fails):
+    table = predicted()
+    measured = check.parse_sim(SIM)
+    bias = round(float(table[point]["bias"]), 4)
+    load = 350.0 if name.endswith("loaded_deg") else 0.0
+    figure = check.LOOP_FIGURES[name][0]
+    table[point][name] = measured[("fvf_loop", point, bias, load)][figure] + change
+    _, wrong = check.compare(table, measured, loops=True)
+    assert any(item.startswith(f"{name} at {point}") for item in wrong) == fails
+
+
+def test_loop_gain_off_by_a_factor_of_two_fails():
+    table = predicted()
+    table["tt"]["gain_n_db"] += 6.02
+    _, wrong = check.compare(table, check.parse_sim(SIM), loops=True)
+    assert any(item.startswith("gain_n_db at tt") for item in wrong)
+
+
+def test_free_and_loaded_margins_exchanged_fail():
+    table = predicted()
+    for point in check.LOOP_POINTS:
+        entry = table[point]
+        entry["pm_p_deg"], entry["pm_p_loaded_deg"] = entry["pm_p_loaded_deg"], entry["pm_p_deg"]
+    _, wrong = check.compare(table, check.parse_sim(SIM), loops=True)
+    assert any(item.startswith("pm_p_deg") for item in wrong)
+
+
+def test_missing_loop_runs_fail():
+    free = "\n".join(line for line in SIM.splitlines() if "load_ff=350" not in line)
+    with pytest.raises(EngineError, match="no loaded fvf_loop run at tt"):
+        check.compare(predicted(), check.parse_sim(free), loops=True)
+    none = "\n".join(line for line in SIM.splitlines() if not line.startswith("fvf_loop ss_hot"))
+    with pytest.raises(EngineError, match="no fvf_loop run at ss_hot"):
+        check.compare(predicted(), check.parse_sim(none), loops=True)
+    with pytest.raises(EngineError, match="printed no pm_boost_deg"):
+        check.compare(predicted(), check.parse_sim(SIM.replace("pm_boost_deg=", "pm_booster_deg=")), loops=True)
 
 
 @pytest.mark.parametrize("name, point", [("bw_n_mhz", "tt"), ("rz", "ff_hot"), ("alpha_p", "ss_hot"),

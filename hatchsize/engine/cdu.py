@@ -119,10 +119,26 @@ class Spec:
                          "tail_v": number(headroom, "tail_v", label, 0, 1)}
         compensation = section(cdu, "compensation", f"{where} [cdu]")
         label = f"{where} [cdu.compensation]"
-        self.compensation = {"r_ohm": number(compensation, "r_ohm", label, 100, 1e5),
-                             "c_ff": number(compensation, "c_ff", label, 1, 5000),
-                             "r_width": number(compensation, "r_width", label, 0.5, 10),
+        self.compensation = {"r_width": number(compensation, "r_width", label, 0.5, 10),
                              "c_length": number(compensation, "c_length", label, 0.13, 4)}
+        self.r_range = self.range(compensation, "r_ohm", label, 100, 1e5)
+        self.c_range = self.range(compensation, "c_ff", label, 1, 5000)
+        self.compensation["r_ohm"] = self.r_range[len(self.r_range) // 2]
+        self.compensation["c_ff"] = self.c_range[len(self.c_range) // 2]
+        self.pm = number(target, "pm_deg", f"{where} [cdu.target]", 0, 90)
+        loop = section(cdu, "loop", f"{where} [cdu]")
+        self.loop_bias = self.values(loop, "bias", f"{where} [cdu.loop]", 0.1, 3)
+        self.loop_loads = [value * 1e-15 for value in self.values(loop, "load_ff", f"{where} [cdu.loop]", 0, 1e4)]
+
+    @staticmethod
+    def values(table, key, where, low, high):
+        found = table.get(key)
+        if not (isinstance(found, list) and found and all(isinstance(item, (int, float))
+                                                          and not isinstance(item, bool) for item in found)):
+            raise EngineError(f"{where}: {key} must be a list of numbers")
+        if not all(low <= item <= high for item in found):
+            raise EngineError(f"{where}: {key} = {found} is outside {low:g} to {high:g}")
+        return [float(item) for item in found]
 
     @staticmethod
     def range(table, key, where, low, high):
@@ -158,7 +174,8 @@ def figures(device, table, vds, vsb, folder, ids=None, vgs=None):
     # source junction taken equal to the drain junction at the same finger count
     return {"ids": current, "vgs": found["vgs"], "vds": vds, "vsb": vsb, "vth": found["vth"],
             "vdss": found["vdsat"], "gm": gm, "gmb": found["gmb_gm"] * gm, "gds": gm / found["gm_gds"],
-            "cgg": found["cgg_w"] * width, "cgs": found["cgs_w"] * width, "cdd": found["cdd_w"] * width,
+            "cgg": found["cgg_w"] * width, "cgs": found["cgs_w"] * width, "cgd": found["cgd_w"] * width,
+            "cdd": found["cdd_w"] * width,
             "css": found["cgs_w"] * width, "cgsol": 0.0, "cgdol": 0.0, "cjs": found["cjd_w"] * width,
             "cjd": found["cjd_w"] * width}
 
@@ -270,12 +287,12 @@ def cascode_bias_length(spec, ib1, folder):
     return round(brentq(excess, lengths[0], lengths[-1], xtol=1e-4), 2)
 
 
-def capacitor_fingers(spec, vag, folder):
+def capacitor_fingers(spec, vag, folder, c_ff=None):
     """nmos gate capacitor for c_ff at tt, its gate at node A (about vag + 0.5 V), source and drain at vss"""
     length = spec.compensation["c_length"]
     probe = {"name": "mcp", "kind": "nmos", "w": UNIT_WIDTH, "l": length, "ng": 1}
     point = figures(probe, "tt", 0.04, 0.0, folder, vgs=min(vag + 0.5, 1.2))
-    return fingers(spec.compensation["c_ff"] * 1e-15 / point["cgg"] * UNIT_WIDTH)
+    return fingers((spec.compensation["c_ff"] if c_ff is None else c_ff) * 1e-15 / point["cgg"] * UNIT_WIDTH)
 
 
 # operating point
@@ -419,8 +436,8 @@ def sigma(op, table, folder):
     return result
 
 
-def predict(cell, spec, point, folder=TABLES, bias=None):
-    """figures of the cell at one point"""
+def predict(cell, spec, point, folder=TABLES, bias=None, loops=False):
+    """figures of the cell at one point, with the loop gains where loops is set"""
     op = operating_point(cell, point, folder, bias)
     op["device_size"] = cell["device"]
     figures_ = handcalc.estimate(op, spec.wiring)
@@ -442,9 +459,120 @@ def predict(cell, spec, point, folder=TABLES, bias=None):
         result[f"margin_low_{side}"] = figures_[f"margin_low_{side}"]
         result[f"margin_high_{side}"] = figures_[f"margin_high_{side}"]
         result[f"margin_source_{side}"] = figures_[f"margin_source_{side}"]
+    if loops:
+        result.update(loop_figures(op, spec))
     result["v"] = {net: round(value, 4) for net, value in op["v"].items()}
     result["clamped"] = op["clamped"]
     return result
+
+
+# loops
+
+def loop_figures(op, spec, loads=None, per_decade=100):
+    """gain at 100 kHz in dB and phase margin of each loop: gain_NAME_db and pm_NAME_deg free, and
+    pm_NAME_loaded_deg with the largest load of [cdu.loop] on p and n"""
+    loaded = max(spec.loop_loads if loads is None else loads)
+    found = {}
+    for load, suffix in ((0.0, ""), (loaded, "_loaded")):
+        for side in "pn":
+            network, drive, gates = handcalc.fvf_network(op, side, load, spec.wiring)
+            figures_ = loop_margin(network, drive, gates, per_decade)
+            found[f"pm_{side}{suffix}_deg"] = figures_["pm_deg"]
+            if not suffix:
+                found[f"gain_{side}_db"] = figures_["gain_db"]
+    network, drive, gates = handcalc.booster_network(op)
+    figures_ = loop_margin(network, drive, gates, per_decade)
+    found.update(pm_boost_deg=figures_["pm_deg"], gain_boost_db=figures_["gain_db"])
+    return found
+
+
+def loop_margin(network, drive, gates, per_decade):
+    try:
+        return handcalc.loop_margin(lambda frequency: network.loop(drive, gates, frequency), per_decade=per_decade)
+    except handcalc.HandcalcError as error:
+        raise EngineError(str(error)) from None
+
+
+def compensated(cell, r_ohm, count):
+    """the cell with both lead-lag resistors at r_ohm and both capacitors at count fingers"""
+    devices = {name: dict(device) for name, device in cell["device"].items()}
+    for name in ("mcp", "mcn"):
+        devices[name].update(w=count * UNIT_WIDTH, ng=count)
+    resistors = {name: dict(part, l=rppd_length(r_ohm, part["w"])) for name, part in cell["resistor"].items()}
+    return dict(cell, device=devices, resistor=resistors, r_ohm=r_ohm)
+
+
+def recompensate(op, cell, table, folder):
+    """an operating point with the lead-lag network of cell: the network carries no current, so only the
+    resistance and the capacitor's gate capacitance at node A change"""
+    changed = dict(op, device=dict(op["device"]), resistor=dict(op["resistor"]))
+    for name, net in (("mcp", "ap"), ("mcn", "an")):
+        changed["device"][name] = figures(cell["device"][name], table, lookup_low(table, folder), 0.0, folder,
+                                          vgs=op["v"][net])
+    changed["resistor"] = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    return changed
+
+
+def least_margin(spec, ops, per_decade):
+    """least phase margin of the two fvf loops over the loop points and loads, and where"""
+    worst = (math.inf, "")
+    for (name, bias), op in ops.items():
+        for load in spec.loop_loads:
+            for side in "pn":
+                network, drive, gates = handcalc.fvf_network(op, side, load, spec.wiring)
+                margin = loop_margin(network, drive, gates, per_decade)["pm_deg"]
+                if margin < worst[0]:
+                    worst = (margin, f"{side} at {name}, bias {bias:g}, {load * 1e15:.0f} fF")
+    return worst
+
+
+def choose_compensation(spec, cell, folder=TABLES, log=print, per_decade=100):
+    """the lead-lag network on the grids of [cdu.compensation] that holds every fvf loop to pm_deg at each loop
+    bias and load at every locked corner, and of those the one with the widest least bandwidth at the core bias;
+    where none does, the one with the largest least margin. The network carries no current, so the operating
+    points are taken once."""
+    ops, failed = loop_points(spec, cell, folder)
+    cores = [(point, operating_point(cell, point, folder)) for point in spec.points]
+    counts = sorted({capacitor_fingers(spec, cell["vag"], folder, c_ff) for c_ff in spec.c_range})
+    candidates = []
+    for count in counts:
+        for r_ohm in spec.r_range:
+            trial = compensated(cell, r_ohm, count)
+            margin = least_margin(spec, {key: recompensate(op, trial, point["table"], folder)
+                                         for key, (point, op) in ops.items()}, per_decade)
+            width = min(min(estimate["bw_p_mhz"], estimate["bw_n_mhz"])
+                        for estimate in (handcalc.estimate(recompensate(op, trial, point["table"], folder),
+                                                           spec.wiring) for point, op in cores))
+            candidates.append((trial, margin, width))
+    trial, margin, width = pick_compensation(candidates, spec.pm)
+    count = trial["device"]["mcp"]["ng"]
+    log(f"compensation: {trial['r_ohm']:g} Ohm and {count} capacitor fingers, least fvf margin "
+        f"{margin[0]:.1f} degrees ({margin[1]}), least bandwidth {width:.0f} MHz")
+    return trial, margin, failed
+
+
+def pick_compensation(candidates, target):
+    """of (cell, (margin, where), bandwidth), the widest that meets the margin target, else the largest margin;
+    the first of equals"""
+    meeting = [candidate for candidate in candidates if candidate[1][0] >= target]
+    if meeting:
+        return max(meeting, key=lambda candidate: candidate[2])
+    return max(candidates, key=lambda candidate: candidate[1][0])
+
+
+def loop_points(spec, cell, folder):
+    """operating points at each loop bias of every locked corner, and a miss for each that cannot be found"""
+    ops, failed = {}, []
+    for point in spec.points:
+        if not point["locked"]:
+            continue
+        for bias in spec.loop_bias:
+            try:
+                ops[(point["name"], bias)] = (point, operating_point(cell, point, folder, bias))
+            except EngineError as error:
+                failed.append(("operating point", f"{point['name']} at bias {bias:g}", math.nan, math.nan,
+                               math.inf, str(error)))
+    return ops, failed
 
 
 # constraints
@@ -478,16 +606,17 @@ def shortfalls(cell, spec, results):
     return missed
 
 
-def evaluate(cell, spec, folder=TABLES):
+def evaluate(cell, spec, folder=TABLES, loops=False):
     """figures at every point at its core bias, and the tracking points at the tracking bias; a point whose
-    operating point cannot be found is returned as a miss"""
+    operating point cannot be found is returned as a miss. Loop gains are taken at the core points where loops
+    is set."""
     results, failed = [], []
     runs = [(point, None, "core") for point in spec.points]
     runs += [(point, spec.track_bias, "track") for point in spec.points
              if point["locked"] and point["bias"] != spec.track_bias]
     for point, bias, kind in runs:
         try:
-            results.append(dict(predict(cell, spec, point, folder, bias), kind=kind))
+            results.append(dict(predict(cell, spec, point, folder, bias, loops and kind == "core"), kind=kind))
         except EngineError as error:
             where = point["name"] + ("" if bias is None else f" at bias {bias:g}")
             failed.append(("operating point", where, math.nan, math.nan, math.inf, str(error)))
@@ -573,7 +702,7 @@ def headroom_miss(spec, vag, folder):
     return []
 
 
-TARGETS = ("track_p", "track_n", "bw_p_mhz", "bw_n_mhz", "supply_ua")
+TARGETS = ("track_p", "track_n", "bw_p_mhz", "bw_n_mhz", "supply_ua", "pm_deg")
 
 
 def relative(miss):
@@ -586,10 +715,20 @@ def hard(missed):
     return [miss for miss in missed if miss[0] not in TARGETS]
 
 
-def attempt(spec, topology, ib1_ua, vag, folder):
+def attempt(spec, topology, ib1_ua, vag, folder, compensate=False, log=print):
     cell = design(spec, topology, ib1_ua, vag, folder)
-    results, failed = evaluate(cell, spec, folder)
-    return cell, results, failed + shortfalls(cell, spec, results) + headroom_miss(spec, vag, folder)
+    loop_missed = []
+    if compensate:
+        if topology == "shifted":
+            cell, margin, loop_missed = choose_compensation(spec, cell, folder, log)
+        else:
+            ops, loop_missed = loop_points(spec, cell, folder)
+            margin = least_margin(spec, {key: op for key, (_, op) in ops.items()}, 100)
+        if margin[0] < spec.pm:
+            loop_missed.append(("pm_deg", margin[1], margin[0], spec.pm, spec.pm - margin[0]))
+    results, failed = evaluate(cell, spec, folder, loops=compensate)
+    missed = failed + shortfalls(cell, spec, results) + headroom_miss(spec, vag, folder) + loop_missed
+    return cell, results, missed
 
 
 def search(spec, topology, folder=TABLES, log=print):
@@ -608,6 +747,7 @@ def search(spec, topology, folder=TABLES, log=print):
     cell, results, missed = attempt(spec, topology, top, vag, folder)
     if missed:
         log(f"{topology}: Ib1 {top:g} uA misses {', '.join(sorted({miss[0] for miss in missed}))}")
+        cell, results, missed = attempt(spec, topology, top, vag, folder, compensate=True, log=log)
         return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1,
                 "ceiling": ceiling, "vsg": vsg}
 
@@ -628,8 +768,10 @@ def search(spec, topology, folder=TABLES, log=print):
         trial = attempt(spec, topology, cell["ib1_ua"], revised, folder)
         if not trial[2]:
             cell, results = trial[:2]
-    log(f"{topology}: Ib1 {cell['ib1_ua']:g} uA, vag {cell['vag']:g} V meets every target")
-    return {"cell": cell, "results": results, "missed": [], "room": room, "per_ib1": per_ib1, "ceiling": ceiling,
+    log(f"{topology}: Ib1 {cell['ib1_ua']:g} uA, vag {cell['vag']:g} V meets every target before the loops")
+    # the lead-lag network is sized last, at the chosen Ib1 and vag
+    cell, results, missed = attempt(spec, topology, cell["ib1_ua"], cell["vag"], folder, compensate=True, log=log)
+    return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1, "ceiling": ceiling,
             "vsg": vsg}
 
 
@@ -676,6 +818,8 @@ NOTES = {
 PREDICTED = ("alpha_p", "alpha_n", "sigma_p", "sigma_n", "track_p", "track_n", "bw_p_mhz", "bw_n_mhz",
              "peak_p_db", "peak_n_db", "rp", "rn", "rz", "idd_ua", "margin_low_p", "margin_high_p",
              "margin_source_p", "margin_low_n", "margin_high_n", "margin_source_n")
+LOOP_PREDICTED = ("gain_p_db", "pm_p_deg", "pm_p_loaded_deg", "gain_n_db", "pm_n_deg", "pm_n_loaded_deg",
+                  "gain_boost_db", "pm_boost_deg")
 
 
 def value(number, digits=5):
@@ -720,6 +864,7 @@ def render(topology, found, spec_path, spec_hash):
                   f"process = {value(result['process'])}", f"vdd = {value(result['vdd'])}",
                   f"temp = {value(result['temp'])}", f"bias = {value(result['bias'])}"]
         lines += [f"{key} = {value(result[key])}" for key in PREDICTED]
+        lines += [f"{key} = {value(result[key])}" for key in LOOP_PREDICTED if key in result]
         lines.append("v = {" + ", ".join(f"{net} = {value(level, 4)}" for net, level in result["v"].items()) + "}")
 
     lines += ["", "# window margins of node B of both topologies at the core bias, least of the two sides, in V"]

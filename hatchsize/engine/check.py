@@ -23,7 +23,18 @@ FIGURES = {
 POINTS = {"tt": tuple(FIGURES), "ss_hot": tuple(FIGURES), "ff_hot": ("alpha_p", "alpha_n", "rz")}
 SIGMA_POINT = "tt"
 
-LINE = re.compile(r"^(\w+) (\w+) bias=([0-9.]+)( mismatch)?: (.*)$")
+# loop figures of the fvf_loop bench at the same points: prediction key, bench figure, loaded; the gain at
+# 100 kHz within 1.5 dB and the phase margin within 8 degrees
+LOOP_FIGURES = {
+    "gain_p_db": ("gain_p_db", False), "pm_p_deg": ("pm_p_deg", False), "pm_p_loaded_deg": ("pm_p_deg", True),
+    "gain_n_db": ("gain_n_db", False), "pm_n_deg": ("pm_n_deg", False), "pm_n_loaded_deg": ("pm_n_deg", True),
+    "gain_boost_db": ("gain_boost_db", False), "pm_boost_deg": ("pm_boost_deg", False),
+}
+LOOP_POINTS = ("tt", "ss_hot", "ff_hot")
+GAIN_TOLERANCE_DB = 1.5
+PM_TOLERANCE_DEG = 8.0
+
+LINE = re.compile(r"^(\w+) (\w+) bias=([0-9.]+)(?: load_ff=([0-9.]+))?( mismatch)?: (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
 SPREAD = re.compile(r"^(\w+)=\S+\.\.\S+\(sigma ([-+0-9.eE]+)\)$")
 
@@ -46,8 +57,10 @@ def parse_sim(text, where="signoff sim output"):
         match = LINE.match(line.strip())
         if not match:
             continue
-        bench, corner, bias, mismatch, body = match.groups()
+        bench, corner, bias, load, mismatch, body = match.groups()
         key = (bench, corner, round(float(bias), 4)) + (("sigma",) if mismatch else ())
+        if load is not None:
+            key += (float(load),)
         figures = {}
         for item in body.split(", "):
             pattern = SPREAD if mismatch else PAIR
@@ -73,8 +86,9 @@ def predictions(sizes):
     return table
 
 
-def compare(predicted, measured, mismatch=None):
-    """rows (point, figure, predicted, measured, verdict) and the list of disagreements"""
+def compare(predicted, measured, mismatch=None, loops=False):
+    """rows (point, figure, predicted, measured, verdict) and the list of disagreements; the loop figures of the
+    fvf_loop bench too where loops is set"""
     rows, wrong = [], []
     for point, names in POINTS.items():
         entry = predicted.get(point)
@@ -102,6 +116,9 @@ def compare(predicted, measured, mismatch=None):
             if said != seen:
                 wrong.append(f"bandwidth order at {point}: predicted p {'below' if said else 'above'} n, bench "
                              f"p {'below' if seen else 'above'} n")
+    if loops:
+        more_rows, more_wrong = compare_loops(predicted, measured)
+        rows, wrong = rows + more_rows, wrong + more_wrong
     if mismatch is not None:
         entry = predicted[SIGMA_POINT]
         key = ("cdu_ac", SIGMA_POINT, round(float(entry["bias"]), 4), "sigma")
@@ -116,6 +133,34 @@ def compare(predicted, measured, mismatch=None):
             rows.append((SIGMA_POINT, f"sigma_{side}", guess, value, "agrees" if good else "differs"))
             if not good:
                 wrong.append(f"sigma_{side} at {SIGMA_POINT}: predicted {guess:.4g}, 40 samples {value:.4g}")
+    return rows, wrong
+
+
+def compare_loops(predicted, measured):
+    """the loop gains and margins at each loop point, free and with the largest load the bench ran"""
+    rows, wrong = [], []
+    for point in LOOP_POINTS:
+        entry = predicted.get(point)
+        if entry is None:
+            raise EngineError(f"no prediction at {point}")
+        bias = round(float(entry["bias"]), 4)
+        loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias) and len(key) == 4)
+        if not loads or loads[0] != 0:
+            raise EngineError(f"no fvf_loop run at {point} with bias {bias:g} and p and n free")
+        if len(loads) < 2:
+            raise EngineError(f"no loaded fvf_loop run at {point} with bias {bias:g}")
+        for name, (figure, loaded) in LOOP_FIGURES.items():
+            figures = measured[("fvf_loop", point, bias, loads[-1] if loaded else 0.0)]
+            if figure not in figures:
+                raise EngineError(f"the fvf_loop run at {point} with bias {bias:g} printed no {figure}")
+            if name not in entry:
+                raise EngineError(f"no predicted {name} at {point}")
+            guess, value = float(entry[name]), figures[figure]
+            limit = GAIN_TOLERANCE_DB if name.startswith("gain") else PM_TOLERANCE_DEG
+            good = abs(guess - value) <= limit
+            rows.append((point, name, guess, value, "agrees" if good else "differs"))
+            if not good:
+                wrong.append(f"{name} at {point}: predicted {guess:.4g}, bench {value:.4g}")
     return rows, wrong
 
 

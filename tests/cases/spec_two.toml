@@ -11,6 +11,8 @@ bw_mhz = 150
 supply_ua = 196
 # least margin of node B against both window edges at every point at its core bias
 window_mv = 15
+# a loop target this cell meets with its network, not the one of spec/cddita.toml
+pm_deg = 30
 
 [cdu.bias]
 tt = 1.0
@@ -86,9 +88,14 @@ gm_id = 13.5
 [cdu.shift]
 follower_ratio = 1
 
-# lead-lag network on each node A
+# loop points at the typical current, free and loaded
+[cdu.loop]
+bias = [1]
+load_ff = [0, 350]
+
+# lead-lag network on each node A: two resistances and one capacitance to choose from
 [cdu.compensation]
-r_ohm = 6000
-c_ff = 190
+r_ohm = [5000, 6000, 1000]
+c_ff = [190, 190, 95]
 r_width = 0.5
 c_length = 4.0
