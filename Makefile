@@ -26,7 +26,7 @@ SAMPLES ?= 300
 
 # the locked corners hold no 1.32 V hot point and no crossing of process and passives
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
-CROSSING_BENCHES ?= cdu_ac cdu_peak
+CROSSING_BENCHES ?= cdu_ac cdu_peak fvf_loop
 
 .PHONY: all netlist layout signoff pytest test crossings mc tables plot size clean
 

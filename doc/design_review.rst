@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (rows 16, 18 and 21). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 16, 18, 21 and 22). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -237,11 +237,11 @@ calculations.
        (``hatchsize features``), while the same deck with the old hold shows its resonance at 524.8 MHz; with
        ideal cells, a cell that drives vb with its input currents leaves every figure of the three benches
        unchanged. The rows ``cdu_peak_p`` and ``cdu_peak_n`` on the mended bench at every corner with 0.6, 1
-       and 1.5 times (worst 1.71 and 1.72 dB at ff_hot with 0.6), and ``cdu_peak_p_loaded`` and
-       ``cdu_peak_n_loaded``, printed and not met yet (``cddita:spec:cdu_peak_p_loaded``,
-       ``cddita:spec:cdu_peak_n_loaded``; worst 4.12 and 5.38 dB at ff_cold with 1.5), all in ``signoff run
+       and 1.5 times, and ``cdu_peak_p_loaded`` and ``cdu_peak_n_loaded`` (row 22), all in ``signoff run
        signoff/cddita.toml``; the CDU reference, sections Testbenches and Results. The loop gain of each FVF
-       loop (``fvf_loop``) and the vag replica of the bias cell are not built yet.
+       loop and of the booster loop is measured by ``fvf_loop`` (row 22), and ``tests/test_loop.py`` shows the
+       old replica hold's own loop at -0.13 degrees of margin at ss_cold. The vag replica of the bias cell is
+       not built yet (``todo:xschem:bias``).
    * - 21
      - Uncommitted, hash-gated tables leave no way to plant swapped_tables.
      - A patch cannot act on a table that is not in the tree, and a build step that damages a built table
@@ -256,6 +256,25 @@ calculations.
        manifest fails), and ``test_writer_that_exchanges_the_devices_builds_and_is_caught``, which builds tt
        with tests/cases/swapped_writer.patch applied to a copy of the writer. The ``swapped_tables`` fault
        entry comes with the transconductor (``todo:fault:swapped_tables``).
+   * - 22
+     - The FVF loops are judged without the load they carry in a filter.
+     - The benches drove p and n from ideal currents. With 350 fF on each (200 fF and the transconductor's
+       Cx), the node B pole falls near the crossover: on the extracted cell of revision f865301 the FVF loops
+       kept 35.3 (n) and 36.3 degrees (p) at ff_cold with 1.5 times, and loaded peaking reached 5.38 dB. The
+       hand table's "FVF loop gain 21" was the common-gate gain of M1; the loop gain is 43.2 dB at tt.
+     - high
+     - ``fvf_loop``, a command bench (``python3 -m hatchsize.loop``), opens each FVF loop where the follower
+       drives the shunt gates and the booster loop at the cascode gate with a Tian probe, free and loaded.
+       The followers carry 2 Ib1, M1 runs at gm/ID 22, and the engine sizes the lead-lag network from a nodal
+       loop model for 48 degrees at every locked corner with 0.6, 1 and 1.5 times, free and loaded, and
+       predicts each loop's gain and margin (the CDU reference, section Loop compensation; doc/engine.md).
+     - Rows of the project ``cdu_pm_p``, ``cdu_pm_n`` and ``cdu_pm_boost`` (at least 45 degrees) and
+       ``cdu_peak_p_loaded`` and ``cdu_peak_n_loaded`` (at most 3 dB) at every corner with 0.6, 1 and 1.5
+       times, free and with 350 fF, in ``signoff run signoff/cddita.toml``; ``hatchsize check`` and
+       ``tests/test_predictions.py`` (loop gains within 1.5 dB and margins within 8 degrees at tt, ss_hot and
+       ff_hot); ``tests/test_loop.py`` (a loop of known gain, and a second break point of the same loop);
+       ``tests/test_handcalc.py`` (the loop model against the bench at tt). The vag replica's loop comes with
+       the bias cell (``cddita:spec:vag_pm`` in the locked list).
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -5,8 +5,11 @@
 ports = ["vdd", "vss", "ib1", "vb", "p", "n", "z"]
 topology = "shifted"
 ib1_ua = 8.75
-vag = 0.27
-spec_sha256 = "80713230b75b6be0d6f176b610665b19a39f3e4baa720c5727a91ae1d1ab5973"
+vag = 0.28
+# highest vag that leaves the transconductor's tail its headroom, and the input pair's VSG there
+vag_ceiling = 0.30205
+headroom_vsg = 0.57795
+spec_sha256 = "29cf52d4579bba6a3ff10032ebec4d513418edffa005a5718e49da4bc0079a9c"
 targets_met = false
 
 # bias mirror: Ib1 diode, 4 Ib1 into each node A, 2 Ib1 to the booster
@@ -62,9 +65,9 @@ d = "ap"
 g = "vb"
 s = "p"
 b = "vss"
-w = 24.0
+w = 42.0
 l = 0.5
-ng = 12
+ng = 21
 
 [[cdu.device]]
 name = "m1n"
@@ -73,9 +76,9 @@ d = "an"
 g = "vb"
 s = "n"
 b = "vss"
-w = 24.0
+w = 42.0
 l = 0.5
-ng = 12
+ng = 21
 
 # fvf shunt devices and their copies
 [[cdu.device]]
@@ -130,9 +133,9 @@ d = "vdd"
 g = "ap"
 s = "gp"
 b = "vss"
-w = 34.0
+w = 66.0
 l = 0.5
-ng = 17
+ng = 33
 
 [[cdu.device]]
 name = "mfn"
@@ -141,9 +144,9 @@ d = "vdd"
 g = "an"
 s = "gn"
 b = "vss"
-w = 34.0
+w = 66.0
 l = 0.5
-ng = 17
+ng = 33
 
 # follower sinks, copies of the booster load diode
 [[cdu.device]]
@@ -153,9 +156,9 @@ d = "gp"
 g = "bl"
 s = "vss"
 b = "vss"
-w = 2.0
+w = 4.0
 l = 3.0
-ng = 1
+ng = 2
 
 [[cdu.device]]
 name = "msn"
@@ -164,9 +167,9 @@ d = "gn"
 g = "bl"
 s = "vss"
 b = "vss"
-w = 2.0
+w = 4.0
 l = 3.0
-ng = 1
+ng = 2
 
 # lead-lag capacitors on node A
 [[cdu.device]]
@@ -176,9 +179,9 @@ d = "vss"
 g = "cp"
 s = "vss"
 b = "vss"
-w = 4.0
+w = 6.0
 l = 4.0
-ng = 2
+ng = 3
 
 [[cdu.device]]
 name = "mcn"
@@ -187,9 +190,9 @@ d = "vss"
 g = "cn"
 s = "vss"
 b = "vss"
-w = 4.0
+w = 6.0
 l = 4.0
-ng = 2
+ng = 3
 
 # regulated cascode on the m3p drain
 [[cdu.device]]
@@ -326,7 +329,7 @@ p = "ap"
 m = "cp"
 b = "vss"
 w = 0.5
-l = 11.54
+l = 4.16
 
 
 [[cdu.resistor]]
@@ -336,7 +339,7 @@ p = "an"
 m = "cn"
 b = "vss"
 w = 0.5
-l = 11.54
+l = 4.16
 
 # predicted figures at each point, at the core bias or, kind = track, at the tracking bias;
 # bandwidths in MHz with the wiring allowance, resistances in Ohm, margins in V
@@ -348,27 +351,35 @@ process = "tt"
 vdd = 1.2
 temp = 27.0
 bias = 1.0
-alpha_p = 0.99762
-alpha_n = 0.99314
-sigma_p = 0.010661
-sigma_n = 0.0087702
-track_p = 0.034362
-track_n = 0.033166
-bw_p_mhz = 161.09
-bw_n_mhz = 205.9
-peak_p_db = 0.020486
-peak_n_db = 0.8615
-rp = 127.42
-rn = 127.42
-rz = 59085.0
-idd_ua = 192.59
-margin_low_p = 0.10452
-margin_high_p = 0.24678
-margin_source_p = 0.39974
-margin_low_n = 0.10452
-margin_high_n = 0.24678
-margin_source_n = 0.39974
-v = {ap = 0.6434, an = 0.6434, p = 0.2707, n = 0.2707, gp = 0.3722, gn = 0.3722, bt = 0.7675, bl = 0.4974, vc = 0.4061, x = 0.6756, xc = 0.9299, zc = 0.923, d3 = 0.2707, z = 0.2707, vb = 0.6235, ib1 = 0.7346, g9 = 0.6276}
+alpha_p = 0.99758
+alpha_n = 0.99317
+sigma_p = 0.010664
+sigma_n = 0.0087734
+track_p = 0.034412
+track_n = 0.033146
+bw_p_mhz = 113.37
+bw_n_mhz = 158.11
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 127.54
+rn = 127.54
+rz = 60066.0
+idd_ua = 209.57
+margin_low_p = 0.1155
+margin_high_p = 0.24315
+margin_source_p = 0.3992
+margin_low_n = 0.1155
+margin_high_n = 0.24315
+margin_source_n = 0.3992
+gain_p_db = 43.181
+pm_p_deg = 61.289
+pm_p_loaded_deg = 51.338
+gain_n_db = 43.182
+pm_n_deg = 63.409
+pm_n_loaded_deg = 52.748
+gain_boost_db = 21.272
+pm_boost_deg = 75.338
+v = {ap = 0.644, an = 0.644, p = 0.2814, n = 0.2814, gp = 0.3718, gn = 0.3718, bt = 0.7767, bl = 0.4973, vc = 0.4062, x = 0.6756, xc = 0.93, zc = 0.9233, d3 = 0.2814, z = 0.2814, vb = 0.6086, ib1 = 0.7346, g9 = 0.6403}
 
 [[cdu.prediction]]
 point = "ss_hot"
@@ -377,27 +388,35 @@ process = "ss"
 vdd = 1.08
 temp = 125.0
 bias = 1.1
-alpha_p = 0.9945
-alpha_n = 0.98926
-sigma_p = 0.0083355
-sigma_n = 0.0063246
-track_p = 0.030508
-track_n = 0.029711
-bw_p_mhz = 126.66
-bw_n_mhz = 153.69
-peak_p_db = 0.21262
-peak_n_db = 0.87371
-rp = 201.24
-rn = 201.24
-rz = 58135.0
-idd_ua = 209.06
-margin_low_p = 0.048559
-margin_high_p = 0.20541
-margin_source_p = 0.24096
-margin_low_n = 0.048559
-margin_high_n = 0.20541
-margin_source_n = 0.24096
-v = {ap = 0.6393, an = 0.6393, p = 0.2712, n = 0.2712, gp = 0.3944, gn = 0.3944, bt = 0.7512, bl = 0.5732, vc = 0.2344, x = 0.536, xc = 0.7695, zc = 0.7636, d3 = 0.2712, z = 0.2712, vb = 0.6187, ib1 = 0.6039, g9 = 0.6258}
+alpha_p = 0.99445
+alpha_n = 0.98938
+sigma_p = 0.0083694
+sigma_n = 0.0063695
+track_p = 0.030662
+track_n = 0.029729
+bw_p_mhz = 95.033
+bw_n_mhz = 122.86
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 204.34
+rn = 204.34
+rz = 61161.0
+idd_ua = 227.49
+margin_low_p = 0.060239
+margin_high_p = 0.20372
+margin_source_p = 0.24028
+margin_low_n = 0.060239
+margin_high_n = 0.20372
+margin_source_n = 0.24028
+gain_p_db = 39.334
+pm_p_deg = 61.07
+pm_p_loaded_deg = 52.022
+gain_n_db = 39.334
+pm_n_deg = 62.93
+pm_n_loaded_deg = 53.263
+gain_boost_db = 12.429
+pm_boost_deg = 84.1
+v = {ap = 0.64, an = 0.64, p = 0.2826, n = 0.2826, gp = 0.3939, gn = 0.3939, bt = 0.7604, bl = 0.5731, vc = 0.2345, x = 0.536, xc = 0.7696, zc = 0.7639, d3 = 0.2826, z = 0.2826, vb = 0.5956, ib1 = 0.6039, g9 = 0.6397}
 
 [[cdu.prediction]]
 point = "ff_cold"
@@ -406,27 +425,35 @@ process = "ff"
 vdd = 1.32
 temp = -40.0
 bias = 1.0
-alpha_p = 1.0
-alpha_n = 0.99481
-sigma_p = 0.012537
-sigma_n = 0.010724
-track_p = 0.037645
-track_n = 0.03736
-bw_p_mhz = 205.57
-bw_n_mhz = 274.12
+alpha_p = 0.99999
+alpha_n = 0.99485
+sigma_p = 0.012542
+sigma_n = 0.010729
+track_p = 0.037632
+track_n = 0.037335
+bw_p_mhz = 131.61
+bw_n_mhz = 204.06
 peak_p_db = 0.0
-peak_n_db = 0.90748
-rp = 86.745
-rn = 86.745
-rz = 52471.0
-idd_ua = 195.06
-margin_low_p = 0.13494
-margin_high_p = 0.25038
-margin_source_p = 0.56651
-margin_low_n = 0.13494
-margin_high_n = 0.25038
-margin_source_n = 0.56651
-v = {ap = 0.6234, an = 0.6234, p = 0.2698, n = 0.2698, gp = 0.3501, gn = 0.3501, bt = 0.7624, bl = 0.4499, vc = 0.5878, x = 0.8296, xc = 1.083, zc = 1.075, d3 = 0.2698, z = 0.2698, vb = 0.6135, ib1 = 0.8851, g9 = 0.6138}
+peak_n_db = 0.0
+rp = 85.657
+rn = 85.657
+rz = 53204.0
+idd_ua = 212.25
+margin_low_p = 0.14564
+margin_high_p = 0.24634
+margin_source_p = 0.5661
+margin_low_n = 0.14564
+margin_high_n = 0.24634
+margin_source_n = 0.5661
+gain_p_db = 45.637
+pm_p_deg = 61.905
+pm_p_loaded_deg = 51.643
+gain_n_db = 45.638
+pm_n_deg = 64.244
+pm_n_loaded_deg = 53.18
+gain_boost_db = 24.396
+pm_boost_deg = 64.149
+v = {ap = 0.6238, an = 0.6238, p = 0.2803, n = 0.2803, gp = 0.3498, gn = 0.3498, bt = 0.7715, bl = 0.4498, vc = 0.5879, x = 0.8296, xc = 1.083, zc = 1.075, d3 = 0.2803, z = 0.2803, vb = 0.6032, ib1 = 0.8851, g9 = 0.6259}
 
 [[cdu.prediction]]
 point = "ss_cold"
@@ -435,27 +462,35 @@ process = "ss"
 vdd = 1.08
 temp = -40.0
 bias = 0.6
-alpha_p = 0.99474
-alpha_n = 0.99061
-sigma_p = 0.015187
-sigma_n = 0.013115
-track_p = 0.050818
-track_n = 0.048735
-bw_p_mhz = 134.29
-bw_n_mhz = 169.25
-peak_p_db = 0.10715
-peak_n_db = 0.98674
-rp = 115.17
-rn = 115.17
-rz = 76382.0
-idd_ua = 113.11
-margin_low_p = 0.15446
-margin_high_p = 0.41011
-margin_source_p = 0.18747
-margin_low_n = 0.15446
-margin_high_n = 0.41011
-margin_source_n = 0.18747
-v = {ap = 0.7774, an = 0.7774, p = 0.2736, n = 0.2736, gp = 0.406, gn = 0.406, bt = 0.7962, bl = 0.4779, vc = 0.3572, x = 0.5329, xc = 0.9043, zc = 0.9007, d3 = 0.2736, z = 0.2736, vb = 0.6903, ib1 = 0.5785, g9 = 0.7199}
+alpha_p = 0.99466
+alpha_n = 0.99068
+sigma_p = 0.01519
+sigma_n = 0.013119
+track_p = 0.050914
+track_n = 0.048682
+bw_p_mhz = 99.034
+bw_n_mhz = 135.72
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 110.64
+rn = 110.64
+rz = 77300.0
+idd_ua = 123.16
+margin_low_p = 0.16477
+margin_high_p = 0.40386
+margin_source_p = 0.18712
+margin_low_n = 0.16477
+margin_high_n = 0.40386
+margin_source_n = 0.18712
+gain_p_db = 40.473
+pm_p_deg = 60.649
+pm_p_loaded_deg = 49.739
+gain_n_db = 40.473
+pm_n_deg = 62.811
+pm_n_loaded_deg = 51.206
+gain_boost_db = 13.558
+pm_boost_deg = 78.065
+v = {ap = 0.7777, an = 0.7777, p = 0.2838, n = 0.2838, gp = 0.4056, gn = 0.4056, bt = 0.8049, bl = 0.4778, vc = 0.3574, x = 0.5329, xc = 0.9045, zc = 0.9009, d3 = 0.2838, z = 0.2838, vb = 0.6825, ib1 = 0.5785, g9 = 0.7318}
 
 [[cdu.prediction]]
 point = "ff_hot"
@@ -464,27 +499,35 @@ process = "ff"
 vdd = 1.08
 temp = 125.0
 bias = 1.5
-alpha_p = 0.99884
-alpha_n = 0.98962
-sigma_p = 0.0075236
-sigma_n = 0.0055097
-track_p = 0.023731
-track_n = 0.026907
-bw_p_mhz = 153.47
-bw_n_mhz = 190.76
-peak_p_db = 0.079358
-peak_n_db = 0.73946
-rp = 187.1
-rn = 187.1
-rz = 39921.0
-idd_ua = 287.31
-margin_low_p = 0.025939
-margin_high_p = 0.04926
-margin_source_p = 0.37827
-margin_low_n = 0.025939
-margin_high_n = 0.04926
-margin_source_n = 0.37827
-v = {ap = 0.49, an = 0.49, p = 0.2663, n = 0.2663, gp = 0.3409, gn = 0.3409, bt = 0.6864, bl = 0.5517, vc = 0.2553, x = 0.6006, xc = 0.7372, zc = 0.7199, d3 = 0.2663, z = 0.2663, vb = 0.5429, ib1 = 0.6751, g9 = 0.5242}
+alpha_p = 0.9988
+alpha_n = 0.99006
+sigma_p = 0.0075877
+sigma_n = 0.0055971
+track_p = 0.023962
+track_n = 0.02673
+bw_p_mhz = 110.29
+bw_n_mhz = 146.03
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 186.69
+rn = 186.69
+rz = 43904.0
+idd_ua = 312.02
+margin_low_p = 0.037883
+margin_high_p = 0.050271
+margin_source_p = 0.37763
+margin_low_n = 0.037883
+margin_high_n = 0.050271
+margin_source_n = 0.37763
+gain_p_db = 39.925
+pm_p_deg = 62.795
+pm_p_loaded_deg = 54.615
+gain_n_db = 39.925
+pm_n_deg = 64.689
+pm_n_loaded_deg = 55.896
+gain_boost_db = 17.45
+pm_boost_deg = 79.916
+v = {ap = 0.4907, an = 0.4907, p = 0.2779, n = 0.2779, gp = 0.3402, gn = 0.3402, bt = 0.6951, bl = 0.5515, vc = 0.2554, x = 0.6006, xc = 0.7373, zc = 0.7201, d3 = 0.2779, z = 0.2779, vb = 0.5175, ib1 = 0.6751, g9 = 0.5381}
 
 [[cdu.prediction]]
 point = "ss_hot_1v32"
@@ -493,27 +536,35 @@ process = "ss"
 vdd = 1.32
 temp = 125.0
 bias = 1.1
-alpha_p = 0.99804
-alpha_n = 0.99241
-sigma_p = 0.0083287
-sigma_n = 0.0062895
-track_p = 0.026942
-track_n = 0.026456
-bw_p_mhz = 130.02
-bw_n_mhz = 158.13
-peak_p_db = 0.21867
-peak_n_db = 0.89927
-rp = 194.1
-rn = 194.1
-rz = 57434.0
-idd_ua = 212.43
-margin_low_p = 0.046955
-margin_high_p = 0.19943
-margin_source_p = 0.48758
-margin_low_n = 0.046955
-margin_high_n = 0.19943
-margin_source_n = 0.48758
-v = {ap = 0.6327, an = 0.6327, p = 0.2703, n = 0.2703, gp = 0.3957, gn = 0.3957, bt = 0.7842, bl = 0.5756, vc = 0.4319, x = 0.7756, xc = 0.9756, zc = 0.9654, d3 = 0.2703, z = 0.2703, vb = 0.6187, ib1 = 0.8439, g9 = 0.607}
+alpha_p = 0.99802
+alpha_n = 0.99253
+sigma_p = 0.0083643
+sigma_n = 0.0063366
+track_p = 0.027072
+track_n = 0.026483
+bw_p_mhz = 97.277
+bw_n_mhz = 126.21
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 197.99
+rn = 197.99
+rz = 60589.0
+idd_ua = 231.12
+margin_low_p = 0.058713
+margin_high_p = 0.19778
+margin_source_p = 0.48689
+margin_low_n = 0.058713
+margin_high_n = 0.19778
+margin_source_n = 0.48689
+gain_p_db = 42.367
+pm_p_deg = 60.667
+pm_p_loaded_deg = 51.502
+gain_n_db = 42.369
+pm_n_deg = 62.548
+pm_n_loaded_deg = 52.745
+gain_boost_db = 22.023
+pm_boost_deg = 77.057
+v = {ap = 0.6333, an = 0.6333, p = 0.2817, n = 0.2817, gp = 0.3951, gn = 0.3951, bt = 0.7938, bl = 0.5756, vc = 0.432, x = 0.7756, xc = 0.9757, zc = 0.9656, d3 = 0.2817, z = 0.2817, vb = 0.5956, ib1 = 0.8439, g9 = 0.6205}
 
 [[cdu.prediction]]
 point = "ff_hot_1v32"
@@ -523,26 +574,34 @@ vdd = 1.32
 temp = 125.0
 bias = 1.5
 alpha_p = 1.0024
-alpha_n = 0.99152
-sigma_p = 0.0075166
-sigma_n = 0.0054773
-track_p = 0.024936
-track_n = 0.024913
-bw_p_mhz = 156.58
-bw_n_mhz = 195.72
-peak_p_db = 0.067874
-peak_n_db = 0.75927
-rp = 185.12
-rn = 185.12
-rz = 39289.0
-idd_ua = 291.42
-margin_low_p = 0.024508
-margin_high_p = 0.043674
-margin_source_p = 0.62438
-margin_low_n = 0.024508
-margin_high_n = 0.043674
-margin_source_n = 0.62438
-v = {ap = 0.4839, an = 0.4839, p = 0.2654, n = 0.2654, gp = 0.3419, gn = 0.3419, bt = 0.7167, bl = 0.5539, vc = 0.4436, x = 0.8403, xc = 0.946, zc = 0.9134, d3 = 0.2654, z = 0.2654, vb = 0.5429, ib1 = 0.9151, g9 = 0.5077}
+alpha_n = 0.99198
+sigma_p = 0.0075843
+sigma_n = 0.00557
+track_p = 0.025122
+track_n = 0.024727
+bw_p_mhz = 112.06
+bw_n_mhz = 149.72
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 184.44
+rn = 184.44
+rz = 43396.0
+idd_ua = 316.38
+margin_low_p = 0.036521
+margin_high_p = 0.044711
+margin_source_p = 0.62375
+margin_low_n = 0.036521
+margin_high_n = 0.044711
+margin_source_n = 0.62375
+gain_p_db = 41.789
+pm_p_deg = 62.702
+pm_p_loaded_deg = 54.421
+gain_n_db = 41.79
+pm_n_deg = 64.587
+pm_n_loaded_deg = 55.683
+gain_boost_db = 23.498
+pm_boost_deg = 71.232
+v = {ap = 0.4846, an = 0.4846, p = 0.2771, n = 0.2771, gp = 0.3412, gn = 0.3412, bt = 0.7265, bl = 0.5539, vc = 0.4437, x = 0.8403, xc = 0.946, zc = 0.9136, d3 = 0.2771, z = 0.2771, vb = 0.5175, ib1 = 0.9151, g9 = 0.5214}
 
 [[cdu.prediction]]
 point = "tt"
@@ -551,27 +610,27 @@ process = "tt"
 vdd = 1.2
 temp = 27.0
 bias = 1.5
-alpha_p = 0.99587
-alpha_n = 0.99175
-sigma_p = 0.0091127
-sigma_n = 0.0073142
-track_p = 0.031468
-track_n = 0.030192
-bw_p_mhz = 216.9
-bw_n_mhz = 288.02
+alpha_p = 0.99583
+alpha_n = 0.99179
+sigma_p = 0.0091388
+sigma_n = 0.0073469
+track_p = 0.031589
+track_n = 0.030252
+bw_p_mhz = 136.53
+bw_n_mhz = 206.71
 peak_p_db = 0.0
-peak_n_db = 0.70401
-rp = 95.724
-rn = 95.724
-rz = 44353.0
-idd_ua = 287.18
-margin_low_p = 0.086595
-margin_high_p = 0.29418
-margin_source_p = 0.32613
-margin_low_n = 0.086595
-margin_high_n = 0.29418
-margin_source_n = 0.32613
-v = {ap = 0.6987, an = 0.6987, p = 0.2723, n = 0.2723, gp = 0.4081, gn = 0.4081, bt = 0.7918, bl = 0.5594, vc = 0.3108, x = 0.6335, xc = 0.8758, zc = 0.8681, d3 = 0.2723, z = 0.2723, vb = 0.645, ib1 = 0.7001, g9 = 0.6515}
+peak_n_db = 0.0
+rp = 95.995
+rn = 95.995
+rz = 45382.0
+idd_ua = 312.55
+margin_low_p = 0.097746
+margin_high_p = 0.29292
+margin_source_p = 0.32555
+margin_low_n = 0.097746
+margin_high_n = 0.29292
+margin_source_n = 0.32555
+v = {ap = 0.6993, an = 0.6993, p = 0.2832, n = 0.2832, gp = 0.4077, gn = 0.4077, bt = 0.801, bl = 0.5593, vc = 0.311, x = 0.6335, xc = 0.8759, zc = 0.8684, d3 = 0.2832, z = 0.2832, vb = 0.627, ib1 = 0.7001, g9 = 0.6643}
 
 [[cdu.prediction]]
 point = "ss_hot"
@@ -580,27 +639,27 @@ process = "ss"
 vdd = 1.08
 temp = 125.0
 bias = 1.5
-alpha_p = 0.99134
-alpha_n = 0.98546
-sigma_p = 0.0073878
-sigma_n = 0.0054277
-track_p = 0.030825
-track_n = 0.03082
-bw_p_mhz = 153.42
-bw_n_mhz = 192.84
-peak_p_db = 0.014498
-peak_n_db = 0.60872
-rp = 162.3
-rn = 162.3
-rz = 41847.0
-idd_ua = 281.93
-margin_low_p = 0.030272
-margin_high_p = 0.255
-margin_source_p = 0.16681
-margin_low_n = 0.030272
-margin_high_n = 0.255
-margin_source_n = 0.16681
-v = {ap = 0.697, an = 0.697, p = 0.2734, n = 0.2734, gp = 0.4319, gn = 0.4319, bt = 0.7772, bl = 0.6381, vc = 0.197, x = 0.4957, xc = 0.7614, zc = 0.7561, d3 = 0.2734, z = 0.2734, vb = 0.6401, ib1 = 0.5711, g9 = 0.6508}
+alpha_p = 0.99127
+alpha_n = 0.9857
+sigma_p = 0.0074319
+sigma_n = 0.0054879
+track_p = 0.031023
+track_n = 0.030761
+bw_p_mhz = 108.46
+bw_n_mhz = 144.89
+peak_p_db = 0.0
+peak_n_db = 0.0
+rp = 164.88
+rn = 164.88
+rz = 45389.0
+idd_ua = 306.91
+margin_low_p = 0.042191
+margin_high_p = 0.25553
+margin_source_p = 0.1662
+margin_low_n = 0.042191
+margin_high_n = 0.25553
+margin_source_n = 0.1662
+v = {ap = 0.6977, an = 0.6977, p = 0.285, n = 0.285, gp = 0.4312, gn = 0.4312, bt = 0.7859, bl = 0.6378, vc = 0.1971, x = 0.4957, xc = 0.7615, zc = 0.7564, d3 = 0.285, z = 0.285, vb = 0.6139, ib1 = 0.5711, g9 = 0.665}
 
 [[cdu.prediction]]
 point = "ff_cold"
@@ -609,27 +668,27 @@ process = "ff"
 vdd = 1.32
 temp = -40.0
 bias = 1.5
-alpha_p = 0.9988
-alpha_n = 0.99413
-sigma_p = 0.010671
-sigma_n = 0.0089864
-track_p = 0.033211
-track_n = 0.032826
-bw_p_mhz = 282.28
-bw_n_mhz = 381.43
+alpha_p = 0.99877
+alpha_n = 0.99418
+sigma_p = 0.010677
+sigma_n = 0.0089933
+track_p = 0.033265
+track_n = 0.032803
+bw_p_mhz = 158.5
+bw_n_mhz = 284.63
 peak_p_db = 0.0
-peak_n_db = 1.1332
-rp = 66.015
-rn = 66.015
-rz = 39736.0
-idd_ua = 290.89
-margin_low_p = 0.11987
-margin_high_p = 0.28759
-margin_source_p = 0.50593
-margin_low_n = 0.11987
-margin_high_n = 0.28759
-margin_source_n = 0.50593
-v = {ap = 0.6675, an = 0.6675, p = 0.2709, n = 0.2709, gp = 0.3791, gn = 0.3791, bt = 0.783, bl = 0.4992, vc = 0.4997, x = 0.7933, xc = 1.032, zc = 1.022, d3 = 0.2709, z = 0.2709, vb = 0.6314, ib1 = 0.8556, g9 = 0.6326}
+peak_n_db = 0.0
+rp = 65.235
+rn = 65.235
+rz = 40365.0
+idd_ua = 316.58
+margin_low_p = 0.13069
+margin_high_p = 0.28567
+margin_source_p = 0.50549
+margin_low_n = 0.13069
+margin_high_n = 0.28567
+margin_source_n = 0.50549
+v = {ap = 0.6679, an = 0.6679, p = 0.2815, n = 0.2815, gp = 0.3787, gn = 0.3787, bt = 0.7921, bl = 0.4991, vc = 0.4998, x = 0.7933, xc = 1.032, zc = 1.022, d3 = 0.2815, z = 0.2815, vb = 0.6184, ib1 = 0.8556, g9 = 0.6448}
 
 [[cdu.prediction]]
 point = "ss_cold"
@@ -638,54 +697,54 @@ process = "ss"
 vdd = 1.08
 temp = -40.0
 bias = 1.5
-alpha_p = 0.9794
-alpha_n = 0.97634
-sigma_p = 0.010563
-sigma_n = 0.0088523
-track_p = 0.052287
-track_n = 0.050216
-bw_p_mhz = 259.12
-bw_n_mhz = 354.0
+alpha_p = 0.97925
+alpha_n = 0.97637
+sigma_p = 0.010569
+sigma_n = 0.0088601
+track_p = 0.052455
+track_n = 0.050206
+bw_p_mhz = 152.06
+bw_n_mhz = 254.5
 peak_p_db = 0.0
-peak_n_db = 0.72639
-rp = 75.552
-rn = 75.552
-rz = 41469.0
-idd_ua = 277.27
-margin_low_p = 0.12524
-margin_high_p = 0.49033
-margin_source_p = 0.061496
-margin_low_n = 0.12524
-margin_high_n = 0.49033
-margin_source_n = 0.061496
-v = {ap = 0.8705, an = 0.8705, p = 0.2764, n = 0.2764, gp = 0.466, gn = 0.466, bt = 0.8381, bl = 0.5802, vc = 0.199, x = 0.4594, xc = 0.8148, zc = 0.8114, d3 = 0.2764, z = 0.2764, vb = 0.7282, ib1 = 0.5174, g9 = 0.7615}
+peak_n_db = 0.0
+rp = 70.941
+rn = 70.941
+rz = 42089.0
+idd_ua = 302.06
+margin_low_p = 0.13564
+margin_high_p = 0.48826
+margin_source_p = 0.06108
+margin_low_n = 0.13564
+margin_high_n = 0.48826
+margin_source_n = 0.06108
+v = {ap = 0.8709, an = 0.8709, p = 0.2866, n = 0.2866, gp = 0.4656, gn = 0.4656, bt = 0.8466, bl = 0.58, vc = 0.1993, x = 0.4594, xc = 0.8151, zc = 0.8117, d3 = 0.2866, z = 0.2866, vb = 0.7149, ib1 = 0.5174, g9 = 0.7735}
 
 # window margins of node B of both topologies at the core bias, least of the two sides, in V
 
 [[cdu.fvf]]
 name = "plain"
-ib1_ua = 9.5
-vag = 0.27
+ib1_ua = 10.5
+vag = 0.22
 chosen = false
-tt = {low = 0.0902, high = -0.0161, idd_ua = 192.3}
-ss_hot = {low = 0.0328, high = -0.0307, idd_ua = 208.5}
-ff_cold = {low = 0.122, high = -0.0159, idd_ua = 194.8}
-ss_cold = {low = 0.138, high = 0.0504, idd_ua = 114.5}
-ff_hot = {low = 0.00784, high = -0.0913, idd_ua = 286.1}
-ss_hot_1v32 = {low = 0.0321, high = -0.0297, idd_ua = 211.4}
-ff_hot_1v32 = {low = 0.00732, high = -0.0904, idd_ua = 290.0}
-missed = ["bw_p_mhz at tt: 103.1 against 150, short by 46.9", "margin_high_p at tt: -0.0161 against 0, short by 0.0161", "bw_n_mhz at tt: 146.8 against 150, short by 3.24", "margin_high_n at tt: -0.0161 against 0, short by 0.0161", "bw_p_mhz at ss_hot: 84.37 against 150, short by 65.6", "margin_high_p at ss_hot: -0.03066 against 0, short by 0.0307", "bw_n_mhz at ss_hot: 112.7 against 150, short by 37.3", "margin_high_n at ss_hot: -0.03066 against 0, short by 0.0307", "bw_p_mhz at ff_cold: 121 against 150, short by 29", "margin_high_p at ff_cold: -0.01589 against 0, short by 0.0159", "margin_high_n at ff_cold: -0.01589 against 0, short by 0.0159", "track_p at ss_cold: 0.04348 against 0.04, short by 0.00348", "track_n at ss_cold: 0.04189 against 0.04, short by 0.00189", "bw_p_mhz at ss_cold: 92.95 against 150, short by 57.1", "bw_n_mhz at ss_cold: 137.7 against 150, short by 12.3", "track_n at ff_hot: 0.0402 against 0.04, short by 0.000203", "bw_p_mhz at ff_hot: 91.35 against 150, short by 58.6", "margin_high_p at ff_hot: -0.09127 against 0, short by 0.0913", "bw_n_mhz at ff_hot: 120.8 against 150, short by 29.2", "margin_high_n at ff_hot: -0.09127 against 0, short by 0.0913", "bw_p_mhz at ss_hot_1v32: 85.29 against 150, short by 64.7", "margin_high_p at ss_hot_1v32: -0.02973 against 0, short by 0.0297", "bw_n_mhz at ss_hot_1v32: 113.5 against 150, short by 36.5", "margin_high_n at ss_hot_1v32: -0.02973 against 0, short by 0.0297", "bw_p_mhz at ff_hot_1v32: 91.99 against 150, short by 58", "margin_high_p at ff_hot_1v32: -0.09045 against 0, short by 0.0904", "bw_n_mhz at ff_hot_1v32: 121.7 against 150, short by 28.3", "margin_high_n at ff_hot_1v32: -0.09045 against 0, short by 0.0904"]
+tt = {low = 0.0446, high = 0.0392, idd_ua = 212.6}
+ss_hot = {low = -0.0115, high = 0.0268, idd_ua = 230.4}
+ff_cold = {low = 0.0762, high = 0.0393, idd_ua = 215.3}
+ss_cold = {low = 0.0912, high = 0.104, idd_ua = 126.6}
+ff_hot = {low = -0.0293, high = -0.035, idd_ua = 316.0}
+ss_hot_1v32 = {low = -0.0122, high = 0.0277, idd_ua = 233.6}
+ff_hot_1v32 = {low = -0.0299, high = -0.034, idd_ua = 320.4}
+missed = ["bw_p_mhz at tt: 104 against 150, short by 46", "bw_n_mhz at tt: 147.8 against 150, short by 2.24", "bw_p_mhz at ss_hot: 82.73 against 150, short by 67.3", "bw_n_mhz at ss_hot: 108 against 150, short by 42", "bw_p_mhz at ff_cold: 122.9 against 150, short by 27.1", "track_p at ss_cold: 0.04168 against 0.04, short by 0.00168", "track_n at ss_cold: 0.04002 against 0.04, short by 2.05e-05", "bw_p_mhz at ss_cold: 93.33 against 150, short by 56.7", "bw_n_mhz at ss_cold: 137.9 against 150, short by 12.1", "bw_p_mhz at ff_hot: 91.68 against 150, short by 58.3", "margin_high_p at ff_hot: -0.03498 against 0, short by 0.035", "bw_n_mhz at ff_hot: 117.2 against 150, short by 32.8", "margin_high_n at ff_hot: -0.03498 against 0, short by 0.035", "bw_p_mhz at ss_hot_1v32: 83.46 against 150, short by 66.5", "bw_n_mhz at ss_hot_1v32: 108.6 against 150, short by 41.4", "bw_p_mhz at ff_hot_1v32: 92.07 against 150, short by 57.9", "margin_high_p at ff_hot_1v32: -0.03402 against 0, short by 0.034", "bw_n_mhz at ff_hot_1v32: 117.8 against 150, short by 32.2", "margin_high_n at ff_hot_1v32: -0.03402 against 0, short by 0.034"]
 
 [[cdu.fvf]]
 name = "shifted"
 ib1_ua = 8.75
-vag = 0.27
+vag = 0.28
 chosen = true
-tt = {low = 0.105, high = 0.247, idd_ua = 192.6}
-ss_hot = {low = 0.0486, high = 0.205, idd_ua = 209.1}
-ff_cold = {low = 0.135, high = 0.25, idd_ua = 195.1}
-ss_cold = {low = 0.154, high = 0.41, idd_ua = 113.1}
-ff_hot = {low = 0.0259, high = 0.0493, idd_ua = 287.3}
-ss_hot_1v32 = {low = 0.047, high = 0.199, idd_ua = 212.4}
-ff_hot_1v32 = {low = 0.0245, high = 0.0437, idd_ua = 291.4}
-missed = ["bw_p_mhz at ss_hot: 126.7 against 150, short by 23.3", "track_p at ss_cold: 0.05082 against 0.04, short by 0.0108", "track_n at ss_cold: 0.04874 against 0.04, short by 0.00874", "bw_p_mhz at ss_cold: 134.3 against 150, short by 15.7", "bw_p_mhz at ss_hot_1v32: 130 against 150, short by 20", "track_p at ss_cold at bias 1.5: 0.05229 against 0.04, short by 0.0123", "track_n at ss_cold at bias 1.5: 0.05022 against 0.04, short by 0.0102"]
+tt = {low = 0.116, high = 0.243, idd_ua = 209.6}
+ss_hot = {low = 0.0602, high = 0.204, idd_ua = 227.5}
+ff_cold = {low = 0.146, high = 0.246, idd_ua = 212.3}
+ss_cold = {low = 0.165, high = 0.404, idd_ua = 123.2}
+ff_hot = {low = 0.0379, high = 0.0503, idd_ua = 312.0}
+ss_hot_1v32 = {low = 0.0587, high = 0.198, idd_ua = 231.1}
+ff_hot_1v32 = {low = 0.0365, high = 0.0447, idd_ua = 316.4}
+missed = ["bw_p_mhz at tt: 113.4 against 150, short by 36.6", "bw_p_mhz at ss_hot: 95.03 against 150, short by 55", "bw_n_mhz at ss_hot: 122.9 against 150, short by 27.1", "bw_p_mhz at ff_cold: 131.6 against 150, short by 18.4", "track_p at ss_cold: 0.05091 against 0.04, short by 0.0109", "track_n at ss_cold: 0.04868 against 0.04, short by 0.00868", "bw_p_mhz at ss_cold: 99.03 against 150, short by 51", "bw_n_mhz at ss_cold: 135.7 against 150, short by 14.3", "bw_p_mhz at ff_hot: 110.3 against 150, short by 39.7", "bw_n_mhz at ff_hot: 146 against 150, short by 3.97", "bw_p_mhz at ss_hot_1v32: 97.28 against 150, short by 52.7", "bw_n_mhz at ss_hot_1v32: 126.2 against 150, short by 23.8", "bw_p_mhz at ff_hot_1v32: 112.1 against 150, short by 37.9", "bw_n_mhz at ff_hot_1v32: 149.7 against 150, short by 0.284", "track_p at ss_cold at bias 1.5: 0.05245 against 0.04, short by 0.0125", "track_n at ss_cold at bias 1.5: 0.05021 against 0.04, short by 0.0102"]

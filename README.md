@@ -34,13 +34,14 @@ NumPy, SciPy and Matplotlib:
 | `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
 | `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point; exits with status 1 when a target is missed |
 | `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu |
-| `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` |
+| `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` of cdu_ac, zin and fvf_loop |
+| `python3 -m hatchsize.loop benches/fvf_loop.spice` | the fvf_loop bench's command under `signoff`: opens each loop of the cell behind its Tian probe and prints gain, unity-gain frequency and phase margin |
 | `hatchsize features FILE...` | peaks and notches of a dense AC sweep written by ngspice wrdata; exits with status 1 when one is narrower than 10 % of its frequency |
 
 doc/tables.md describes the tables and the lookup, doc/engine.md the sizing engine.
 
 `.venv/bin/python -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
-bandwidth and the FVF window (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
+bandwidth, the FVF window and the gain and phase margin of each loop (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
 bench current); doc/cdu.md gives the figures.
 
 `make crossings` runs the benches at corners outside the locked five (crossed process and passives, and 1.32 V
@@ -76,7 +77,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | cell | function | state |
 |---|---|---|
-| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | sized by the engine (doc/engine.md); schematic, cdu_ac, cdu_peak and zin benches and layout; its six rows, six rows of the project at 0.6 and 1.5 times the typical bias current and two peaking rows are met on the extracted layout, and the two peaking rows with p and n loaded as in a filter are not (doc/cdu.md) |
+| cdu | current differencing unit: two level-shifted NMOS flipped voltage follower current sensors at p and n with lead-lag compensation, output mirrors, a cascoded PMOS mirror to z | sized by the engine (doc/engine.md); schematic, cdu_ac, cdu_peak, zin and fvf_loop benches and layout; its six rows and the project's rows at 0.6 and 1.5 times the typical bias current, four peaking rows and three loop-margin rows, with p and n free and loaded as in a filter, are met on the extracted layout (doc/cdu.md) |
 | bias | constant-gm bias core with start-up, bias mirrors and the analog ground replica | not built |
 | ota | fully differential transconductor with common-mode feedback | not built |
 | cddita | the three cells above, with guard rings and pins | not built |

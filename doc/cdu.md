@@ -3,7 +3,7 @@
 The current differencing unit senses the currents entering p and n at a low impedance and delivers
 Iz = alpha_p Ip - alpha_n In at z. Each input is the source node B of a level-shifted flipped voltage
 follower (FVF): M1 is the common-gate device with its gate at vb, a PMOS source of 4 Ib1 feeds node A at
-its drain, an NMOS follower (mfp, mfn) at Ib1 copies node A one VGS lower onto node G, and M2 (p side) or
+its drain, an NMOS follower (mfp, mfn) at 2 Ib1 copies node A one VGS lower onto node G, and M2 (p side) or
 M5 (n side) is the shunt device whose gate is node G. An input current that enters B is taken by the shunt
 device, so node G carries the signal to the copies M3 and M4, which share that gate.
 
@@ -14,10 +14,11 @@ with the sign of Ip, so the p path has two mirror poles and the n path one.
 
 The follower lifts node A by its VGS above the shunt gates, so that node B can sit above Vdsat(M2) with M1
 still saturated at every corner and at the bias currents of a constant-gm core (section FVF window). The
-followers' sinks msp and msn are copies of the booster load diode mbl. The level shift adds a third pole
-to the FVF loop (node G), so each node A carries a lead-lag network to ground, a poly resistor (rcp, rcn)
-in series with a gate capacitor (mcp, mcn), which holds the response within 2 dB of flat (section Loop
-compensation).
+followers' sinks msp and msn are two copies each of the booster load diode mbl. The level shift adds a
+third pole to the FVF loop (node G), and a filter's load on p or n lowers the pole of node B, so each node A
+carries a lead-lag network to ground, a poly resistor (rcp, rcn) in series with a gate capacitor (mcp, mcn),
+which the sizing engine chooses so that every loop keeps its phase margin with and without that load (section
+Loop compensation).
 
 The cell holds no ideal element. Until the bias cell exists the benches feed Ib1 from a current source,
 scaled by the parameter bias (1 typical; the constant-gm core gives about 1.5 at ff_hot, 1.1 at ss_hot
@@ -49,13 +50,13 @@ bias, and vag is 0.28 V.
 | mpr | pmos | 22/2 | 11 | Ib1 diode | 8.75 | 12.7 |
 | mpp, mpn | pmos | 88/2 | 44 | 4 Ib1 into node A | 35.2 | 12.7 |
 | mpt | pmos | 44/2 | 22 | 2 Ib1, booster tail | 17.5 | 12.7 |
-| m1p, m1n | nmos | 24/0.5 | 12 | FVF common gate | 35.2 | 18.9 |
+| m1p, m1n | nmos | 42/0.5 | 21 | FVF common gate | 35.2 | 21.9 |
 | m2p, m5n | nmos | 16/1.5 | 8 | FVF shunt | 35.2 | 12.0 |
 | m3p, m4n | nmos | 16/1.5 | 8 | copies of the shunt devices | 35.1, 35.2 | 12.0 |
-| mfp, mfn | nmos | 34/0.5 | 17 | level shift, node A to node G | 8.4 | 28.4 |
-| msp, msn | nmos | 2/3 | 1 | follower sinks | 8.4 | 7.0 |
-| rcp, rcn | rppd | 0.5/11.54 | 1 | lead-lag resistor on node A, 6.0 kOhm | 0 | |
-| mcp, mcn | nmos | 4/4 | 2 | lead-lag capacitor, 190 fF gate | 0 | |
+| mfp, mfn | nmos | 66/0.5 | 33 | level shift, node A to node G | 16.8 | 28.3 |
+| msp, msn | nmos | 4/3 | 2 | follower sinks | 16.8 | 7.0 |
+| rcp, rcn | rppd | 0.5/4.16 | 1 | lead-lag resistor on node A, 2.25 kOhm | 0 | |
+| mcp, mcn | nmos | 6/4 | 3 | lead-lag capacitor, 285 fF gate | 0 | |
 | m9 | nmos | 30/0.3 | 15 | regulated cascode on d3 | 35.1 | 21.9 |
 | mba, mbb | pmos | 14/0.5 | 7 | booster pair, p against d3 | 8.6, 8.8 | 16.9, 16.2 |
 | mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.6, 8.8 | 7.0 |
@@ -63,16 +64,18 @@ bias, and vag is 0.28 V.
 | m7, m8 | pmos | 20/0.75 | 10 | output mirror | 35.1, 35.2 | 10.0 |
 | m7c, m8c | pmos | 20/0.3 | 10 | output mirror cascodes | 35.1, 35.2 | 13.6, 14.1 |
 
-The cell draws 192 uA from vdd at tt, 22 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
-output mirror, 2 Ib1 in the booster, Ib1 in each follower and about Ib1 in the cascode bias. Every current
-follows Ib1, so the cell draws 287 uA at ff_hot with Ib1 at 1.5 times typical (section Results).
+The cell draws 209 uA from vdd at tt, 24 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
+output mirror, 2 Ib1 in the booster, 2 Ib1 in each follower and about Ib1 in the cascode bias. Every current
+follows Ib1, so the cell draws 312 uA at ff_hot with Ib1 at 1.5 times typical (cdu_ac on the extracted cell,
+the recorded run of tests/cases/predict_sim.txt).
 
 ## Sizing
 
 The sections Sizing, Loop compensation, Design review findings 3 and 4, FVF window, Bias current range and
 Crossings were written for the hand-sized cell of revision 36a4307, with 4 um NMOS fingers, 4 to 12 um PMOS
 fingers and vag = 0.26 V, and their figures are from runs of that revision. The engine keeps each device's
-length and gm/ID, so their reasoning holds for the engine's cell. Sections Hand calculation and Results are of
+length and gm/ID, so their reasoning holds for the engine's cell, except where the loop compensation changed
+the cell: the followers now carry 2 Ib1 and M1 runs at gm/ID 22 (section Loop compensation). Sections Hand calculation and Results are of
 this revision.
 
 The mirror devices are sized for mismatch first. The gain error of a pair is the relative change of gm, which
@@ -97,26 +100,45 @@ in section Bias current range.
 ## Loop compensation
 
 The level-shifted FVF loop runs from node B through M1 to node A, through the follower to node G and
-through the shunt device back to B. Node A (27 kOhm and 99 fF at tt, a pole at 60 MHz) and node G (1/gF of
-3.7 kOhm and 347 fF of gates, a pole at 125 MHz) give two poles a factor of two apart, and the loop gain of
-about 10 puts its crossover above both (`python3 -m hatchsize.handcalc` terms on revision 36a4307). Without a
-network this circuit peaks by 10 to 12 dB on the schematic netlist (last row of the table in section Bias
-current range), and the first trial of the level shift, with M1 at 48/1 um, peaked by 12 to 20 dB while its
--3 dB figures passed. In that first trial a doubled follower current raised the peak, since it also raises
-the crossover, and a 150 fF capacitor on node A alone (with M1 at 24/0.5 um) damped it only to 4 to 5 dB at
-a bandwidth loss of a third (trial netlists, not kept). A resistor in series with the capacitor adds a zero
-near the node G pole: with R = 5.98 kOhm (rppd, 0.5/11.5 um) and C = 190 fF (NMOS gate, 4/4 um, biased in
-inversion by node A) the extracted cell peaks by at most 1.6 dB (p) and 1.7 dB (n) at any locked corner and
-bias from 0.6 to 1.5 times typical (section Results). A PMOS in the triode region with its gate at vss was
-tried first as the resistor and left the response as peaked as before in the same trial runs: its source and
-drain sit at node A, 0.45 to 0.8 V below its well at vdd, and the body effect lifts its threshold to about
-its gate drive. An NMOS with its gate at vdd would have 0.28 V of gate drive at ss_cold with 1.5 times
-typical (node A at 0.80 V, vdd 1.08 V); it was not simulated.
+through the shunt device back to B. Node A is the dominant pole, since it sees only the long PMOS source
+and M1, which isolates it from node B. Node G (1/gF and the gates of the shunt device and its copy) and node
+B (1/G1 and the input's capacitance) are the second and third poles. The loop gain at low frequency is
+gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1), 43.2 dB at tt with bias 1 (section Hand calculation).
 
-The cdu_peak bench prints the peaking of each path (section Testbenches), and the rows of the project
-`cdu_peak_p` and `cdu_peak_n` hold it to 3 dB at every locked corner with Ib1 at 0.6, 1 and 1.5 times
-typical. `cdu_peak_p_loaded` and `cdu_peak_n_loaded` hold the same bound with p and n loaded as in a filter,
-and are not met yet (section Results).
+In a filter a transconductor output drives p or n with its 200 fF and its Cx, taken as 150 fF until the
+transconductor is extracted. That load lowers the node B pole from about 1 GHz to 250 to 400 MHz, close to
+the crossover (design review, finding 22). The cell of revision f865301 (followers at Ib1, M1 at 24/0.5 um,
+6.0 kOhm and 190 fF on node A) kept 49.1 degrees (n) and 49.7 degrees (p) of phase margin without the load
+and 35.3 and 36.3 degrees with it, both worst at ff_cold with bias 1.5, and peaked by up to 5.4 dB loaded
+(fvf_loop on the extracted cell of that revision at every locked corner and bias, and section Results of
+that revision). Three ways to regain the margin were sized through the engine and measured on extracted
+layouts in scratch trees that were not kept:
+
+| change | least loaded margin p / n (deg) | least bw_p / bw_n at bias 1 (MHz) | cost |
+|---|---|---|---|
+| network alone, chosen by the engine for 50 degrees (3.0 kOhm, 5 fingers) | 50.5 (model) | 77 (model, least at the core bias) | bandwidth, under the 100 MHz row |
+| shunt devices at L = 1 um, mirror at 0.5 um, M1 at gm/ID 22, 5 kOhm and 190 fF | 52.2 / 50.6 | 140.9 / 145.0 | sigma of the mirrors up 1.5 times; track_err_p 0.041 at ss_cold, bias 1.5 (schematic) |
+| followers at 2 Ib1, M1 at gm/ID 22, network by the engine | 51.3 / 52.1 | 104.4 / 116.0 | 17.5 uA at tt |
+
+The first row needs the crossover far below the node G pole, which costs a third of the bandwidth. The second
+shortens the shunt devices, whose gates are most of node G, and pays in tracking, the CDU's first figure. The
+third is taken. Twice the follower current doubles gF, which moves the node G pole from 125 to 244 MHz at tt
+(`python3 -m hatchsize.handcalc`) with the mirrors unchanged. M1 at gm/ID 22 (42/0.5 um) raises G1 by 16 %,
+and with it the loaded node B pole. Alone, the doubled follower only raised the crossover: on the schematic
+netlist with the old network the loaded margin fell to 22.4 degrees (n), which is why the network must be
+sized with it. The engine then takes the network (doc/engine.md): 2.25 kOhm (rppd, 0.5/4.16 um) and 285 fF
+(three NMOS gate fingers, 6/4 um). The loop model gives 48.1 degrees at its worst point (p loop, tt, bias
+0.6, loaded), and the extracted cell keeps 51.3 degrees (section Results).
+
+The compensation costs bandwidth. Against the sign-off run of revision f865301, bw_p falls from 123 to 104.4
+MHz at ff_hot and from 183 to 143 MHz at tt, bw_n from 134 to 116.0 MHz at ff_hot, and the bias 0.6 figures
+at ss_cold from 150 and 165 MHz to 119 and 136 MHz, 15 to 24 % at every corner. Peaking falls to 0.19 dB
+without the load and 1.26 dB with it.
+
+The fvf_loop bench measures the loops (section Testbenches), and the rows of the project `cdu_pm_p`,
+`cdu_pm_n` and `cdu_pm_boost` hold each phase margin at 45 degrees or more at every locked corner with Ib1 at
+0.6, 1 and 1.5 times typical, free and loaded. The cdu_peak bench prints the peaking of each path, and
+`cdu_peak_p`, `cdu_peak_n`, `cdu_peak_p_loaded` and `cdu_peak_n_loaded` hold it to 3 dB at the same points.
 
 The layout keeps the p and n sides in rows of their own (M2 and M3; M1, follower, sink and capacitor of
 each side; then M5 and M4 likewise), and the node A sources mpp and mpn in separate PMOS rows, with the
@@ -129,7 +151,7 @@ Results).
 
 ## Testbenches
 
-Three benches drive the cell with ideal currents and print the figures of the rows. Each is generated by
+Four benches drive the cell with ideal currents and print the figures of the rows. Each is generated by
 xschem/gen_bench.py from sizes.toml and netlisted from its xschem testbench.
 
 | bench | figures | analysis |
@@ -137,6 +159,7 @@ xschem/gen_bench.py from sizes.toml and netlisted from its xschem testbench.
 | cdu_ac | idd_ua, alpha_p, alpha_n, track_err_p, track_err_n, bw_p_mhz, bw_n_mhz | operating point, then Iz/Ip and Iz/In from 1 kHz to 100 GHz at 50 points a decade; alpha at 100 kHz, bandwidth at the first fall of 3 dB |
 | cdu_peak | peak_p_db, peak_n_db, peak_p_loaded_db, peak_n_loaded_db | Iz/Ip and Iz/In at 100 kHz and from 20 MHz to 2 GHz at 1000 points a decade, without and with 350 fF on each of p and n |
 | zin | rp, rn, rz | 1 A into p, then into n, then 1 V at z through its probe, at 100 kHz |
+| fvf_loop | pm_p_deg, pm_n_deg, pm_boost_deg, gain_*_db, ugf_*_mhz | each loop opened by a Tian probe, 100 kHz to 100 GHz at 50 points a decade, with p and n free or each loaded by load_ff |
 
 Peaking is the largest gain in the band over the 100 kHz value, in dB, and reads 0 where the response never
 rises above that value. The load of 350 fF stands for a transconductor output driving p or n in a filter,
@@ -155,13 +178,35 @@ is an FVF loop of its own with an ideal current into node A and no lead-lag netw
 rang at 525 MHz. An input current kicked it through vb, and its response reached z through the VCVS. In an
 AC sweep of the extracted cell at ss_cold with bias 1 the replica shows as a peak 1 MHz wide at 524.8 MHz
 (design review, finding 18), which one point of the old sweep of 50 points a decade hit, reading 1.80 dB
-(p) and 2.45 dB (n) of peaking. With the present hold the cdu_peak bench on the same cell and vag (`signoff sim
-signoff/cddita.toml cdu_peak --corner ss_cold --at bias=1`) reads 0.64 dB (p) and 1.25 dB (n). tests/test_peak.py runs the cdu_peak bench on the extracted cell at ss_cold with
+(p) and 2.45 dB (n) of peaking. With the present hold the cdu_peak bench on the cell of revision f865301 at
+the same vag (`signoff sim signoff/cddita.toml cdu_peak --corner ss_cold --at bias=1`) read 0.64 dB (p) and
+1.25 dB (n). tests/test_peak.py runs the cdu_peak bench on the extracted cell at ss_cold with
 bias 1 at 2100 points a decade from 90 MHz to 2.2 GHz, and `hatchsize features` finds no peak or notch
 narrower than 10 % of its frequency between 100 MHz and 2 GHz in any of the four sweeps, while the same deck
-with the old hold shows a peak 6.2 MHz wide (p) and 2.8 MHz wide (n) at 524.8 MHz (its run on this revision). The same file also
+with the old hold shows a peak 6.2 MHz wide (p) and 2.8 MHz wide (n) at 524.8 MHz (its run on revision
+f865301). The same file also
 checks, with ideal cells, that a cell driving vb with its input currents leaves every figure of the three
 benches unchanged, and that z sits at the replica's br.
+
+fvf_loop is a command bench (`python3 -m hatchsize.loop benches/fvf_loop.spice`). Its deck holds, for each
+loop, a 0 V source Vtian_NAME from the driving net to NET_gates and a current source Itian_NAME into the
+driving net. The command copies the cell netlist that signoff gives it and moves every MOS gate on the
+driving net, or on one of its extracted pieces, to NET_gates in a copy of the cell, so that the probe sits
+where the follower drives the shunt gates (gp, gn) and where the booster drives the cascode gate (g9). Each
+loop is swept twice, with the voltage source and then the current source at ac 1, and the loop gain is Tian's
+combination T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(drive)/v(gates), Ti = (1 - i)/i. The phase margin is 180
+degrees plus the phase of T where |T| crosses 1, the least over every crossing, with the phase unwrapped from
+100 kHz. A loop whose gain is under 1 at 100 kHz prints a margin of 0 with a line that says so, and a sweep
+that ends above 1, or whose phase turns by more than 90 degrees between two points before the last crossing,
+fails the run. On the extracted cell the wiring resistance between the driving net and the moved gates is left
+on the driving side. The rows run the bench with load_ff = 0 and 350 on both p and n.
+
+tests/test_loop.py checks the probe against a two-pole loop of known gain (0.002 degrees, 0.05 dB) and the
+bench's own n loop opened a second time at node A, before the follower's gate: on the extracted cell at tt
+with bias 1 and 350 fF the two break points read 55.6 and 54.5 degrees and 42.96 and 42.92 dB (the test's run
+on this revision; 38.0 and 37.4 degrees on the cell of revision 8c44c46). A copy of the bench with the replica
+hold of the first benches (their replica devices and VCVS), opened at the replica's own shunt gate, reads -0.13
+degrees at ss_cold with bias 1 and crosses at 525 MHz, the ringing of design review finding 18.
 
 `hatchsize features` reads the magnitude that the bench writes with wrdata. A sweep that does not reach 100
 MHz to 2 GHz, or whose steps are coarser than those of 2000 points a decade, is refused. Every local peak
@@ -195,21 +240,49 @@ runs it again and compares this table with the cdu_ac bench at tt, on the schema
 
 | figure | estimate | bench at tt | intermediate terms |
 |---|---|---|---|
-| alpha_p | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 79 Ohm, booster gain 16 |
-| alpha_n | 0.9932 | 0.9932 | FVF loop gain 21, follower gain 0.876, input resistance 129 Ohm |
-| bw_p_mhz | 200 | 236 | gm(shunt) aF / 2 pi CA 614 MHz, node G pole 125 MHz, x pole 200 MHz |
-| bw_n_mhz | 284 | 279 | gm(shunt) aF / 2 pi CA 614 MHz, node G pole 125 MHz, R 6.0 kOhm, C 190 fF |
+| alpha_p | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 79 Ohm, booster gain 15.5 |
+| alpha_n | 0.9933 | 0.9932 | common-gate gain G1/(gds1 + gds(source)) 21, follower gain 0.876, input resistance 128 Ohm |
+| bw_p_mhz | 130 | 169 | gm(shunt) aF / 2 pi CA 427 MHz, node G pole 244 MHz, x pole 200 MHz |
+| bw_n_mhz | 181 | 202 | gm(shunt) aF / 2 pi CA 427 MHz, node G pole 244 MHz, R 2.25 kOhm, C 285 fF |
 
-The bench figures are from `signoff sim signoff/cddita.toml cdu_ac zin cdu_peak --schematic --corner tt --at
-bias=1` on this revision, which runs the same decks as `ngspice -b` of the benches with the cell netlist
-included. The model leaves out the charge that the follower's gate-source capacitance feeds forward into node
-G, and reads 0 dB (p) and 0.3 dB (n) of peaking where cdu_peak reads 0.63 and 1.05 dB; bw_p is 15 % low, as
-Cx takes the full gate capacitance of M7 and M8 while the drain of M7 moves with x.
+The estimates are from `python3 -m hatchsize.handcalc` on this revision, and the bench figures from
+`hatchsize.handcalc.run_bench`, the cdu_ac deck under `ngspice -b` with the schematic netlist included, on the
+same revision. The common-gate gain is the gain of M1 from node B to node A with node B driven; it sets the
+input resistance, and it is not the loop gain, which section Loop gains gives (design review, finding 22,
+asked which of the two the earlier label "FVF loop gain 21" meant). The model leaves out the charge that the
+follower's gate-source capacitance feeds forward into node G, and bw_p is 23 % low, as CA holds the whole
+lead-lag capacitor at frequencies where its resistor already parts it from node A, and Cx takes the full gate
+capacitance of M7 and M8 while the drain of M7 moves with x.
 
 The error of the n path has two terms at tt (revision 36a4307). The output conductance of the PMOS source takes
 gds(mpn)/(gm5 aF) = 0.47 % of the signal as node A moves, and M5 takes gds5 times the input resistance,
 0.22 %. The p path has the first term but not the second, because M3 sees the same drain voltage as M2, and
 the output mirror adds gm8/gm7 - 1 = +0.29 %.
+
+### Loop gains
+
+The loop gains come from a nodal model of each loop (hatchsize.handcalc, `Network`). Every device is its
+gm, gmb and gds with its gate-source, gate-drain and gate-bulk capacitances and its junctions, and the drain
+takes a part Cdg = 0.4 Cgs of the charge a gate swing moves (the charge partition of a saturated channel), so a
+common-source device's transconductance is gm - s Cdg. That part falls to nothing as VDS falls to Vdsat, over
+50 mV, because the booster device mbb runs 5 mV past the edge of saturation at tt. The model is opened where
+the bench opens it, and it is solved twice, with a voltage and with a current at the break, as the bench is,
+so it gives the same Tian loop gain. Each FVF has the nodes A, G, B and the network's midpoint; the booster
+loop has g9, d3, its tail bt, the load diode bl and the mirror nodes x and xc, with p held at ac ground by its
+own FVF. On the schematic netlist at tt with bias 1 (`python3 -m hatchsize.handcalc` against `signoff sim
+signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on this revision):
+
+| loop | gain at 100 kHz (dB), model / bench | unity gain (MHz), model / bench | phase margin (deg), model / bench |
+|---|---|---|---|
+| p, free | 43.21 / 43.16 | 127.6 / 125.7 | 65.7 / 67.2 |
+| n, free | 43.21 / 43.16 | 128.8 / 128.4 | 68.1 / 68.4 |
+| p, 350 fF | 43.21 / 43.16 | 116.8 / 117.1 | 53.1 / 52.4 |
+| n, 350 fF | 43.21 / 43.15 | 118.5 / 119.1 | 54.5 / 53.6 |
+| booster | 22.17 / 22.16 | 245.4 / 237.9 | 71.4 / 71.6 |
+
+tests/test_handcalc.py holds the model to the bench there within 1 dB, 15 % and 5 degrees (12 degrees for the
+booster loop). The loop gain is gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1) at low frequency: the
+shunt device's current, through M1 into node A, meets only the PMOS source's 1.8 uS.
 
 ## Design review findings 3 and 4
 
@@ -315,41 +388,58 @@ The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_hi
 
 ## Results
 
-Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.28 V, 59.8 by 120.1 um, 7181 um2),
-`signoff run signoff/cddita.toml` with signoff 1.6c (five corners, and 40 mismatch samples at tt, at ss_hot and
-at ff_hot); bias 1 unless named:
+Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.28 V, followers at 2 Ib1, 59.8 by 126.0
+um, 7533 um2), `signoff run signoff/cddita.toml` with signoff 1.6c (five corners, and 40 mismatch samples at
+tt, at ss_hot and at ff_hot); bias 1 unless named:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| cdu_track_p | at most 0.05 | 0.0061 | 0.0119 | 0.0031 | 0.0190 | 0.0077 | 0.0190 (ss_cold) |
-| cdu_track_n | at most 0.05 | 0.0081 | 0.0111 | 0.0065 | 0.0157 | 0.0106 | 0.0157 (ss_cold) |
-| cdu_bw_p (MHz) | at least 100 | 183 | 132 | 231 | 229 | 123 | 123 (ff_hot) |
-| cdu_bw_n (MHz) | at least 100 | 201 | 143 | 260 | 259 | 134 | 134 (ff_hot) |
-| cdu_track_p_mc | at most 0.05 | 0.0264 | | | | | 0.0264 (worst of 40) |
-| cdu_track_n_mc | at most 0.05 | 0.0290 | | | | | 0.0290 (worst of 40) |
-| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0090 | 0.0189 | 0.0052 | 0.0318 | 0.0097 | 0.0318 (ss_cold) |
-| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0100 | 0.0163 | 0.0077 | 0.0270 | 0.0115 | 0.0270 (ss_cold) |
-| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0308 | | | 0.0224 | 0.0308 (ss_hot, worst of 40) |
-| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0293 | | | 0.0250 | 0.0293 (ss_hot, worst of 40) |
-| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 150 | | 150 (ss_cold) |
-| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 165 | | 165 (ss_cold) |
-| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.36 / 0.94 / 0.75 | 1.48 / 1.01 / 0.67 | 1.25 / 0.87 / 0.84 | 0.93 / 0.64 / 0.66 | 1.71 / 1.20 / 0.82 | 1.71 (ff_hot, 0.6) |
-| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.58 / 1.28 / 1.34 | 1.65 / 1.24 / 1.03 | 1.55 / 1.39 / 1.70 | 1.26 / 1.25 / 1.52 | 1.72 / 1.49 / 1.20 | 1.72 (ff_hot, 0.6) |
-| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 3.93 / 3.47 / 3.54 | 3.83 / 3.18 / 2.79 | 3.97 / 3.73 / 4.12 | 3.55 / 3.54 / 3.88 | 2.51 / 3.00 / 2.70 | 4.12 (ff_cold, 1.5), not met |
-| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 4.24 / 4.02 / 4.43 | 4.07 / 3.56 / 3.41 | 4.39 / 4.51 / 5.38 | 4.09 / 4.49 / 5.05 | 2.57 / 3.41 / 3.29 | 5.38 (ff_cold, 1.5), not met |
-| zin_rp / zin_rn (Ohm), no limit | | 161 / 156 | 249 / 244 | 120 / 115 | 120 / 115 | 384 / 379 | |
-| zin_rz (kOhm), no limit | | 59.8 | 65.2 | 53.0 | 54.7 | 63.7 | |
+| cdu_track_p | at most 0.05 | 0.0062 | 0.0120 | 0.0032 | 0.0191 | 0.0077 | 0.0191 (ss_cold) |
+| cdu_track_n | at most 0.05 | 0.0081 | 0.0111 | 0.0066 | 0.0157 | 0.0100 | 0.0157 (ss_cold) |
+| cdu_bw_p (MHz) | at least 100 | 142.6 | 107.2 | 175.8 | 167.1 | 104.4 | 104.4 (ff_hot) |
+| cdu_bw_n (MHz) | at least 100 | 163.3 | 118.8 | 210.6 | 207.9 | 116.0 | 116.0 (ff_hot) |
+| cdu_track_p_mc | at most 0.05 | 0.0321 | | | | | 0.0321 (worst of 40) |
+| cdu_track_n_mc | at most 0.05 | 0.0311 | | | | | 0.0311 (worst of 40) |
+| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0091 | 0.0191 | 0.0052 | 0.0322 | 0.0099 | 0.0322 (ss_cold) |
+| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0100 | 0.0164 | 0.0078 | 0.0272 | 0.0115 | 0.0272 (ss_cold) |
+| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0349 | | | 0.0269 | 0.0349 (ss_hot, worst of 40) |
+| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0295 | | | 0.0251 | 0.0295 (ss_hot, worst of 40) |
+| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 119.4 | | 119.4 (ss_cold) |
+| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 136.2 | | 136.2 (ss_cold) |
+| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.12 / 0.01 / 0.00 | 0.14 / 0.02 / 0.00 | 0.09 / 0.00 / 0.00 | 0.03 / 0.00 / 0.00 | 0.19 / 0.05 / 0.00 | 0.19 (ff_hot, 0.6) |
+| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.09 / 0.00 / 0.00 | 0.11 / 0.00 / 0.00 | 0.07 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.16 / 0.07 / 0.00 | 0.16 (ff_hot, 0.6) |
+| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.11 / 0.60 / 0.27 | 1.07 / 0.61 / 0.28 | 1.06 / 0.53 / 0.20 | 0.76 / 0.31 / 0.05 | 0.52 / 0.62 / 0.35 | 1.11 (tt, 0.6) |
+| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.26 / 0.76 / 0.44 | 1.20 / 0.73 / 0.39 | 1.26 / 0.77 / 0.53 | 0.95 / 0.52 / 0.32 | 0.55 / 0.85 / 0.57 | 1.26 (ff_cold, 0.6) |
+| cdu_pm_p (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 64.3 / 67.5 / 70.0 | 63.9 / 67.0 / 69.5 | 64.5 / 67.8 / 69.8 | 67.3 / 70.6 / 73.0 | 63.5 / 64.9 / 67.1 | 63.5 (ff_hot, 0.6) |
+| cdu_pm_p (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 51.6 / 55.1 / 57.6 | 52.3 / 55.8 / 58.6 | 51.3 / 54.8 / 56.9 | 53.9 / 57.3 / 60.1 | 57.5 / 55.0 / 57.1 | 51.3 (ff_cold, 0.6) |
+| cdu_pm_n (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 64.8 / 67.9 / 70.1 | 64.4 / 67.4 / 70.0 | 65.0 / 68.1 / 69.7 | 67.7 / 70.6 / 72.6 | 64.7 / 65.4 / 67.7 | 64.4 (ss_hot, 0.6) |
+| cdu_pm_n (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 52.3 / 55.6 / 57.8 | 53.0 / 56.2 / 59.0 | 52.1 / 55.2 / 56.8 | 54.5 / 57.6 / 59.8 | 58.8 / 55.6 / 57.6 | 52.1 (ff_cold, 0.6) |
+| cdu_pm_boost (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 75.4 / 76.0 / 77.1 | 79.7 / 83.5 / 89.9 | 73.8 / 73.9 / 74.1 | 77.8 / 80.7 / 85.7 | 77.5 / 79.4 / 82.9 | 73.8 (ff_cold, 0.6) |
+| cdu_pm_boost (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 74.9 / 75.6 / 76.9 | 79.3 / 83.2 / 89.7 | 73.3 / 73.5 / 73.8 | 77.4 / 80.5 / 85.6 | 77.3 / 79.2 / 82.7 | 73.3 (ff_cold, 0.6) |
+| zin_rp / zin_rn (Ohm), no limit | | 162 / 156 | 252 / 246 | 120 / 114 | 117 / 111 | 347 / 341 | |
+| zin_rz (kOhm), no limit | | 59.9 | 65.6 | 53.1 | 54.8 | 64.3 | |
 
-Every row without the filter load is met at every corner and bias. With 350 fF on p and n the peaking
-exceeds 3 dB at 12 (p) and 14 (n) of the 15 points. The load lowers the pole of node B, which the lead-lag
-network was not sized for (design review, finding 22), and the two loaded rows stand in signoff/pending
-until the compensation for a filter's load is built.
+Every row of the cell is met at every corner and bias, with and without the filter load. The least margin is
+51.3 degrees (p loop, ff_cold, bias 0.6, loaded), and the least bandwidth 104.4 MHz (bw_p, ff_hot, bias 1).
+The spec group of the run took 251 s on six cores.
+
+The rows before the loop compensation, on the extracted cell of revision f865301 (fvf_loop run on that
+cell outside the tests; the peaking rows from its sign-off run):
+
+| loop | free, worst (deg) | 350 fF, worst (deg) |
+|---|---|---|
+| p | 49.7 (ff_cold, 1.5) | 36.3 (ff_cold, 1.5) |
+| n | 49.1 (ff_cold, 1.5) | 35.3 (ff_cold, 1.5) |
+| booster | 70.8 (ff_cold, 0.6) | 69.8 (ff_cold, 0.6) |
+
+and its loaded peaking read 2.51 to 4.12 dB (p) and 2.57 to 5.38 dB (n), over 3 dB at 12 and 14 of the 15
+points.
 
 The peaking figures of the sign-off run of revision ff9e188 (vag 0.27 V, 50 points a decade in cdu_ac, z
 held through the replica VCVS) were 1.80 dB (p) and 2.45 dB (n) at ss_cold with bias 1, and 4.3 and 4.7 dB
 with vag at 0.28 V, both from the replica's resonance at 525 MHz (section Testbenches). The cell of ff9e188
 at vag 0.27 V on the cdu_peak bench (`signoff sim signoff/cddita.toml cdu_peak --at bias=0.6,1,1.5` on the
-extracted layout, which is the same as this revision's, with only sizes.toml's vag changed) gives:
+extracted layout of revision f865301, with only sizes.toml's vag changed) gives:
 
 | row, vag 0.27 V | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|
@@ -379,9 +469,10 @@ Schematic netlist of revision 36a4307, `signoff sim signoff/crossings.toml cdu_a
 | ff, 1.32 V, 125 C | 1.0001 / 0.9829, 105 / 112, 118 | 0.9980 / 0.9915, 157 / 176, 196 | 0.9974 / 0.9917, 210 / 251, 292 |
 
 On revision 36a4307 extraction lowered the bandwidth by about a fifth: at ff_hot with bias 1, 126 / 139 MHz
-against 153 / 171 MHz on the schematic. On this revision the wiring adds 103 fF to each node A, 34 and 35 fF to
-the nodes G, 57 and 45 fF to p and n and 71 fF to x (`hatchsize wiring` on the extracted netlist of the sign-off
-run above), which the engine takes as its wiring allowance (doc/engine.md).
+against 153 / 171 MHz on the schematic. On this revision the wiring adds 99 fF to each node A, 48 and 50 fF to
+the nodes G, 58 and 46 fF to p and n and 71 fF to x (`hatchsize wiring` on the extracted netlist of the sign-off
+run above), which the engine takes as its wiring allowance (doc/engine.md). The wider followers and M1 added
+14 fF to each node G against revision f865301.
 
 ## Crossings
 
@@ -396,3 +487,9 @@ give 0.6 times typical when hot (about 1.1 at ss_hot and 1.5 at ff_hot); at bias
 129 to 149 MHz, and at bias 1.5 168 to 210 MHz. The bias cell's own currents at each crossing will replace
 the fixed factors. The extracted cell draws 118 uA, 196 uA and 292 uA at ff, 1.32 V and 125 C with fast
 passives and bias 0.6, 1 and 1.5 in that run, and 117, 194 and 289 uA with slow transistors.
+
+The loop-margin rows were run at the same nine crossings on this revision (`signoff sim signoff/crossings.toml
+fvf_loop --corner CROSSINGS --samples 0 --at bias=0.6,1,1.5`, the fvf_loop part of `make crossings`). Every
+margin holds, worst 50.96 degrees (p) and 51.61 degrees (n) loaded and 62.6 and 63.0 degrees free, all at ss,
+1.32 V, 125 C with fast passives and bias 0.6, and 73.3 degrees for the booster loop at ff, 1.32 V, -40 C with
+slow passives and bias 0.6. cdu_ac and cdu_peak were not rerun at the crossings on this revision.
