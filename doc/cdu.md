@@ -111,8 +111,8 @@ the crossover (design review, finding 22). The cell of revision f865301 (followe
 6.0 kOhm and 190 fF on node A) kept 49.1 degrees (n) and 49.7 degrees (p) of phase margin without the load
 and 35.3 and 36.3 degrees with it, both worst at ff_cold with bias 1.5, and peaked by up to 5.4 dB loaded
 (fvf_loop on the extracted cell of that revision at every locked corner and bias, and section Results of
-that revision). Three ways to regain the margin were sized through the engine and measured on extracted
-layouts in scratch trees that were not kept:
+that revision). Three ways to regain the margin were sized through the engine in scratch trees that were not
+kept, the last two also drawn, extracted and run on fvf_loop and cdu_ac:
 
 | change | least loaded margin p / n (deg) | least bw_p / bw_n at bias 1 (MHz) | cost |
 |---|---|---|---|
@@ -120,7 +120,8 @@ layouts in scratch trees that were not kept:
 | shunt devices at L = 1 um, mirror at 0.5 um, M1 at gm/ID 22, 5 kOhm and 190 fF | 52.2 / 50.6 | 140.9 / 145.0 | sigma of the mirrors up 1.5 times; track_err_p 0.041 at ss_cold, bias 1.5 (schematic) |
 | followers at 2 Ib1, M1 at gm/ID 22, network by the engine | 51.3 / 52.1 | 104.4 / 116.0 | 17.5 uA at tt |
 
-The first row needs the crossover far below the node G pole, which costs a third of the bandwidth. The second
+The first row needs the crossover far below the node G pole, which costs about a third of the bandwidth in
+the model. The second
 shortens the shunt devices, whose gates are most of node G, and pays in tracking, the CDU's first figure. The
 third is taken. Twice the follower current doubles gF, which moves the node G pole from 125 to 244 MHz at tt
 (`python3 -m hatchsize.handcalc`) with the mirrors unchanged. M1 at gm/ID 22 (42/0.5 um) raises G1 by 16 %,
@@ -132,7 +133,7 @@ sized with it. The engine then takes the network (doc/engine.md): 2.25 kOhm (rpp
 
 The compensation costs bandwidth. Against the sign-off run of revision f865301, bw_p falls from 123 to 104.4
 MHz at ff_hot and from 183 to 143 MHz at tt, bw_n from 134 to 116.0 MHz at ff_hot, and the bias 0.6 figures
-at ss_cold from 150 and 165 MHz to 119 and 136 MHz, 15 to 24 % at every corner. Peaking falls to 0.19 dB
+at ss_cold from 150 and 165 MHz to 119 and 136 MHz, 13 to 27 % at the five corners. Peaking falls to 0.19 dB
 without the load and 1.26 dB with it.
 
 The fvf_loop bench measures the loops (section Testbenches), and the rows of the project `cdu_pm_p`,
@@ -145,9 +146,8 @@ each side; then M5 and M4 likewise), and the node A sources mpp and mpn in separ
 Metal3 columns at a pitch of 1.0 um. With both sides in shared rows the extraction put 27 fF between the
 two node A nets and 32 fF between the two node G nets, and bw_n fell to 111 MHz at ff_hot (`signoff run
 signoff/cddita.toml` on that floor plan, with the booster diodes still at 2/2 um). With separate rows the
-couplings between the node A, node G and lead-lag nets of the two sides are 1.2 fF or less, p and n keep
-4.9 fF between their adjacent port columns, and bw_n is 139 MHz at ff_hot (the sign-off run of section
-Results).
+couplings between the node A, node G and lead-lag nets of the two sides are 1.2 fF or less, and p and n keep
+4.9 fF between their adjacent port columns (extracted before the loop compensation, and not measured again).
 
 ## Testbenches
 
