@@ -106,8 +106,8 @@ B (1/G1 and the input's capacitance) are the second and third poles. The loop ga
 gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1), 43.2 dB at tt with bias 1 (section Hand calculation).
 
 In a filter a transconductor output drives p or n with its 200 fF and its Cx, taken as 150 fF until the
-transconductor is extracted. That load lowers the node B pole from about 1 GHz to 250 to 400 MHz, close to
-the crossover (design review, finding 22). The cell of revision f865301 (followers at Ib1, M1 at 24/0.5 um,
+transconductor is extracted. That load lowers the node B pole from about 1 GHz to 250 to 400 MHz (hand
+estimate, G1 over the node's capacitance), close to the crossover (design review, finding 22). The cell of revision f865301 (followers at Ib1, M1 at 24/0.5 um,
 6.0 kOhm and 190 fF on node A) kept 49.1 degrees (n) and 49.7 degrees (p) of phase margin without the load
 and 35.3 and 36.3 degrees with it, both worst at ff_cold with bias 1.5, and peaked by up to 5.4 dB loaded
 (fvf_loop on the extracted cell of that revision at every locked corner and bias, and section Results of
@@ -117,14 +117,14 @@ kept, the last two also drawn, extracted and run on fvf_loop and cdu_ac:
 | change | least loaded margin p / n (deg) | least bw_p / bw_n at bias 1 (MHz) | cost |
 |---|---|---|---|
 | network alone, chosen by the engine for 50 degrees (3.0 kOhm, 5 fingers) | 50.5 (model) | 77 (model, least at the core bias) | bandwidth, under the 100 MHz row |
-| shunt devices at L = 1 um, mirror at 0.5 um, M1 at gm/ID 22, 5 kOhm and 190 fF | 52.2 / 50.6 | 140.9 / 145.0 | sigma of the mirrors up 1.5 times; track_err_p 0.041 at ss_cold, bias 1.5 (schematic) |
+| shunt devices at L = 1 um, mirror at 0.5 um, M1 at gm/ID 22, 5 kOhm and 190 fF | 52.2 / 50.6 | 140.9 / 145.0 | sigma of the shunt pairs up about 1.5 times by their area (hand estimate, not simulated); track_err_p 0.041 at ss_cold, bias 1.5 (schematic) |
 | followers at 2 Ib1, M1 at gm/ID 22, network by the engine | 51.3 / 52.1 | 104.4 / 116.0 | 17.5 uA at tt |
 
 The first row needs the crossover far below the node G pole, which costs about a third of the bandwidth in
 the model. The second
 shortens the shunt devices, whose gates are most of node G, and pays in tracking, the CDU's first figure. The
 third is taken. Twice the follower current doubles gF, which moves the node G pole from 125 to 244 MHz at tt
-(`python3 -m hatchsize.handcalc`) with the mirrors unchanged. M1 at gm/ID 22 (42/0.5 um) raises G1 by 16 %,
+(`python3 -m hatchsize.handcalc` on revision f865301 and on this one) with the mirrors unchanged. M1 at gm/ID 22 (42/0.5 um) raises G1 by 16 %,
 and with it the loaded node B pole. Alone, the doubled follower only raised the crossover: on the schematic
 netlist with the old network the loaded margin fell to 22.4 degrees (n), which is why the network must be
 sized with it. The engine then takes the network (doc/engine.md): 2.25 kOhm (rppd, 0.5/4.16 um) and 285 fF
@@ -492,4 +492,10 @@ The loop-margin rows were run at the same nine crossings on this revision (`sign
 fvf_loop --corner CROSSINGS --samples 0 --at bias=0.6,1,1.5`, the fvf_loop part of `make crossings`). Every
 margin holds, worst 50.96 degrees (p) and 51.61 degrees (n) loaded and 62.6 and 63.0 degrees free, all at ss,
 1.32 V, 125 C with fast passives and bias 0.6, and 73.3 degrees for the booster loop at ff, 1.32 V, -40 C with
-slow passives and bias 0.6. cdu_ac and cdu_peak were not rerun at the crossings on this revision.
+slow passives and bias 0.6. cdu_ac and cdu_peak at the same crossings on this revision (`signoff sim
+signoff/crossings.toml cdu_ac cdu_peak`, same corners and biases): every tracking row holds, worst 0.0322 (p)
+and 0.0272 (n) at ss, 1.08 V, -40 C with bias 1.5, and every peaking row, worst 1.26 dB (p) and 1.40 dB (n)
+loaded at ss, 1.32 V, 125 C with bias 0.6. The bandwidth rows miss at the five hot crossings with bias 0.6,
+74 to 81 MHz (p) and 80 to 87 MHz (n), against 86 to 99 MHz before the loop compensation; at bias 1 the same
+crossings give 104.5 to 110.9 MHz (p) and 117.1 to 121.3 MHz (n), and at bias 1.5 131.5 to 138.5 MHz and
+151.3 to 159.8 MHz.
