@@ -73,7 +73,7 @@ $(TABLE_FILES) &: tables/manifest.toml hatchsize/tables.py signoff/cddita.limits
 plot: tables
 	$(PYTHON) -m hatchsize plot
 
-# sizes.toml is committed; the engine exits with status 1 while a target of spec/cddita.toml is missed
+# sizes.toml is committed; missed targets are listed in it, and only a spec or table that cannot be read fails
 size: tables
 	$(PYTHON) -m hatchsize size spec/cddita.toml
 

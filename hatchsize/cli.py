@@ -100,11 +100,10 @@ def run_size(arguments):
     print(f"wrote {arguments.out}: {topology} fvf, Ib1 {found[topology]['cell']['ib1_ua']:g} uA, "
           f"vag {found[topology]['cell']['vag']:g} V")
     missed = found[topology]["missed"]
+    for miss in missed:
+        print(f"missed {cdu.describe(miss)}")
     if missed:
-        for miss in missed:
-            print(f"missed {cdu.describe(miss)}")
-        raise EngineError(f"not every target is met; {cdu.binding(missed)[0]} binds "
-                          f"({cdu.describe(cdu.binding(missed))})")
+        print(f"{len(missed)} targets missed; {cdu.binding(missed)[0]} binds ({cdu.describe(cdu.binding(missed))})")
 
 
 def read_text(path, what):

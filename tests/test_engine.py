@@ -105,12 +105,14 @@ def test_target_past_reach_is_refused_naming_it(key, value, name):
     assert missed and cdu.binding(missed)[0].startswith(name)
 
 
-def test_command_line_exits_non_zero_on_a_missed_target(tmp_path, capsys):
+def test_command_line_writes_the_sizes_with_a_missed_target(tmp_path, capsys):
     text = TWO.read_text().replace("bw_mhz = 150", "bw_mhz = 400")
     (tmp_path / "spec.toml").write_text(text.replace('limits = "tests/cases', f'limits = "{CASES}'))
-    assert cli.main(["size", str(tmp_path / "spec.toml"), "--out", str(tmp_path / "sizes.toml")]) == 1
-    error = capsys.readouterr().err
-    assert "bw_p_mhz binds" in error or "bw_n_mhz binds" in error
+    assert cli.main(["size", str(tmp_path / "spec.toml"), "--out", str(tmp_path / "sizes.toml")]) == 0
+    printed = capsys.readouterr().out
+    assert "bw_p_mhz binds" in printed or "bw_n_mhz binds" in printed
+    written = (tmp_path / "sizes.toml").read_text()
+    assert "targets_met = false" in written and "bw_" in written.split("missed = [")[-1]
 
 
 def test_sizing_twice_changes_nothing(tmp_path):

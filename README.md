@@ -32,7 +32,7 @@ NumPy, SciPy and Matplotlib:
 | `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner, once the kit's files and the table deck agree with tables/manifest.toml (`--write-manifest` writes the manifest anew) |
 | `hatchsize lookup nmos --corner tt --l 0.5 --vds 0.6 --gm-id 12` | prints the figures of one device at one point (ID/W, gm/ID, fT, gm/gds, VGS, Vdsat, capacitances per width) |
 | `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
-| `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point; exits with status 1 when a target is missed |
+| `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point and every missed target listed; exits with status 1 only when it cannot size |
 | `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu |
 | `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` of cdu_ac, zin and fvf_loop |
 | `python3 -m hatchsize.loop benches/fvf_loop.spice` | the fvf_loop bench's command under `signoff`: opens each loop of the cell behind its Tian probe and prints gain, unity-gain frequency and phase margin |

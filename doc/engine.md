@@ -102,7 +102,7 @@ the level-shifted design at Ib1 = 8.75 uA, run for each vag outside the tests). 
 engine still takes 0.28 V, with 36.5 and 44.7 mV (ff_hot_1v32, sizes.toml of this revision), and the ceiling
 is 0.302 V (VSG 0.578 V).
 Where no Ib1 in the supply target meets them all, the engine keeps the largest, writes sizes.toml with every
-miss listed, names the target that misses by the largest fraction, and exits with status 1.
+miss listed, and names the target that misses by the largest fraction. It exits with status 0 once sizes.toml is written, and with status 1 only when it cannot size (a missing or garbled input, no operating point).
 
 Both topologies are sized this way. The plain FVF is taken where it meets every target, the level-shifted FVF
 where it does, and otherwise the topology whose misses are targets only, the smaller largest miss first. The
