@@ -425,22 +425,57 @@ class Network:
         self.transfer(drain, gate, lambda s: -s * partition)
         self.transfer(source, gate, lambda s: s * partition)
 
+    def matrix(self, s, extra):
+        """G + s C with room for extra unknowns; every element of the model is a conductance or s times a
+        capacitance, so both matrices come from the values at s = 0 and s = 1"""
+        size = len(self.nodes)
+        if getattr(self, "stamped", None) != len(self.parts):
+            pair = numpy.zeros((2, size, size), dtype=complex)
+            for kind, a, b, value in self.parts:
+                for k, y in enumerate((value(0.0), value(1.0) - value(0.0))):
+                    if kind == "y":
+                        for one, other in ((a, b), (b, a)):
+                            if one is not None:
+                                pair[k, one, one] += y
+                                if other is not None:
+                                    pair[k, one, other] -= y
+                    elif a is not None and b is not None:
+                        pair[k, a, b] += y
+            self.stamped, self.pair = len(self.parts), pair
+        matrix = numpy.zeros((len(s), size + extra, size + extra), dtype=complex)
+        matrix[:, :size, :size] = self.pair[0] + s[:, None, None] * self.pair[1]
+        return matrix
+
+    def solve(self, frequency, currents, held):
+        """node voltages with currents {node: A} driven into nodes and held {node: V} by ideal sources, at an
+        array of frequencies; returns the voltages and, for each held node in order, the current that flows
+        from the node into its source"""
+        s = 2j * math.pi * numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
+        size = len(self.nodes)
+        for node in list(currents) + list(held):
+            if node not in self.nodes:
+                raise HandcalcError(f"the network has no node {node}")
+        matrix = self.matrix(s, len(held))
+        vector = numpy.zeros((len(s), size + len(held)), dtype=complex)
+        for node, value in currents.items():
+            vector[:, self.nodes.index(node)] += value
+        for k, (node, value) in enumerate(held.items()):
+            row = self.nodes.index(node)
+            matrix[:, row, size + k] += 1
+            matrix[:, size + k, row] = 1
+            vector[:, size + k] = value
+        try:
+            solved = numpy.linalg.solve(matrix, vector[..., None])[..., 0]
+        except numpy.linalg.LinAlgError:
+            raise HandcalcError("the cell model's node matrix is singular") from None
+        return solved[:, :size], solved[:, size:]
+
     def loop(self, drive, gates, frequency):
         """Tian's loop gain at the wire from node drive to node gates, as the fvf_loop bench takes it, at one
         frequency or an array of them"""
         s = 2j * math.pi * numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
         size = len(self.nodes)
-        matrix = numpy.zeros((len(s), size + 1, size + 1), dtype=complex)
-        for kind, a, b, value in self.parts:
-            y = numpy.broadcast_to(value(s), s.shape)
-            if kind == "y":
-                for one, other in ((a, b), (b, a)):
-                    if one is not None:
-                        matrix[:, one, one] += y
-                        if other is not None:
-                            matrix[:, one, other] -= y
-            elif a is not None and b is not None:
-                matrix[:, a, b] += y
+        matrix = self.matrix(s, 1)
         x, y = self.nodes.index(drive), self.nodes.index(gates)
         # probe source from drive to gates, its current the last unknown
         matrix[:, x, size] += 1
@@ -458,6 +493,103 @@ class Network:
         ti = (1 - current) / current
         gain = (tv * ti - 1) / (tv + ti + 2)
         return gain if numpy.ndim(frequency) else complex(gain[0])
+
+
+# the whole cell with the bias of the cdu_ac bench: name, drain, gate, source; the bulks are ac ground, the
+# sources of the bench are ideal, vb hangs on the diode copy of m1p and z is held by the bench
+CELL = (("mpr", "ib1", "ib1", None), ("mpp", "ap", "ib1", None), ("mpn", "an", "ib1", None),
+        ("mpt", "bt", "ib1", None), ("m1p", "ap", "vb", "p"), ("m1n", "an", "vb", "n"), ("m2p", "p", "gp", None),
+        ("m3p", "d3", "gp", None), ("m5n", "n", "gn", None), ("m4n", "z", "gn", None), ("mfp", None, "ap", "gp"),
+        ("mfn", None, "an", "gn"), ("msp", "gp", "bl", None), ("msn", "gn", "bl", None), ("mcp", None, "cp", None),
+        ("mcn", None, "cn", None), ("m9", "x", "g9", "d3"), ("mba", "bl", "p", "bt"), ("mbb", "g9", "d3", "bt"),
+        ("mbl", "bl", "bl", None), ("mbo", "g9", "bl", None), ("mvs", "vc", "bl", None), ("mvc", "vc", "vc", None),
+        ("m7", "xc", "x", None), ("m8", "zc", "x", None), ("m7c", "x", "vc", "xc"), ("m8c", "z", "vc", "zc"))
+CELL_WIRED = ("p", "n", "ap", "an", "gp", "gn", "x")
+
+
+def cell_network(point, wiring=None, load=0.0, series=None):
+    """every device of the cell at its own point, the lead-lag networks, the bench's vb diode, the wiring
+    capacitance on the nets of CELL_WIRED and load in F on each input; series in Ohm puts the wiring between
+    each input pin (pin_p, pin_n) and its node B"""
+    device = point["device"]
+    shifted = all(name in device for pair in SHIFT.values() for name in pair)
+    network = Network()
+    for name, drain, gate, source in CELL:
+        if name not in device:
+            continue
+        if not shifted:
+            drain, gate, source = (PLAIN.get(net, net) for net in (drain, gate, source))
+        network.mos(device[name], drain, gate, source)
+    network.mos(point.get("bench", {}).get("xmr", device["m1p"]), "vb", "vb", None)
+    for name, (resistor, capacitor) in COMPENSATION.items():
+        if resistor in point.get("resistor", {}):
+            network.conductance("a" + name, "c" + name, 1 / point["resistor"][resistor])
+    for net in CELL_WIRED:
+        if wiring and (shifted or net not in PLAIN):
+            network.capacitor(net, None, wiring.get(net, 0.0))
+    for side in "pn":
+        resistance = (series or {}).get(side, 0.0)
+        if resistance > 0:
+            network.conductance("pin_" + side, side, 1 / resistance)
+        else:
+            network.conductance("pin_" + side, side, 1e6)
+        network.capacitor("pin_" + side, None, load)
+    return network
+
+
+PLAIN = {"gp": "ap", "gn": "an"}
+# the frequency of the tracking figures and input resistances, and the band of the peaking figure, as the benches
+TRACK_HZ = 1e5
+PEAK_BAND = (20e6, 2e9)
+
+
+def paths(point, wiring=None, load=0.0, series=None, per_decade=200, peaks=True):
+    """alpha, -3 dB frequency and peaking of Iz/Ip and Iz/In with z held, the input resistances with z held and
+    the output resistance at z with p and n open, as cdu_ac, cdu_peak and zin take them; without peaks only
+    alpha, the bandwidths and the input resistances"""
+    network = cell_network(point, wiring, load, series)
+    grid = numpy.array(scan(TRACK_HZ, 1e11, per_decade))
+    found = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        def response(frequency):
+            voltages, currents = network.solve(frequency, {"pin_" + side: 1.0}, {"z": 0.0})
+            return sign * currents[:, 0], voltages
+
+        level, voltages = response(grid)
+        found[f"alpha_{side}"] = float(level[0].real)
+        found[f"r_{side}"] = float(abs(voltages[0, network.nodes.index("pin_" + side)]))
+        edge = abs(level[0]) / math.sqrt(2)
+        below = numpy.nonzero(abs(level) < edge)[0]
+        if not len(below):
+            raise HandcalcError(f"no -3 dB crossing of the {side} path below 100 GHz")
+        low, high = grid[below[0] - 1], grid[below[0]]
+        for _ in range(30):
+            middle = math.sqrt(low * high)
+            if abs(response(numpy.array([middle]))[0][0]) > edge:
+                low = middle
+            else:
+                high = middle
+        found[f"bw_{side}_mhz"] = math.sqrt(low * high) / 1e6
+        if not peaks:
+            continue
+        band = grid[(grid >= PEAK_BAND[0]) & (grid <= PEAK_BAND[1])]
+        magnitude = abs(response(band)[0])
+        top = int(numpy.argmax(magnitude))
+        # the peak between its neighbours on the grid, by golden section
+        low, high = band[max(top - 1, 0)], band[min(top + 1, len(band) - 1)]
+        ratio = (math.sqrt(5) - 1) / 2
+        for _ in range(20):
+            one, two = high - ratio * (high - low), low + ratio * (high - low)
+            if abs(response(numpy.array([one]))[0][0]) > abs(response(numpy.array([two]))[0][0]):
+                high = two
+            else:
+                low = one
+        best = max(magnitude[top], abs(response(numpy.array([(low + high) / 2]))[0][0]))
+        found[f"peak_{side}_db"] = max(0.0, 20 * math.log10(best / abs(level[0])))
+    if peaks:
+        _, currents = network.solve(numpy.array([TRACK_HZ]), {}, {"z": 1.0})
+        found["r_z"] = float(1 / abs(currents[0, 0]))
+    return found
 
 
 def fvf_network(point, side, load=0.0, wiring=None):

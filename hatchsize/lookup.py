@@ -132,25 +132,29 @@ class Table:
 
 
 def pchip(x, y, value):
-    """monotone cubic interpolation along the first axis of y at one value, as scipy's PchipInterpolator"""
+    """monotone cubic interpolation along the first axis of y at one value, as scipy's PchipInterpolator; only
+    the derivatives at the two ends of the interval are formed"""
     steps = np.diff(x)
     slopes = np.diff(y, axis=0) / steps.reshape((-1,) + (1,) * (y.ndim - 1))
-    derivatives = np.empty_like(y)
-    for k in range(1, len(x) - 1):
+    last = len(x) - 1
+
+    def derivative(k):
+        if k == 0:
+            return end_derivative(steps[0], steps[1], slopes[0], slopes[1])
+        if k == last:
+            return end_derivative(steps[-1], steps[-2], slopes[-1], slopes[-2])
         before, after = slopes[k - 1], slopes[k]
         w1, w2 = 2 * steps[k] + steps[k - 1], steps[k] + 2 * steps[k - 1]
         flat = (np.sign(before) != np.sign(after)) | (before == 0) | (after == 0)
         with np.errstate(divide="ignore", invalid="ignore"):
             mean = (w1 / before + w2 / after) / (w1 + w2)
-            derivatives[k] = np.where(flat, 0.0, 1.0 / mean)
-    derivatives[0] = end_derivative(steps[0], steps[1], slopes[0], slopes[1])
-    derivatives[-1] = end_derivative(steps[-1], steps[-2], slopes[-1], slopes[-2])
+            return np.where(flat, 0.0, 1.0 / mean)
 
     k = int(np.clip(np.searchsorted(x, value, side="right") - 1, 0, len(x) - 2))
     h = steps[k]
     t = (value - x[k]) / h
-    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * derivatives[k]
-            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * derivatives[k + 1])
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * derivative(k)
+            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * derivative(k + 1))
 
 
 def end_derivative(h0, h1, m0, m1):

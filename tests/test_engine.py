@@ -5,6 +5,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from types import SimpleNamespace
 
 from hatchsize import cli, handcalc, spice
 from hatchsize.engine import EngineError, cdu, read_spec
@@ -141,10 +142,11 @@ def test_binding_target_is_the_largest_relative_miss_in_either_order():
     assert cdu.binding(list(reversed(MISSES)))[0] == "track_p"
 
 
-def result(point, kind="core", **figures):
-    base = {"point": point, "kind": kind, "bias": 1.0, "track_p": 0.01, "track_n": 0.01, "bw_p_mhz": 200.0,
-            "bw_n_mhz": 200.0, "idd_ua": 150.0}
+def result(point, kind="core", purposes=("core",), **figures):
+    base = {"point": point, "kind": kind, "purposes": list(purposes), "bias": 1.0, "idd_ua": 150.0}
     for side in "pn":
+        base.update({f"alpha_{side}": 0.995, f"sigma_{side}": 0.001, f"track_{side}": 0.008,
+                     f"bw_{side}_mhz": 200.0, f"peak_{side}_db": 0.5, f"peak_{side}_loaded_db": 1.0})
         for edge in ("margin_low", "margin_high", "margin_source"):
             base[f"{edge}_{side}"] = 0.05
     base.update(figures)
@@ -169,13 +171,78 @@ def test_plain_fvf_may_run_its_shunt_devices_linear():
     assert names == {"margin_low_p", "margin_low_n"}
 
 
+@pytest.mark.parametrize("edge, value, missed", [("margin_high_n", 0.0149, True), ("margin_high_n", 0.0151, False),
+                                                 ("margin_low_p", 0.0149, True), ("margin_source_p", -0.0001, True),
+                                                 ("margin_source_p", 0.0001, False)])
+def test_window_margin_under_the_target_is_a_miss(edge, value, missed):
+    spec = targets(window_mv=15)
+    found = cdu.shortfalls({"topology": "shifted"}, spec, [result("tt", **{edge: value})])
+    assert (edge in {miss[0] for miss in found}) == missed
+    assert cdu.hard(found) == found
+
+
+@pytest.mark.parametrize("figure, value, status", [
+    ("bw_p_mhz", 150 / 0.85 + 0.5, "met"), ("bw_p_mhz", 150 / 0.85 - 0.5, "marginal"), ("bw_p_mhz", 131.0, "marginal"),
+    ("bw_p_mhz", 130.0, "missed"), ("peak_n_loaded_db", 1.99, "met"), ("peak_n_loaded_db", 2.01, "marginal"),
+    ("peak_n_loaded_db", 4.01, "missed"), ("peak_n_loaded_db", 3.99, "marginal")])
+def test_prediction_within_the_tolerance_of_its_bound_is_marginal(figure, value, status):
+    spec = targets(bw_mhz=150, peak_db=3)
+    checks = cdu.verdicts({"topology": "shifted"}, spec, [result("tt", **{figure: value})])
+    item = next(item for item in checks if item[0] == figure)
+    found = "marginal" if item in cdu.marginal(checks) else "missed" if item[4] > 0 else "met"
+    assert found == status
+
+
+@pytest.mark.parametrize("alpha, sigma, tolerance", [(0.995, 0.0, 0.002), (0.98, 0.0, 0.005), (0.98, 0.002, 0.0065)])
+def test_tracking_tolerance_is_a_quarter_of_the_error_or_its_floor(alpha, sigma, tolerance):
+    spec = targets()
+    item = cdu.checked(spec, result("tt", alpha_p=alpha, sigma_p=sigma), {"core"}, "shifted")[0]
+    assert item[0] == "track_p" and item[5] == pytest.approx(tolerance)
+
+
+def test_rows_add_their_corners_and_biases():
+    spec = targets()
+    spec.rows = {"bw": [("tt", 0.6), ("ff_hot", 1.0)], "peak": [("tt", 0.6)]}
+    runs = cdu.plan(spec)
+    assert runs[("tt", 0.6)] >= {"bw", "peak"} and "bw" in runs[("ff_hot", 1.0)]
+    assert "core" in runs[("ff_hot", 1.5)] and "core" not in runs[("ff_hot", 1.0)]
+    checks = cdu.checked(spec, result("ff_hot", bias=1.0, bw_p_mhz=120.0), set(runs[("ff_hot", 1.0)]), "shifted")
+    assert ("bw_p_mhz", "ff_hot at bias 1") in [(item[0], item[1]) for item in checks if item[4] > 0]
+
+
+def test_rows_are_read_from_the_sign_off_configuration():
+    spec, corners = read_spec(SPEC)
+    rows = cdu.row_points("signoff/cddita.toml", corners)
+    assert ("ff_hot", 1.0) in rows["bw"] and ("ss_cold", 0.6) in rows["bw"]
+    assert ("ss_cold", 1.5) in rows["track"] and ("tt", 1.0) in rows["track"]
+    assert {bias for _, bias in rows["peak"]} == {0.6, 1.0, 1.5} and len(rows["pm"]) == 15
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "x"\nfigure = "cdu_ac.alpha_q"\nmax = 1\n', "does not predict"),
+    ('[[spec]]\nname = "x"\nfigure = "cdu_ac.bw_p_mhz"\nmin = 1\ncorners = ["nokit_hot"]\n', "corners"),
+    ('[[spec]]\nname = "x"\nfigure = "cdu_ac.bw_p_mhz"\nmin = 1\nat = {bias = "one"}\n', "bias"),
+    ('[[spec]]\nname = "x"\nmin = 1\n', "without a figure"), ("[[spec]\n", "garbled")])
+def test_garbled_rows_fail(tmp_path, text, message):
+    spec, corners = read_spec(SPEC)
+    (tmp_path / "rows.toml").write_text(text)
+    with pytest.raises(EngineError, match=message):
+        cdu.row_points(str(tmp_path / "rows.toml"), corners)
+
+
+def test_missing_rows_file_fails(tmp_path):
+    spec, corners = read_spec(SPEC)
+    with pytest.raises(EngineError, match="cannot read"):
+        cdu.row_points(str(tmp_path / "none.toml"), corners)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_topology_with_the_smaller_miss_is_taken_in_either_order(monkeypatch, order):
     small = [("bw_p_mhz", "ss_hot", 140.0, 150.0, 10.0)]
     large = [("bw_p_mhz", "ss_hot", 100.0, 150.0, 50.0)]
     found = dict(zip(cdu.TOPOLOGIES, [small, large][::order]))
     monkeypatch.setattr(cdu, "search", lambda spec, topology, folder, log: {"missed": found[topology]})
-    chosen, _ = cdu.size(None, log=quiet)
+    chosen, _ = cdu.size(SimpleNamespace(wiring={}, series={}), log=quiet)
     assert chosen == cdu.TOPOLOGIES[0 if order == 1 else 1]
 
 
@@ -222,8 +289,8 @@ def with_headroom(**changes):
 
 
 def test_vag_over_the_ceiling_is_a_hard_miss():
-    assert cdu.headroom_miss(with_headroom(), 0.28, TABLES) == []
-    missed = cdu.headroom_miss(with_headroom(tail_v=0.9), 0.28, TABLES)
+    assert [item for item in cdu.headroom_check(with_headroom(), 0.28, TABLES) if item[4] > 0] == []
+    missed = [item for item in cdu.headroom_check(with_headroom(tail_v=0.9), 0.28, TABLES) if item[4] > 0]
     assert [miss[:2] for miss in missed] == [("headroom", "tt")]
     assert cdu.hard(missed) == missed
 
@@ -321,9 +388,9 @@ def test_compensation_is_the_largest_margin_where_none_meets(order):
 def test_loop_target_past_reach_is_a_miss_at_its_point():
     spec = targets(pm_deg=80.0)
     topology, found = cdu.size(spec, log=quiet)
-    missed = [miss for miss in found[topology]["missed"] if miss[0] == "pm_deg"]
-    assert len(missed) == 1 and "350 fF" in missed[0][1]
-    assert missed[0][2] < 80 and missed[0][4] == pytest.approx(80 - missed[0][2])
+    missed = [miss for miss in found[topology]["missed"] if miss[0].startswith("pm_")]
+    assert missed and {miss[0] for miss in missed} >= {"pm_p_loaded", "pm_n_loaded"}
+    assert all(miss[2] < 80 and miss[4] == pytest.approx(80 - miss[2]) for miss in missed)
     assert cdu.hard(found[topology]["missed"]) == []
 
 
@@ -331,8 +398,9 @@ def test_loop_figures_are_written_for_each_core_point(two, tmp_path):
     spec, (topology, found) = two
     text = cdu.render(topology, found, "spec.toml", "0" * 64)
     cores = [result for result in found[topology]["results"] if result["kind"] == "core"]
+    looped = [result for result in found[topology]["results"] if set(result["purposes"]) & {"core", "pm"}]
     for key in cdu.LOOP_PREDICTED:
-        assert text.count(f"\n{key} = ") == len(cores), key
+        assert text.count(f"\n{key} = ") == len(looped), key
     for result in cores:
         # the filter load lowers the node B pole, so it costs margin
         assert result["pm_p_loaded_deg"] < result["pm_p_deg"] and result["pm_n_loaded_deg"] < result["pm_n_deg"]

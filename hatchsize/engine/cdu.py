@@ -2,6 +2,7 @@
 corner point from the gm/ID tables, the choice of Ib1, vag and the FVF topology."""
 
 import math
+from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -126,6 +127,15 @@ class Spec:
         self.compensation["r_ohm"] = self.r_range[len(self.r_range) // 2]
         self.compensation["c_ff"] = self.c_range[len(self.c_range) // 2]
         self.pm = number(target, "pm_deg", f"{where} [cdu.target]", 0, 90)
+        self.peak_db = number(target, "peak_db", f"{where} [cdu.target]", 0, 20)
+        self.series = {side: number(wiring, f"r{side}_ohm", f"{where} [cdu.wiring]", 0, 1e4) for side in "pn"}
+        rows = spec.get("rows")
+        if rows is None:
+            self.rows = {}
+        elif not isinstance(rows, str):
+            raise EngineError(f"{where}: rows must name a sign-off configuration")
+        else:
+            self.rows = row_points(rows, corners)
         loop = section(cdu, "loop", f"{where} [cdu]")
         self.loop_bias = self.values(loop, "bias", f"{where} [cdu.loop]", 0.1, 3)
         self.loop_loads = [value * 1e-15 for value in self.values(loop, "load_ff", f"{where} [cdu.loop]", 0, 1e4)]
@@ -151,6 +161,52 @@ class Spec:
             raise EngineError(f"{where}: {key} = {value} is outside {low:g} to {high:g} or has no step")
         count = int(round((last - first) / step))
         return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+# the rows of the sign-off configuration whose figures the engine predicts, and the target each one checks
+ROW_FIGURES = {"cdu_ac.track_err_p": "track", "cdu_ac.track_err_n": "track", "cdu_ac.bw_p_mhz": "bw",
+               "cdu_ac.bw_n_mhz": "bw", "cdu_peak.peak_p_db": "peak", "cdu_peak.peak_n_db": "peak",
+               "cdu_peak.peak_p_loaded_db": "peak", "cdu_peak.peak_n_loaded_db": "peak", "fvf_loop.pm_p_deg": "pm",
+               "fvf_loop.pm_n_deg": "pm", "fvf_loop.pm_boost_deg": "pm"}
+ROW_BENCHES = {name.split(".")[0] for name in ROW_FIGURES}
+
+
+def row_points(path, corners):
+    """{target: sorted (corner, bias)} of every row of a sign-off configuration and the files it includes that
+    checks a figure of cdu_ac, cdu_peak or fvf_loop; a row without corners checks every corner, one without a
+    bias the benches' own bias of 1"""
+    from hatchsize.engine import ROOT, read_toml
+    found, seen, queue = {}, set(), [path]
+    while queue:
+        name = queue.pop(0)
+        file = Path(name) if Path(name).is_absolute() else ROOT / name
+        if file in seen:
+            continue
+        seen.add(file)
+        config = read_toml(file, "sign-off configuration")
+        include = config.get("include", [])
+        queue += [include] if isinstance(include, str) else list(include)
+        for row in config.get("spec", []):
+            figure = row.get("figure") if isinstance(row, dict) else None
+            if not isinstance(figure, str):
+                raise EngineError(f"{file}: a row without a figure")
+            if figure.split(".")[0] not in ROW_BENCHES or row.get("stretch"):
+                continue
+            if figure not in ROW_FIGURES:
+                raise EngineError(f"{file}: row {row.get('name')!r} checks {figure}, which the engine does not predict")
+            places = row.get("corners", list(corners))
+            unknown = [corner for corner in places if corner not in corners]
+            if unknown:
+                raise EngineError(f"{file}: row {row.get('name')!r} names corners {unknown} of no limits file")
+            biases = row.get("at", {}).get("bias", 1.0)
+            biases = biases if isinstance(biases, list) else [biases]
+            if not all(isinstance(bias, (int, float)) and not isinstance(bias, bool) and 0.1 <= bias <= 3
+                       for bias in biases):
+                raise EngineError(f"{file}: row {row.get('name')!r} has a bias that is not a number in 0.1 to 3")
+            for corner in places:
+                for bias in biases:
+                    found.setdefault(ROW_FIGURES[figure], set()).add((corner, round(float(bias), 4)))
+    return {target: sorted(places) for target, places in found.items()}
 
 
 # device figures from the tables
@@ -297,8 +353,32 @@ def capacitor_fingers(spec, vag, folder, c_ff=None):
 
 # operating point
 
+# operating points already found, by the cell's sizes without its lead-lag network, which carries no current
+SOLVED = {}
+
+
 def operating_point(cell, point, folder=TABLES, bias=None):
     """node voltages and device figures at one corner point, with the bias of the cdu_ac bench"""
+    network = ("mcp", "mcn")
+    key = (cell["topology"], cell["ib1_ua"], cell["vag"], str(folder), point["name"], point["table"], point["vdd"],
+           point["bias"] if bias is None else bias,
+           tuple((name, device["w"], device["l"], device["ng"]) for name, device in sorted(cell["device"].items())
+                 if name not in network))
+    if key not in SOLVED:
+        if len(SOLVED) > 2000:
+            SOLVED.clear()
+        SOLVED[key] = solve_point(cell, point, folder, bias)
+    op = SOLVED[key]
+    found = dict(op, v=dict(op["v"]), device=dict(op["device"]))
+    if cell["topology"] == "shifted":
+        for name, net in (("mcp", "ap"), ("mcn", "an")):
+            found["device"][name] = figures(cell["device"][name], point["table"], lookup_low(point["table"], folder),
+                                            0.0, folder, vgs=op["v"][net])
+    found["resistor"] = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    return found
+
+
+def solve_point(cell, point, folder=TABLES, bias=None):
     table, vdd = point["table"], point["vdd"]
     factor = point["bias"] if bias is None else bias
     device = cell["device"]
@@ -345,16 +425,27 @@ def operating_point(cell, point, folder=TABLES, bias=None):
             break
         value = new
     vb = vag + new
+    bench = {"xmr": figures(replica, table, new, vag, folder, ids=ratio * ib1)}
 
     sides = {"p": ("mpp", "m1p", "m2p", "mfp", "msp"), "n": ("mpn", "m1n", "m5n", "mfn", "msn")}
     v = {"ap": 0.7 if shifted else 0.45, "an": 0.7 if shifted else 0.45, "p": vag, "n": vag, "gp": 0.4,
          "gn": 0.4, "bt": vag + 0.45, "bl": 0.45, "vc": vdd - 0.6, "x": vdd - 0.5, "xc": vdd - 0.15,
-         "zc": vdd - 0.15}
+         "zc": vdd - 0.15, "d3": vag, "g9": vag + 0.35}
     for sweep in range(SWEEPS):
         old = dict(v)
         starved.clear()
+        # booster pair: mba into the diode mbl, mbb into the copy mbo, so the pair's balance sets d3
         tail = at("mpt", vdd - v["bt"], vgs=vsg_r)["ids"]
-        v["bl"] = at("mbl", v["bl"], ids=tail / 2)["vgs"]
+        v["bl"] = brentq(lambda gate: at("mbl", gate, vgs=gate)["ids"] + at("mbo", v["g9"], vgs=gate)["ids"] - tail,
+                         0.1, vdd, xtol=1e-5)
+        copied = at("mbo", v["g9"], vgs=v["bl"])["ids"]
+        at("mbl", v["bl"], vgs=v["bl"])
+        v["bt"] = v["p"] + at("mba", v["bt"] - v["bl"], vdd - v["bt"], ids=tail - copied)["vgs"]
+        # the booster's balance moves d3 and with it the mirror's current, so its step is halved
+        d3, _, _ = booster(at, v, vdd, floor, starved)
+        v["d3"] = v["d3"] + 0.5 * (d3 - v["d3"])
+        i3 = at("m3p", v["d3"], vgs=v["gp"])["ids"]
+        v["g9"] = v["d3"] + at("m9", v["x"] - v["d3"], v["d3"], ids=i3)["vgs"]
         for side, (source, common, shunt, follower, sink) in sides.items():
             current = at(source, vdd - v["a" + side], vgs=vsg_r)["ids"]
             v[side] = vb - at(common, v["a" + side] - v[side], v[side], ids=current)["vgs"]
@@ -364,16 +455,13 @@ def operating_point(cell, point, folder=TABLES, bias=None):
                 v["a" + side] = v["g" + side] + at(follower, vdd - v["g" + side], v["g" + side], ids=sunk)["vgs"]
             else:
                 v["a" + side] = v["g" + side]
-        v["bt"] = v["p"] + at("mba", v["bt"] - v["bl"], vdd - v["bt"], ids=tail / 2)["vgs"]
         sunk = at("mvs", v["vc"], vgs=v["bl"])["ids"]
         v["vc"] = vdd - at("mvc", vdd - v["vc"], ids=sunk)["vgs"]
-        # copies: the booster holds d3 at p, the bench holds z at node B of its replica
-        i3 = at("m3p", v["p"], vgs=v["gp"])["ids"]
-        v["xc"] = v["vc"] + at("m7c", v["xc"] - v["x"], vdd - v["xc"], ids=i3)["vgs"]
-        v["x"] = vdd - at("m7", vdd - v["xc"], ids=i3)["vgs"]
+        # the bench holds z at node B of its replica
+        v["x"], v["xc"], settled = mirror_diode(at, v, vdd, floor, i3, high + 0.09)
         i8 = at("m8", vdd - v["zc"], vgs=vdd - v["x"])["ids"]
         v["zc"] = v["vc"] + at("m8c", v["zc"] - v["n"], vdd - v["zc"], ids=i8)["vgs"]
-        if max(abs(v[key] - old[key]) for key in v) < TOLERANCE:
+        if max(abs(v[key] - old[key]) for key in v) < TOLERANCE and settled:
             break
         # a sweep that has not settled by now is damped, which stops the swing of a stage near the linear region
         if sweep >= DAMPED:
@@ -384,11 +472,8 @@ def operating_point(cell, point, folder=TABLES, bias=None):
     if starved:
         raise EngineError(f"{', '.join(sorted(starved))} at {point['name']}: VDS under the first point of the "
                           f"tables, {floor * 1e3:.0f} mV")
-    v.update(d3=v["p"], z=v["n"], vb=vb, ib1=vdd - vsg_r)
+    v.update(z=v["n"], vb=vb, ib1=vdd - vsg_r)
     at("m4n", v["z"], vgs=v["gn"])
-    v["g9"] = v["d3"] + at("m9", v["x"] - v["d3"], v["d3"], ids=i3)["vgs"]
-    at("mbb", v["bt"] - v["g9"], vdd - v["bt"], ids=fig["mba"]["ids"])
-    at("mbo", v["g9"], vgs=v["bl"])
     if shifted:
         for name, net in (("mcp", "ap"), ("mcn", "an")):
             fig[name] = figures(device[name], table, lookup_low(table, folder), 0.0, folder, vgs=v[net])
@@ -398,7 +483,62 @@ def operating_point(cell, point, folder=TABLES, bias=None):
     if shifted:
         idd += fig["mfp"]["ids"] + fig["mfn"]["ids"]
     resistors = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
-    return {"idd": idd, "v": v, "device": fig, "resistor": resistors, "vdd": vdd, "clamped": sorted(clamped)}
+    return {"idd": idd, "v": v, "device": fig, "resistor": resistors, "vdd": vdd, "clamped": sorted(clamped),
+            "bench": bench}
+
+
+def root(excess, guess, low, high, step=0.02):
+    """root of a falling function near guess within low to high: a bracket of step either side of the guess
+    first, then the whole range; where the range holds no root, a sweep on its way takes the nearer end"""
+    for left, right in ((max(low, guess - step), min(high, guess + step)), (low, high)):
+        if right > left and excess(left) > 0 > excess(right):
+            return brentq(excess, left, right, xtol=1e-5)
+    return min((low, high), key=lambda end: abs(excess(end)))
+
+
+def mirror_diode(at, v, vdd, floor, current, reach):
+    """x and xc of the cascoded diode m7, m7c at the current of m3p: xc rises until the cascode's VSG above vc
+    meets it, and its excess falls as xc rises"""
+    def diode(xc):
+        return vdd - at("m7", vdd - xc, ids=current)["vgs"]
+
+    def excess(xc):
+        # near vdd m7 has too little VDS for the current: xc must come down
+        try:
+            x = diode(xc)
+        except EngineError:
+            return -1.0
+        return v["vc"] + at("m7c", max(xc - x, floor), vdd - xc, ids=current)["vgs"] - xc
+
+    # the cascode's bulk-source voltage stays on the tables
+    low, high = max(v["vc"] + 0.05, vdd - reach), vdd - floor
+    xc = root(excess, min(max(v["xc"], low), high), low, high)
+    settled = abs(excess(xc)) <= 1e-3
+    return diode(xc), xc, settled
+
+
+def booster(at, v, vdd, floor, starved):
+    """d3 where mbb carries what its load copy mbo sinks at g9, which sits VGS(m9) above d3 at the current of
+    m3p; the current falls as d3 rises, so the root is single. Returns d3, g9 and the current of m3p."""
+    def g9(d3):
+        i3 = at("m3p", d3, vgs=v["gp"])["ids"]
+        return d3 + at("m9", v["x"] - d3, d3, ids=i3)["vgs"], i3
+
+    def excess(d3):
+        gate = g9(d3)[0]
+        return at("mbb", v["bt"] - gate, vdd - v["bt"], vgs=v["bt"] - d3)["ids"] - at("mbo", gate, vgs=v["bl"])["ids"]
+
+    kept = set(starved)
+    try:
+        d3 = root(excess, v["d3"], max(floor, v["p"] - 0.15), v["p"] + 0.15)
+    except EngineError:
+        d3 = v["p"]
+    starved.clear()
+    starved.update(kept)
+    gate, i3 = g9(d3)
+    at("mbb", v["bt"] - gate, vdd - v["bt"], vgs=v["bt"] - d3)
+    at("mbo", gate, vgs=v["bl"])
+    return d3, gate, i3
 
 
 def from_sizes(path):
@@ -437,31 +577,36 @@ def sigma(op, table, folder):
 
 
 def predict(cell, spec, point, folder=TABLES, bias=None, loops=False):
-    """figures of the cell at one point, with the loop gains where loops is set"""
+    """figures of the cell at one point from the nodal model of the whole cell, with the loop gains where loops
+    is set"""
     op = operating_point(cell, point, folder, bias)
     op["device_size"] = cell["device"]
-    figures_ = handcalc.estimate(op, spec.wiring)
     spread = sigma(op, point["table"], folder)
+    try:
+        free = handcalc.paths(op, spec.wiring, 0.0, spec.series)
+        loaded = handcalc.paths(op, spec.wiring, max(spec.loop_loads), spec.series)
+    except handcalc.HandcalcError as error:
+        raise EngineError(f"{point['name']}: {error}") from None
     result = {"point": point["name"], "bias": point["bias"] if bias is None else bias, "vdd": point["vdd"],
               "temp": point["temp"], "process": point["process"]}
     for side in "pn":
-        alpha = figures_[f"alpha_{side}"]
-        result[f"alpha_{side}"] = alpha
+        result[f"alpha_{side}"] = free[f"alpha_{side}"]
         result[f"sigma_{side}"] = spread[side]
-        result[f"track_{side}"] = abs(1 - alpha) + 3 * spread[side]
+        result[f"track_{side}"] = abs(1 - free[f"alpha_{side}"]) + 3 * spread[side]
     for side in "pn":
-        result[f"bw_{side}_mhz"] = figures_[f"bw_{side}_mhz"]
+        result[f"bw_{side}_mhz"] = free[f"bw_{side}_mhz"]
     for side in "pn":
-        result[f"peak_{side}_db"] = figures_[f"peak_{side}_db"]
-    result.update(rp=figures_["r_in_p"], rn=figures_["r_in_n"], rz=figures_["r_out_z"],
-                  idd_ua=op["idd"] * 1e6)
-    for side in "pn":
-        result[f"margin_low_{side}"] = figures_[f"margin_low_{side}"]
-        result[f"margin_high_{side}"] = figures_[f"margin_high_{side}"]
-        result[f"margin_source_{side}"] = figures_[f"margin_source_{side}"]
+        result[f"peak_{side}_db"] = free[f"peak_{side}_db"]
+        result[f"peak_{side}_loaded_db"] = loaded[f"peak_{side}_db"]
+    result.update(rp=free["r_p"], rn=free["r_n"], rz=free["r_z"], idd_ua=op["idd"] * 1e6)
+    shift = handcalc.SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
+    for side, common, shunt, source in (("p", "m1p", "m2p", "mpp"), ("n", "m1n", "m5n", "mpn")):
+        edges = handcalc.window(op, side, common, shunt, source, shift[side])
+        for edge in ("margin_low", "margin_high", "margin_source"):
+            result[f"{edge}_{side}"] = edges[f"{edge}_{side}"]
     if loops:
         result.update(loop_figures(op, spec))
-    result["v"] = {net: round(value, 4) for net, value in op["v"].items()}
+    result["v"] = {net: round(level, 4) for net, level in op["v"].items()}
     result["clamped"] = op["clamped"]
     return result
 
@@ -540,9 +685,9 @@ def choose_compensation(spec, cell, folder=TABLES, log=print, per_decade=100):
             trial = compensated(cell, r_ohm, count)
             margin = least_margin(spec, {key: recompensate(op, trial, point["table"], folder)
                                          for key, (point, op) in ops.items()}, per_decade)
-            width = min(min(estimate["bw_p_mhz"], estimate["bw_n_mhz"])
-                        for estimate in (handcalc.estimate(recompensate(op, trial, point["table"], folder),
-                                                           spec.wiring) for point, op in cores))
+            width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
+                        for found in (handcalc.paths(recompensate(op, trial, point["table"], folder), spec.wiring,
+                                                     0.0, spec.series, 50, peaks=False) for point, op in cores))
             candidates.append((trial, margin, width))
     trial, margin, width = pick_compensation(candidates, spec.pm)
     count = trial["device"]["mcp"]["ng"]
@@ -577,49 +722,107 @@ def loop_points(spec, cell, folder):
 
 # constraints
 
-def shortfalls(cell, spec, results):
-    """every target missed, as (target, point, value, limit, amount) with amount in the figure's unit"""
-    missed = []
-    for result in results:
-        name = result["point"] + ("" if result["kind"] == "core" else f" at bias {result['bias']:g}")
+# the engine's tolerance of each figure, as hatchsize check holds it against the benches: a prediction this close
+# to its bound is marginal
+ERROR_SHARE, ERROR_FLOOR = 0.25, 0.002
+SIGMA_SHARE = 0.25
+BANDWIDTH_SHARE = 0.15
+PEAK_DB = 1.0
+MARGIN_DEG = 10.0
+SUPPLY_SHARE = 0.05
+NODE_V = 0.01
+
+
+def plan(spec):
+    """{(point, bias): purposes} of every evaluation: each point at its core bias, each locked corner at the
+    tracking bias and at each bias of [cdu.loop], and every corner and bias of the rows"""
+    runs = {}
+    names = {point["name"]: point for point in spec.points}
+    for point in spec.points:
+        runs.setdefault((point["name"], round(point["bias"], 4)), set()).add("core")
+        if point["locked"]:
+            runs.setdefault((point["name"], round(spec.track_bias, 4)), set()).add("track")
+            for bias in spec.loop_bias:
+                runs.setdefault((point["name"], round(bias, 4)), set()).add("pm")
+    for target, places in spec.rows.items():
+        for corner, bias in places:
+            if corner not in names:
+                raise EngineError(f"rows name corner {corner}, which is no point of the spec")
+            runs.setdefault((corner, bias), set()).add(target)
+    return runs
+
+
+def checked(spec, result, purposes, topology):
+    """every target checked at one evaluation, as (target, where, value, bound, amount, tolerance), with amount
+    the shortfall in the figure's unit, at or under zero where the target is met"""
+    where = result["point"] + ("" if "core" in purposes else f" at bias {result['bias']:g}")
+    found = []
+
+    def floor(name, value, bound, tolerance):
+        found.append((name, where, value, bound, bound - value, tolerance))
+
+    def ceiling(name, value, bound, tolerance):
+        found.append((name, where, value, bound, value - bound, tolerance))
+
+    for side in "pn":
+        if purposes & {"core", "track"}:
+            error = abs(1 - result[f"alpha_{side}"])
+            tolerance = max(ERROR_SHARE * error, ERROR_FLOOR) + SIGMA_SHARE * 3 * result[f"sigma_{side}"]
+            ceiling(f"track_{side}", result[f"track_{side}"], spec.track, tolerance)
+        if purposes & {"core", "bw"}:
+            width = result[f"bw_{side}_mhz"]
+            floor(f"bw_{side}_mhz", width, spec.bw_mhz, BANDWIDTH_SHARE * width)
+        if purposes & {"core", "peak"}:
+            ceiling(f"peak_{side}_db", result[f"peak_{side}_db"], spec.peak_db, PEAK_DB)
+            ceiling(f"peak_{side}_loaded_db", result[f"peak_{side}_loaded_db"], spec.peak_db, PEAK_DB)
+    if purposes & {"core", "pm"} and "pm_p_deg" in result:
+        for name in ("pm_p", "pm_p_loaded", "pm_n", "pm_n_loaded", "pm_boost"):
+            floor(name, result[f"{name}_deg"], spec.pm, MARGIN_DEG)
+    if "core" in purposes:
+        # the plain fvf may run its shunt devices in the linear region, since each mirror pair sees equal
+        # drain voltages (d3 held at p, z at node B)
+        edges = ["margin_high", "margin_source"] + (["margin_low"] if topology == "shifted" else [])
         for side in "pn":
-            if result[f"track_{side}"] > spec.track:
-                missed.append((f"track_{side}", name, result[f"track_{side}"], spec.track,
-                               result[f"track_{side}"] - spec.track))
-        if result["kind"] != "core":
-            continue
-        for side in "pn":
-            if result[f"bw_{side}_mhz"] < spec.bw_mhz:
-                missed.append((f"bw_{side}_mhz", name, result[f"bw_{side}_mhz"], spec.bw_mhz,
-                               spec.bw_mhz - result[f"bw_{side}_mhz"]))
-            edges = ["margin_high", "margin_source"]
-            # the plain fvf may run its shunt devices in the linear region, since each mirror pair sees equal
-            # drain voltages (d3 held at p, z at node B)
-            if cell["topology"] == "shifted":
-                edges.append("margin_low")
             for edge in edges:
-                if result[f"{edge}_{side}"] < 0:
-                    missed.append((f"{edge}_{side}", name, result[f"{edge}_{side}"], 0.0,
-                                   -result[f"{edge}_{side}"]))
-        if result["point"] == "tt" and result["idd_ua"] > spec.supply_ua:
-            missed.append(("supply_ua", name, result["idd_ua"], spec.supply_ua, result["idd_ua"] - spec.supply_ua))
-    return missed
+                bound = spec.window if edge != "margin_source" else 0.0
+                floor(f"{edge}_{side}", result[f"{edge}_{side}"], bound, NODE_V)
+        if result["point"] == "tt":
+            ceiling("supply_ua", result["idd_ua"], spec.supply_ua, SUPPLY_SHARE * result["idd_ua"])
+    return found
+
+
+def verdicts(cell, spec, results):
+    """every target checked at every evaluation"""
+    return [item for result in results
+            for item in checked(spec, result, set(result["purposes"]), cell["topology"])]
+
+
+def shortfalls(cell, spec, results):
+    """every target missed, as (target, point, value, limit, amount, tolerance) with amount in the figure's unit"""
+    return [item for item in verdicts(cell, spec, results) if item[4] > 0]
+
+
+def marginal(checks):
+    """checks whose prediction lies within the engine's tolerance of its bound, either side"""
+    return [item for item in checks if math.isfinite(item[4]) and abs(item[4]) <= item[5]]
 
 
 def evaluate(cell, spec, folder=TABLES, loops=False):
-    """figures at every point at its core bias, and the tracking points at the tracking bias; a point whose
-    operating point cannot be found is returned as a miss. Loop gains are taken at the core points where loops
-    is set."""
+    """figures at every evaluation of plan(); one whose operating point cannot be found is returned as a miss.
+    Loop gains are taken at the core and loop points where loops is set."""
     results, failed = [], []
-    runs = [(point, None, "core") for point in spec.points]
-    runs += [(point, spec.track_bias, "track") for point in spec.points
-             if point["locked"] and point["bias"] != spec.track_bias]
-    for point, bias, kind in runs:
+    names = {point["name"]: point for point in spec.points}
+    for (name, bias), purposes in sorted(plan(spec).items()):
+        point = names[name]
+        kind = "core" if "core" in purposes else "track" if "track" in purposes else "row"
         try:
-            results.append(dict(predict(cell, spec, point, folder, bias, loops and kind == "core"), kind=kind))
+            result = predict(cell, spec, point, folder, None if kind == "core" else bias,
+                             loops and bool(purposes & {"core", "pm"}))
         except EngineError as error:
-            where = point["name"] + ("" if bias is None else f" at bias {bias:g}")
+            where = name + ("" if kind == "core" else f" at bias {bias:g}")
             failed.append(("operating point", where, math.nan, math.nan, math.inf, str(error)))
+            continue
+        results.append(dict(result, kind=kind, purposes=sorted(purposes)))
     return results, failed
 
 
@@ -695,14 +898,13 @@ def choose_vag(spec, topology, ib1_ua, folder):
     return pick_vag(spec.vag_range, score, ceiling)
 
 
-def headroom_miss(spec, vag, folder):
+def headroom_check(spec, vag, folder):
     ceiling, _ = vag_ceiling(spec, folder)
-    if vag > ceiling + 1e-9:
-        return [("headroom", spec.headroom["point"], vag, ceiling, vag - ceiling)]
-    return []
+    return [("headroom", spec.headroom["point"], vag, ceiling, vag - ceiling, NODE_V)]
 
 
-TARGETS = ("track_p", "track_n", "bw_p_mhz", "bw_n_mhz", "supply_ua", "pm_deg")
+# targets that the current trades; the window, the headroom and an operating point are not
+TRADED = ("track_", "bw_", "peak_", "pm_", "supply_ua")
 
 
 def relative(miss):
@@ -712,7 +914,7 @@ def relative(miss):
 
 def hard(missed):
     """misses that no current can trade: the window edges, the headroom and an operating point that fails"""
-    return [miss for miss in missed if miss[0] not in TARGETS]
+    return [miss for miss in missed if not miss[0].startswith(TRADED)]
 
 
 def attempt(spec, topology, ib1_ua, vag, folder, compensate=False, log=print):
@@ -722,13 +924,16 @@ def attempt(spec, topology, ib1_ua, vag, folder, compensate=False, log=print):
         if topology == "shifted":
             cell, margin, loop_missed = choose_compensation(spec, cell, folder, log)
         else:
-            ops, loop_missed = loop_points(spec, cell, folder)
-            margin = least_margin(spec, {key: op for key, (_, op) in ops.items()}, 100)
-        if margin[0] < spec.pm:
-            loop_missed.append(("pm_deg", margin[1], margin[0], spec.pm, spec.pm - margin[0]))
+            _, loop_missed = loop_points(spec, cell, folder)
     results, failed = evaluate(cell, spec, folder, loops=compensate)
-    missed = failed + shortfalls(cell, spec, results) + headroom_miss(spec, vag, folder) + loop_missed
-    return cell, results, missed
+    checks = verdicts(cell, spec, results) + headroom_check(spec, vag, folder)
+    missed = failed + [item for item in checks if item[4] > 0] + [miss for miss in loop_missed if miss not in failed]
+    return cell, results, missed, checks
+
+
+def before_loops(missed):
+    """misses that stand before the lead-lag network is chosen: the loops and the peaking follow the network"""
+    return [miss for miss in missed if not miss[0].startswith(("pm_", "peak_"))]
 
 
 def search(spec, topology, folder=TABLES, log=print):
@@ -744,35 +949,33 @@ def search(spec, topology, folder=TABLES, log=print):
     vag, room = choose_vag(spec, topology, top, folder)
     log(f"{topology}: {per_ib1:.2f} Ib1 from vdd, Ib1 up to {top:g} uA in the supply share, vag {vag:g} V "
         f"leaves {room * 1e3:.0f} mV")
-    cell, results, missed = attempt(spec, topology, top, vag, folder)
-    if missed:
-        log(f"{topology}: Ib1 {top:g} uA misses {', '.join(sorted({miss[0] for miss in missed}))}")
-        cell, results, missed = attempt(spec, topology, top, vag, folder, compensate=True, log=log)
-        return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1,
-                "ceiling": ceiling, "vsg": vsg}
+    cell, results, missed, checks = attempt(spec, topology, top, vag, folder)
+    found = {"room": room, "per_ib1": per_ib1, "ceiling": ceiling, "vsg": vsg}
+    if before_loops(missed):
+        log(f"{topology}: Ib1 {top:g} uA misses {', '.join(sorted({miss[0] for miss in before_loops(missed)}))}")
+        cell, results, missed, checks = attempt(spec, topology, top, vag, folder, compensate=True, log=log)
+        return dict(found, cell=cell, results=results, missed=missed, checks=checks)
 
     low, high = 0, len(allowed) - 1
-    best = (cell, results)
+    best = cell
     while low < high:
         middle = (low + high) // 2
-        trial = attempt(spec, topology, allowed[middle], vag, folder)
-        log(f"{topology}: Ib1 {allowed[middle]:g} uA "
-            f"{'meets every target' if not trial[2] else 'misses ' + trial[2][0][0]}")
-        if trial[2]:
+        trial = before_loops(attempt(spec, topology, allowed[middle], vag, folder)[2])
+        log(f"{topology}: Ib1 {allowed[middle]:g} uA {'meets every target' if not trial else 'misses ' + trial[0][0]}"
+            " before the loops")
+        if trial:
             low = middle + 1
         else:
-            high, best = middle, trial[:2]
-    cell, results = best
+            high, best = middle, design(spec, topology, allowed[middle], vag, folder)
+    cell = best
     revised, room = choose_vag(spec, topology, cell["ib1_ua"], folder)
-    if revised != vag:
-        trial = attempt(spec, topology, cell["ib1_ua"], revised, folder)
-        if not trial[2]:
-            cell, results = trial[:2]
+    if revised != vag and not before_loops(attempt(spec, topology, cell["ib1_ua"], revised, folder)[2]):
+        cell = design(spec, topology, cell["ib1_ua"], revised, folder)
     log(f"{topology}: Ib1 {cell['ib1_ua']:g} uA, vag {cell['vag']:g} V meets every target before the loops")
     # the lead-lag network is sized last, at the chosen Ib1 and vag
-    cell, results, missed = attempt(spec, topology, cell["ib1_ua"], cell["vag"], folder, compensate=True, log=log)
-    return {"cell": cell, "results": results, "missed": missed, "room": room, "per_ib1": per_ib1, "ceiling": ceiling,
-            "vsg": vsg}
+    cell, results, missed, checks = attempt(spec, topology, cell["ib1_ua"], cell["vag"], folder, compensate=True,
+                                            log=log)
+    return dict(found, cell=cell, results=results, missed=missed, checks=checks, room=room)
 
 
 def binding(missed):
@@ -781,22 +984,21 @@ def binding(missed):
 
 def size(spec, folder=TABLES, log=print):
     """both topologies: the plain fvf where it meets every target, else the level shift where it does; else the
-    topology whose misses are targets only, the smaller largest miss first"""
-    found = {topology: search(spec, topology, folder, log) for topology in TOPOLOGIES}
+    topology without a hard miss and with the smaller largest miss"""
+    found = {topology: dict(search(spec, topology, folder, log), wiring=spec.wiring, series=spec.series)
+             for topology in TOPOLOGIES}
     for topology in TOPOLOGIES:
         if not found[topology]["missed"]:
             return topology, found
-    usable = [topology for topology in TOPOLOGIES if not hard(found[topology]["missed"])]
-    if not usable:
-        raise EngineError(f"no sizing holds the window: {describe(binding(hard(found['shifted']['missed'])))}")
-    return min(usable, key=lambda topology: relative(binding(found[topology]["missed"]))), found
+    return min(TOPOLOGIES, key=lambda topology: (bool(hard(found[topology]["missed"])),
+                                                 relative(binding(found[topology]["missed"])))), found
 
 
 def describe(miss):
     name, point, value, limit, amount = miss[:5]
     if not math.isfinite(amount):
         return f"{name} at {point}: {miss[5]}"
-    return f"{name} at {point}: {value:.4g} against {limit:.4g}, short by {amount:.3g}"
+    return f"{name} at {point}: {value:.4g} against {limit:.4g}, {'short' if amount > 0 else 'clear'} by {abs(amount):.3g}"
 
 
 # sizes file
@@ -816,7 +1018,8 @@ NOTES = {
     "mirror_cascode": "output mirror cascodes",
 }
 PREDICTED = ("alpha_p", "alpha_n", "sigma_p", "sigma_n", "track_p", "track_n", "bw_p_mhz", "bw_n_mhz",
-             "peak_p_db", "peak_n_db", "rp", "rn", "rz", "idd_ua", "margin_low_p", "margin_high_p",
+             "peak_p_db", "peak_n_db", "peak_p_loaded_db", "peak_n_loaded_db", "rp", "rn", "rz", "idd_ua",
+             "margin_low_p", "margin_high_p",
              "margin_source_p", "margin_low_n", "margin_high_n", "margin_source_n")
 LOOP_PREDICTED = ("gain_p_db", "pm_p_deg", "pm_p_loaded_deg", "gain_n_db", "pm_n_deg", "pm_n_loaded_deg",
                   "gain_boost_db", "pm_boost_deg")
@@ -842,7 +1045,15 @@ def render(topology, found, spec_path, spec_hash):
              "# highest vag that leaves the transconductor's tail its headroom, and the input pair's VSG there",
              f"vag_ceiling = {value(found[topology]['ceiling'])}", f"headroom_vsg = {value(found[topology]['vsg'])}",
              f"spec_sha256 = {value(spec_hash)}",
-             f"targets_met = {value(not missed)}"]
+             f"targets_met = {value(not missed)}",
+             "# wiring allowance of the model: capacitance in fF on each net, resistance in Ohm from each input pin",
+             "wiring_ff = {" + ", ".join(f"{net} = {value(c * 1e15, 4)}" for net, c in found[topology]["wiring"].items())
+             + "}",
+             "series_ohm = {" + ", ".join(f"{pin} = {value(r, 4)}" for pin, r in found[topology]["series"].items())
+             + "}",
+             "# targets missed, and targets whose prediction lies within the engine's tolerance of the bound",
+             f"missed = [{', '.join(value(describe(miss)) for miss in missed)}]",
+             f"marginal = [{', '.join(value(describe(item)) for item in marginal(found[topology]['checks']))}]"]
     group = None
     for name, device in cell["device"].items():
         if device["group"] != group:
@@ -857,14 +1068,21 @@ def render(topology, found, spec_path, spec_hash):
                   "[[cdu.resistor]]"]
         lines += [f"{key} = {value(part[key])}" for key in ("name", "kind", "p", "m", "b", "w", "l")]
 
-    lines += ["", "# predicted figures at each point, at the core bias or, kind = track, at the tracking bias;",
-              "# bandwidths in MHz with the wiring allowance, resistances in Ohm, margins in V"]
+    lines += ["", "# predicted figures at each point: kind core at its core bias, track at the tracking bias, row at a bias",
+              "# that a row of the sign-off configuration checks; purposes name the targets checked there, and missed and",
+              "# marginal the targets of each verdict; bandwidths in MHz, resistances in Ohm, margins in V, peaking in dB"]
+    checks = found[topology]["checks"]
     for result in results:
+        where = result["point"] + ("" if result["kind"] == "core" else f" at bias {result['bias']:g}")
+        here = [item for item in checks if item[1] == where]
         lines += ["", "[[cdu.prediction]]", f"point = {value(result['point'])}", f"kind = {value(result['kind'])}",
+                  f"purposes = [{', '.join(value(name) for name in result['purposes'])}]",
                   f"process = {value(result['process'])}", f"vdd = {value(result['vdd'])}",
                   f"temp = {value(result['temp'])}", f"bias = {value(result['bias'])}"]
         lines += [f"{key} = {value(result[key])}" for key in PREDICTED]
         lines += [f"{key} = {value(result[key])}" for key in LOOP_PREDICTED if key in result]
+        lines.append(f"missed = [{', '.join(value(item[0]) for item in here if item[4] > 0)}]")
+        lines.append(f"marginal = [{', '.join(value(item[0]) for item in marginal(here))}]")
         lines.append("v = {" + ", ".join(f"{net} = {value(level, 4)}" for net, level in result["v"].items()) + "}")
 
     lines += ["", "# window margins of node B of both topologies at the core bias, least of the two sides, in V"]

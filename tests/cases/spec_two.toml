@@ -13,6 +13,8 @@ supply_ua = 196
 window_mv = 15
 # a loop target this cell meets with its network, not the one of spec/cddita.toml
 pm_deg = 30
+# peaking that a 30 degree loop target allows
+peak_db = 6
 
 [cdu.bias]
 tt = 1.0
@@ -45,6 +47,8 @@ an = 72
 gp = 40
 gn = 40
 x = 40
+rp_ohm = 0
+rn_ohm = 0
 
 # device groups at tt and bias 1: length in um and gm/ID in 1/V; the width follows from the group's
 # current in whole 2 um fingers
