@@ -119,17 +119,22 @@ def run_check(arguments):
     mismatch = None
     if arguments.mismatch:
         mismatch = check.parse_sim(read_text(arguments.mismatch, "signoff sim output"), str(arguments.mismatch))
-    rows, wrong = check.compare(predicted, measured, mismatch, loops=True)
+    points = tuple(arguments.points.split(","))
+    rows, wrong = check.compare(predicted, measured, mismatch, loops=True, points=points)
     if arguments.netlist:
-        spec, corners = read_spec(arguments.spec)
-        allowance = cdu.Spec(spec, corners, str(arguments.spec)).wiring
-        more_rows, more_wrong = check.wiring_rows(allowance, check.wiring(arguments.netlist))
+        more_rows, more_wrong = check.wiring_rows(check.allowance(arguments.sizes), check.wiring(arguments.netlist))
         rows, wrong = rows + more_rows, wrong + more_wrong
-    print(f"{'point':10}{'figure':12}{'predicted':>12}{'bench':>12}  verdict")
+    print(f"{'point':10}{'figure':18}{'predicted':>12}{'bench':>12}  verdict")
     for point, name, guess, value, verdict in rows:
-        print(f"{point:10}{name:12}{guess:12.5g}{value:12.5g}  {verdict}")
+        print(f"{point:10}{name:18}{guess:12.5g}{value:12.5g}  {verdict}")
+    spec, corners = read_spec(arguments.spec)
+    said, disagree = check.verdicts(predicted, measured, cdu.Spec(spec, corners, str(arguments.spec)), points)
+    print(f"\n{'point':10}{'target':18}{'engine':>10}{'bench':>12}{'':>10}")
+    for point, name, engine, value, seen in said:
+        print(f"{point:10}{name:18}{engine:>10}{value:12.5g}{seen:>10}")
+    wrong += disagree
     if wrong:
-        raise EngineError(f"{len(wrong)} predictions differ by more than their tolerances: " + "; ".join(wrong))
+        raise EngineError(f"{len(wrong)} predictions or verdicts differ from the benches: " + "; ".join(wrong))
 
 
 def run_wiring(arguments):
@@ -184,11 +189,13 @@ def parser():
     sizing.set_defaults(run=run_size)
 
     compared = commands.add_parser("check", help="predictions of sizes.toml against signoff sim output")
-    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac zin fvf_loop at tt, ss_hot and ff_hot")
+    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac cdu_peak zin fvf_loop at each point's core bias")
     compared.add_argument("--mismatch", type=Path, help="output of signoff sim cdu_ac with 40 samples at tt")
     compared.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
     compared.add_argument("--netlist", type=Path, help="extracted cdu, to hold the wiring allowance to")
-    compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml")
+    compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml",
+                          help="spec file of the sizes, whose targets the verdicts are judged by")
+    compared.add_argument("--points", default=",".join(check.POINTS), help="core points compared")
     compared.set_defaults(run=run_check)
 
     wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu")

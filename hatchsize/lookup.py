@@ -46,6 +46,7 @@ class Table:
         self.width = self.meta["unit_width_um"]
         self.columns = {device: self.transform(content[device][:, :, 1:]) for device in DEVICES}
         self.axes = (np.log(self.length), self.vsb, self.vds)
+        self.by_length = {}
 
     def check(self, content, corner, kit):
         missing = [key for key in ("meta", "length", "vsb", "vds", "vgs", "quantities", *DEVICES)
@@ -120,15 +121,41 @@ class Table:
             low, high = edges[name]
             if not low <= value <= high:
                 raise TableError(f"{name} = {value:g} is outside the {self.corner} table ({low:g} to {high:g})")
-        point = (math.log(l), vsb, vds)
         # pchip on an interval needs only the two grid points on either side, so the interpolator is built
-        # on that window alone; over the whole grid it takes some 50 ms a call
-        window = tuple(neighbours(axis, value) for axis, value in zip(self.axes, point))
-        values = self.columns[device][window]
-        # folded from the last axis down, in the order of scipy's RegularGridInterpolator
-        for index in reversed(range(len(window))):
-            values = pchip(self.axes[index][window[index]], np.moveaxis(values, index, 0), point[index])
-        return CubicSpline(self.vgs, values, axis=0)
+        # on that window alone. A sizing asks for few lengths, so the length is folded first, over the whole
+        # VSB and VDS grid, and kept; VDS and then VSB follow on their windows
+        key = (device, float(l))
+        if key not in self.by_length:
+            window = neighbours(self.axes[0], math.log(l))
+            self.by_length[key] = pchip(self.axes[0][window], self.columns[device][window], math.log(l))
+        values = self.by_length[key]
+        rows, columns = neighbours(self.axes[1], vsb), neighbours(self.axes[2], vds)
+        values = pchip(self.axes[2][columns], np.moveaxis(values[rows, columns], 1, 0), vds)
+        values = pchip(self.axes[1][rows], values, vsb)
+        return Spline(self.vgs, values, self.operator())
+
+    def operator(self):
+        """the coefficients of scipy's not-a-knot cubic spline on the VGS axis are linear in the values: the
+        operator that makes them, found once from the spline of each unit vector"""
+        if getattr(self, "_operator", None) is None:
+            self._operator = np.stack([CubicSpline(self.vgs, unit).c for unit in np.eye(len(self.vgs))], axis=-1)
+        return self._operator
+
+
+class Spline:
+    """a cubic spline in VGS of every column, evaluated as scipy's CubicSpline evaluates it"""
+
+    def __init__(self, x, values, operator):
+        self.x = x
+        # coefficients, highest power first, by interval and column
+        self.c = np.einsum("kji,im->kjm", operator, values)
+
+    def __call__(self, vgs):
+        at = np.asarray(vgs, dtype=float)
+        interval = np.clip(np.searchsorted(self.x, at, side="right") - 1, 0, len(self.x) - 2)
+        step = (at - self.x[interval])[..., None]
+        c = self.c[:, interval]
+        return ((c[0] * step + c[1]) * step + c[2]) * step + c[3]
 
 
 def pchip(x, y, value):

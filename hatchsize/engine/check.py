@@ -7,32 +7,49 @@ from pathlib import Path
 from hatchsize.engine import EngineError, read_toml
 from hatchsize.engine.cdu import WIRED
 
+from hatchsize.engine.cdu import (BANDWIDTH_SHARE, ERROR_FLOOR, ERROR_SHARE, MARGIN_DEG, PEAK_DB, SUPPLY_SHARE,
+                                  WIRED)
+
 TOLERANCE = 0.25
-# compared figures at each point: prediction key, bench, bench figure
+# compared figures at each point: prediction key, bench, bench figure, tolerance rule
 FIGURES = {
-    "alpha_p": ("cdu_ac", "alpha_p"),
-    "alpha_n": ("cdu_ac", "alpha_n"),
-    "bw_p_mhz": ("cdu_ac", "bw_p_mhz"),
-    "bw_n_mhz": ("cdu_ac", "bw_n_mhz"),
-    "rp": ("zin", "rp"),
-    "rn": ("zin", "rn"),
-    "rz": ("zin", "rz"),
-    "idd_ua": ("cdu_ac", "idd_ua"),
+    "alpha_p": ("cdu_ac", "alpha_p", "error"),
+    "alpha_n": ("cdu_ac", "alpha_n", "error"),
+    "bw_p_mhz": ("cdu_ac", "bw_p_mhz", "bandwidth"),
+    "bw_n_mhz": ("cdu_ac", "bw_n_mhz", "bandwidth"),
+    "peak_p_db": ("cdu_peak", "peak_p_db", "peak"),
+    "peak_n_db": ("cdu_peak", "peak_n_db", "peak"),
+    "peak_p_loaded_db": ("cdu_peak", "peak_p_loaded_db", "peak"),
+    "peak_n_loaded_db": ("cdu_peak", "peak_n_loaded_db", "peak"),
+    "rp": ("zin", "rp", "share"),
+    "rn": ("zin", "rn", "share"),
+    "rz": ("zin", "rz", "share"),
+    "idd_ua": ("cdu_ac", "idd_ua", "supply"),
 }
-# the window is closed at ff_hot below its core bias, so only alpha and rz are held there
-POINTS = {"tt": tuple(FIGURES), "ss_hot": tuple(FIGURES), "ff_hot": ("alpha_p", "alpha_n", "rz")}
+POINTS = ("tt", "ss_hot", "ff_hot", "ss_cold")
 SIGMA_POINT = "tt"
 
-# loop figures of the fvf_loop bench at the same points: prediction key, bench figure, loaded; the gain at
-# 100 kHz within 1.5 dB and the phase margin within 8 degrees
+# loop figures of the fvf_loop bench at the same points: prediction key, bench figure, loaded
 LOOP_FIGURES = {
     "gain_p_db": ("gain_p_db", False), "pm_p_deg": ("pm_p_deg", False), "pm_p_loaded_deg": ("pm_p_deg", True),
     "gain_n_db": ("gain_n_db", False), "pm_n_deg": ("pm_n_deg", False), "pm_n_loaded_deg": ("pm_n_deg", True),
     "gain_boost_db": ("gain_boost_db", False), "pm_boost_deg": ("pm_boost_deg", False),
 }
-LOOP_POINTS = ("tt", "ss_hot", "ff_hot")
+LOOP_POINTS = POINTS
 GAIN_TOLERANCE_DB = 1.5
-PM_TOLERANCE_DEG = 8.0
+PM_TOLERANCE_DEG = MARGIN_DEG
+
+
+def agrees(rule, guess, value):
+    """a prediction against its bench figure by the figure's rule"""
+    if rule == "error":
+        error, measured = abs(1 - guess), abs(1 - value)
+        return abs(error - measured) <= max(ERROR_SHARE * measured, ERROR_FLOOR)
+    if rule == "peak":
+        return abs(guess - value) <= PEAK_DB
+    share = {"bandwidth": BANDWIDTH_SHARE, "supply": SUPPLY_SHARE, "share": TOLERANCE}[rule]
+    return value != 0 and abs(guess - value) <= share * abs(value)
+
 
 LINE = re.compile(r"^(\w+) (\w+) bias=([0-9.]+)(?: load_ff=([0-9.]+))?( mismatch)?: (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
@@ -86,17 +103,25 @@ def predictions(sizes):
     return table
 
 
-def compare(predicted, measured, mismatch=None, loops=False):
+def allowance(sizes):
+    """the wiring allowance in F that a sizes file was predicted with"""
+    cell = read_toml(sizes, "sizes file").get("cdu", {})
+    wired = cell.get("wiring_ff")
+    if not isinstance(wired, dict) or any(net not in wired for net in WIRED):
+        raise EngineError(f"{sizes}: no wiring_ff with the nets {', '.join(WIRED)}")
+    return {net: number(str(wired[net]), str(sizes)) * 1e-15 for net in WIRED}
+
+
+def compare(predicted, measured, mismatch=None, loops=False, points=POINTS):
     """rows (point, figure, predicted, measured, verdict) and the list of disagreements; the loop figures of the
     fvf_loop bench too where loops is set"""
     rows, wrong = [], []
-    for point, names in POINTS.items():
+    for point in points:
         entry = predicted.get(point)
         if entry is None:
             raise EngineError(f"no prediction at {point}")
         bias = round(float(entry["bias"]), 4)
-        for name in names:
-            bench, figure = FIGURES[name]
+        for name, (bench, figure, rule) in FIGURES.items():
             key = (bench, point, bias)
             if key not in measured:
                 raise EngineError(f"no {bench} run at {point} with bias {bias:g}")
@@ -105,19 +130,18 @@ def compare(predicted, measured, mismatch=None, loops=False):
             if name not in entry:
                 raise EngineError(f"no predicted {name} at {point}")
             guess, value = float(entry[name]), measured[key][figure]
-            good = value != 0 and abs(guess - value) <= TOLERANCE * abs(value)
+            good = agrees(rule, guess, value)
             rows.append((point, name, guess, value, "agrees" if good else "differs"))
             if not good:
                 wrong.append(f"{name} at {point}: predicted {guess:.4g}, bench {value:.4g}")
-        # the p path is the slower one: a prediction with the paths exchanged fails here
-        if "bw_p_mhz" in names:
-            said = float(entry["bw_p_mhz"]) < float(entry["bw_n_mhz"])
-            seen = measured[("cdu_ac", point, bias)]["bw_p_mhz"] < measured[("cdu_ac", point, bias)]["bw_n_mhz"]
-            if said != seen:
-                wrong.append(f"bandwidth order at {point}: predicted p {'below' if said else 'above'} n, bench "
-                             f"p {'below' if seen else 'above'} n")
+        # the bandwidths of the two paths in the same order
+        said = float(entry["bw_p_mhz"]) < float(entry["bw_n_mhz"])
+        seen = measured[("cdu_ac", point, bias)]["bw_p_mhz"] < measured[("cdu_ac", point, bias)]["bw_n_mhz"]
+        if said != seen:
+            wrong.append(f"bandwidth order at {point}: predicted p {'below' if said else 'above'} n, bench "
+                         f"p {'below' if seen else 'above'} n")
     if loops:
-        more_rows, more_wrong = compare_loops(predicted, measured)
+        more_rows, more_wrong = compare_loops(predicted, measured, points)
         rows, wrong = rows + more_rows, wrong + more_wrong
     if mismatch is not None:
         entry = predicted[SIGMA_POINT]
@@ -136,10 +160,10 @@ def compare(predicted, measured, mismatch=None, loops=False):
     return rows, wrong
 
 
-def compare_loops(predicted, measured):
+def compare_loops(predicted, measured, points=LOOP_POINTS):
     """the loop gains and margins at each loop point, free and with the largest load the bench ran"""
     rows, wrong = [], []
-    for point in LOOP_POINTS:
+    for point in points:
         entry = predicted.get(point)
         if entry is None:
             raise EngineError(f"no prediction at {point}")
@@ -197,4 +221,68 @@ def wiring_rows(allowance, extracted):
         rows.append(("wiring", net, guess * 1e15, value * 1e15, "agrees" if good else "differs"))
         if not good:
             wrong.append(f"wiring on {net}: allowance {guess * 1e15:.1f} fF, extracted {value * 1e15:.1f} fF")
+    return rows, wrong
+
+
+# the engine's verdicts against the benches'
+
+def bench_values(entry, measured, point):
+    """the benches' figure of each target at one core point, as the engine checks it: tracking with the
+    predicted sigma, since the corners run without mismatch"""
+    bias = round(float(entry["bias"]), 4)
+
+    def figure(bench, name, load=None):
+        key = (bench, point, bias) + ((load,) if load is not None else ())
+        if key not in measured or name not in measured[key]:
+            raise EngineError(f"no {name} of {bench} at {point} with bias {bias:g}")
+        return measured[key][name]
+
+    loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias) and len(key) == 4)
+    if not loads or loads[0] != 0 or len(loads) < 2:
+        raise EngineError(f"no fvf_loop runs at {point} with bias {bias:g} free and loaded")
+    found = {}
+    for side in "pn":
+        found[f"track_{side}"] = abs(1 - figure("cdu_ac", f"alpha_{side}")) + 3 * float(entry[f"sigma_{side}"])
+        found[f"bw_{side}_mhz"] = figure("cdu_ac", f"bw_{side}_mhz")
+        found[f"peak_{side}_db"] = figure("cdu_peak", f"peak_{side}_db")
+        found[f"peak_{side}_loaded_db"] = figure("cdu_peak", f"peak_{side}_loaded_db")
+        found[f"pm_{side}"] = figure("fvf_loop", f"pm_{side}_deg", loads[0])
+        found[f"pm_{side}_loaded"] = figure("fvf_loop", f"pm_{side}_deg", loads[-1])
+    found["pm_boost"] = figure("fvf_loop", "pm_boost_deg", loads[0])
+    if point == "tt":
+        found["supply_ua"] = figure("cdu_ac", "idd_ua")
+    return found
+
+
+def bounds(targets):
+    """bound and sense of each target the benches measure, from the spec's targets"""
+    found = {}
+    for side in "pn":
+        found.update({f"track_{side}": (targets.track, "max"), f"bw_{side}_mhz": (targets.bw_mhz, "min"),
+                      f"peak_{side}_db": (targets.peak_db, "max"), f"peak_{side}_loaded_db": (targets.peak_db, "max"),
+                      f"pm_{side}": (targets.pm, "min"), f"pm_{side}_loaded": (targets.pm, "min")})
+    found.update(pm_boost=(targets.pm, "min"), supply_ua=(targets.supply_ua, "max"))
+    return found
+
+
+def verdicts(predicted, measured, targets, points=POINTS):
+    """rows (point, target, engine's verdict, bench figure, bench's verdict) at each core point, and the
+    disagreements among the targets that the engine did not mark marginal"""
+    rows, wrong = [], []
+    limits = bounds(targets)
+    for point in points:
+        entry = predicted.get(point)
+        if entry is None:
+            raise EngineError(f"no prediction at {point}")
+        missed, close = entry.get("missed"), entry.get("marginal")
+        if not isinstance(missed, list) or not isinstance(close, list):
+            raise EngineError(f"the prediction at {point} has no missed and marginal lists")
+        for name, value in bench_values(entry, measured, point).items():
+            bound, sense = limits[name]
+            seen = "missed" if (value > bound if sense == "max" else value < bound) else "met"
+            said = "marginal" if name in close else "missed" if name in missed else "met"
+            rows.append((point, name, said, value, seen))
+            if said != "marginal" and said != seen:
+                wrong.append(f"{name} at {point}: the engine says {said}, the bench reads {value:.4g} against "
+                             f"{bound:g} ({seen})")
     return rows, wrong
