@@ -7,7 +7,7 @@ from pathlib import Path
 import hashlib
 
 from hatchsize import features, lookup, tables
-from hatchsize.engine import EngineError, cdu, check, read_spec
+from hatchsize.engine import EngineError, cdu, check, read_spec, wiring
 from hatchsize.features import FeatureError
 from hatchsize.spice import KIT
 from hatchsize.tables import TableError
@@ -138,6 +138,20 @@ def run_wiring(arguments):
         if net not in extracted:
             raise EngineError(f"{arguments.netlist}: no net {net}")
         print(f"{net} = {extracted[net] * 1e15:.0f}")
+    terminals = [(pin, *end) for pin, end in wiring.SERIES.items()]
+    for (pin, device, terminal), ohms in wiring.extracted_resistances(arguments.netlist, arguments.sizes,
+                                                                       terminals).items():
+        print(f"r_{pin} = {ohms:.1f} Ohm, pin {pin} to {device}.{terminal}")
+
+
+def run_calibrate(arguments):
+    result = wiring.calibrate(arguments.report, arguments.netlist, arguments.sizes)
+    arguments.out.write_text(wiring.render(result, arguments.report, arguments.netlist))
+    print(f"wrote {arguments.out}: {result['model']}, resistance scale {result['scale']:.4f}")
+    for net, (value, model) in result["nets"].items():
+        print(f"{net:6}{value:9.1f}{model:9.1f} fF{100 * (model / value - 1):+7.1f} %")
+    for (net, device, terminal), (value, drawn) in result["terminals"].items():
+        print(f"{net:6}{device + '.' + terminal:10}{value:8.2f}{drawn * result['scale']:8.2f} Ohm")
 
 
 def parser():
@@ -191,9 +205,18 @@ def parser():
     compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml")
     compared.set_defaults(run=run_check)
 
-    wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu")
+    wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu, in fF, "
+                                "and the resistance from pins p and n to their shunt devices")
     wired.add_argument("netlist", type=Path)
+    wired.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml", help="the sizes the layout was drawn from")
     wired.set_defaults(run=run_wiring)
+
+    fitted = commands.add_parser("calibrate", help="fit the wiring allowance to an extracted cdu")
+    fitted.add_argument("report", type=Path, help="wiring report of layout/cdu.py (-rd wires=REPORT)")
+    fitted.add_argument("netlist", type=Path, help="the same layout extracted with rc parasitics")
+    fitted.add_argument("--sizes", type=Path, help="the sizes of the layout (default: the file the report names)")
+    fitted.add_argument("--out", type=Path, default=wiring.CALIBRATION)
+    fitted.set_defaults(run=run_calibrate)
 
     swept = commands.add_parser("features", help="narrow peaks and notches in dense AC sweeps (wrdata files)")
     features.add_arguments(swept)

@@ -76,16 +76,31 @@ def read_sizes(path):
 def main():
     sizes_path = globals().get('sizes') or os.path.join(root, 'sizes.toml')
     output = globals().get('output') or os.path.join(root, 'build', 'gds', 'cdu.gds')
+    report = globals().get('wires')
     ports, devices, parts = read_sizes(sizes_path)
 
     layout = lib.new_layout()
     top = layout.create_cell('cdu')
-    lib.build(top, devices, PLAN, ports, parts)
+    wires = lib.Wires(top)
+    rings, _, _ = lib.build(top, devices, PLAN, ports, parts, wires=wires)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
     box = top.dbbox()
     print(f'cdu: {len(devices)} transistors, {len(parts)} resistors, {box.width():.2f} x {box.height():.2f} um, written to {output}')
+
+    # a failed report leaves none behind
+    if report:
+        try:
+            source = os.path.abspath(sizes_path)
+            if source.startswith(root + os.sep):
+                source = os.path.relpath(source, root)
+            wires.write(report, source, {ring.net for ring in rings.values()})
+        except BaseException:
+            if os.path.exists(report):
+                os.remove(report)
+            raise
+        print(f'cdu: wiring of {len(wires.shapes)} nets written to {report}')
 
 
 main()

@@ -1,3 +1,4 @@
+import json
 import math
 
 import pya
@@ -25,6 +26,17 @@ COLUMN_PITCH = 1.00
 # the ring is the only tie of its well or substrate, and the latch-up rules LU.a and LU.b keep every diffusion
 # within 20 um of a tie, so a row is at most twice that less its space to the ring
 ROW_LENGTH = round(2 * (20.0 - RING_SPACE - 0.15), 3)
+
+# sheet resistance in Ohm per square and resistance in Ohm per cut, typical, from the kit's Magic technology
+# (section Device and Parasitic extraction, resist and contact lines of style ngspice), which the typical
+# interconnect technology file of sg13g2 repeats (CONDUCTOR and VIA entries)
+SHEET = {'GatPoly': 7.0, 'Metal1': 0.110, 'Metal2': 0.088, 'Metal3': 0.088}
+CUT = {'Cont': 15.0, 'Via1': 9.0, 'Via2': 9.0}
+WIRE_LAYERS = ('GatPoly', 'Metal1', 'Metal2', 'Metal3')
+# reach of a wire's facing edges: a column is 0.7 um from the next, a track 0.3 um from the next and 0.9 um from
+# the one after
+FACING = 0.8
+CUTS = {('GatPoly', 'Metal1'): 'Cont', ('Metal1', 'Metal2'): 'Via1', ('Metal2', 'Metal3'): 'Via2'}
 
 
 def snap(value, grid=GRID):
@@ -69,14 +81,136 @@ def via(cell, x, y, bottom='Metal1', top='Metal2', columns=1, rows=1):
     place(cell, pcell(cell.layout(), 'via_stack', params), x, y)
 
 
-def pin(cell, name, net, x0, y0, x1, y1):
+def pin(cell, name, net, x0, y0, x1, y1, wires=None):
     # magic reads x/2 text as a port, the kit's klayout lvs reads x/25
-    box = rect(cell, name, x0, y0, x1, y1)
+    box = rect(cell, name, x0, y0, x1, y1) if wires is None else wires.rect(net, name, x0, y0, x1, y1)
     rect(cell, name, x0, y0, x1, y1, PIN)
     position = pya.DTrans(box.center().x, box.center().y)
     for purpose in (PIN, TEXT):
         cell.shapes(layer(cell, name, purpose)).insert(pya.DText(net, position))
     return box
+
+
+# wiring of each net
+
+class Tap:
+    """a stub from a track to device terminals: its place on the track, the fingers it serves by (device,
+    terminal), and its resistance from the track down to the terminal"""
+
+    def __init__(self, x, fingers, ohms):
+        self.x, self.fingers, self.ohms = x, fingers, ohms
+
+
+class Wires:
+    """the shapes and cuts that the generator draws for each net outside the pcells, and the paths from the
+    pins through the columns and tracks to the device terminals"""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes, self.cuts, self.tracks, self.columns, self.pins = {}, {}, {}, {}, {}
+
+    def rect(self, net, name, x0, y0, x1, y1):
+        box = rect(self.cell, name, x0, y0, x1, y1)
+        self.shapes.setdefault(net, {}).setdefault(name, []).append(box)
+        return box
+
+    def via(self, net, x, y, bottom='Metal1', top='Metal2', columns=1, rows=1):
+        via(self.cell, x, y, bottom, top, columns, rows)
+        levels = WIRE_LAYERS[WIRE_LAYERS.index(bottom):WIRE_LAYERS.index(top) + 1]
+        counts = self.cuts.setdefault(net, {})
+        for pair in zip(levels, levels[1:]):
+            counts[CUTS[pair]] = counts.get(CUTS[pair], 0) + columns * rows
+
+    def track(self, net, box, taps):
+        self.tracks[(net, key(box))] = taps
+
+    def tree(self, net):
+        """the drawn path of a port as a tree from its pin: parent, resistance to the parent and the fingers
+        served of every node, parents first"""
+        x, boxes = self.columns[net]
+        pin = self.pins[net]
+        parent, ohms, load = [None], [0.0], [{}]
+
+        def node(up, resistance, fingers=None):
+            parent.append(up)
+            ohms.append(resistance)
+            load.append(fingers or {})
+            return len(parent) - 1
+
+        joins, at, y = {}, 0, pin.center().y
+        for level in sorted({box.center().y for box in boxes}, reverse=True):
+            if level > y:
+                raise RuntimeError(f'{net}: a track lies above its pin')
+            at = node(at, SHEET['Metal3'] * (y - level) / COLUMN)
+            joins[level], y = at, level
+        for box in boxes:
+            height, end = box.height(), box.right
+            at = node(joins[box.center().y], CUT['Via2'] + SHEET['Metal2'] * (x - end) / height)
+            for tap in sorted(self.tracks.get((net, key(box)), []), key=lambda tap: -tap.x):
+                at = node(at, SHEET['Metal2'] * (end - tap.x) / height)
+                end = tap.x
+                node(at, tap.ohms, tap.fingers)
+        return parent, ohms, load
+
+    def resistances(self, net):
+        """{(device, terminal): ([(fingers, ohms) of each tap], spread)}, spread being the resistance with the
+        terminal's current divided evenly over its fingers"""
+        parent, ohms, load = self.tree(net)
+        depth = [0.0] * len(parent)
+        for k in range(1, len(parent)):
+            depth[k] = depth[parent[k]] + ohms[k]
+        result = {}
+        for terminal in sorted({name for fingers in load for name in fingers}):
+            below = [fingers.get(terminal, 0) for fingers in load]
+            for k in range(len(parent) - 1, 0, -1):
+                below[parent[k]] += below[k]
+            spread = sum(ohms[k] * (below[k] / below[0]) ** 2 for k in range(1, len(parent)))
+            taps = [(load[k][terminal], depth[k]) for k in range(len(parent)) if load[k].get(terminal)]
+            result[terminal] = (taps, spread)
+        return result
+
+    def write(self, path, source, supplies):
+        dbu = self.cell.layout().dbu
+        lines = [f'# generated by layout/cdu.py from {source}',
+                 '# wiring drawn outside the pcells for each net: area in um2 and perimeter in um on each layer, the',
+                 f'# part of the perimeter within {FACING:g} um of another net on the same layer (facing) and the',
+                 '# cuts; for each port but the supplies, the resistance in Ohm from the pin along the drawn path to',
+                 '# each tap of a device terminal, with the fingers it serves, and with the current spread evenly',
+                 '# over them', '', f'sizes = {json.dumps(source)}']
+        regions = {}
+        for net, layers in self.shapes.items():
+            for name in WIRE_LAYERS:
+                region = pya.Region()
+                for box in layers.get(name, []):
+                    region.insert(box.to_itype(dbu))
+                regions[(net, name)] = region.merged()
+        reach = int(round(FACING / dbu))
+        for net in sorted(self.shapes):
+            lines += ['', f'[net.{net}]']
+            for name in WIRE_LAYERS:
+                region = regions[(net, name)]
+                others = pya.Region()
+                for (other, layer), shapes in regions.items():
+                    if layer == name and other != net:
+                        others += shapes
+                facing = region.edges().inside_part(others.merged().sized(reach)).length()
+                lines.append(f'{name} = {{area = {region.area() * dbu * dbu:.6g}, '
+                             f'perimeter = {region.perimeter() * dbu:.6g}, facing = {facing * dbu:.6g}}}')
+            counts = self.cuts.get(net, {})
+            lines.append('cuts = {' + ', '.join(f'{kind} = {counts.get(kind, 0)}' for kind in CUT) + '}')
+            if net in supplies or net not in self.pins:
+                continue
+            for (device, terminal), (taps, spread) in self.resistances(net).items():
+                lines += ['', f'[net.{net}.terminal.{device}.{terminal}]',
+                          'fingers = [' + ', '.join(str(count) for count, _ in taps) + ']',
+                          'ohm = [' + ', '.join(f'{ohms:.4f}' for _, ohms in taps) + ']',
+                          f'spread = {spread:.4f}']
+        with open(path, 'w') as handle:
+            handle.write('\n'.join(lines) + '\n')
+
+
+def key(box):
+    return (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
 
 
 # finger patterns
@@ -294,7 +428,7 @@ def plan_rows(kind, plan, devices, rail, length=ROW_LENGTH):
     return rows
 
 
-def draw_row(cell, row, x, y):
+def draw_row(cell, row, x, y, wires):
     """places a row with its device bottom at y; returns {net: [track boxes]} on Metal2"""
     layout = cell.layout()
     placed = []
@@ -323,24 +457,37 @@ def draw_row(cell, row, x, y):
     bottom = {net: snap(y - FIRST_TRACK - k * PITCH) for k, net in enumerate(row.bottom_nets)}
     row.top, row.bottom = top, bottom
 
+    taps = {'top': {}, 'bottom': {}}
     for item in placed:
         segment = item.segment
         top_active = item.active.top
         for name, gx in zip(segment.fingers, item.gates):
             net = row.rail if name is None else row.devices[name]['g']
-            rect(cell, 'GatPoly', gx - segment.length / 2, top_active, gx + segment.length / 2, head)
-            via(cell, gx, head, 'GatPoly', 'Metal1')
-            rect(cell, 'Metal1', gx - STUB / 2, head, gx + STUB / 2, top[net])
-            via(cell, gx, top[net], 'Metal1', 'Metal2')
-        for net, sx in zip(segment.stripes, item.stripes):
-            rect(cell, 'Metal1', sx - STUB / 2, bottom[net], sx + STUB / 2, y + 0.1)
-            via(cell, sx, bottom[net], 'Metal1', 'Metal2')
+            wires.rect(net, 'GatPoly', gx - segment.length / 2, top_active, gx + segment.length / 2, head)
+            wires.via(net, gx, head, 'GatPoly', 'Metal1')
+            wires.rect(net, 'Metal1', gx - STUB / 2, head, gx + STUB / 2, top[net])
+            wires.via(net, gx, top[net], 'Metal1', 'Metal2')
+            if name is not None:
+                ohms = (CUT['Via1'] + SHEET['Metal1'] * (top[net] - head) / STUB + CUT['Cont']
+                        + SHEET['GatPoly'] * (head - top_active) / segment.length)
+                taps['top'].setdefault(net, []).append(Tap(gx, {(name, 'g'): 1}, ohms))
+        for k, (net, sx) in enumerate(zip(segment.stripes, item.stripes)):
+            wires.rect(net, 'Metal1', sx - STUB / 2, bottom[net], sx + STUB / 2, y + 0.1)
+            wires.via(net, sx, bottom[net], 'Metal1', 'Metal2')
+            fingers = {}
+            for name in segment.fingers[max(k - 1, 0):k + 1]:
+                if name is not None:
+                    terminal = (name, 'd' if row.devices[name]['d'] == net else 's')
+                    fingers[terminal] = fingers.get(terminal, 0) + 1
+            ohms = CUT['Via1'] + SHEET['Metal1'] * (y - bottom[net]) / STUB
+            taps['bottom'].setdefault(net, []).append(Tap(sx, fingers, ohms))
 
     tracks = {}
-    for side in (top, bottom):
-        for net, ty in side.items():
+    for side, levels in (('top', top), ('bottom', bottom)):
+        for net, ty in levels.items():
             half = row.track_width(net) / 2
-            box = rect(cell, 'Metal2', left - 0.15, ty - half, right + 0.15, ty + half)
+            box = wires.rect(net, 'Metal2', left - 0.15, ty - half, right + 0.15, ty + half)
+            wires.track(net, box, taps[side].get(net, []))
             tracks.setdefault(net, []).append(box)
     return tracks
 
@@ -371,7 +518,7 @@ def clear_length(length, width):
     return length
 
 
-def ring(cell, kind, net, box, width):
+def ring(cell, kind, net, box, width, wires):
     """ptap1 or ntap1 pieces around box, abutting at the corners"""
     layout = cell.layout()
     inner = pya.DBox(snap(box.left - RING_SPACE, 0.01), snap(box.bottom - RING_SPACE, 0.01),
@@ -398,19 +545,19 @@ def ring(cell, kind, net, box, width):
         (band_out.left, band_in.bottom, band_in.left, band_in.top),
         (band_in.right, band_in.bottom, band_out.right, band_in.top),
     ]:
-        rect(cell, 'Metal1', x0, y0, x1, y1)
+        wires.rect(net, 'Metal1', x0, y0, x1, y1)
     if kind == 'pmos':
         well = outer.enlarged(0.24, 0.24)
         rect(cell, 'NWell', well.left, well.bottom, well.right, well.top)
     return result
 
 
-def rail_taps(cell, ring, tracks):
+def rail_taps(cell, ring, tracks, wires):
     """joins the ring's own net tracks to the ring's left side"""
     x = snap(ring.outer.left + ring.width / 2)
     for box in tracks.get(ring.net, []):
-        rect(cell, 'Metal2', x - 0.2, box.bottom, box.left, box.top)
-        via(cell, x, box.center().y, 'Metal1', 'Metal2')
+        wires.rect(ring.net, 'Metal2', x - 0.2, box.bottom, box.left, box.top)
+        wires.via(ring.net, x, box.center().y, 'Metal1', 'Metal2')
 
 
 # poly resistors
@@ -419,7 +566,7 @@ RESISTOR_PITCH = 2.6
 TERMINAL_DROP = 0.9
 
 
-def resistors(cell, parts, x, y):
+def resistors(cell, parts, x, y, wires):
     """rppd strips lying along x, one under the other from y downwards; each terminal gets a Metal2 track,
     the right one at the strip and the left one below it, so that both can run right to the columns"""
     layout = cell.layout()
@@ -437,19 +584,21 @@ def resistors(cell, parts, x, y):
         trans = pya.DCplxTrans(1, 270, False, snap(x - ends[0].center().y), snap(centre + ends[0].center().x))
         cell.insert(pya.DCellInstArray(master.cell_index(), trans))
         left, right = (box.transformed(trans) for box in ends)
-        for box, net, drop in ((right, part['m'], 0.0), (left, part['p'], TERMINAL_DROP)):
+        for box, net, drop, terminal in ((right, part['m'], 0.0, 'm'), (left, part['p'], TERMINAL_DROP, 'p')):
             cx, ty = snap(box.center().x), snap(centre - drop)
             if drop:
-                rect(cell, 'Metal1', cx - STUB / 2, ty, cx + STUB / 2, centre)
-            via(cell, cx, ty, 'Metal1', 'Metal2')
-            track = rect(cell, 'Metal2', cx - 0.2, ty - TRACK / 2, cx + 0.2, ty + TRACK / 2)
+                wires.rect(net, 'Metal1', cx - STUB / 2, ty, cx + STUB / 2, centre)
+            wires.via(net, cx, ty, 'Metal1', 'Metal2')
+            track = wires.rect(net, 'Metal2', cx - 0.2, ty - TRACK / 2, cx + 0.2, ty + TRACK / 2)
+            ohms = CUT['Via1'] + SHEET['Metal1'] * drop / STUB
+            wires.track(net, track, [Tap(cx, {(part['name'], terminal): 1}, ohms)])
             tracks.setdefault(net, []).append(track)
     return tracks
 
 
 # blocks and the routing channel
 
-def stack(cell, kind, rows, x, y):
+def stack(cell, kind, rows, x, y, wires):
     """rows of one kind from y upwards inside one guard ring; returns the ring and {net: [tracks]}"""
     tracks = {}
     cursor = y
@@ -457,14 +606,14 @@ def stack(cell, kind, rows, x, y):
         if k:
             cursor += ROW_GAP
         bottom = snap(cursor + row.below)
-        for net, boxes in draw_row(cell, row, x, bottom).items():
+        for net, boxes in draw_row(cell, row, x, bottom, wires).items():
             tracks.setdefault(net, []).extend(boxes)
         cursor = bottom + row.height + row.above
     content = pya.DBox(x - 0.15, y, max(row.right for row in rows) + 0.15, cursor)
     return content, tracks
 
 
-def columns(cell, tracks, ports, supplies, x, bottom, top, foreign=()):
+def columns(cell, tracks, ports, supplies, x, bottom, top, wires, foreign=()):
     """one vertical Metal3 column per net that joins several tracks or is a port; ports get a pin at the top.
     a supply gets a column only where it has tracks inside the other kind's ring, and no pin there"""
     nets = [net for net, boxes in tracks.items()
@@ -477,21 +626,25 @@ def columns(cell, tracks, ports, supplies, x, bottom, top, foreign=()):
         low, high = min(ys), max(ys)
         if net in ports and net not in supplies:
             high = top
-        rect(cell, 'Metal3', cx - COLUMN / 2, low - 0.15, cx + COLUMN / 2, high)
+        wires.rect(net, 'Metal3', cx - COLUMN / 2, low - 0.15, cx + COLUMN / 2, high)
         for box in tracks[net]:
-            rect(cell, 'Metal2', box.right - 0.1, box.bottom, cx + 0.15, box.top)
-            via(cell, cx, box.center().y, 'Metal2', 'Metal3')
+            wires.rect(net, 'Metal2', box.right - 0.1, box.bottom, cx + 0.15, box.top)
+            wires.via(net, cx, box.center().y, 'Metal2', 'Metal3')
+        wires.columns[net] = (cx, tracks[net])
         if net in ports and net not in supplies:
-            pins[net] = pin(cell, 'Metal3', net, cx - COLUMN / 2, top - 0.6, cx + COLUMN / 2, top)
+            pins[net] = pin(cell, 'Metal3', net, cx - COLUMN / 2, top - 0.6, cx + COLUMN / 2, top, wires)
+            wires.pins[net] = pins[net]
     missing = [net for net in ports if net not in supplies and net not in nets]
     if missing:
         raise ValueError(f'ports {missing} reach no device')
     return nets, pins
 
 
-def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH):
+def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH, wires=None):
     """devices: {name: sizes}; plan: {'nmos': [[group, ...], ...], 'pmos': ...}, rows from the bottom;
-    parts: poly resistors, drawn under the nmos ring; row_length: longest row in um, None for no split"""
+    parts: poly resistors, drawn under the nmos ring; row_length: longest row in um, None for no split;
+    wires: a Wires of cell that collects the wiring of each net"""
+    wires = Wires(cell) if wires is None else wires
     bodies = {}
     for device in devices.values():
         if device['kind'] not in ('nmos', 'pmos'):
@@ -521,9 +674,9 @@ def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH):
             continue
         width = 0.6 if kind == 'nmos' else 1.0
         inset = width + RING_SPACE
-        content, found = stack(cell, kind, rows, inset, snap(y + inset, 0.01))
-        rings[kind] = ring(cell, kind, rails[kind], content, width)
-        rail_taps(cell, rings[kind], found)
+        content, found = stack(cell, kind, rows, inset, snap(y + inset, 0.01), wires)
+        rings[kind] = ring(cell, kind, rails[kind], content, width, wires)
+        rail_taps(cell, rings[kind], found, wires)
         for net, boxes in found.items():
             tracks.setdefault(net, []).extend(boxes)
             if net in rails.values() and net != rails[kind]:
@@ -534,16 +687,16 @@ def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH):
         # the strips lie on the substrate, which the ptap ring ties to the nmos bulk net
         if 'nmos' not in rails or any(part['b'] != rails['nmos'] for part in parts):
             raise ValueError(f"resistor bodies must be on the nmos bulk net {rails.get('nmos')!r}")
-        found = resistors(cell, parts, rings['nmos'].outer.left + 1.0, -2.0)
+        found = resistors(cell, parts, rings['nmos'].outer.left + 1.0, -2.0, wires)
         for net, boxes in found.items():
             tracks.setdefault(net, []).extend(boxes)
 
     right = max(r.outer.right for r in rings.values()) + 0.9
     top = max(r.outer.top for r in rings.values()) + 0.8
-    nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top, foreign)
+    nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top, wires, foreign)
 
     for kind, r in rings.items():
         side = r.outer.bottom + r.width / 2 if kind == 'nmos' else r.outer.top - r.width / 2
         cx = r.outer.center().x
-        pins[r.net] = pin(cell, 'Metal1', r.net, cx - 1.0, side - 0.15, cx + 1.0, side + 0.15)
+        pins[r.net] = pin(cell, 'Metal1', r.net, cx - 1.0, side - 0.15, cx + 1.0, side + 0.15, wires)
     return rings, nets, pins
