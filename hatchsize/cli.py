@@ -1,7 +1,9 @@
 """hatchsize command line."""
 
 import argparse
+import math
 import sys
+import tempfile
 from pathlib import Path
 
 import hashlib
@@ -90,18 +92,56 @@ def run_plot(arguments):
     print(f"wrote {out}")
 
 
+# passes of sizing and drawing until the wiring allowance settles: every net within the larger of 2 fF and 3 %,
+# each input's series resistance within 2 Ohm
+PASSES = 4
+SETTLED_FF, SETTLED_SHARE, SETTLED_OHM = 2.0, 0.03, 2.0
+
+
+def wiring_change(targets, drawn):
+    """nets whose drawn allowance moved past the settling bounds from the one the sizes were predicted with"""
+    moved = []
+    for net in cdu.WIRED:
+        before, after = targets.wiring[net] * 1e15, drawn.capacitance[net] * 1e15
+        if abs(after - before) > max(SETTLED_FF, SETTLED_SHARE * after):
+            moved.append(f"{net} {before:.1f} to {after:.1f} fF")
+    for pin in "pn":
+        before, after = targets.series[pin], drawn.resistance[pin]
+        if abs(after - before) > SETTLED_OHM:
+            moved.append(f"r{pin} {before:.1f} to {after:.1f} Ohm")
+    return moved
+
+
 def run_size(arguments):
     spec, corners = read_spec(arguments.spec)
     targets = cdu.Spec(spec, corners, str(arguments.spec))
     digest = hashlib.sha256(Path(arguments.spec).read_bytes()).hexdigest()
-    topology, found = cdu.size(targets, arguments.tables, log=print)
-    text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
+    # the first pass takes the spec's allowance, each later one the allowance of the layout the last sizes draw
+    for count in range(1, PASSES + 1):
+        topology, found = cdu.size(targets, arguments.tables, log=print)
+        found[topology]["passes"] = count
+        text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
+        with tempfile.TemporaryDirectory() as work:
+            (Path(work) / "sizes.toml").write_text(text)
+            drawn = wiring.allowance(wiring.layout_report(Path(work) / "sizes.toml", Path(work) / "layout"))
+        moved = wiring_change(targets, drawn)
+        print(f"pass {count}: the layout of these sizes moves " + (", ".join(moved) if moved else "no allowance"))
+        if not moved:
+            break
+        targets.wiring = {net: drawn.capacitance[net] for net in cdu.WIRED}
+        targets.series = dict(drawn.resistance)
+    else:
+        found[topology]["missed"].append(("wiring", f"pass {PASSES}", math.nan, math.nan, math.inf,
+                                          f"the allowance did not settle in {PASSES} passes ({', '.join(moved)})"))
+        text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
     arguments.out.write_text(text)
     print(f"wrote {arguments.out}: {topology} fvf, Ib1 {found[topology]['cell']['ib1_ua']:g} uA, "
-          f"vag {found[topology]['cell']['vag']:g} V")
+          f"vag {found[topology]['cell']['vag']:g} V, after {count} passes")
     missed = found[topology]["missed"]
     for miss in missed:
         print(f"missed {cdu.describe(miss)}")
+    for item in cdu.marginal(found[topology]["checks"]):
+        print(f"marginal {cdu.describe(item)}")
     if missed:
         print(f"{len(missed)} targets missed; {cdu.binding(missed)[0]} binds ({cdu.describe(cdu.binding(missed))})")
 

@@ -1046,7 +1046,9 @@ def render(topology, found, spec_path, spec_hash):
              f"vag_ceiling = {value(found[topology]['ceiling'])}", f"headroom_vsg = {value(found[topology]['vsg'])}",
              f"spec_sha256 = {value(spec_hash)}",
              f"targets_met = {value(not missed)}",
-             "# wiring allowance of the model: capacitance in fF on each net, resistance in Ohm from each input pin",
+             "# wiring allowance of the model, from the layout of the sizes of the pass before (the spec's in the first):",
+             "# capacitance in fF on each net, resistance in Ohm from each input pin to its shunt device",
+             f"wiring_passes = {value(found[topology].get('passes', 1))}",
              "wiring_ff = {" + ", ".join(f"{net} = {value(c * 1e15, 4)}" for net, c in found[topology]["wiring"].items())
              + "}",
              "series_ohm = {" + ", ".join(f"{pin} = {value(r, 4)}" for pin, r in found[topology]["series"].items())
