@@ -28,7 +28,7 @@ SAMPLES ?= 300
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac cdu_peak fvf_loop
 
-.PHONY: all netlist layout signoff pytest test crossings mc tables plot size clean
+.PHONY: all netlist layout signoff pytest test crossings mc tables plot size target targets clean
 
 all: tables netlist layout signoff
 
@@ -48,7 +48,7 @@ layout:
 signoff: netlist layout
 	$(SIGNOFF) run signoff/cddita.toml
 
-pytest: $(VENV)/installed tables netlist layout
+pytest: $(VENV)/installed tables netlist layout targets
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
@@ -76,6 +76,35 @@ plot: tables
 # sizes.toml is committed; missed targets are listed in it, and only a spec or table that cannot be read fails
 size: tables
 	$(PYTHON) -m hatchsize size spec/cddita.toml
+
+# target sets: each spec/NAME.toml sized, drawn and extracted in build/targets/NAME, a copy of the tracked
+# sources without sizes.toml, so that the netlist script, the layout and signoff run there as in the root. the
+# folder is made anew every time and the stamp done is written last; a failed step removes the netlists, the
+# layout and the extraction, and a failed sizing its sizes.toml as well
+TARGETS ?= cddita fast lean
+TARGET ?= cddita
+TARGET_DIR = build/targets/$(TARGET)
+TARGET_PRODUCTS = $(TARGET_DIR)/build/netlist $(TARGET_DIR)/build/gds $(TARGET_DIR)/build/extracted $(TARGET_DIR)/benches
+TARGET_FAIL = { rm -rf $(TARGET_PRODUCTS); exit 1; }
+
+target: $(VENV)/installed tables
+	git ls-files --error-unmatch spec/$(TARGET).toml > /dev/null || { echo "spec/$(TARGET).toml is not tracked" >&2; exit 1; }
+	rm -rf $(TARGET_DIR)
+	mkdir -p $(TARGET_DIR)
+	git ls-files -z -- . ':(exclude)sizes.toml' > $(TARGET_DIR)/sources
+	xargs -0 cp --parents -t $(TARGET_DIR) < $(TARGET_DIR)/sources
+	(cd $(TARGET_DIR) && xargs -0 sha256sum < sources) > $(TARGET_DIR)/sources.sha256
+	sha256sum $(TABLE_FILES) >> $(TARGET_DIR)/sources.sha256
+	rm $(TARGET_DIR)/sources
+	python=$$(realpath -s "$$(command -v $(PYTHON))") && (cd $(TARGET_DIR) && \
+		"$$python" -m hatchsize size spec/$(TARGET).toml --out sizes.toml --tables $(CURDIR)/tables) \
+		|| { rm -f $(TARGET_DIR)/sizes.toml; exit 1; }
+	$(MAKE) -C $(TARGET_DIR) netlist layout || $(TARGET_FAIL)
+	(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu) || $(TARGET_FAIL)
+	touch $(TARGET_DIR)/done
+
+targets:
+	for name in $(TARGETS); do $(MAKE) target TARGET=$$name || exit 1; done
 
 clean:
 	rm -rf build benches/*.spice $(TABLE_FILES)

@@ -13,7 +13,9 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 | command | runs |
 |---|---|
 | `make` | the main job from source: the gm/ID tables, netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
-| `make test` | the same tables, netlists and layout, then `pytest -q tests`, then the same sign-off run |
+| `make test` | the same tables, netlists and layout, the target sets of `make targets`, then `pytest -q tests`, then the same sign-off run |
+| `make target TARGET=NAME` | build/targets/NAME, a copy of the tracked sources sized from spec/NAME.toml with the root's tables, netlisted, drawn and extracted (`signoff extract signoff/cddita.toml cdu`) there |
+| `make targets` | `make target` for each of cddita, fast and lean (`TARGETS`) |
 
 Both commands do their own set-up on a fresh clone. Every Python step of the Makefile runs in the virtual
 environment .venv (`PYTHON`, default `.venv/bin/python`), which make creates with the first Python 3.11 or later
