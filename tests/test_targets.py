@@ -146,3 +146,51 @@ def test_garbled_manifest_fails(tmp_path, line):
     manifest.write_text(write_manifest(tmp_path / "good", tracked_sources()).read_text() + line + "\n")
     with pytest.raises(ValueError, match="unparsed line"):
         read_manifest(manifest)
+
+
+# the engine's predictions and verdicts against the extracted benches of each target set
+
+# target sets whose comparison misses, with what the run that listed them read; they stay in as listed misses
+LISTED = {}
+
+
+def compared(name, outputs):
+    from hatchsize.engine import cdu, read_spec
+    sizes, text, netlist, spec = outputs
+    predicted = check.predictions(sizes)
+    measured = check.parse_sim(text, f"build/targets/{name}/sim.txt")
+    rows, wrong = check.compare(predicted, measured, loops=True, points=CORNERS)
+    more_rows, more_wrong = check.wiring_rows(check.allowance(sizes), check.wiring(netlist))
+    document, corners = read_spec(spec)
+    said, disagree = check.verdicts(predicted, measured, cdu.Spec(document, corners, str(spec)), CORNERS)
+    return rows + more_rows, wrong + more_wrong, said, disagree
+
+
+def ratios(rows):
+    """the least and greatest ratio of each predicted figure to its bench figure, and where"""
+    found = {}
+    for point, name, guess, value, _ in rows:
+        if name.startswith("alpha"):
+            guess, value, name = 1 - guess, 1 - value, "1 - " + name
+        if value == 0 or name.startswith(("pm_", "gain_", "peak_")):
+            continue
+        ratio = guess / value
+        low, high = found.get(name, ((ratio, point), (ratio, point)))
+        found[name] = (min(low, (ratio, point)), max(high, (ratio, point)))
+    return found
+
+
+def test_predictions_and_verdicts_hold_on_the_extracted_cell(target, request):
+    name, outputs = target
+    if name in LISTED:
+        request.applymarker(pytest.mark.xfail(reason=LISTED[name], strict=False))
+    rows, wrong, said, disagree = compared(name, outputs)
+    lines = [f"{point} {figure} predicted {guess:.5g} bench {value:.5g} {verdict}" for point, figure, guess, value,
+             verdict in rows]
+    lines += [f"{point} {figure} engine {engine} bench {value:.5g} {seen}" for point, figure, engine, value, seen
+              in said]
+    lines += [f"ratio {figure} {low[0]:.3f} ({low[1]}) to {high[0]:.3f} ({high[1]})"
+              for figure, (low, high) in sorted(ratios(rows).items())]
+    (copy_of(name) / "check.txt").write_text("\n".join(lines + wrong + disagree) + "\n")
+    assert len(said) >= 4 * 13
+    assert wrong + disagree == []
