@@ -28,7 +28,7 @@ SAMPLES ?= 300
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac cdu_peak fvf_loop
 
-.PHONY: all netlist layout signoff pytest test crossings mc tables plot size target targets clean
+.PHONY: all netlist layout signoff pytest test crossings mc tables plot size target targets clean $(TARGETS:%=target-%)
 
 all: tables netlist layout signoff
 
@@ -103,8 +103,14 @@ target: $(VENV)/installed tables
 	(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu) || $(TARGET_FAIL)
 	touch $(TARGET_DIR)/done
 
+# two sets at a time, each sizing on one core
+TARGET_JOBS ?= 2
+
 targets:
-	for name in $(TARGETS); do $(MAKE) target TARGET=$$name || exit 1; done
+	$(MAKE) -j$(TARGET_JOBS) $(TARGETS:%=target-%)
+
+target-%:
+	$(MAKE) target TARGET=$*
 
 clean:
 	rm -rf build benches/*.spice $(TABLE_FILES)

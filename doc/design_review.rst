@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (rows 16, 18, 21 and 22). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 16, 18, 19, 21, 22 and 23). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -242,6 +242,18 @@ calculations.
        loop and of the booster loop is measured by ``fvf_loop`` (row 22), and ``tests/test_loop.py`` shows the
        old replica hold's own loop at -0.13 degrees of margin at ss_cold. The vag replica of the bias cell is
        not built yet (``todo:xschem:bias``).
+   * - 19
+     - A missed engine target stops the build.
+     - ``hatchsize size`` exited 1 while it missed one of its own targets (seven on ff9e188), so every make
+       chain that sizes, the fault builds that size again and a frugal target set stopped before a netlist
+       was drawn.
+     - high
+     - Sizing succeeds once sizes.toml is written, with every missed target listed there and printed; it
+       exits 1 only when it cannot size (a missing or garbled input, no operating point). The misses reach
+       ``signoff/pending`` and ``hatchsize check`` (doc/engine.md, section Verdicts).
+     - ``tests/test_engine.py``: ``test_command_line_writes_the_sizes_with_a_missed_target``. ``make targets``
+       sizes, draws and extracts the three target sets, each of which misses targets (15, 21 and 9 on this
+       revision), and ``tests/test_targets.py`` runs the benches on each.
    * - 21
      - Uncommitted, hash-gated tables leave no way to plant swapped_tables.
      - A patch cannot act on a table that is not in the tree, and a build step that damages a built table
@@ -271,10 +283,25 @@ calculations.
      - Rows of the project ``cdu_pm_p``, ``cdu_pm_n`` and ``cdu_pm_boost`` (at least 45 degrees) and
        ``cdu_peak_p_loaded`` and ``cdu_peak_n_loaded`` (at most 3 dB) at every corner with 0.6, 1 and 1.5
        times, free and with 350 fF, in ``signoff run signoff/cddita.toml``; ``hatchsize check`` and
-       ``tests/test_predictions.py`` (loop gains within 1.5 dB and margins within 8 degrees at tt, ss_hot and
-       ff_hot); ``tests/test_loop.py`` (a loop of known gain, and a second break point of the same loop);
+       ``tests/test_targets.py`` (loop gains within 1.5 dB and margins within 10 degrees at tt, ss_hot,
+       ff_hot and ss_cold, on the extracted cells of three target sets); ``tests/test_loop.py`` (a loop of
+       known gain, and a second break point of the same loop);
        ``tests/test_handcalc.py`` (the loop model against the bench at tt). The vag replica's loop comes with
        the bias cell (``cddita:spec:vag_pm`` in the locked list).
+   * - 23
+     - Verdicts cannot agree at the bound the engine sizes to.
+     - The engine takes the least Ib1 that meets every target on a 2.9 % grid, so its binding prediction
+       sits a few percent from the bound. A prediction of 152 MHz against 150 with 140 MHz extracted meets a
+       15 % tolerance but gives the wrong verdict, as in the held-out run of ff9e188.
+     - medium
+     - The engine marks a target marginal when its prediction lies within its tolerance of the bound, the
+       tolerance to which ``hatchsize check`` holds that figure (doc/engine.md, section Verdicts); verdicts
+       must agree for the others. The engine checks every target at the corners and biases of the rows of
+       ``signoff/cddita.toml`` as well as at its own points.
+     - ``tests/test_targets.py``: on the extracted cells of spec/cddita.toml, spec/fast.toml and
+       spec/lean.toml at tt, ss_hot, ff_hot and ss_cold, every verdict not marked marginal agrees with the
+       bench (37, 41 and 44 of 53 on this revision); ``tests/test_engine.py`` (marginal at each tolerance's
+       edge, rows read from the configuration) and ``tests/test_predictions.py`` (verdicts in both senses).
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -328,15 +328,19 @@ def estimate(point, wiring=None):
     booster_gain = device["mbb"]["gm"] / (device["mbb"]["gds"] + device["mbo"]["gds"])
     z_d3 = 1 / (device["m9"]["gm"] * (1 + booster_gain))
     p_static = dict(p, gds_shunt=0.0)
-    alpha_p = (follower_response(p_static, 0) * mirror_response(out, 0)).real
-    alpha_n = follower_response(n, 0).real
+    # alpha, bandwidth and peaking from the nodal model of the whole cell, and the first-order figures beside them
+    whole = paths(point, wiring)
     return {
-        "alpha_p": alpha_p,
-        "alpha_n": alpha_n,
-        "bw_p_mhz": bandwidth(path_p) / 1e6,
-        "bw_n_mhz": bandwidth(path_n) / 1e6,
-        "peak_p_db": peaking(path_p),
-        "peak_n_db": peaking(path_n),
+        "alpha_p": whole["alpha_p"],
+        "alpha_n": whole["alpha_n"],
+        "bw_p_mhz": whole["bw_p_mhz"],
+        "bw_n_mhz": whole["bw_n_mhz"],
+        "peak_p_db": whole["peak_p_db"],
+        "peak_n_db": whole["peak_n_db"],
+        "alpha_p_first": (follower_response(p_static, 0) * mirror_response(out, 0)).real,
+        "alpha_n_first": follower_response(n, 0).real,
+        "bw_p_first_mhz": bandwidth(path_p) / 1e6,
+        "bw_n_first_mhz": bandwidth(path_n) / 1e6,
         # voltage gain of the common-gate device from node B to node A, not the loop gain (see loops())
         "cg_gain_p": p["gain"],
         "cg_gain_n": n["gain"],
@@ -818,6 +822,8 @@ def main(argv=None):
         point = operating_point(args.run_dir, args.corner, args.vdd, args.temp, args.netlist, args.sizes,
                                 args.bias)
         print(report(point, estimate(point)))
+        loaded = paths(point, load=350e-15)
+        print("\n".join(f"{key}_loaded = {loaded[key]:.5g}" for key in ("peak_p_db", "peak_n_db")))
         for name, found in loops(point).items():
             print(f"loop_{name}: gain {found['gain_db']:.2f} dB at 100 kHz, unity gain at "
                   f"{found['ugf_hz'] / 1e6:.1f} MHz, phase margin {found['pm_deg']:.1f} degrees")

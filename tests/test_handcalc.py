@@ -49,13 +49,13 @@ def test_swapped_or_doubled_estimates_are_caught(bench):
 
 def test_operating_point_is_sane(point):
     device = point["device"]
-    assert point["idd"] * 1e6 == pytest.approx(192, rel=0.1)
+    assert point["idd"] * 1e6 == pytest.approx(215, rel=0.1)
     assert device["m2p"]["ids"] == pytest.approx(device["m3p"]["ids"], rel=0.01)
     assert point["v"]["z"] == pytest.approx(point["v"]["n"], abs=2e-3)
 
 
-# listed miss: with vag at 0.28 V the booster leaves d3 5.1 mV under p at tt (4 mV at 0.27 V)
-@pytest.mark.xfail(reason="d3 sits 5.1 mV under p at tt with vag 0.28 V", strict=False)
+# listed miss: the booster leaves d3 5.1 mV under p at tt (vag 0.29 V, Ib1 9 uA; 4 mV at 0.27 V)
+@pytest.mark.xfail(reason="d3 sits 5.1 mV under p at tt with vag 0.29 V", strict=False)
 def test_booster_holds_d3_at_p(point):
     assert point["v"]["d3"] == pytest.approx(point["v"]["p"], abs=5e-3)
 

@@ -49,6 +49,8 @@ def dump(section):
             return f'"{item}"'
         if isinstance(item, list):
             return "[" + ", ".join(map(value, item)) + "]"
+        if isinstance(item, dict):
+            return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
         return repr(item)
 
     lines = ["[cdu]"]

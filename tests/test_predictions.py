@@ -22,26 +22,16 @@ def signoff_sim(out, *arguments):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """the benches on the extracted cdu at each compared corner and core bias, and 40 mismatch samples at tt"""
+    """40 mismatch samples of cdu_ac on the extracted cdu at tt; the corners are compared in test_targets.py, on
+    the copy of the default target set"""
     out = tmp_path_factory.mktemp("predictions")
-    corners = signoff_sim(out / "corners", "cdu_ac", "zin", "fvf_loop", "--corner", "tt,ss_hot,ff_hot", "--at",
-                          "bias=1,1.1,1.5", "--samples", "0")
-    samples = signoff_sim(out / "mismatch", "cdu_ac", "--corner", "tt", "--at", "bias=1", "--samples", "40")
-    return check.parse_sim(corners), check.parse_sim(samples), out / "corners" / "netlists" / "cdu.spice"
+    return check.parse_sim(signoff_sim(out / "mismatch", "cdu_ac", "--corner", "tt", "--at", "bias=1",
+                                       "--samples", "40"))
 
 
-def test_predictions_agree_with_the_extracted_benches(extracted):
-    measured, mismatch, _ = extracted
-    rows, wrong = check.compare(check.predictions(ROOT / "sizes.toml"), measured, mismatch, loops=True)
-    assert len(rows) == 8 + 8 + 3 + 2 + 3 * len(check.LOOP_FIGURES)
-    assert wrong == []
-
-
-def test_wiring_allowance_agrees_with_the_extraction(extracted):
-    from hatchsize.engine import cdu, read_spec
-    spec, corners = read_spec(ROOT / "spec" / "cddita.toml")
-    allowance = cdu.Spec(spec, corners).wiring
-    rows, wrong = check.wiring_rows(allowance, check.wiring(extracted[2]))
+def test_sigma_agrees_with_the_mismatch_run(extracted):
+    rows, wrong = check.compare_sigma(check.predictions(ROOT / "sizes.toml"), extracted)
+    assert len(rows) == 2
     assert wrong == []
 
 
@@ -53,12 +43,12 @@ def predicted():
 
 def test_recorded_runs_agree():
     rows, wrong = check.compare(predicted(), check.parse_sim(SIM), check.parse_sim(MISMATCH), loops=True)
-    assert wrong == [] and len(rows) == 21 + 24
+    assert wrong == [] and len(rows) == 4 * len(check.FIGURES) + 4 * len(check.LOOP_FIGURES) + 2
 
 
 @pytest.mark.parametrize("name, point, change, fails", [
-    ("pm_p_loaded_deg", "tt", 7.9, False), ("pm_p_loaded_deg", "tt", 8.1, True),
-    ("pm_n_deg", "ss_hot", -7.9, False), ("pm_n_deg", "ss_hot", -8.1, True),
+    ("pm_p_loaded_deg", "tt", 9.9, False), ("pm_p_loaded_deg", "tt", 10.1, True),
+    ("pm_n_deg", "ss_cold", -9.9, False), ("pm_n_deg", "ss_cold", -10.1, True),
     ("gain_boost_db", "ff_hot", 1.4, False), ("gain_boost_db", "ff_hot", -1.6, True)])
 def test_loop_tolerance_edge(name, point, change, fails):
     table = predicted()
@@ -99,27 +89,53 @@ def test_missing_loop_runs_fail():
 
 
 @pytest.mark.parametrize("name, point", [("bw_n_mhz", "tt"), ("rz", "ff_hot"), ("alpha_p", "ss_hot"),
-                                         ("idd_ua", "tt"), ("sigma_p", "tt")])
+                                         ("idd_ua", "tt"), ("rn", "ss_cold"), ("sigma_p", "tt")])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_a_factor_of_two_fails(name, point, factor):
     table = predicted()
-    table[point][name] = table[point][name] * factor
+    if name.startswith("alpha"):
+        # a factor of 2 in the error 1 - alpha
+        table[point][name] = 1 - (1 - table[point][name]) * factor
+    else:
+        table[point][name] = table[point][name] * factor
     _, wrong = check.compare(table, check.parse_sim(SIM), check.parse_sim(MISMATCH))
     assert any(item.startswith(f"{name} at {point}") for item in wrong)
 
 
-@pytest.mark.parametrize("factor, fails", [(1.24, False), (1.26, True), (0.76, False), (0.74, True)])
-def test_tolerance_edge(factor, fails):
+@pytest.mark.parametrize("name, factor, fails", [("rp", 1.24, False), ("rp", 1.26, True), ("rp", 0.76, False),
+                                                 ("rp", 0.74, True), ("bw_p_mhz", 1.14, False),
+                                                 ("bw_p_mhz", 1.16, True), ("bw_n_mhz", 0.86, False),
+                                                 ("bw_n_mhz", 0.84, True), ("idd_ua", 1.049, False),
+                                                 ("idd_ua", 1.051, True)])
+def test_tolerance_edge(name, factor, fails):
     table = predicted()
     measured = check.parse_sim(SIM)
-    table["tt"]["rp"] = measured[("zin", "tt", 1.0)]["rp"] * factor
+    bench = {"rp": "zin", "bw_p_mhz": "cdu_ac", "bw_n_mhz": "cdu_ac", "idd_ua": "cdu_ac"}[name]
+    table["tt"][name] = measured[(bench, "tt", 1.0)][name] * factor
     _, wrong = check.compare(table, measured, check.parse_sim(MISMATCH))
-    assert any(item.startswith("rp at tt") for item in wrong) == fails
+    assert any(item.startswith(f"{name} at tt") for item in wrong) == fails
+
+
+@pytest.mark.parametrize("error, bench, fails", [(0.0079, 0.006, False), (0.0081, 0.006, True),
+                                                 (0.0374, 0.03, False), (0.0376, 0.03, True),
+                                                 (0.0224, 0.03, True), (0.0041, 0.006, False),
+                                                 (0.0039, 0.006, True)])
+def test_tracking_error_tolerance_is_a_quarter_or_its_floor(error, bench, fails):
+    assert check.agrees("error", 1 - error, 1 - bench) != fails
+
+
+@pytest.mark.parametrize("change, fails", [(0.99, False), (1.01, True), (-0.99, False), (-1.01, True)])
+def test_peaking_tolerance_is_one_decibel(change, fails):
+    table = predicted()
+    measured = check.parse_sim(SIM)
+    table["ss_hot"]["peak_n_loaded_db"] = measured[("cdu_peak", "ss_hot", 1.1)]["peak_n_loaded_db"] + change
+    _, wrong = check.compare(table, measured)
+    assert any(item.startswith("peak_n_loaded_db at ss_hot") for item in wrong) == fails
 
 
 def test_exchanged_paths_fail():
     table = predicted()
-    for point in ("tt", "ss_hot"):
+    for point in check.POINTS:
         entry = table[point]
         entry["bw_p_mhz"], entry["bw_n_mhz"] = entry["bw_n_mhz"], entry["bw_p_mhz"]
         entry["alpha_p"], entry["alpha_n"] = entry["alpha_n"], entry["alpha_p"]
@@ -138,7 +154,8 @@ def test_exchanged_bench_paths_fail():
 
 
 @pytest.mark.parametrize("cut, message", [("zin ss_hot bias=1.1", "no zin run at ss_hot"),
-                                          ("cdu_ac ff_hot bias=1.5", "no cdu_ac run at ff_hot")])
+                                          ("cdu_ac ff_hot bias=1.5", "no cdu_ac run at ff_hot"),
+                                          ("cdu_peak ss_cold bias=0.6", "no cdu_peak run at ss_cold")])
 def test_missing_run_fails(cut, message):
     text = "\n".join(line for line in SIM.splitlines() if not line.startswith(cut + ":"))
     with pytest.raises(EngineError, match=message):
@@ -161,6 +178,40 @@ def test_garbled_output_fails():
 def test_missing_mismatch_run_fails():
     with pytest.raises(EngineError, match="no mismatch run"):
         check.compare(predicted(), check.parse_sim(SIM), check.parse_sim(SIM))
+
+
+# the engine's verdicts against the benches'
+
+def targets():
+    from hatchsize.engine import cdu, read_spec
+    spec, corners = read_spec(ROOT / "spec" / "cddita.toml")
+    return cdu.Spec(spec, corners)
+
+
+def test_recorded_verdicts_agree():
+    rows, wrong = check.verdicts(predicted(), check.parse_sim(SIM), targets())
+    assert wrong == [] and len(rows) == 4 * 13 + 1
+
+
+@pytest.mark.parametrize("said, value, disagrees", [("met", 149.0, True), ("met", 151.0, False),
+                                                    ("missed", 151.0, True), ("missed", 149.0, False),
+                                                    ("marginal", 149.0, False), ("marginal", 151.0, False)])
+def test_verdicts_disagree_only_where_not_marginal(said, value, disagrees):
+    table = predicted()
+    measured = check.parse_sim(SIM)
+    entry = table["tt"]
+    entry["missed"] = [name for name in entry["missed"] if name != "bw_n_mhz"] + (["bw_n_mhz"] if said == "missed" else [])
+    entry["marginal"] = [name for name in entry["marginal"] if name != "bw_n_mhz"] + (["bw_n_mhz"] if said == "marginal" else [])
+    measured[("cdu_ac", "tt", 1.0)]["bw_n_mhz"] = value
+    _, wrong = check.verdicts(table, measured, targets())
+    assert any(item.startswith("bw_n_mhz at tt") for item in wrong) == disagrees
+
+
+def test_prediction_without_verdict_lists_fails():
+    table = predicted()
+    del table["ss_cold"]["marginal"]
+    with pytest.raises(EngineError, match="no missed and marginal lists"):
+        check.verdicts(table, check.parse_sim(SIM), targets())
 
 
 def test_wiring_sums_both_nets_of_a_capacitor(tmp_path):

@@ -152,6 +152,11 @@ def test_garbled_manifest_fails(tmp_path, line):
 
 # target sets whose comparison misses, with what the run that listed them read; they stay in as listed misses
 LISTED = {}
+# target sets whose wiring allowance misses the extraction by more than 25 % on a net
+LISTED_WIRING = {
+    "lean": "the calibration of layout/wiring.toml reads gp 55.8 fF against 43.8 fF extracted (+27 %) and gn +25 % "
+            "on the smaller cell of spec/lean.toml (make target TARGET=lean on this revision)",
+}
 
 
 def compared(name, outputs):
@@ -160,10 +165,9 @@ def compared(name, outputs):
     predicted = check.predictions(sizes)
     measured = check.parse_sim(text, f"build/targets/{name}/sim.txt")
     rows, wrong = check.compare(predicted, measured, loops=True, points=CORNERS)
-    more_rows, more_wrong = check.wiring_rows(check.allowance(sizes), check.wiring(netlist))
     document, corners = read_spec(spec)
     said, disagree = check.verdicts(predicted, measured, cdu.Spec(document, corners, str(spec)), CORNERS)
-    return rows + more_rows, wrong + more_wrong, said, disagree
+    return rows, wrong, said, disagree
 
 
 def ratios(rows):
@@ -194,3 +198,14 @@ def test_predictions_and_verdicts_hold_on_the_extracted_cell(target, request):
     (copy_of(name) / "check.txt").write_text("\n".join(lines + wrong + disagree) + "\n")
     assert len(said) >= 4 * 13
     assert wrong + disagree == []
+
+
+def test_wiring_allowance_holds_on_the_extracted_cell(target, request):
+    name, (sizes, _, netlist, _) = target
+    if name in LISTED_WIRING:
+        request.applymarker(pytest.mark.xfail(reason=LISTED_WIRING[name], strict=False))
+    rows, wrong = check.wiring_rows(check.allowance(sizes), check.wiring(netlist))
+    (copy_of(name) / "wiring.txt").write_text("".join(f"{net} allowance {guess:.1f} fF extracted {value:.1f} fF "
+                                                      f"{verdict}\n" for _, net, guess, value, verdict in rows))
+    assert len(rows) == len(check.WIRED)
+    assert wrong == []

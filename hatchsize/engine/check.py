@@ -144,19 +144,29 @@ def compare(predicted, measured, mismatch=None, loops=False, points=POINTS):
         more_rows, more_wrong = compare_loops(predicted, measured, points)
         rows, wrong = rows + more_rows, wrong + more_wrong
     if mismatch is not None:
-        entry = predicted[SIGMA_POINT]
-        key = ("cdu_ac", SIGMA_POINT, round(float(entry["bias"]), 4), "sigma")
-        if key not in mismatch:
-            raise EngineError(f"no mismatch run of cdu_ac at {SIGMA_POINT}")
-        for side in "pn":
-            figure = f"alpha_{side}"
-            if figure not in mismatch[key]:
-                raise EngineError(f"the mismatch run printed no sigma of {figure}")
-            guess, value = float(entry[f"sigma_{side}"]), mismatch[key][figure]
-            good = value > 0 and abs(guess - value) <= TOLERANCE * value
-            rows.append((SIGMA_POINT, f"sigma_{side}", guess, value, "agrees" if good else "differs"))
-            if not good:
-                wrong.append(f"sigma_{side} at {SIGMA_POINT}: predicted {guess:.4g}, 40 samples {value:.4g}")
+        more_rows, more_wrong = compare_sigma(predicted, mismatch)
+        rows, wrong = rows + more_rows, wrong + more_wrong
+    return rows, wrong
+
+
+def compare_sigma(predicted, mismatch):
+    """sigma of alpha of each path against the spread of a mismatch run of cdu_ac"""
+    rows, wrong = [], []
+    entry = predicted.get(SIGMA_POINT)
+    if entry is None:
+        raise EngineError(f"no prediction at {SIGMA_POINT}")
+    key = ("cdu_ac", SIGMA_POINT, round(float(entry["bias"]), 4), "sigma")
+    if key not in mismatch:
+        raise EngineError(f"no mismatch run of cdu_ac at {SIGMA_POINT}")
+    for side in "pn":
+        figure = f"alpha_{side}"
+        if figure not in mismatch[key]:
+            raise EngineError(f"the mismatch run printed no sigma of {figure}")
+        guess, value = float(entry[f"sigma_{side}"]), mismatch[key][figure]
+        good = value > 0 and abs(guess - value) <= TOLERANCE * value
+        rows.append((SIGMA_POINT, f"sigma_{side}", guess, value, "agrees" if good else "differs"))
+        if not good:
+            wrong.append(f"sigma_{side} at {SIGMA_POINT}: predicted {guess:.4g}, 40 samples {value:.4g}")
     return rows, wrong
 
 

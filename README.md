@@ -15,7 +15,7 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 | `make` | the main job from source: the gm/ID tables, netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
 | `make test` | the same tables, netlists and layout, the target sets of `make targets`, then `pytest -q tests`, then the same sign-off run |
 | `make target TARGET=NAME` | build/targets/NAME, a copy of the tracked sources sized from spec/NAME.toml with the root's tables, netlisted, drawn and extracted (`signoff extract signoff/cddita.toml cdu`) there |
-| `make targets` | `make target` for each of cddita, fast and lean (`TARGETS`) |
+| `make targets` | `make target` for each of cddita, fast and lean (`TARGETS`), two at a time (`TARGET_JOBS`) |
 
 Both commands do their own set-up on a fresh clone. Every Python step of the Makefile runs in the virtual
 environment .venv (`PYTHON`, default `.venv/bin/python`), which make creates with the first Python 3.11 or later
@@ -34,9 +34,10 @@ NumPy, SciPy and Matplotlib:
 | `hatchsize tables` (`make tables`) | makes tables/CORNER.npz, the gm/ID tables of both devices at each corner of the specification, one ngspice run per corner, once the kit's files and the table deck agree with tables/manifest.toml (`--write-manifest` writes the manifest anew) |
 | `hatchsize lookup nmos --corner tt --l 0.5 --vds 0.6 --gm-id 12` | prints the figures of one device at one point (ID/W, gm/ID, fT, gm/gds, VGS, Vdsat, capacitances per width) |
 | `hatchsize plot` (`make plot`) | writes build/tables/gm_id.png, gm/ID against ID/W and fT for both devices at every corner |
-| `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets and writes sizes.toml with its predictions at every corner point and every missed target listed; exits with status 1 only when it cannot size |
-| `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu |
-| `hatchsize check SIM` | predictions of sizes.toml against the output of `signoff sim` of cdu_ac, zin and fvf_loop |
+| `hatchsize size spec/cddita.toml` (`make size`) | sizes the CDU from the engine's targets, passing through the layout until its wiring allowance settles, and writes sizes.toml with its predictions at every corner point and every missed and marginal target listed; exits with status 1 only when it cannot size |
+| `hatchsize wiring NETLIST` | wiring capacitance of the engine's nets in an extracted cdu, and the series resistance of p and n |
+| `hatchsize calibrate REPORT NETLIST` | fits layout/wiring.toml to the wiring report of layout/cdu.py (`klayout -zz -rd wires=REPORT -r layout/cdu.py`) and the extraction of the same layout |
+| `hatchsize check SIM` | predictions and verdicts of sizes.toml against the output of `signoff sim` of cdu_ac, cdu_peak, zin and fvf_loop at each point's core bias (`--points`, `--spec`, `--mismatch`, `--netlist`) |
 | `python3 -m hatchsize.loop benches/fvf_loop.spice` | the fvf_loop bench's command under `signoff`: opens each loop of the cell behind its Tian probe and prints gain, unity-gain frequency and phase margin |
 | `hatchsize features FILE...` | peaks and notches of a dense AC sweep written by ngspice wrdata; exits with status 1 when one is narrower than 10 % of its frequency |
 

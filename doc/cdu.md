@@ -22,7 +22,7 @@ Loop compensation).
 
 The cell holds no ideal element. Until the bias cell exists the benches feed Ib1 from a current source,
 scaled by the parameter bias (1 typical; the constant-gm core gives about 1.5 at ff_hot, 1.1 at ss_hot
-and 0.6 at ss_cold), and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.28 V,
+and 0.6 at ss_cold), and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.29 V,
 so node B sits near vag. z is held by a DC source at the level of node B of a replica FVF (section
 Testbenches).
 
@@ -32,7 +32,7 @@ Testbenches).
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground, NMOS bulk |
-| ib1 | input | bias current Ib1 = 8.75 uA typical into the diode mpr |
+| ib1 | input | bias current Ib1 = 9 uA typical into the diode mpr |
 | vb | input | gate bias of M1 (both sides), vag + VGS(M1) |
 | p | input | current input, alpha_p to z |
 | n | input | current input, -alpha_n to z |
@@ -43,30 +43,30 @@ Testbenches).
 sizes.toml is written by the sizing engine (doc/engine.md), and the schematic generator and the layout script
 read it. Every device is built from fingers of 2 um, and widths are totals over ng fingers. The operating point
 is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C, bias 1), on the schematic netlist with the bench
-bias, and vag is 0.28 V.
+bias, and vag is 0.29 V.
 
 | device | type | W/L (um) | ng | function | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
-| mpr | pmos | 22/2 | 11 | Ib1 diode | 8.75 | 12.7 |
-| mpp, mpn | pmos | 88/2 | 44 | 4 Ib1 into node A | 35.2 | 12.7 |
-| mpt | pmos | 44/2 | 22 | 2 Ib1, booster tail | 17.5 | 12.7 |
-| m1p, m1n | nmos | 42/0.5 | 21 | FVF common gate | 35.2 | 21.9 |
-| m2p, m5n | nmos | 16/1.5 | 8 | FVF shunt | 35.2 | 12.0 |
-| m3p, m4n | nmos | 16/1.5 | 8 | copies of the shunt devices | 35.1, 35.2 | 12.0 |
-| mfp, mfn | nmos | 66/0.5 | 33 | level shift, node A to node G | 16.8 | 28.3 |
-| msp, msn | nmos | 4/3 | 2 | follower sinks | 16.8 | 7.0 |
-| rcp, rcn | rppd | 0.5/4.16 | 1 | lead-lag resistor on node A, 2.25 kOhm | 0 | |
+| mpr | pmos | 22/2 | 11 | Ib1 diode | 9.00 | 12.5 |
+| mpp, mpn | pmos | 88/2 | 44 | 4 Ib1 into node A | 36.2 | 12.5 |
+| mpt | pmos | 44/2 | 22 | 2 Ib1, booster tail | 17.9 | 12.5 |
+| m1p, m1n | nmos | 42/0.5 | 21 | FVF common gate | 36.2 | 21.8 |
+| m2p, m5n | nmos | 16/1.5 | 8 | FVF shunt | 36.2 | 11.9 |
+| m3p, m4n | nmos | 16/1.5 | 8 | copies of the shunt devices | 36.1, 36.2 | 11.9 |
+| mfp, mfn | nmos | 68/0.5 | 34 | level shift, node A to node G | 17.3 | 28.3 |
+| msp, msn | nmos | 4/3 | 2 | follower sinks | 17.3 | 6.9 |
+| rcp, rcn | rppd | 0.5/8.09 | 1 | lead-lag resistor on node A, 4.25 kOhm | 0 | |
 | mcp, mcn | nmos | 6/4 | 3 | lead-lag capacitor, 285 fF gate | 0 | |
-| m9 | nmos | 30/0.3 | 15 | regulated cascode on d3 | 35.1 | 21.9 |
-| mba, mbb | pmos | 14/0.5 | 7 | booster pair, p against d3 | 8.6, 8.8 | 16.9, 16.2 |
-| mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.6, 8.8 | 7.0 |
-| mvs, mvc | nmos, pmos | 2/3, 2/2.01 | 1 | bias of the PMOS cascode gate vc | 8.5 | 7.0, 4.3 |
-| m7, m8 | pmos | 20/0.75 | 10 | output mirror | 35.1, 35.2 | 10.0 |
-| m7c, m8c | pmos | 20/0.3 | 10 | output mirror cascodes | 35.1, 35.2 | 13.6, 14.1 |
+| m9 | nmos | 32/0.3 | 16 | regulated cascode on d3 | 36.1 | 22.1 |
+| mba, mbb | pmos | 14/0.5 | 7 | booster pair, p against d3 | 8.9, 9.1 | 16.8, 16.0 |
+| mbl, mbo | nmos | 2/3 | 1 | booster load mirror | 8.9, 9.1 | 6.9, 6.8 |
+| mvs, mvc | nmos, pmos | 2/3, 2/1.95 | 1 | bias of the PMOS cascode gate vc | 8.7 | 6.9, 4.3 |
+| m7, m8 | pmos | 20/0.75 | 10 | output mirror | 36.1, 36.2 | 9.9 |
+| m7c, m8c | pmos | 20/0.3 | 10 | output mirror cascodes | 36.1, 36.2 | 13.5, 13.9 |
 
-The cell draws 209 uA from vdd at tt, 24 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
+The cell draws 215 uA from vdd at tt, 24 Ib1: Ib1 itself, 4 Ib1 in each sensor and in each side of the
 output mirror, 2 Ib1 in the booster, 2 Ib1 in each follower and about Ib1 in the cascode bias. Every current
-follows Ib1, so the cell draws 312 uA at ff_hot with Ib1 at 1.5 times typical (cdu_ac on the extracted cell,
+follows Ib1, so the cell draws 321 uA at ff_hot with Ib1 at 1.5 times typical (cdu_ac on the extracted cell,
 the recorded run of tests/cases/predict_sim.txt).
 
 ## Sizing
@@ -234,25 +234,29 @@ of M7c and M9. The model's cgg, cdd and css are intrinsic, so the overlap and ju
 (cgsol, cgdol, cjs, cjd) are added to them. R is the kit's typical rppd model (260 Ohm a square over a width
 12 nm wider than drawn, and 70 Ohm um at the two ends), which tests/test_handcalc.py compares with an
 ngspice run of the resistor within 1 %. The -3 dB frequencies are found numerically from these expressions.
-`python3 -m hatchsize.handcalc` evaluates them on the operating point above, and tests/test_handcalc.py
-runs it again and compares this table with the cdu_ac bench at tt, on the schematic netlist (alpha within
-0.01, 1 - alpha within a factor of 1.5, bandwidth within 25 %).
 
-| figure | estimate | bench at tt | intermediate terms |
-|---|---|---|---|
-| alpha_p | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 79 Ohm, booster gain 15.5 |
-| alpha_n | 0.9933 | 0.9932 | common-gate gain G1/(gds1 + gds(source)) 21, follower gain 0.876, input resistance 128 Ohm |
-| bw_p_mhz | 130 | 169 | gm(shunt) aF / 2 pi CA 427 MHz, node G pole 244 MHz, x pole 200 MHz |
-| bw_n_mhz | 181 | 202 | gm(shunt) aF / 2 pi CA 427 MHz, node G pole 244 MHz, R 2.25 kOhm, C 285 fF |
+These first-order expressions treat each path as one FVF and one mirror. The figures that the table compares
+come from the nodal model of the whole cell (hatchsize.handcalc.cell_network, the engine's model, doc/engine.md
+section Model), which holds every device at its own point, the lead-lag network as a resistor and a capacitor
+rather than a load on node A, and the booster loop. `python3 -m hatchsize.handcalc` evaluates both on the
+operating point above, and tests/test_handcalc.py runs it again and compares this table with the cdu_ac bench
+at tt, on the schematic netlist (alpha within 0.01, 1 - alpha within a factor of 1.5, bandwidth within 25 %).
+
+| figure | estimate | first order | bench at tt | intermediate terms |
+|---|---|---|---|---|
+| alpha_p | 0.9947 | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 77 Ohm, booster gain 15.2, d3 5.1 mV under p |
+| alpha_n | 0.9932 | 0.9932 | 0.9932 | common-gate gain G1/(gds1 + gds(source)) 20.9, follower gain 0.876, input resistance 127 Ohm |
+| bw_p_mhz | 183.6 | 127.0 | 202.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
+| bw_n_mhz | 289.6 | 256.4 | 297.3 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 4.25 kOhm, C 285 fF |
 
 The estimates are from `python3 -m hatchsize.handcalc` on this revision, and the bench figures from
 `hatchsize.handcalc.run_bench`, the cdu_ac deck under `ngspice -b` with the schematic netlist included, on the
 same revision. The common-gate gain is the gain of M1 from node B to node A with node B driven; it sets the
 input resistance, and it is not the loop gain, which section Loop gains gives (design review, finding 22,
-asked which of the two the earlier label "FVF loop gain 21" meant). The model leaves out the charge that the
-follower's gate-source capacitance feeds forward into node G, and bw_p is 23 % low, as CA holds the whole
-lead-lag capacitor at frequencies where its resistor already parts it from node A, and Cx takes the full gate
-capacitance of M7 and M8 while the drain of M7 moves with x.
+asked which of the two the earlier label "FVF loop gain 21" meant). The first-order bw_p is 37 % low with the
+4.25 kOhm network, as CA holds the whole lead-lag capacitor at frequencies where its resistor already parts it
+from node A, and Cx takes the full gate capacitance of M7 and M8 while the drain of M7 moves with x; it is
+kept to show the poles, and the engine does not use it.
 
 The error of the n path has two terms at tt (revision 36a4307). The output conductance of the PMOS source takes
 gds(mpn)/(gm5 aF) = 0.47 % of the signal as node A moves, and M5 takes gds5 times the input resistance,
@@ -274,11 +278,11 @@ signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on this 
 
 | loop | gain at 100 kHz (dB), model / bench | unity gain (MHz), model / bench | phase margin (deg), model / bench |
 |---|---|---|---|
-| p, free | 43.21 / 43.16 | 127.6 / 125.7 | 65.7 / 67.2 |
-| n, free | 43.21 / 43.16 | 128.8 / 128.4 | 68.1 / 68.4 |
-| p, 350 fF | 43.21 / 43.16 | 116.8 / 117.1 | 53.1 / 52.4 |
-| n, 350 fF | 43.21 / 43.15 | 118.5 / 119.1 | 54.5 / 53.6 |
-| booster | 22.17 / 22.16 | 245.4 / 237.9 | 71.4 / 71.6 |
+| p, free | 43.13 / 43.08 | 159.5 / 155.8 | 67.7 / 70.6 |
+| n, free | 43.13 / 43.08 | 161.8 / 161.1 | 70.4 / 70.8 |
+| p, 350 fF | 43.13 / 43.08 | 138.9 / 138.6 | 55.2 / 54.5 |
+| n, 350 fF | 43.13 / 43.08 | 141.9 / 142.9 | 56.5 / 54.9 |
+| booster | 22.04 / 22.02 | 239.5 / 230.3 | 71.9 / 71.5 |
 
 tests/test_handcalc.py holds the model to the bench there within 1 dB, 15 % and 5 degrees (12 degrees for the
 booster loop). The loop gain is gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1) at low frequency: the

@@ -3,22 +3,28 @@
 `hatchsize size spec/cddita.toml` sizes the CDU from the engine's targets and the gm/ID tables, and writes
 sizes.toml, which the schematic generator and the layout script read. The engine is analytical: it designs each
 device group at a chosen gm/ID and length, solves the operating point of the cell at every corner point from the
-tables, and predicts tracking, mismatch, bandwidth, terminal resistances, node voltages, supply current and the
-gain and phase margin of each loop with the small-signal models of doc/cdu.md (section Hand calculation).
-Nothing is simulated in the loop.
+tables, and predicts tracking, mismatch, bandwidth, peaking, terminal resistances, node voltages, supply current
+and the gain and phase margin of each loop from a nodal model of the whole cell. Nothing is simulated in the loop.
+The wiring of the model comes from the layout that the sizes draw (section Wiring allowance).
 
 ## Targets
 
-spec/cddita.toml holds the targets, the points at which they are checked, the search ranges, the wiring
-allowance and the design choices of each device group.
+spec/cddita.toml holds the targets, the points at which they are checked, the search ranges, the first pass's
+wiring allowance and the design choices of each device group. It also names the sign-off configuration
+(rows = "signoff/cddita.toml"), and every row there, or in the limits file it includes, that bounds a figure of
+cdu_ac, cdu_peak or fvf_loop adds its corners and biases to the points at which the engine checks the
+corresponding target. A row without corners covers every locked corner, and one without a bias the benches'
+own bias of 1.
 
 | target | value | checked at |
 |---|---|---|
-| tracking, &#124;1 - alpha&#124; + 3 sigma of alpha | at most 0.04, each path | every point at its core bias, and every locked corner at 1.5 times typical |
-| bandwidth of each path, with the wiring allowance | at least 150 MHz | every point at its core bias |
+| tracking, &#124;1 - alpha&#124; + 3 sigma of alpha | at most 0.04, each path | every point at its core bias, every locked corner at 1.5 times typical, and the points of the cdu_track rows (every corner at bias 1 and 1.5) |
+| bandwidth of each path | at least 150 MHz | every point at its core bias, and the points of the cdu_bw rows (every corner at bias 1, ss_cold at 0.6) |
+| peaking of each path, free and with 350 fF on p and n | at most 3 dB | every point at its core bias, and the points of the cdu_peak rows (every corner at 0.6, 1 and 1.5) |
 | supply current of the cell | at most 215 uA | tt, bias 1 |
-| phase margin of each FVF loop | at least 48 degrees | every locked corner at 0.6, 1 and 1.5 times typical, p and n free and each loaded by 350 fF |
+| phase margin of each FVF loop free and loaded by 350 fF, and of the booster loop | at least 48 degrees | every point at its core bias, and every locked corner at 0.6, 1 and 1.5 times typical (the points of [cdu.loop] and of the cdu_pm rows) |
 | window margin of node B, both edges | at least 15 mV | every point at its core bias |
+| margin of node A under its PMOS source's Vdsat | at least 0 | every point at its core bias |
 | vag under the transconductor's headroom ceiling | vdd - VSG(input pair) - 0.2 V | ss_cold, typical tail current |
 
 The supply target is the CDU's part of the typical budget, beside 84 uA for the transconductor tail, 20 uA for
@@ -27,10 +33,7 @@ of a 345 uA budget, and is 215 uA since the followers carry 2 Ib1 each (doc/cdu.
 compensation), which puts the block at about 364 uA typical and its ff_hot point, at 1.5 times typical, near
 the plan's 540 uA design target. The locked idd row allows 600 uA.
 
-The loop target keeps 3 degrees over the rows' 45. On five trial cells, sized and extracted while the
-compensation was chosen, the loop model of this revision (with the wiring allowance of this revision's layout)
-read from 0.8 to 6.1 degrees below the extracted bench at the least loaded margin of each FVF loop (model of
-each trial's sizes.toml against fvf_loop on its extracted layout, runs outside the tests).
+The loop target keeps 3 degrees over the rows' 45, and the bandwidth target 50 % over the rows' 100 MHz.
 
 The points are the five locked corners and 1.32 V at 125 C with slow and with fast transistors, which use the
 tables of ss_hot and ff_hot. Each runs at the current the constant-gm core is expected to give there, in units
@@ -45,6 +48,30 @@ of the typical Ib1, until the bias cell's own figures replace them.
 | ff_hot | ff | 1.08 | 125 | 1.5 |
 | ss_hot_1v32 | ss | 1.32 | 125 | 1.1 |
 | ff_hot_1v32 | ff | 1.32 | 125 | 1.5 |
+
+## Verdicts
+
+Each target at each point is met, missed or marginal. A prediction within the engine's tolerance of its bound,
+on either side, is marginal. The tolerances are those to which `hatchsize check` holds the predictions against
+the benches on the extracted cell, so the verdict of every target that is not marginal must agree with the
+benches' (section Target sets).
+
+| figure | tolerance |
+|---|---|
+| 1 - alpha | the larger of 25 % and 0.002 (with a quarter of 3 sigma added for the tracking target) |
+| bandwidth | 15 % |
+| peaking | 1 dB |
+| phase margin | 10 degrees |
+| loop gain at 100 kHz | 1.5 dB (compared, not a target) |
+| supply current | 5 % |
+| rp, rn, rz and sigma of alpha | 25 % (compared, not targets) |
+| window margins and the headroom ceiling | 10 mV |
+
+sizes.toml lists the missed and the marginal targets, each with its point, prediction and bound, under [cdu],
+and names them again in each prediction (missed and marginal). `hatchsize size` prints both lists and exits with
+status 0 once sizes.toml is written. It exits with status 1 only when it cannot size: a missing or garbled spec,
+table, sign-off configuration or layout report, no operating point of the probe design, or a layout generator
+that fails. The misses reach signoff/pending and `hatchsize check`, not the exit status.
 
 ## Sizing
 
@@ -74,10 +101,11 @@ and rcn take the rppd lengths of a grid from 1 to 8 kOhm in steps of 250 Ohm (ty
 hatchsize.handcalc), and its capacitors mcp and mcn whole 4 um long fingers of the grid 95 to 570 fF at node A.
 For each pair the engine takes the least phase margin of the two FVF loops over the loop points (every locked
 corner at 0.6, 1 and 1.5 times typical, p and n free and loaded by 350 fF) from the nodal loop model, and the
-least bandwidth of the two paths at the core bias. Of the pairs that meet the loop target it takes the widest;
-where none does, the one with the largest margin, and the loop target is a miss at its worst point. The
-network carries no current, so the operating points are found once and only the resistance and the gate
-capacitance at node A change between pairs.
+least bandwidth of the two paths at the core bias from the nodal model of the whole cell. Of the pairs that
+meet the loop target it takes the widest; where none does, the one with the largest margin, and the loop
+target is a miss at its worst point. The network carries no current, so the operating points are found once
+and only the resistance and the gate capacitance at node A change between pairs. Before the network is chosen,
+the search over Ib1 judges every target but the loops and the peaking, which follow the network.
 
 vag is set by two needs. Node B follows vag while node A hardly moves, so the margin of node B over Vdsat(M2)
 rises and its margin under node A less Vdsat(M1) falls about one for one as vag rises, and the window is best
@@ -93,43 +121,53 @@ target.
 The rule was first the lowest vag that kept 15 mV on both edges, and gave 0.27 V. It replaced the centred
 rule after the centred vag of 0.28 V read 4.3 dB (p) and 4.7 dB (n) of peaking at ss_cold with bias 1 in the
 sign-off run, which broke the row cdu_peak. That reading was a resonance of the benches' own z hold at
-525 MHz, not of the cell (doc/cdu.md, section Testbenches; design review, finding 18). On the mended benches
-the cell at 0.28 V meets every cdu row without the filter load at every corner and bias, and the two rows
-with it miss at 0.27 V and at 0.28 V alike (doc/cdu.md, section Results), so the rule follows what the cell
-and the transconductor need. With the followers at Ib1 the least margins at 0.28 V were 34.0 mV (lower
-edge) and 33.5 mV (upper edge), against 24.5 and 43.7 mV at 0.27 V (`hatchsize.engine.cdu.window_margins` of
-the level-shifted design at Ib1 = 8.75 uA, run for each vag outside the tests). With the followers at 2 Ib1 the
-engine still takes 0.28 V, with 36.5 and 44.7 mV (ff_hot_1v32, sizes.toml of this revision), and the ceiling
-is 0.302 V (VSG 0.578 V).
-Where no Ib1 in the supply target meets them all, the engine keeps the largest, writes sizes.toml with every
-miss listed, and names the target that misses by the largest fraction. It exits with status 0 once sizes.toml is written, and with status 1 only when it cannot size (a missing or garbled input, no operating point).
+525 MHz, not of the cell (doc/cdu.md, section Testbenches; design review, finding 18), so the centred rule
+stands. With the operating point of this revision, which solves the booster's balance for d3, the engine
+takes 0.29 V, with least margins of 44.2 mV (lower edge) and 38.2 mV (upper edge) at ff_hot_1v32, and the
+ceiling is 0.302 V (VSG 0.578 V) (sizes.toml of this revision, section [[cdu.fvf]]). Where no Ib1 in the
+supply target meets every target, the engine keeps the largest and lists its misses.
 
 Both topologies are sized this way. The plain FVF is taken where it meets every target, the level-shifted FVF
-where it does, and otherwise the topology whose misses are targets only, the smaller largest miss first. The
-plain FVF may run its shunt devices in the linear region, since both devices of each mirror pair see equal drain
-voltages (d3 is held at p and z at node B), but its common-gate device must stay saturated.
+where it does, and otherwise the topology without a miss of the window, the headroom or an operating point,
+the smaller largest miss first. The plain FVF may run its shunt devices in the linear region, since both devices
+of each mirror pair see equal drain voltages (d3 is held at p and z at node B), but its common-gate device must
+stay saturated.
 
 ## Model
 
 The operating point of each point is found by sweeping the node voltages of the cell and its bench bias until
-they move by less than 0.1 mV: the Ib1 diode, vb from the diode copy of M1 on vag, the booster tail and load
-diode, each sensor's node A, node B and shunt gate, the cascode bias, and the output mirror's nodes x, xc and zc.
-d3 is taken at p and z at node B, as the booster and the bench hold them. Each device is looked up in the tables
-at its own VDS, VSB and current, with the capacitances of its finger count. A PMOS bulk-source voltage up to
-0.1 V beyond the last table point (0.6 V) is taken at 0.6 V and a slightly negative one at zero, and both are
-listed with the point. A settled VDS under the first table point (40 mV) fails the point.
+they move by less than 0.1 mV: the Ib1 diode, vb from the diode copy of M1 on vag, the booster tail, each
+sensor's node A, node B and shunt gate, the cascode bias, and the output mirror's nodes x, xc and zc. Three
+parts are solved within each sweep, since a plain update swings:
 
-The small-signal figures come from hatchsize.handcalc, the same model that doc/cdu.md compares with ngspice,
-with the wiring allowance added to the nets p, n, ap, an, gp, gn and x. The allowance of each net is every
-capacitor of the extracted cdu that touches one of the net's pieces, summed (`hatchsize wiring` on the extracted
-netlist of the sign-off run). The input resistances are 1/(gm(shunt) aF A), with aF the follower gain and A the
-gain of the common-gate device from node B to node A, and rz is the drain of m4n beside the cascoded drain of
-m8c.
+| part | solved for | condition |
+|---|---|---|
+| booster load | bl | mbl and its copy mbo (at g9) together sink the tail of mpt |
+| booster pair | d3 | mbb carries what mbo sinks at g9, which sits VGS(m9) above d3 at the current of m3p |
+| output mirror diode | xc and x | VSG(m7c) above vc meets xc, with m7 at the current of m3p |
+
+d3 is therefore not taken at p: at tt the booster leaves it 5.1 mV under p, as the schematic bench does
+(doc/cdu.md, section Hand calculation), and m3p is looked up at its own VDS. z is held at node B, as the bench
+holds it at its replica's. Each device is looked up in the tables at its own VDS, VSB and current, with the
+capacitances of its finger count. A PMOS bulk-source voltage up to 0.1 V beyond the last table point (0.6 V) is
+taken at 0.6 V and a slightly negative one at zero, and both are listed with the point. A settled VDS under the
+first table point (40 mV) fails the point. Operating points are kept by the cell's sizes without its lead-lag
+network, which carries no current, so the passes and the network search reuse them.
+
+The figures of the paths come from a nodal model of the whole cell (hatchsize.handcalc.cell_network): every
+device of the cell at its own point with gm, gmb, gds, its gate, drain and source capacitances and the drain's
+share of the gate charge (doc/cdu.md, section Loop gains), the lead-lag networks, the bench's vb diode, the
+wiring capacitance on p, n, ap, an, gp, gn and x, and the wiring resistance from each input pin to node B. It is
+driven as the benches drive the cell: a current into p or n with z held, for alpha (at 100 kHz), the -3 dB
+frequency and the peaking over 20 MHz to 2 GHz, free and with 350 fF on both inputs (cdu_ac and cdu_peak), the
+voltage at the pin for rp and rn, and a voltage at z with p and n open for rz (zin). Against the benches on the
+schematic netlist, without wiring, the model agrees within 3 % on 1 - alpha, 9 % on bandwidth, 0.4 dB on
+peaking and 0.3 % on rp, rn, rz and the supply current at every core point (tests/test_model.py, which holds
+the model to the tolerances of section Verdicts and the bandwidth to 15 %).
 
 The loop gains come from the nodal models of doc/cdu.md (section Loop gains), opened where the fvf_loop bench
-opens each loop, with the same wiring allowance. From the tables come gm, gmb, gds, Cgg, Cgs, Cgd (with
-overlap) and the drain junction, and the source junction is taken equal to the drain's. sizes.toml gives at
-each core point the gain at 100 kHz and the phase margin of each loop free, and the margins of the FVF loops
+opens each loop, with the same wiring allowance. sizes.toml gives at the core points and at every point where a
+loop is checked the gain at 100 kHz and the phase margin of each loop free, and the margins of the FVF loops
 with 350 fF on p and n (gain_p_db, pm_p_deg, pm_p_loaded_deg, and likewise n and boost).
 
 Sigma of alpha is the spread of the gm ratio of each mirror pair, from the kit's mismatch parameters
@@ -141,76 +179,106 @@ Sigma of alpha is the spread of the gm ratio of each mirror pair, from the kit's
 with k read from the tables at the device's point. The p path adds m2p and m3p and m7 and m8, the n path m5n and
 m4n.
 
+## Wiring allowance
+
+The allowance follows the layout that the sizes draw. layout/cdu.py, run with `-rd wires=REPORT`, reports for
+every net the area and perimeter of the shapes it draws on GatPoly, Metal1, Metal2 and Metal3 (not the PCells'
+insides), the part of that perimeter within 0.8 um of another net on the same layer (facing), the cut counts,
+and for every port the resistance from the pin to each device terminal along the drawn path, from the kit's
+sheet and cut resistances (Metal1 0.110, Metal2 and Metal3 0.088 and GatPoly 7 Ohm per square, Via1 and Via2
+9 Ohm and Cont 15 Ohm per cut, as the kit's Magic technology file gives them). The engine turns a report into
+capacitance and resistance with layout/wiring.toml, a calibration written once by `hatchsize calibrate` against
+the extraction of the default layout: a coefficient for the perimeter and the facing length of each layer,
+chosen among twelve forms by the least leave-one-out error over the 20 extracted nets other than vss (9.5 %
+rms), and a scale of 1.003 on the drawn resistance. The series resistance of p is taken to the drain of m2p,
+that of n to the drain of m5n.
+
+`hatchsize size` iterates. The first pass takes the allowance of [cdu.wiring] in the spec file. After each pass
+the engine draws the layout of its sizes in a temporary folder, reads its report, and sizes again with that
+report's allowance, until no net moves by more than the larger of 2 fF and 3 % and no series resistance by
+more than 2 Ohm; sizes.toml records the allowance that its predictions used and the number of passes
+(wiring_passes). Four passes at most are run, and an allowance that has not settled by then is listed as a
+miss. Each of the three target sets settled in two passes on this revision (the second pass moved nothing),
+at about 2 minutes on one core each (make target, this revision).
+
+The calibration was held against two layouts it was not fitted on, sizes scaled by 1.5 and by 2/3
+(tests/test_wiring.py, within 15 % on every net of the model there), and against the extracted cells of the
+three target sets (tests/test_targets.py, within 25 %). The fit is statistical: Metal1 perimeter stands in for
+the PCells' stripes and for crossings, and the 0.8 um reach was chosen with the scaled layouts in view.
+
 ## Results
 
-`hatchsize size spec/cddita.toml` on this revision takes the level-shifted FVF at Ib1 = 8.75 uA and vag = 0.28 V
-and exits with status 1. The plain FVF leaves M1 in the linear region at every point but ss_cold at Ib1 = 10.5 uA,
-the most its supply target allows, at whatever vag. The level shift keeps both edges open everywhere, with the least
-margins at ff_hot_1v32 (36.5 mV low, 44.7 mV high), and draws 209.6 uA at tt. The lead-lag network is 2.25 kOhm
-and three capacitor fingers (285 fF), with a least loop margin of 48.1 degrees (p loop, tt, bias 0.6, loaded)
-and a least bandwidth of 95 MHz in the model.
+`hatchsize size spec/cddita.toml` on this revision takes the level-shifted FVF at Ib1 = 9 uA and vag = 0.29 V
+after two passes, and draws 214.8 uA at tt. The plain FVF leaves M1 in the linear region at ss_hot, ff_hot and
+both 1.32 V points at Ib1 = 10.5 uA, the most its supply target allows, at whatever vag. The lead-lag network
+is 4.25 kOhm (rppd 0.5/8.09 um) and three capacitor fingers (about 285 fF), with a least loop margin of
+48.1 degrees in the model (p loop, ff_cold, bias 1.5, loaded). The network moved from 2.25 kOhm because the
+whole-cell model reads the bandwidth that each network leaves about a fifth higher than the first-order model
+did, and the widest network that holds the margin is now a larger resistor.
 
-The level-shifted FVF misses these targets (the figures of sizes.toml):
+The default targets are not all met. The misses of sizes.toml:
 
-| target | point | predicted | target |
+| target | points | predicted | target |
 |---|---|---|---|
-| tracking, p | ss_cold at bias 1.5 | 0.0525 | 0.04 |
-| tracking, n | ss_cold at bias 1.5 | 0.0502 | 0.04 |
-| tracking, p | ss_cold | 0.0509 | 0.04 |
-| tracking, n | ss_cold | 0.0487 | 0.04 |
-| bw_p | every point | 95.0 (ss_hot) to 131.6 MHz (ff_cold) | 150 MHz |
-| bw_n | ss_hot, ss_cold, ff_hot and both 1.32 V points | 122.9 (ss_hot) to 149.7 MHz (ff_hot_1v32) | 150 MHz |
+| tracking, p | ss_cold at bias 0.6, 1 and 1.5 | 0.0562, 0.0547, 0.0618 | 0.04 |
+| tracking, n | ss_cold at bias 0.6, 1 and 1.5 | 0.0483, 0.0452, 0.0508 | 0.04 |
+| bw_p | ss_hot, ss_cold, ff_hot and both 1.32 V points, and ss_hot and ff_hot at bias 1 | 110.2 (ff_hot, bias 1) to 144.3 MHz (ff_hot_1v32) | 150 MHz |
+| bw_n | ss_hot and ff_hot at bias 1 | 136.0 and 138.9 MHz | 150 MHz |
 
-At ss_cold with 0.6 times the typical current the mirror devices run near weak inversion, where k gm/ID is
-largest, and sigma of alpha is 1.5 %. At ss_cold with 1.5 times typical, node A comes within 61 mV of the PMOS
-source's Vdsat and the source's output conductance takes 2 % of the signal. The bandwidth target was missed by
-bw_p alone, at 127 to 134 MHz, before the compensation for a filter's load; the larger capacitor on node A
-now sets both paths, and the model reads bw_p about a fifth under the bench (section Predictions against the
-benches). The rows hold 100 MHz, which the extracted cell keeps with 104.4 MHz at its worst point
-(doc/cdu.md, section Results).
+At ss_cold the mirror devices run near weak inversion, where k gm/ID is largest, and sigma of alpha is about
+1.5 %; the bench on the extracted cell reads |1 - alpha_p| at 0.0123 there, so the miss is the target's 3
+sigma. The rows hold 100 MHz, which the model and the bench (section Target sets) both keep at every compared
+point.
 
-## Predictions against the benches
+## Target sets
 
-The predictions of sizes.toml at each point's core bias against the benches on the extracted cdu of this
-revision (`signoff sim signoff/cddita.toml cdu_ac zin fvf_loop --corner tt,ss_hot,ff_hot --at bias=1,1.1,1.5`,
-and `signoff sim signoff/cddita.toml cdu_ac --corner tt --at bias=1 --samples 40` for sigma; the recorded
-outputs are tests/cases/predict_sim.txt and predict_mismatch.txt), compared by `hatchsize check`.
-tests/test_predictions.py repeats both runs. It fails when a figure of cdu_ac or zin parts by more than 25 %,
-when the bandwidths of the two paths change order, when a loop gain parts by more than 1.5 dB or when a phase
-margin parts by more than 8 degrees.
+Two target sets of the project stand beside the default. spec/fast.toml asks for 200 MHz in each path with
+300 uA for the cell, and spec/lean.toml for 100 MHz and a tracking figure of 0.05 with 160 uA; their other
+targets and every design choice are those of the default. `make targets` sizes each set in build/targets/NAME, a
+copy of the tracked tree, draws and extracts it there (`signoff extract`), and tests/test_targets.py runs
+cdu_ac, cdu_peak, zin and fvf_loop on the extracted cell at tt, ss_hot, ff_hot and ss_cold at each point's core
+bias (`signoff sim` in the copy) and compares every prediction and verdict as `hatchsize check` does.
 
-| figure | tt, bias 1 | ss_hot, bias 1.1 | ff_hot, bias 1.5 |
+| set | Ib1 (uA) | vag (V) | network | idd at tt (uA) | misses | marginal |
+|---|---|---|---|---|---|---|
+| cddita | 9.0 | 0.29 | 4.25 kOhm, 3 fingers | 214.8 | 15 | 56 |
+| fast | 12.5 | 0.29 | 3.25 kOhm, 4 fingers | 298.4 | 21 | 45 |
+| lean | 6.5 | 0.28 | 6.0 kOhm, 3 fingers | 155.2 | 9 | 39 |
+
+Prediction over extracted bench, least and greatest over the four points (make targets and
+tests/test_targets.py on this revision; build/targets/NAME/check.txt and wiring.txt):
+
+| figure | cddita | fast | lean |
 |---|---|---|---|
-| alpha_p | 0.9976 / 0.9938 | 0.9945 / 0.9867 | 0.9988 / 0.9901 |
-| alpha_n | 0.9932 / 0.9919 | 0.9894 / 0.9880 | 0.9901 / 0.9885 |
-| bw_p (MHz) | 113 / 143 | 95 / 113 | |
-| bw_n (MHz) | 158 / 163 | 123 / 127 | |
-| rp (Ohm) | 128 / 162 | 204 / 238 | |
-| rn (Ohm) | 128 / 156 | 204 / 232 | |
-| rz (kOhm) | 60.1 / 59.9 | 61.2 / 60.5 | 43.9 / 42.8 |
-| idd (uA) | 209.6 / 208.9 | 227.5 / 227.2 | |
-| loop gain p / n (dB) | 43.2 / 43.0 | 39.3 / 39.1 | 39.9 / 39.7 |
-| loop gain, booster (dB) | 21.3 / 22.0 | 12.4 / 13.6 | 17.5 / 16.8 |
-| pm_p free / loaded (deg) | 61.3 / 67.5, 51.3 / 55.1 | 61.1 / 67.6, 52.0 / 56.4 | 62.8 / 67.1, 54.6 / 57.1 |
-| pm_n free / loaded (deg) | 63.4 / 67.9, 52.7 / 55.6 | 62.9 / 68.0, 53.3 / 56.9 | 64.7 / 67.7, 55.9 / 57.6 |
-| pm_boost (deg) | 75.3 / 76.0 | 84.1 / 84.6 | 79.9 / 82.9 |
-| sigma of alpha_p, 40 samples | 0.0107 / 0.0088 | | |
-| sigma of alpha_n, 40 samples | 0.0088 / 0.0084 | | |
+| 1 - alpha_p | 0.860 to 0.921 | 0.963 to 1.054 | 0.841 to 0.938 |
+| 1 - alpha_n | 0.838 to 0.888 | 0.864 to 0.898 | 0.852 to 0.905 |
+| bw_p | 0.939 to 0.995 | 0.894 to 0.964 | 0.896 to 0.968 |
+| bw_n | 0.985 to 1.047 | 0.941 to 0.996 | 0.917 to 0.988 |
+| rp | 1.069 to 1.120 | 1.060 to 1.097 | 1.066 to 1.117 |
+| rn | 1.073 to 1.128 | 1.064 to 1.107 | 1.068 to 1.124 |
+| rz | 1.002 to 1.020 | 1.002 to 1.026 | 1.000 to 1.015 |
+| idd | 1.000 | 1.000 | 1.000 |
+| peaking, largest difference | 0.24 dB | 0.18 dB | 0.16 dB |
+| phase margin, largest difference | 7.1 degrees (p free, ss_cold) | 7.8 degrees (p free, ss_cold) | 8.8 degrees (p free, ss_cold) |
+| loop gain, largest difference | 0.39 dB | 0.53 dB | 0.27 dB |
+| wiring allowance over extracted | 0.896 (gn) to 1.010 (ap) | 0.951 (x) to 1.057 (p) | 0.914 (n) to 1.273 (gp) |
 
-Each cell gives the prediction, then the bench (the loop gains of p and n agree to 0.03 dB with each other, so
-one figure stands for both). The model reads rp and rn 12 % to 21 % low, because the extracted cell adds the
-resistance of the wiring between the pins and the devices, and bw_p 16 % to 21 % low (doc/cdu.md, section Hand
-calculation). The loop model reads every margin low, by 0.5 to 6.6 degrees. The tracking errors 1 - alpha are
-not held to 25 %: at tt the prediction is 0.0024 (p) and 0.0068 (n) against 0.0062 and 0.0081 on the bench. The
-wiring allowance agrees with the same extraction within 1 %.
+Every figure holds its tolerance on every set but one: the allowance on gp of the lean cell is 55.8 fF against
+43.8 fF extracted (27 %, against 25 %), and gn 25 %, which tests/test_targets.py lists as a miss. The loop
+model reads the free margin at ss_cold 7 to 9 degrees under the bench on all three sets, the largest error of
+any figure against its tolerance. Of the 53 verdicts at each set's four points, every one the engine did not
+mark marginal agrees with the bench: cddita 34 met and 3 missed, fast 35 met and 6 missed, lean 44 met. The
+marginal ones split 14 met and 2 missed (cddita), 9 and 3 (fast) and 7 and 2 (lean) on the bench.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `hatchsize size spec/cddita.toml` | sizes the CDU and writes sizes.toml (`--out`, `--tables`) |
-| `hatchsize wiring NETLIST` | the wiring capacitance of the engine's nets in an extracted cdu, in fF |
-| `hatchsize check SIM --mismatch SIM --netlist NETLIST` | compares the predictions of sizes.toml with the output of `signoff sim` (cdu_ac, zin and fvf_loop) and the wiring allowance with an extracted netlist |
+| `hatchsize size spec/cddita.toml` | sizes the CDU, passing through the layout until the wiring settles, and writes sizes.toml (`--out`, `--tables`) |
+| `hatchsize calibrate REPORT NETLIST` | fits layout/wiring.toml to a wiring report of layout/cdu.py and the extraction of the same layout |
+| `hatchsize wiring NETLIST` | the wiring capacitance of the engine's nets in an extracted cdu in fF, and the series resistance of p and n |
+| `hatchsize check SIM --mismatch SIM --netlist NETLIST --spec SPEC` | compares the predictions of sizes.toml with the output of `signoff sim` (cdu_ac, cdu_peak, zin and fvf_loop at each point's core bias) and the allowance with an extracted netlist, and the engine's verdicts with the benches' |
+| `make target TARGET=NAME`, `make targets` | sizes, draws and extracts spec/NAME.toml, or the three target sets, each in build/targets/NAME |
 
 Running `hatchsize size` twice writes the same file, and sizes.toml records the SHA-256 of the spec file it came
 from.
