@@ -423,8 +423,10 @@ class Network:
         self.capacitor(gate, drain, intrinsic + device["cgdol"])
         self.capacitor(gate, None, device["cgg"] - device["cgs"] - intrinsic)
         self.capacitor(drain, None, device["cdd"] - intrinsic + device["cjd"])
-        # the source's own charge is css, of which cgs is already coupled to the gate
-        self.capacitor(source, None, device["css"] - device["cgs"] + device["cjs"])
+        # the source's own charge is css, of which cgs is already coupled to the gate; in saturation the kit's
+        # model can give css under cgs (a transcapacitance that this reciprocal model has no place for), and
+        # that negative part is dropped
+        self.capacitor(source, None, max(device["css"] - device["cgs"], 0.0) + device["cjs"])
         partition = DRAIN_PARTITION * device["cgs"] * saturation(device)
         self.transfer(drain, gate, lambda s: -s * partition)
         self.transfer(source, gate, lambda s: s * partition)

@@ -246,8 +246,8 @@ at tt, on the schematic netlist (alpha within 0.01, 1 - alpha within a factor of
 |---|---|---|---|---|
 | alpha_p | 0.9947 | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 77 Ohm, booster gain 15.2, d3 5.1 mV under p |
 | alpha_n | 0.9932 | 0.9932 | 0.9932 | common-gate gain G1/(gds1 + gds(source)) 20.9, follower gain 0.876, input resistance 127 Ohm |
-| bw_p_mhz | 183.6 | 127.0 | 202.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
-| bw_n_mhz | 289.6 | 256.4 | 297.3 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 4.25 kOhm, C 285 fF |
+| bw_p_mhz | 198.0 | 127.0 | 202.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
+| bw_n_mhz | 294.0 | 256.4 | 297.3 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 4.25 kOhm, C 285 fF |
 
 The estimates are from `python3 -m hatchsize.handcalc` on this revision, and the bench figures from
 `hatchsize.handcalc.run_bench`, the cdu_ac deck under `ngspice -b` with the schematic netlist included, on the
@@ -269,7 +269,10 @@ The loop gains come from a nodal model of each loop (hatchsize.handcalc, `Networ
 gm, gmb and gds with its gate-source, gate-drain and gate-bulk capacitances and its junctions, and the drain
 takes a part Cdg = 0.4 Cgs of the charge a gate swing moves (the charge partition of a saturated channel), so a
 common-source device's transconductance is gm - s Cdg. That part falls to nothing as VDS falls to Vdsat, over
-50 mV, because the booster device mbb runs 5 mV past the edge of saturation at tt. The model is opened where
+50 mV, because the booster device mbb runs 4 mV past the edge of saturation at tt. A source node takes the
+model's css less cgs with its junction; in saturation the kit's model gives css under cgs, a transcapacitance
+that this reciprocal model cannot hold, and that negative part is dropped (the tables carry no css, so the
+engine's points have none either). The model is opened where
 the bench opens it, and it is solved twice, with a voltage and with a current at the break, as the bench is,
 so it gives the same Tian loop gain. Each FVF has the nodes A, G, B and the network's midpoint; the booster
 loop has g9, d3, its tail bt, the load diode bl and the mirror nodes x and xc, with p held at ac ground by its
@@ -278,11 +281,11 @@ signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on this 
 
 | loop | gain at 100 kHz (dB), model / bench | unity gain (MHz), model / bench | phase margin (deg), model / bench |
 |---|---|---|---|
-| p, free | 43.13 / 43.08 | 159.5 / 155.8 | 67.7 / 70.6 |
-| n, free | 43.13 / 43.08 | 161.8 / 161.1 | 70.4 / 70.8 |
-| p, 350 fF | 43.13 / 43.08 | 138.9 / 138.6 | 55.2 / 54.5 |
-| n, 350 fF | 43.13 / 43.08 | 141.9 / 142.9 | 56.5 / 54.9 |
-| booster | 22.04 / 22.02 | 239.5 / 230.3 | 71.9 / 71.5 |
+| p, free | 43.13 / 43.08 | 157.8 / 155.8 | 66.8 / 70.6 |
+| n, free | 43.13 / 43.08 | 160.2 / 161.1 | 69.4 / 70.8 |
+| p, 350 fF | 43.13 / 43.08 | 137.4 / 138.6 | 54.7 / 54.5 |
+| n, 350 fF | 43.13 / 43.08 | 140.4 / 142.9 | 55.9 / 54.9 |
+| booster | 22.04 / 22.02 | 238.1 / 230.3 | 75.7 / 71.5 |
 
 tests/test_handcalc.py holds the model to the bench there within 1 dB, 15 % and 5 degrees (12 degrees for the
 booster loop). The loop gain is gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1) at low frequency: the

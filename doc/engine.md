@@ -161,9 +161,10 @@ wiring capacitance on p, n, ap, an, gp, gn and x, and the wiring resistance from
 driven as the benches drive the cell: a current into p or n with z held, for alpha (at 100 kHz), the -3 dB
 frequency and the peaking over 20 MHz to 2 GHz, free and with 350 fF on both inputs (cdu_ac and cdu_peak), the
 voltage at the pin for rp and rn, and a voltage at z with p and n open for rz (zin). Against the benches on the
-schematic netlist, without wiring, the model agrees within 3 % on 1 - alpha, 9 % on bandwidth, 0.4 dB on
-peaking and 0.3 % on rp, rn, rz and the supply current at every core point (tests/test_model.py, which holds
-the model to the tolerances of section Verdicts and the bandwidth to 15 %).
+schematic netlist, without wiring, the model agrees within 2.5 % on 1 - alpha, 7.5 % on bandwidth, 0.33 dB
+on peaking and 0.5 % on rp, rn, rz and the supply current at tt, ss_hot, ff_hot and ss_cold at their core bias
+(the benches of tests/test_model.py on this revision, which holds the model to the tolerances of section
+Verdicts and the bandwidth to 15 %).
 
 The loop gains come from the nodal models of doc/cdu.md (section Loop gains), opened where the fvf_loop bench
 opens each loop, with the same wiring allowance. sizes.toml gives at the core points and at every point where a
