@@ -31,6 +31,11 @@ COMPENSATION = {"p": ("rcp", "mcp"), "n": ("rcn", "mcn")}
 RPPD_SHEET = 260.0
 RPPD_ENDS = 70e-6
 RPPD_DW = 12e-9
+# sheet resistance of each resistor corner (cornerRES.lib, rsh_rppd), and the temperature coefficients of the
+# body and of the ends (resistors_mod.lib, model res_rppd: tc1, tc2 and tc1rc) about 27 C
+RPPD_CORNERS = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_TC1, RPPD_TC2, RPPD_TC1_ENDS = 170e-6, 0.4e-6, -950e-6
+RPPD_TNOM = 27.0
 
 
 class HandcalcError(Exception):
@@ -46,12 +51,17 @@ def device_kinds(sizes):
         raise HandcalcError(f"{sizes}: cannot read the cdu sizes ({error})") from None
 
 
-def resistance(part):
-    """typical resistance in Ohm of a straight rppd strip, w and l in um"""
+def resistance(part, corner="typ", temp=27.0):
+    """resistance in Ohm of a straight rppd strip, w and l in um, at a resistor corner of the kit and a
+    temperature in C"""
     if part.get("kind") != "rppd":
         raise HandcalcError(f"{part.get('name')}: kind {part.get('kind')!r} is not an rppd")
+    if corner not in RPPD_CORNERS:
+        raise HandcalcError(f"unknown resistor corner {corner!r}, expected one of {', '.join(RPPD_CORNERS)}")
     width, length = part["w"] * 1e-6, part["l"] * 1e-6
-    return RPPD_ENDS / width + RPPD_SHEET * length / (width + RPPD_DW)
+    rise = temp - RPPD_TNOM
+    body = RPPD_CORNERS[corner] * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
+    return RPPD_ENDS * (1 + RPPD_TC1_ENDS * rise) / width + body * length / (width + RPPD_DW)
 
 
 def resistors(cell):

@@ -182,17 +182,30 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
         handcalc.ngspice(tmp_path / "run", "op", "* empty\n.end\n", "the operating point")
 
 
-# the typical rppd resistance of the hand calculation against the kit's model in ngspice
-def test_resistance_agrees_with_the_model(tmp_path):
-    part = {"name": "rcp", "kind": "rppd", "w": 0.5, "l": 11.5}
+# the rppd resistance of the hand calculation against the kit's model in ngspice, at each resistor corner and
+# at the temperatures of the corners that use it
+@pytest.mark.parametrize("corner, temp, length", [("typ", 27, 11.5), ("wcs", 125, 8.09), ("wcs", -40, 8.09),
+                                                  ("bcs", -40, 4.16), ("bcs", 125, 4.16)])
+def test_resistance_agrees_with_the_model(tmp_path, corner, temp, length):
+    part = {"name": "rcp", "kind": "rppd", "w": 0.5, "l": length}
     deck = "\n".join([
-        "* rppd resistance", "Xr a 0 0 rppd w=0.5u l=11.5u m=1 b=0", "Va a 0 0.1", ".lib cornerRES.lib res_typ",
-        ".control", "set num_threads=1", "op", "let r_ohm = -0.1/i(va)", "print r_ohm", ".endc", ".end", ""])
+        "* rppd resistance", f"Xr a 0 0 rppd w=0.5u l={length:g}u m=1 b=0", "Va a 0 0.1",
+        f".lib cornerRES.lib res_{corner}", f".temp {temp}", ".control", "set num_threads=1", "op",
+        "let r_ohm = -0.1/i(va)", "print r_ohm", ".endc", ".end", ""])
     log = handcalc.ngspice(tmp_path, "rppd", deck, "the resistor run")
     simulated = float(next(line.split("=")[1] for line in log.split("\n") if line.startswith("r_ohm")))
-    assert handcalc.resistance(part) == pytest.approx(simulated, rel=0.01)
+    assert handcalc.resistance(part, corner, temp) == pytest.approx(simulated, rel=0.01)
+
+
+def test_resistance_refuses_other_parts_and_corners():
+    part = {"name": "rcp", "kind": "rppd", "w": 0.5, "l": 11.5}
     with pytest.raises(HandcalcError, match="is not an rppd"):
         handcalc.resistance(dict(part, kind="rhigh"))
+    with pytest.raises(HandcalcError, match="unknown resistor corner"):
+        handcalc.resistance(part, "nokit")
+    # a slow resistor corner is about a tenth higher than typical, a fast one a tenth lower
+    assert handcalc.resistance(part, "wcs") / handcalc.resistance(part) == pytest.approx(1.1, abs=0.01)
+    assert handcalc.resistance(part, "bcs") / handcalc.resistance(part) == pytest.approx(0.9, abs=0.01)
 
 
 # loop gains: the nodal model against the fvf_loop bench on the schematic netlist at tt

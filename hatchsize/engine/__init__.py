@@ -54,7 +54,7 @@ def read_spec(path):
     for corner in read_toml(limits_path, "limits file").get("corner", []):
         try:
             corners[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
-                                       "temp": float(corner["temp"])}
+                                       "temp": float(corner["temp"]), "res": corner.get("res", "typ")}
         except (KeyError, TypeError, ValueError):
             raise EngineError(f"{limits_path}: garbled corner {corner!r}") from None
     if not corners:

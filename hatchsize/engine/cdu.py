@@ -78,7 +78,8 @@ class Spec:
         for name, corner in corners.items():
             factor = number(bias, name, f"{where} [cdu.bias]", 0.1, 3)
             self.points.append({"name": name, "table": name, "vdd": corner["vdd"], "temp": corner["temp"],
-                                "process": corner["process"], "bias": factor, "locked": True})
+                                "process": corner["process"], "res": corner["res"], "bias": factor, "locked": True,
+                                "loop": True})
         for index, extra in enumerate(cdu.get("point", [])):
             label = f"{where} [[cdu.point]] {index + 1}"
             table = extra.get("table") if isinstance(extra, dict) else None
@@ -86,9 +87,15 @@ class Spec:
                 raise EngineError(f"{label}: table {table!r} is not a corner of the limits file")
             if not isinstance(extra.get("name"), str):
                 raise EngineError(f"{label}: no name")
+            res = extra.get("res", corners[table]["res"])
+            if res not in handcalc.RPPD_CORNERS:
+                raise EngineError(f"{label}: res {res!r} is not one of {', '.join(handcalc.RPPD_CORNERS)}")
             self.points.append({"name": extra["name"], "table": table, "vdd": number(extra, "vdd", label, 0.9, 1.5),
-                                "temp": corners[table]["temp"], "process": corners[table]["process"],
-                                "bias": number(extra, "bias", label, 0.1, 3), "locked": False})
+                                "temp": corners[table]["temp"], "process": corners[table]["process"], "res": res,
+                                "bias": number(extra, "bias", label, 0.1, 3), "locked": False,
+                                "loop": extra.get("loop", False)})
+            if not isinstance(self.points[-1]["loop"], bool):
+                raise EngineError(f"{label}: loop must be true or false")
         self.track_bias = number(section(cdu, "track_bias", f"{where} [cdu]"), "bias", f"{where} [cdu.track_bias]",
                                  0.1, 3)
 
@@ -374,8 +381,14 @@ def operating_point(cell, point, folder=TABLES, bias=None):
         for name, net in (("mcp", "ap"), ("mcn", "an")):
             found["device"][name] = figures(cell["device"][name], point["table"], lookup_low(point["table"], folder),
                                             0.0, folder, vgs=op["v"][net])
-    found["resistor"] = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    found["resistor"] = resistances(cell, point)
     return found
+
+
+def resistances(cell, point):
+    """the lead-lag resistors at the point's resistor corner and temperature"""
+    return {name: handcalc.resistance(part, point.get("res", "typ"), point["temp"])
+            for name, part in cell["resistor"].items()}
 
 
 def solve_point(cell, point, folder=TABLES, bias=None):
@@ -482,7 +495,7 @@ def solve_point(cell, point, folder=TABLES, bias=None):
     idd = sum(fig[name]["ids"] for name in ("mpr", "mpp", "mpn", "mpt", "mvc", "m7", "m8"))
     if shifted:
         idd += fig["mfp"]["ids"] + fig["mfn"]["ids"]
-    resistors = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    resistors = resistances(cell, point)
     return {"idd": idd, "v": v, "device": fig, "resistor": resistors, "vdd": vdd, "clamped": sorted(clamped),
             "bench": bench}
 
@@ -647,49 +660,69 @@ def compensated(cell, r_ohm, count):
     return dict(cell, device=devices, resistor=resistors, r_ohm=r_ohm)
 
 
-def recompensate(op, cell, table, folder):
+def recompensate(op, cell, point, folder):
     """an operating point with the lead-lag network of cell: the network carries no current, so only the
     resistance and the capacitor's gate capacitance at node A change"""
     changed = dict(op, device=dict(op["device"]), resistor=dict(op["resistor"]))
     for name, net in (("mcp", "ap"), ("mcn", "an")):
+        table = point["table"]
         changed["device"][name] = figures(cell["device"][name], table, lookup_low(table, folder), 0.0, folder,
                                           vgs=op["v"][net])
-    changed["resistor"] = {name: handcalc.resistance(part) for name, part in cell["resistor"].items()}
+    changed["resistor"] = resistances(cell, point)
     return changed
 
 
-def least_margin(spec, ops, per_decade):
-    """least phase margin of the two fvf loops over the loop points and loads, and where"""
-    worst = (math.inf, "")
-    for (name, bias), op in ops.items():
-        for load in spec.loop_loads:
-            for side in "pn":
-                network, drive, gates = handcalc.fvf_network(op, side, load, spec.wiring)
-                margin = loop_margin(network, drive, gates, per_decade)["pm_deg"]
-                if margin < worst[0]:
-                    worst = (margin, f"{side} at {name}, bias {bias:g}, {load * 1e15:.0f} fF")
-    return worst
+def least_margin(spec, ops, per_decade, floor=None, first=None):
+    """least phase margin of the two fvf loops over the loop points and loads, and where; with a floor, the
+    search stops at the first margin under it, which is then returned. first names a loop to try before the
+    others, as (point key, load, side)."""
+    loops = [(key, load, side) for key in ops for load in spec.loop_loads for side in "pn"]
+    if first in loops:
+        loops.remove(first)
+        loops.insert(0, first)
+    worst = (math.inf, "", None)
+    for key, load, side in loops:
+        network, drive, gates = handcalc.fvf_network(ops[key], side, load, spec.wiring)
+        margin = loop_margin(network, drive, gates, per_decade)["pm_deg"]
+        if margin < worst[0]:
+            worst = (margin, f"{side} at {key[0]}, bias {key[1]:g}, {load * 1e15:.0f} fF", (key, load, side))
+            if floor is not None and margin < floor:
+                break
+    return worst[:2] + (worst[2],)
 
 
 def choose_compensation(spec, cell, folder=TABLES, log=print, per_decade=100):
     """the lead-lag network on the grids of [cdu.compensation] that holds every fvf loop to pm_deg at each loop
-    bias and load at every locked corner, and of those the one with the widest least bandwidth at the core bias;
+    bias and load at every loop point, and of those the one with the widest least bandwidth at the core bias;
     where none does, the one with the largest least margin. The network carries no current, so the operating
-    points are taken once."""
+    points are taken once. A network is dropped at its first loop under the target, tried first on the loop
+    that failed the last network, and its bandwidth is found only when it holds every loop."""
     ops, failed = loop_points(spec, cell, folder)
     cores = [(point, operating_point(cell, point, folder)) for point in spec.points]
     counts = sorted({capacitor_fingers(spec, cell["vag"], folder, c_ff) for c_ff in spec.c_range})
-    candidates = []
-    for count in counts:
-        for r_ohm in spec.r_range:
-            trial = compensated(cell, r_ohm, count)
-            margin = least_margin(spec, {key: recompensate(op, trial, point["table"], folder)
-                                         for key, (point, op) in ops.items()}, per_decade)
-            width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
-                        for found in (handcalc.paths(recompensate(op, trial, point["table"], folder), spec.wiring,
-                                                     0.0, spec.series, 50, peaks=False) for point, op in cores))
-            candidates.append((trial, margin, width))
+    trials = [compensated(cell, r_ohm, count) for count in counts for r_ohm in spec.r_range]
+
+    def loops_of(trial):
+        return {key: recompensate(op, trial, point, folder) for key, (point, op) in ops.items()}
+
+    candidates, first = [], None
+    for trial in trials:
+        margin = least_margin(spec, loops_of(trial), per_decade, spec.pm, first)
+        if margin[0] < spec.pm:
+            first = margin[2]
+            continue
+        width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
+                    for found in (handcalc.paths(recompensate(op, trial, point, folder), spec.wiring,
+                                                 0.0, spec.series, 50, peaks=False) for point, op in cores))
+        candidates.append((trial, margin[:2], width))
+    if not candidates:
+        # none holds the target: every network's least margin, in full
+        candidates = [(trial, least_margin(spec, loops_of(trial), per_decade)[:2], math.nan) for trial in trials]
     trial, margin, width = pick_compensation(candidates, spec.pm)
+    if math.isnan(width):
+        width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
+                    for found in (handcalc.paths(recompensate(op, trial, point, folder), spec.wiring,
+                                                 0.0, spec.series, 50, peaks=False) for point, op in cores))
     count = trial["device"]["mcp"]["ng"]
     log(f"compensation: {trial['r_ohm']:g} Ohm and {count} capacitor fingers, least fvf margin "
         f"{margin[0]:.1f} degrees ({margin[1]}), least bandwidth {width:.0f} MHz")
@@ -706,10 +739,11 @@ def pick_compensation(candidates, target):
 
 
 def loop_points(spec, cell, folder):
-    """operating points at each loop bias of every locked corner, and a miss for each that cannot be found"""
+    """operating points at each loop bias of every locked corner and of each point marked loop, and a miss for
+    each that cannot be found"""
     ops, failed = {}, []
     for point in spec.points:
-        if not point["locked"]:
+        if not (point["locked"] or point["loop"]):
             continue
         for bias in spec.loop_bias:
             try:
@@ -735,13 +769,15 @@ NODE_V = 0.01
 
 def plan(spec):
     """{(point, bias): purposes} of every evaluation: each point at its core bias, each locked corner at the
-    tracking bias and at each bias of [cdu.loop], and every corner and bias of the rows"""
+    tracking bias, each locked corner and point marked loop at each bias of [cdu.loop], and every corner and bias
+    of the rows"""
     runs = {}
     names = {point["name"]: point for point in spec.points}
     for point in spec.points:
         runs.setdefault((point["name"], round(point["bias"], 4)), set()).add("core")
         if point["locked"]:
             runs.setdefault((point["name"], round(spec.track_bias, 4)), set()).add("track")
+        if point["locked"] or point["loop"]:
             for bias in spec.loop_bias:
                 runs.setdefault((point["name"], round(bias, 4)), set()).add("pm")
     for target, places in spec.rows.items():

@@ -395,40 +395,50 @@ The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_hi
 
 ## Results
 
-Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.28 V, followers at 2 Ib1, 59.8 by 126.0
-um, 7533 um2), `signoff run signoff/cddita.toml` with signoff 1.6c (five corners, and 40 mismatch samples at
-tt, at ss_hot and at ff_hot); bias 1 unless named:
+Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.29 V, Ib1 9 uA, 4.25 kOhm network, 60.7
+by 126.0 um, 7644 um2), `signoff sim signoff/cddita.toml cdu_ac cdu_peak zin fvf_loop` with signoff 1.6c at the
+rows' own points (five corners, and 40 mismatch samples at tt, at ss_hot and at ff_hot), the same runs that
+`signoff run signoff/cddita.toml` makes on this revision; bias 1 unless named:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| cdu_track_p | at most 0.05 | 0.0062 | 0.0120 | 0.0032 | 0.0191 | 0.0077 | 0.0191 (ss_cold) |
-| cdu_track_n | at most 0.05 | 0.0081 | 0.0111 | 0.0066 | 0.0157 | 0.0100 | 0.0157 (ss_cold) |
-| cdu_bw_p (MHz) | at least 100 | 142.6 | 107.2 | 175.8 | 167.1 | 104.4 | 104.4 (ff_hot) |
-| cdu_bw_n (MHz) | at least 100 | 163.3 | 118.8 | 210.6 | 207.9 | 116.0 | 116.0 (ff_hot) |
-| cdu_track_p_mc | at most 0.05 | 0.0321 | | | | | 0.0321 (worst of 40) |
-| cdu_track_n_mc | at most 0.05 | 0.0311 | | | | | 0.0311 (worst of 40) |
-| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0091 | 0.0191 | 0.0052 | 0.0322 | 0.0099 | 0.0322 (ss_cold) |
-| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0100 | 0.0164 | 0.0078 | 0.0272 | 0.0115 | 0.0272 (ss_cold) |
-| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0349 | | | 0.0269 | 0.0349 (ss_hot, worst of 40) |
-| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0295 | | | 0.0251 | 0.0295 (ss_hot, worst of 40) |
-| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 119.4 | | 119.4 (ss_cold) |
-| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 136.2 | | 136.2 (ss_cold) |
-| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.12 / 0.01 / 0.00 | 0.14 / 0.02 / 0.00 | 0.09 / 0.00 / 0.00 | 0.03 / 0.00 / 0.00 | 0.19 / 0.05 / 0.00 | 0.19 (ff_hot, 0.6) |
-| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.09 / 0.00 / 0.00 | 0.11 / 0.00 / 0.00 | 0.07 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.16 / 0.07 / 0.00 | 0.16 (ff_hot, 0.6) |
-| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.11 / 0.60 / 0.27 | 1.07 / 0.61 / 0.28 | 1.06 / 0.53 / 0.20 | 0.76 / 0.31 / 0.05 | 0.52 / 0.62 / 0.35 | 1.11 (tt, 0.6) |
-| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 1.26 / 0.76 / 0.44 | 1.20 / 0.73 / 0.39 | 1.26 / 0.77 / 0.53 | 0.95 / 0.52 / 0.32 | 0.55 / 0.85 / 0.57 | 1.26 (ff_cold, 0.6) |
-| cdu_pm_p (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 64.3 / 67.5 / 70.0 | 63.9 / 67.0 / 69.5 | 64.5 / 67.8 / 69.8 | 67.3 / 70.6 / 73.0 | 63.5 / 64.9 / 67.1 | 63.5 (ff_hot, 0.6) |
-| cdu_pm_p (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 51.6 / 55.1 / 57.6 | 52.3 / 55.8 / 58.6 | 51.3 / 54.8 / 56.9 | 53.9 / 57.3 / 60.1 | 57.5 / 55.0 / 57.1 | 51.3 (ff_cold, 0.6) |
-| cdu_pm_n (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 64.8 / 67.9 / 70.1 | 64.4 / 67.4 / 70.0 | 65.0 / 68.1 / 69.7 | 67.7 / 70.6 / 72.6 | 64.7 / 65.4 / 67.7 | 64.4 (ss_hot, 0.6) |
-| cdu_pm_n (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 52.3 / 55.6 / 57.8 | 53.0 / 56.2 / 59.0 | 52.1 / 55.2 / 56.8 | 54.5 / 57.6 / 59.8 | 58.8 / 55.6 / 57.6 | 52.1 (ff_cold, 0.6) |
-| cdu_pm_boost (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 75.4 / 76.0 / 77.1 | 79.7 / 83.5 / 89.9 | 73.8 / 73.9 / 74.1 | 77.8 / 80.7 / 85.7 | 77.5 / 79.4 / 82.9 | 73.8 (ff_cold, 0.6) |
-| cdu_pm_boost (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 74.9 / 75.6 / 76.9 | 79.3 / 83.2 / 89.7 | 73.3 / 73.5 / 73.8 | 77.4 / 80.5 / 85.6 | 77.3 / 79.2 / 82.7 | 73.3 (ff_cold, 0.6) |
-| zin_rp / zin_rn (Ohm), no limit | | 162 / 156 | 252 / 246 | 120 / 114 | 117 / 111 | 347 / 341 | |
-| zin_rz (kOhm), no limit | | 59.9 | 65.6 | 53.1 | 54.8 | 64.3 | |
+| cdu_track_p | at most 0.05 | 0.0062 | 0.0120 | 0.0031 | 0.0195 | 0.0075 | 0.0195 (ss_cold) |
+| cdu_track_n | at most 0.05 | 0.0082 | 0.0112 | 0.0066 | 0.0160 | 0.0103 | 0.0160 (ss_cold) |
+| cdu_bw_p (MHz) | at least 100 | 164.4 | 116.0 | 213.7 | 209.7 | 108.2 | 108.2 (ff_hot) |
+| cdu_bw_n (MHz) | at least 100 | 212.3 | 139.4 | 288.2 | 288.6 | 126.7 | 126.7 (ff_hot) |
+| cdu_track_p_mc | at most 0.05 | 0.0241 | | | | | 0.0241 (worst of 40) |
+| cdu_track_n_mc | at most 0.05 | 0.0248 | | | | | 0.0248 (worst of 40) |
+| cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0091 | 0.0192 | 0.0052 | 0.0334 | 0.0098 | 0.0334 (ss_cold) |
+| cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0102 | 0.0166 | 0.0079 | 0.0284 | 0.0115 | 0.0284 (ss_cold) |
+| cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0290 | | | 0.0203 | 0.0290 (ss_hot, worst of 40) |
+| cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0280 | | | 0.0231 | 0.0280 (ss_hot, worst of 40) |
+| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 131.2 | | 131.2 (ss_cold) |
+| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 169.9 | | 169.9 (ss_cold) |
+| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.05 / 0.00 / 0.00 | 0.05 (ff_hot, 0.6) |
+| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 (tt, 0.6) |
+| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.56 / 0.12 / 0.00 | 0.59 / 0.16 / 0.00 | 0.48 / 0.11 / 0.32 | 0.24 / 0.00 / 0.27 | 0.22 / 0.20 / 0.01 | 0.59 (ss_hot, 0.6) |
+| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.68 / 0.54 / 1.25 | 0.65 / 0.24 / 0.15 | 0.74 / 1.15 / 2.34 | 0.57 / 1.31 / 2.18 | 0.17 / 0.33 / 0.10 | 2.34 (ff_cold, 1.5) |
+| cdu_pm_p (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 69.1 / 70.8 / 69.0 | 68.4 / 71.5 / 72.6 | 69.1 / 69.0 / 64.9 | 71.4 / 69.9 / 66.7 | 67.3 / 69.5 / 71.4 | 64.9 (ff_cold, 1.5) |
+| cdu_pm_p (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 55.6 / 57.6 / 56.5 | 56.1 / 59.6 / 61.1 | 55.0 / 55.4 / 52.2 | 57.1 / 56.3 / 53.9 | 61.3 / 59.2 / 60.8 | 52.2 (ff_cold, 1.5) |
+| cdu_pm_n (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 69.4 / 70.4 / 67.9 | 68.9 / 71.6 / 72.3 | 69.3 / 68.2 / 63.4 | 71.1 / 68.7 / 65.0 | 68.7 / 70.0 / 71.5 | 63.4 (ff_cold, 1.5) |
+| cdu_pm_n (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 56.3 / 57.5 / 55.3 | 56.9 / 59.8 / 60.8 | 55.5 / 54.7 / 50.3 | 57.2 / 55.0 / 51.8 | 62.8 / 59.7 / 60.8 | 50.3 (ff_cold, 1.5) |
+| cdu_pm_boost (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 75.1 / 75.8 / 77.1 | 79.6 / 83.6 / 90.2 | 73.5 / 73.7 / 73.9 | 77.8 / 80.9 / 86.1 | 77.2 / 79.3 / 82.9 | 73.5 (ff_cold, 0.6) |
+| cdu_pm_boost (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 74.7 / 75.5 / 76.9 | 79.2 / 83.3 / 90.0 | 73.1 / 73.4 / 73.6 | 77.5 / 80.8 / 86.1 | 76.9 / 79.1 / 82.7 | 73.1 (ff_cold, 0.6) |
+| zin_rp / zin_rn (Ohm), no limit | | 161 / 155 | 251 / 245 | 120 / 114 | 117 / 110 | 363 / 357 | |
+| zin_rz (kOhm), no limit | | 59.6 | 66.1 | 52.7 | 54.4 | 64.9 | |
 
-Every row of the cell is met at every corner and bias, with and without the filter load. The least margin is
-51.3 degrees (p loop, ff_cold, bias 0.6, loaded), and the least bandwidth 104.4 MHz (bw_p, ff_hot, bias 1).
-The spec group of the run took 251 s on six cores.
+Every row of the cell is met at every corner and bias, with and without the filter load, and `signoff run
+signoff/cddita.toml` on this revision passes drc, lvs, pex and both faults, with the spec group open only on the
+rows of parts not built yet. The least margin is 50.3 degrees (n loop, ff_cold, bias 1.5, loaded), the least
+bandwidth 108.2 MHz (bw_p, ff_hot, bias 1) and the most peaking 2.34 dB (n, loaded, ff_cold, bias 1.5).
+
+The cell of revision 77a8b4f (Ib1 8.75 uA, vag 0.28 V, 2.25 kOhm network, chosen by the engine's first-order
+bandwidth model) met the same rows with a least margin of 51.3 degrees, a least bandwidth of 104.4 MHz and at
+most 1.26 dB of loaded peaking (its sign-off run). The whole-cell model of this revision (doc/engine.md, section
+Model) reads each network's bandwidth closer to the bench, and the engine takes the wider network: against
+that cell bw_p rises from 142.6 to 164.4 MHz at tt and from 104.4 to 108.2 MHz at ff_hot, and bw_n from 163.3
+to 212.3 and from 116.0 to 126.7 MHz, for 1 degree of margin and 1.1 dB more loaded peaking at ff_cold with
+bias 1.5.
 
 The rows before the loop compensation, on the extracted cell of revision f865301 (fvf_loop run on that
 cell outside the tests; the peaking rows from its sign-off run):
@@ -476,10 +486,10 @@ Schematic netlist of revision 36a4307, `signoff sim signoff/crossings.toml cdu_a
 | ff, 1.32 V, 125 C | 1.0001 / 0.9829, 105 / 112, 118 | 0.9980 / 0.9915, 157 / 176, 196 | 0.9974 / 0.9917, 210 / 251, 292 |
 
 On revision 36a4307 extraction lowered the bandwidth by about a fifth: at ff_hot with bias 1, 126 / 139 MHz
-against 153 / 171 MHz on the schematic. On this revision the wiring adds 99 fF to each node A, 48 and 50 fF to
-the nodes G, 58 and 46 fF to p and n and 71 fF to x (`hatchsize wiring` on the extracted netlist of the sign-off
-run above), which the engine takes as its wiring allowance (doc/engine.md). The wider followers and M1 added
-14 fF to each node G against revision f865301.
+against 153 / 171 MHz on the schematic. On this revision the wiring adds 100 fF to each node A, 50 and 51 fF to
+the nodes G, 59 and 47 fF to p and n and 75 fF to x (`hatchsize wiring` on the extraction of `make target
+TARGET=cddita`), against an allowance of 101, 99, 46, 46, 59, 43 and 70 fF that the engine took from the layout
+generator's report of the same layout (doc/engine.md, section Wiring allowance).
 
 ## Crossings
 
