@@ -423,3 +423,60 @@ def test_spec_without_loop_points_fails():
     del spec["cdu"]["loop"]
     with pytest.raises(EngineError, match="loop"):
         cdu.Spec(spec, corners, str(TWO))
+
+
+# points with a resistor corner of their own, and the loops there
+
+def with_point(**entry):
+    spec, corners = read_spec(TWO)
+    spec["cdu"]["point"] = [dict({"name": "ff_wcs_hot", "table": "ff_hot", "vdd": 1.32, "bias": 1.0}, **entry)]
+    return cdu.Spec(spec, corners, str(TWO))
+
+
+def test_point_takes_its_tables_resistor_corner_or_its_own():
+    assert with_point().points[-1]["res"] == "bcs"
+    assert with_point(res="wcs").points[-1]["res"] == "wcs"
+    assert next(point for point in with_point().points if point["name"] == "tt")["res"] == "typ"
+
+
+@pytest.mark.parametrize("entry, message", [({"res": "nokit"}, "res"), ({"loop": "yes"}, "loop")])
+def test_garbled_point_fails(entry, message):
+    with pytest.raises(EngineError, match=message):
+        with_point(**entry)
+
+
+def test_loop_points_include_the_points_marked_loop():
+    plain = {key for key, purposes in cdu.plan(with_point()).items() if "pm" in purposes}
+    marked = {key for key, purposes in cdu.plan(with_point(loop=True)).items() if "pm" in purposes}
+    assert not any(name == "ff_wcs_hot" for name, _ in plain)
+    assert marked - plain == {("ff_wcs_hot", bias) for bias in with_point().loop_bias}
+
+
+def test_resistor_follows_the_points_corner_and_temperature():
+    cell = {"resistor": {"rcp": {"name": "rcp", "kind": "rppd", "w": 0.5, "l": 8.0}}}
+    typical = cdu.resistances(cell, {"res": "typ", "temp": 27.0})["rcp"]
+    slow_hot = cdu.resistances(cell, {"res": "wcs", "temp": 125.0})["rcp"]
+    fast_cold = cdu.resistances(cell, {"res": "bcs", "temp": -40.0})["rcp"]
+    assert slow_hot / typical == pytest.approx(1.115, abs=0.01)
+    assert fast_cold / typical == pytest.approx(0.89, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_stops_at_the_first_loop_under_the_floor(monkeypatch, order):
+    spec = targets()
+    margins = {("a", 0.0, "p"): 60.0, ("a", 0.0, "n"): 40.0, ("b", 0.0, "p"): 35.0, ("b", 0.0, "n"): 55.0}
+    spec.loop_loads = [0.0]
+    ops = dict([(("a", 1.0), "a"), (("b", 1.0), "b")][::order])
+    tried = []
+
+    def fake(network, drive, gates, per_decade):
+        tried.append(network)
+        return {"pm_deg": margins[network]}
+
+    monkeypatch.setattr(cdu, "loop_margin", fake)
+    monkeypatch.setattr(cdu.handcalc, "fvf_network", lambda op, side, load, wiring: ((op, load, side), 0, 0))
+    full = cdu.least_margin(spec, ops, 100)
+    assert full[0] == 35.0 and full[1].startswith("p at b")
+    tried.clear()
+    stopped = cdu.least_margin(spec, ops, 100, floor=45.0, first=(("b", 1.0), 0.0, "n"))
+    assert tried[0] == ("b", 0.0, "n") and stopped[0] < 45.0 and len(tried) < 4

@@ -55,7 +55,7 @@ bias, and vag is 0.29 V.
 | m3p, m4n | nmos | 16/1.5 | 8 | copies of the shunt devices | 36.1, 36.2 | 11.9 |
 | mfp, mfn | nmos | 68/0.5 | 34 | level shift, node A to node G | 17.3 | 28.3 |
 | msp, msn | nmos | 4/3 | 2 | follower sinks | 17.3 | 6.9 |
-| rcp, rcn | rppd | 0.5/8.09 | 1 | lead-lag resistor on node A, 4.25 kOhm | 0 | |
+| rcp, rcn | rppd | 0.5/7.11 | 1 | lead-lag resistor on node A, 3.75 kOhm | 0 | |
 | mcp, mcn | nmos | 6/4 | 3 | lead-lag capacitor, 285 fF gate | 0 | |
 | m9 | nmos | 32/0.3 | 16 | regulated cascode on d3 | 36.1 | 22.1 |
 | mba, mbb | pmos | 14/0.5 | 7 | booster pair, p against d3 | 8.9, 9.1 | 16.8, 16.0 |
@@ -75,8 +75,8 @@ The sections Sizing, Loop compensation, Design review findings 3 and 4, FVF wind
 Crossings were written for the hand-sized cell of revision 36a4307, with 4 um NMOS fingers, 4 to 12 um PMOS
 fingers and vag = 0.26 V, and their figures are from runs of that revision. The engine keeps each device's
 length and gm/ID, so their reasoning holds for the engine's cell, except where the loop compensation changed
-the cell: the followers now carry 2 Ib1 and M1 runs at gm/ID 22 (section Loop compensation). Sections Hand calculation and Results are of
-this revision.
+the cell: the followers now carry 2 Ib1 and M1 runs at gm/ID 22 (section Loop compensation). Sections Devices, Hand
+calculation and Results, and the last two paragraphs of Crossings, are of this revision.
 
 The mirror devices are sized for mismatch first. The gain error of a pair is the relative change of gm, which
 is k (gm/ID) sqrt(2) sigma(VT), where sigma(VT) = 3.9 mV um / sqrt(WL) for the kit's NMOS, 2.2 mV um /
@@ -127,11 +127,15 @@ third is taken. Twice the follower current doubles gF, which moves the node G po
 (`python3 -m hatchsize.handcalc` on revision f865301 and on this one) with the mirrors unchanged. M1 at gm/ID 22 (42/0.5 um) raises G1 by 16 %,
 and with it the loaded node B pole. Alone, the doubled follower only raised the crossover: on the schematic
 netlist with the old network the loaded margin fell to 22.4 degrees (n), which is why the network must be
-sized with it. The engine then takes the network (doc/engine.md): 2.25 kOhm (rppd, 0.5/4.16 um) and 285 fF
-(three NMOS gate fingers, 6/4 um). The loop model gives 48.1 degrees at its worst point (p loop, tt, bias
-0.6, loaded), and the extracted cell keeps 51.3 degrees (section Results).
+sized with it. The engine of revision 77a8b4f then took the network (doc/engine.md): 2.25 kOhm (rppd, 0.5/4.16
+um) and 285 fF (three NMOS gate fingers, 6/4 um), and that cell kept 51.3 degrees. The engine of this revision,
+with a bandwidth model of the whole cell and the resistor at each point's own corner, takes 3.75 kOhm (rppd,
+0.5/7.11 um) with the same 285 fF. Its loop model gives 48.9 degrees at its worst point (p loop, fast
+transistors with slow resistors at -40 C and 1.32 V, bias 1.5, loaded), and the extracted cell keeps 52.9
+degrees at the locked corners and 48.7 degrees at that crossing (sections Results and Crossings).
 
-The compensation costs bandwidth. Against the sign-off run of revision f865301, bw_p falls from 123 to 104.4
+The compensation costs bandwidth. For the cell of revision 77a8b4f, against the sign-off run of revision
+f865301, bw_p falls from 123 to 104.4
 MHz at ff_hot and from 183 to 143 MHz at tt, bw_n from 134 to 116.0 MHz at ff_hot, and the bias 0.6 figures
 at ss_cold from 150 and 165 MHz to 119 and 136 MHz, 13 to 27 % at the five corners. Peaking falls to 0.19 dB
 without the load and 1.26 dB with it.
@@ -204,7 +208,7 @@ on the driving side. The rows run the bench with load_ff = 0 and 350 on both p a
 tests/test_loop.py checks the probe against a two-pole loop of known gain (0.002 degrees, 0.05 dB) and the
 bench's own n loop opened a second time at node A, before the follower's gate: on the extracted cell at tt
 with bias 1 and 350 fF the two break points read 55.6 and 54.5 degrees and 42.96 and 42.92 dB (the test's run
-on this revision; 38.0 and 37.4 degrees on the cell of revision 8c44c46). A copy of the bench with the replica
+on the cell of revision 77a8b4f; 38.0 and 37.4 degrees on the cell of revision 8c44c46). A copy of the bench with the replica
 hold of the first benches (their replica devices and VCVS), opened at the replica's own shunt gate, reads -0.13
 degrees at ss_cold with bias 1 and crosses at 525 MHz, the ringing of design review finding 18.
 
@@ -246,15 +250,15 @@ at tt, on the schematic netlist (alpha within 0.01, 1 - alpha within a factor of
 |---|---|---|---|---|
 | alpha_p | 0.9947 | 0.9959 | 0.9947 | M3 drain error gds3 Zd3 = 0.13 %, Zd3 = 77 Ohm, booster gain 15.2, d3 5.1 mV under p |
 | alpha_n | 0.9932 | 0.9932 | 0.9932 | common-gate gain G1/(gds1 + gds(source)) 20.9, follower gain 0.876, input resistance 127 Ohm |
-| bw_p_mhz | 198.0 | 127.0 | 202.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
-| bw_n_mhz | 294.0 | 256.4 | 297.3 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 4.25 kOhm, C 285 fF |
+| bw_p_mhz | 186.2 | 126.4 | 189.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
+| bw_n_mhz | 267.3 | 224.8 | 269.7 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 3.75 kOhm, C 285 fF |
 
 The estimates are from `python3 -m hatchsize.handcalc` on this revision, and the bench figures from
 `hatchsize.handcalc.run_bench`, the cdu_ac deck under `ngspice -b` with the schematic netlist included, on the
 same revision. The common-gate gain is the gain of M1 from node B to node A with node B driven; it sets the
 input resistance, and it is not the loop gain, which section Loop gains gives (design review, finding 22,
-asked which of the two the earlier label "FVF loop gain 21" meant). The first-order bw_p is 37 % low with the
-4.25 kOhm network, as CA holds the whole lead-lag capacitor at frequencies where its resistor already parts it
+asked which of the two the earlier label "FVF loop gain 21" meant). The first-order bw_p is 33 % low with the
+3.75 kOhm network, as CA holds the whole lead-lag capacitor at frequencies where its resistor already parts it
 from node A, and Cx takes the full gate capacitance of M7 and M8 while the drain of M7 moves with x; it is
 kept to show the poles, and the engine does not use it.
 
@@ -281,11 +285,11 @@ signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on this 
 
 | loop | gain at 100 kHz (dB), model / bench | unity gain (MHz), model / bench | phase margin (deg), model / bench |
 |---|---|---|---|
-| p, free | 43.13 / 43.08 | 157.8 / 155.8 | 66.8 / 70.6 |
-| n, free | 43.13 / 43.08 | 160.2 / 161.1 | 69.4 / 70.8 |
-| p, 350 fF | 43.13 / 43.08 | 137.4 / 138.6 | 54.7 / 54.5 |
-| n, 350 fF | 43.13 / 43.08 | 140.4 / 142.9 | 55.9 / 54.9 |
-| booster | 22.04 / 22.02 | 238.1 / 230.3 | 75.7 / 71.5 |
+| p, free | 43.13 / 43.08 | 149.2 / 147.1 | 67.6 / 71.0 |
+| n, free | 43.13 / 43.08 | 151.2 / 151.8 | 70.1 / 71.6 |
+| p, 350 fF | 43.13 / 43.08 | 131.6 / 132.7 | 55.2 / 55.1 |
+| n, 350 fF | 43.13 / 43.08 | 134.2 / 136.4 | 56.5 / 55.8 |
+| booster | 22.04 / 22.02 | 238.1 / 230.5 | 75.7 / 71.6 |
 
 tests/test_handcalc.py holds the model to the bench there within 1 dB, 15 % and 5 degrees (12 degrees for the
 booster loop). The loop gain is gm(shunt) aF / (gds(source) + gds1 gds(shunt) / G1) at low frequency: the
@@ -304,9 +308,9 @@ shunt devices of the level-shifted FVF run at gm/ID 12 against 8 in the first CD
 0.0083 (both paths, 40 samples on the first CDU) and leaves less of the engine's target of 0.04.
 
 The mirror drain voltages are held equal in both paths. On the n side z is held by the bench at the level
-of node B of a replica FVF (section Testbenches), which is the voltage of node n (0.280 V each at tt, vag
-0.28 V; 0.261 V on revision 36a4307). On the p side the regulated cascode holds d3 within 4 mV of p at tt (0.257 V against
-0.261 V), and its small-signal error gds3 Zd3 is 0.10 % at tt, under the 0.5 % of finding 4. The hand
+of node B of a replica FVF (section Testbenches), which is the voltage of node n (0.291 V each at tt, vag
+0.29 V; 0.261 V on revision 36a4307). On the p side the regulated cascode holds d3 within 5.1 mV of p at tt (0.286 V
+against 0.291 V; 4 mV on revision 36a4307), and its small-signal error gds3 Zd3 is 0.10 % at tt, under the 0.5 % of finding 4. The hand
 value Zd3 = 1/(gm9 (1 + booster gain)) = 60 Ohm is compared by tests/test_handcalc.py with an AC current
 injected at d3 in the bench with the cell flattened (`handcalc.drain_impedance`), within 25 %. The PMOS
 mirror is cascoded at every corner.
@@ -395,50 +399,49 @@ The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_hi
 
 ## Results
 
-Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.29 V, Ib1 9 uA, 4.25 kOhm network, 60.7
-by 126.0 um, 7644 um2), `signoff sim signoff/cddita.toml cdu_ac cdu_peak zin fvf_loop` with signoff 1.6c at the
-rows' own points (five corners, and 40 mismatch samples at tt, at ss_hot and at ff_hot), the same runs that
-`signoff run signoff/cddita.toml` makes on this revision; bias 1 unless named:
+Extracted layout of this revision (engine sizes, 2 um fingers, vag 0.29 V, Ib1 9 uA, 3.75 kOhm network, 60.7
+by 126.0 um, 7644 um2), `signoff run signoff/cddita.toml` with signoff 1.6c (five corners, and 40 mismatch
+samples at tt, at ss_hot and at ff_hot); bias 1 unless named:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
 | cdu_track_p | at most 0.05 | 0.0062 | 0.0120 | 0.0031 | 0.0195 | 0.0075 | 0.0195 (ss_cold) |
 | cdu_track_n | at most 0.05 | 0.0082 | 0.0112 | 0.0066 | 0.0160 | 0.0103 | 0.0160 (ss_cold) |
-| cdu_bw_p (MHz) | at least 100 | 164.4 | 116.0 | 213.7 | 209.7 | 108.2 | 108.2 (ff_hot) |
-| cdu_bw_n (MHz) | at least 100 | 212.3 | 139.4 | 288.2 | 288.6 | 126.7 | 126.7 (ff_hot) |
+| cdu_bw_p (MHz) | at least 100 | 156.5 | 112.6 | 200.8 | 195.5 | 106.6 | 106.6 (ff_hot) |
+| cdu_bw_n (MHz) | at least 100 | 198.5 | 132.5 | 271.1 | 273.8 | 123.0 | 123.0 (ff_hot) |
 | cdu_track_p_mc | at most 0.05 | 0.0241 | | | | | 0.0241 (worst of 40) |
 | cdu_track_n_mc | at most 0.05 | 0.0248 | | | | | 0.0248 (worst of 40) |
 | cdu_track_p_ib_high, bias 1.5 | at most 0.05 | 0.0091 | 0.0192 | 0.0052 | 0.0334 | 0.0098 | 0.0334 (ss_cold) |
 | cdu_track_n_ib_high, bias 1.5 | at most 0.05 | 0.0102 | 0.0166 | 0.0079 | 0.0284 | 0.0115 | 0.0284 (ss_cold) |
 | cdu_track_p_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0290 | | | 0.0203 | 0.0290 (ss_hot, worst of 40) |
 | cdu_track_n_mc_ib_high, bias 1.5 | at most 0.05 | | 0.0280 | | | 0.0231 | 0.0280 (ss_hot, worst of 40) |
-| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 131.2 | | 131.2 (ss_cold) |
-| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 169.9 | | 169.9 (ss_cold) |
-| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.05 / 0.00 / 0.00 | 0.05 (ff_hot, 0.6) |
-| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 (tt, 0.6) |
-| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.56 / 0.12 / 0.00 | 0.59 / 0.16 / 0.00 | 0.48 / 0.11 / 0.32 | 0.24 / 0.00 / 0.27 | 0.22 / 0.20 / 0.01 | 0.59 (ss_hot, 0.6) |
-| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.68 / 0.54 / 1.25 | 0.65 / 0.24 / 0.15 | 0.74 / 1.15 / 2.34 | 0.57 / 1.31 / 2.18 | 0.17 / 0.33 / 0.10 | 2.34 (ff_cold, 1.5) |
-| cdu_pm_p (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 69.1 / 70.8 / 69.0 | 68.4 / 71.5 / 72.6 | 69.1 / 69.0 / 64.9 | 71.4 / 69.9 / 66.7 | 67.3 / 69.5 / 71.4 | 64.9 (ff_cold, 1.5) |
-| cdu_pm_p (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 55.6 / 57.6 / 56.5 | 56.1 / 59.6 / 61.1 | 55.0 / 55.4 / 52.2 | 57.1 / 56.3 / 53.9 | 61.3 / 59.2 / 60.8 | 52.2 (ff_cold, 1.5) |
-| cdu_pm_n (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 69.4 / 70.4 / 67.9 | 68.9 / 71.6 / 72.3 | 69.3 / 68.2 / 63.4 | 71.1 / 68.7 / 65.0 | 68.7 / 70.0 / 71.5 | 63.4 (ff_cold, 1.5) |
-| cdu_pm_n (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 56.3 / 57.5 / 55.3 | 56.9 / 59.8 / 60.8 | 55.5 / 54.7 / 50.3 | 57.2 / 55.0 / 51.8 | 62.8 / 59.7 / 60.8 | 50.3 (ff_cold, 1.5) |
-| cdu_pm_boost (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 75.1 / 75.8 / 77.1 | 79.6 / 83.6 / 90.2 | 73.5 / 73.7 / 73.9 | 77.8 / 80.9 / 86.1 | 77.2 / 79.3 / 82.9 | 73.5 (ff_cold, 0.6) |
-| cdu_pm_boost (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 74.7 / 75.5 / 76.9 | 79.2 / 83.3 / 90.0 | 73.1 / 73.4 / 73.6 | 77.5 / 80.8 / 86.1 | 76.9 / 79.1 / 82.7 | 73.1 (ff_cold, 0.6) |
+| cdu_bw_p_ib_low (MHz), bias 0.6 | at least 100 | | | | 126.6 | | 126.6 (ss_cold) |
+| cdu_bw_n_ib_low (MHz), bias 0.6 | at least 100 | | | | 159.5 | | 159.5 (ss_cold) |
+| cdu_peak_p (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.01 / 0.00 / 0.00 | 0.02 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.07 / 0.00 / 0.00 | 0.07 (ff_hot, 0.6) |
+| cdu_peak_n (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.02 / 0.00 / 0.00 | 0.02 (ff_hot, 0.6) |
+| cdu_peak_p_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.66 / 0.20 / 0.00 | 0.69 / 0.24 / 0.00 | 0.58 / 0.14 / 0.06 | 0.33 / 0.00 / 0.00 | 0.27 / 0.28 / 0.05 | 0.69 (ss_hot, 0.6) |
+| cdu_peak_n_loaded (dB), bias 0.6 / 1 / 1.5 | at most 3 | 0.77 / 0.44 / 0.82 | 0.75 / 0.31 / 0.06 | 0.78 / 0.82 / 1.77 | 0.55 / 0.89 / 1.65 | 0.22 / 0.42 / 0.17 | 1.77 (ff_cold, 1.5) |
+| cdu_pm_p (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 68.2 / 70.7 / 70.4 | 67.4 / 70.8 / 72.6 | 68.4 / 69.7 / 67.3 | 71.0 / 71.2 / 69.2 | 66.5 / 68.7 / 70.9 | 66.5 (ff_hot, 0.6) |
+| cdu_pm_p (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 54.9 / 57.7 / 57.8 | 55.4 / 59.0 / 61.2 | 54.6 / 56.2 / 54.4 | 56.9 / 57.6 / 56.4 | 60.7 / 58.5 / 60.4 | 54.4 (ff_cold, 1.5) |
+| cdu_pm_n (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 68.6 / 70.6 / 69.6 | 68.0 / 71.1 / 72.5 | 68.7 / 69.2 / 66.0 | 71.0 / 70.3 / 67.7 | 67.9 / 69.2 / 71.1 | 66.0 (ff_cold, 1.5) |
+| cdu_pm_n (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 55.7 / 57.8 / 57.0 | 56.2 / 59.4 / 61.1 | 55.2 / 55.8 / 52.9 | 57.2 / 56.7 / 54.6 | 62.2 / 59.1 / 60.6 | 52.9 (ff_cold, 1.5) |
+| cdu_pm_boost (deg), free, bias 0.6 / 1 / 1.5 | at least 45 | 75.1 / 75.8 / 77.1 | 79.6 / 83.6 / 90.2 | 73.5 / 73.7 / 73.9 | 77.8 / 80.9 / 86.1 | 77.2 / 79.4 / 83.0 | 73.5 (ff_cold, 0.6) |
+| cdu_pm_boost (deg), 350 fF, bias 0.6 / 1 / 1.5 | at least 45 | 74.7 / 75.5 / 76.9 | 79.1 / 83.3 / 90.0 | 73.1 / 73.4 / 73.7 | 77.5 / 80.8 / 86.1 | 76.9 / 79.1 / 82.8 | 73.1 (ff_cold, 0.6) |
 | zin_rp / zin_rn (Ohm), no limit | | 161 / 155 | 251 / 245 | 120 / 114 | 117 / 110 | 363 / 357 | |
 | zin_rz (kOhm), no limit | | 59.6 | 66.1 | 52.7 | 54.4 | 64.9 | |
 
-Every row of the cell is met at every corner and bias, with and without the filter load, and `signoff run
-signoff/cddita.toml` on this revision passes drc, lvs, pex and both faults, with the spec group open only on the
-rows of parts not built yet. The least margin is 50.3 degrees (n loop, ff_cold, bias 1.5, loaded), the least
-bandwidth 108.2 MHz (bw_p, ff_hot, bias 1) and the most peaking 2.34 dB (n, loaded, ff_cold, bias 1.5).
+Every row of the cell is met at every corner and bias, with and without the filter load, and the run passes drc,
+lvs, pex and both faults, with the spec group open only on the rows of parts not built yet. The least margin is
+52.9 degrees (n loop, ff_cold, bias 1.5, loaded), the least bandwidth 106.6 MHz (bw_p, ff_hot, bias 1) and the
+most peaking 1.77 dB (n, loaded, ff_cold, bias 1.5). The spec group of the run took 917 s on two cores.
 
 The cell of revision 77a8b4f (Ib1 8.75 uA, vag 0.28 V, 2.25 kOhm network, chosen by the engine's first-order
 bandwidth model) met the same rows with a least margin of 51.3 degrees, a least bandwidth of 104.4 MHz and at
 most 1.26 dB of loaded peaking (its sign-off run). The whole-cell model of this revision (doc/engine.md, section
-Model) reads each network's bandwidth closer to the bench, and the engine takes the wider network: against
-that cell bw_p rises from 142.6 to 164.4 MHz at tt and from 104.4 to 108.2 MHz at ff_hot, and bw_n from 163.3
-to 212.3 and from 116.0 to 126.7 MHz, for 1 degree of margin and 1.1 dB more loaded peaking at ff_cold with
-bias 1.5.
+Model) reads each network's bandwidth closer to the bench, and with the resistor at each corner's own value the
+engine takes 3.75 kOhm: against that cell bw_p rises from 142.6 to 156.5 MHz at tt and from 104.4 to 106.6 MHz
+at ff_hot, and bw_n from 163.3 to 198.5 and from 116.0 to 123.0 MHz, with 1.6 degrees more least margin and
+0.5 dB more loaded peaking at ff_cold with bias 1.5.
 
 The rows before the loop compensation, on the extracted cell of revision f865301 (fvf_loop run on that
 cell outside the tests; the peaking rows from its sign-off run):
@@ -505,14 +508,19 @@ give 0.6 times typical when hot (about 1.1 at ss_hot and 1.5 at ff_hot); at bias
 the fixed factors. The extracted cell draws 118 uA, 196 uA and 292 uA at ff, 1.32 V and 125 C with fast
 passives and bias 0.6, 1 and 1.5 in that run, and 117, 194 and 289 uA with slow transistors.
 
-The loop-margin rows were run at the same nine crossings on this revision (`signoff sim signoff/crossings.toml
-fvf_loop --corner CROSSINGS --samples 0 --at bias=0.6,1,1.5`, the fvf_loop part of `make crossings`). Every
-margin holds, worst 50.96 degrees (p) and 51.61 degrees (n) loaded and 62.6 and 63.0 degrees free, all at ss,
-1.32 V, 125 C with fast passives and bias 0.6, and 73.3 degrees for the booster loop at ff, 1.32 V, -40 C with
-slow passives and bias 0.6. cdu_ac and cdu_peak at the same crossings on this revision (`signoff sim
-signoff/crossings.toml cdu_ac cdu_peak`, same corners and biases): every tracking row holds, worst 0.0322 (p)
-and 0.0272 (n) at ss, 1.08 V, -40 C with bias 1.5, and every peaking row, worst 1.26 dB (p) and 1.40 dB (n)
-loaded at ss, 1.32 V, 125 C with bias 0.6. The bandwidth rows miss at the five hot crossings with bias 0.6,
-74 to 81 MHz (p) and 80 to 87 MHz (n), against 86 to 99 MHz before the loop compensation; at bias 1 the same
-crossings give 104.5 to 110.9 MHz (p) and 117.1 to 121.3 MHz (n), and at bias 1.5 131.5 to 138.5 MHz and
-151.3 to 159.8 MHz.
+All three benches were run at the same nine crossings on this revision (`signoff sim signoff/crossings.toml
+cdu_ac cdu_peak fvf_loop --corner CROSSINGS --samples 0 --at bias=0.6,1,1.5`, what `make crossings` runs). Every
+loop margin holds, worst 50.7 degrees (p) and 48.7 degrees (n) loaded and 63.4 and 61.9 degrees free, all at
+ff, 1.32 V, -40 C with slow passives and bias 1.5, and 73.1 degrees for the booster loop at the same crossing
+with bias 0.6. Every tracking row holds, worst 0.0334 (p) and 0.0284 (n) at ss, 1.08 V, -40 C with bias 1.5, and
+every peaking row, worst 0.89 dB (p, loaded, ss, 1.32 V, 125 C with fast passives, bias 0.6) and 2.69 dB (n,
+loaded, ff, 1.32 V, -40 C with slow passives, bias 1.5). The bandwidth rows miss at the five hot crossings with
+bias 0.6, 74 to 82 MHz (p) and 81 to 89 MHz (n); at bias 1 the same crossings give 109 to 114 MHz (p) and 125 to
+133 MHz (n), and at bias 1.5 139 to 149 MHz and 174 to 199 MHz.
+
+The crossing of fast transistors with slow resistors at -40 C and 1.32 V binds the loops, because the slow
+resistor is 9 % over typical there while the fast transistors raise the crossover. With the engine's resistor
+taken at typical at every point, the cell sized at 4.25 kOhm read 3.32 dB of loaded peaking (n) and 45.5
+degrees of loaded margin there with bias 1.5 (the same runs on that cell, outside the tests). The engine now
+takes each point's resistor corner and holds the loops at that crossing and at slow transistors with fast
+resistors at 125 C and 1.32 V (doc/engine.md, section Targets), which gives 3.75 kOhm.

@@ -22,7 +22,7 @@ own bias of 1.
 | bandwidth of each path | at least 150 MHz | every point at its core bias, and the points of the cdu_bw rows (every corner at bias 1, ss_cold at 0.6) |
 | peaking of each path, free and with 350 fF on p and n | at most 3 dB | every point at its core bias, and the points of the cdu_peak rows (every corner at 0.6, 1 and 1.5) |
 | supply current of the cell | at most 215 uA | tt, bias 1 |
-| phase margin of each FVF loop free and loaded by 350 fF, and of the booster loop | at least 48 degrees | every point at its core bias, and every locked corner at 0.6, 1 and 1.5 times typical (the points of [cdu.loop] and of the cdu_pm rows) |
+| phase margin of each FVF loop free and loaded by 350 fF, and of the booster loop | at least 48 degrees | every point at its core bias, and every locked corner and both crossings of process and passives at 0.6, 1 and 1.5 times typical (the points of [cdu.loop] and of the cdu_pm rows) |
 | window margin of node B, both edges | at least 15 mV | every point at its core bias |
 | margin of node A under its PMOS source's Vdsat | at least 0 | every point at its core bias |
 | vag under the transconductor's headroom ceiling | vdd - VSG(input pair) - 0.2 V | ss_cold, typical tail current |
@@ -35,19 +35,25 @@ the plan's 540 uA design target. The locked idd row allows 600 uA.
 
 The loop target keeps 3 degrees over the rows' 45, and the bandwidth target 50 % over the rows' 100 MHz.
 
-The points are the five locked corners and 1.32 V at 125 C with slow and with fast transistors, which use the
-tables of ss_hot and ff_hot. Each runs at the current the constant-gm core is expected to give there, in units
-of the typical Ib1, until the bias cell's own figures replace them.
+The points are the five locked corners, 1.32 V at 125 C with slow and with fast transistors, and two crossings
+of process and passives, which use the tables of the locked corner of the same process and temperature. Each
+runs at the current the constant-gm core is expected to give there, in units of the typical Ib1, until the bias
+cell's own figures replace them. The two crossings are where the lead-lag resistor moves most against the
+transistors (section Model): fast transistors with slow resistors at -40 C and slow transistors with fast
+resistors at 125 C, both at 1.32 V. The loops are held there at 0.6, 1 and 1.5 times typical, as at the locked
+corners (loop = true in the spec file), since `make crossings` runs those biases at every crossing.
 
-| point | process | vdd (V) | temp (C) | core bias |
-|---|---|---|---|---|
-| tt | tt | 1.2 | 27 | 1.0 |
-| ss_hot | ss | 1.08 | 125 | 1.1 |
-| ff_cold | ff | 1.32 | -40 | 1.0 |
-| ss_cold | ss | 1.08 | -40 | 0.6 |
-| ff_hot | ff | 1.08 | 125 | 1.5 |
-| ss_hot_1v32 | ss | 1.32 | 125 | 1.1 |
-| ff_hot_1v32 | ff | 1.32 | 125 | 1.5 |
+| point | process | resistors | vdd (V) | temp (C) | core bias |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.2 | 27 | 1.0 |
+| ss_hot | ss | slow | 1.08 | 125 | 1.1 |
+| ff_cold | ff | fast | 1.32 | -40 | 1.0 |
+| ss_cold | ss | slow | 1.08 | -40 | 0.6 |
+| ff_hot | ff | fast | 1.08 | 125 | 1.5 |
+| ss_hot_1v32 | ss | slow | 1.32 | 125 | 1.1 |
+| ff_hot_1v32 | ff | fast | 1.32 | 125 | 1.5 |
+| ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 1.0 |
+| ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.1 |
 
 ## Verdicts
 
@@ -100,12 +106,14 @@ The lead-lag network is chosen at the Ib1 and vag that the rest of the search se
 and rcn take the rppd lengths of a grid from 1 to 8 kOhm in steps of 250 Ohm (typical model of
 hatchsize.handcalc), and its capacitors mcp and mcn whole 4 um long fingers of the grid 95 to 570 fF at node A.
 For each pair the engine takes the least phase margin of the two FVF loops over the loop points (every locked
-corner at 0.6, 1 and 1.5 times typical, p and n free and loaded by 350 fF) from the nodal loop model, and the
+corner and both crossings at 0.6, 1 and 1.5 times typical, p and n free and loaded by 350 fF) from the nodal loop model, and the
 least bandwidth of the two paths at the core bias from the nodal model of the whole cell. Of the pairs that
 meet the loop target it takes the widest; where none does, the one with the largest margin, and the loop
 target is a miss at its worst point. The network carries no current, so the operating points are found once
-and only the resistance and the gate capacitance at node A change between pairs. Before the network is chosen,
-the search over Ib1 judges every target but the loops and the peaking, which follow the network.
+and only the resistance and the gate capacitance at node A change between pairs. A pair is dropped at its first
+loop under the target, and the loop that dropped the last pair is tried first; only a pair that holds every loop
+is given its bandwidth, and where none holds, every pair's least margin is found in full. Before the network is
+chosen, the search over Ib1 judges every target but the loops and the peaking, which follow the network.
 
 vag is set by two needs. Node B follows vag while node A hardly moves, so the margin of node B over Vdsat(M2)
 rises and its margin under node A less Vdsat(M1) falls about one for one as vag rises, and the window is best
@@ -154,6 +162,13 @@ taken at 0.6 V and a slightly negative one at zero, and both are listed with the
 first table point (40 mV) fails the point. Operating points are kept by the cell's sizes without its lead-lag
 network, which carries no current, so the passes and the network search reuse them.
 
+The lead-lag resistor is taken at each point's resistor corner and temperature: the kit's rppd sheet resistance
+of 260, 234 and 286 Ohm per square at the typical, fast and slow corners (cornerRES.lib), with the temperature
+coefficients of its body (170 ppm/K and 0.4 ppm/K2) and of its ends (-950 ppm/K) about 27 C (resistors_mod.lib,
+res_rppd). The 3.75 kOhm network of this revision is thus 4.18 kOhm at ss_hot, 3.37 kOhm at ff_cold and 4.08 kOhm
+at the crossing ff_wcs_cold_1v32; the expression agrees with the kit's model in ngspice within 0.01 %
+(tests/test_handcalc.py at five corners and temperatures).
+
 The figures of the paths come from a nodal model of the whole cell (hatchsize.handcalc.cell_network): every
 device of the cell at its own point with gm, gmb, gds, its gate, drain and source capacitances and the drain's
 share of the gate charge (doc/cdu.md, section Loop gains), the lead-lag networks, the bench's vb diode, the
@@ -161,7 +176,7 @@ wiring capacitance on p, n, ap, an, gp, gn and x, and the wiring resistance from
 driven as the benches drive the cell: a current into p or n with z held, for alpha (at 100 kHz), the -3 dB
 frequency and the peaking over 20 MHz to 2 GHz, free and with 350 fF on both inputs (cdu_ac and cdu_peak), the
 voltage at the pin for rp and rn, and a voltage at z with p and n open for rz (zin). Against the benches on the
-schematic netlist, without wiring, the model agrees within 2.5 % on 1 - alpha, 7.5 % on bandwidth, 0.33 dB
+schematic netlist, without wiring, the model agrees within 2.5 % on 1 - alpha, 5.5 % on bandwidth, 0.33 dB
 on peaking and 0.5 % on rp, rn, rz and the supply current at tt, ss_hot, ff_hot and ss_cold at their core bias
 (the benches of tests/test_model.py on this revision, which holds the model to the tolerances of section
 Verdicts and the bandwidth to 15 %).
@@ -211,11 +226,12 @@ the PCells' stripes and for crossings, and the 0.8 um reach was chosen with the 
 
 `hatchsize size spec/cddita.toml` on this revision takes the level-shifted FVF at Ib1 = 9 uA and vag = 0.29 V
 after two passes, and draws 214.8 uA at tt. The plain FVF leaves M1 in the linear region at ss_hot, ff_hot and
-both 1.32 V points at Ib1 = 10.5 uA, the most its supply target allows, at whatever vag. The lead-lag network
-is 4.25 kOhm (rppd 0.5/8.09 um) and three capacitor fingers (about 285 fF), with a least loop margin of
-48.1 degrees in the model (p loop, ff_cold, bias 1.5, loaded). The network moved from 2.25 kOhm because the
-whole-cell model reads the bandwidth that each network leaves about a fifth higher than the first-order model
-did, and the widest network that holds the margin is now a larger resistor.
+both 1.32 V hot points at Ib1 = 10.5 uA, the most its supply target allows, at whatever vag. The lead-lag
+network is 3.75 kOhm (rppd 0.5/7.11 um) and three capacitor fingers (about 285 fF), with a least loop margin of
+48.9 degrees in the model (p loop, ff_wcs_cold_1v32, bias 1.5, loaded). The network was 2.25 kOhm with the
+first-order bandwidth model of revision 77a8b4f; the whole-cell model reads each network's bandwidth closer to
+the bench and takes a larger resistor, and the crossing with slow resistors holds it at 3.75 kOhm, where
+4.75 kOhm would have been taken without it (section Model; doc/cdu.md, section Crossings).
 
 The default targets are not all met. The misses of sizes.toml:
 
@@ -223,8 +239,8 @@ The default targets are not all met. The misses of sizes.toml:
 |---|---|---|---|
 | tracking, p | ss_cold at bias 0.6, 1 and 1.5 | 0.0562, 0.0547, 0.0618 | 0.04 |
 | tracking, n | ss_cold at bias 0.6, 1 and 1.5 | 0.0483, 0.0452, 0.0508 | 0.04 |
-| bw_p | ss_hot, ss_cold, ff_hot and both 1.32 V points, and ss_hot and ff_hot at bias 1 | 110.2 (ff_hot, bias 1) to 144.3 MHz (ff_hot_1v32) | 150 MHz |
-| bw_n | ss_hot and ff_hot at bias 1 | 136.0 and 138.9 MHz | 150 MHz |
+| bw_p | ss_hot, ss_cold, ff_hot, the three 1.32 V hot points, and ss_hot and ff_hot at bias 1 | 108.1 (ff_hot, bias 1) to 137.8 MHz (ff_hot_1v32) | 150 MHz |
+| bw_n | ss_hot, ss_bcs_hot_1v32, and ss_hot and ff_hot at bias 1 | 129.7 (ff_hot, bias 1) to 149.5 MHz (ss_hot) | 150 MHz |
 
 At ss_cold the mirror devices run near weak inversion, where k gm/ID is largest, and sigma of alpha is about
 1.5 %; the bench on the extracted cell reads |1 - alpha_p| at 0.0123 there, so the miss is the target's 3
@@ -242,34 +258,35 @@ bias (`signoff sim` in the copy) and compares every prediction and verdict as `h
 
 | set | Ib1 (uA) | vag (V) | network | idd at tt (uA) | misses | marginal |
 |---|---|---|---|---|---|---|
-| cddita | 9.0 | 0.29 | 4.25 kOhm, 3 fingers | 214.8 | 15 | 56 |
-| fast | 12.5 | 0.29 | 3.25 kOhm, 4 fingers | 298.4 | 21 | 45 |
-| lean | 6.5 | 0.28 | 6.0 kOhm, 3 fingers | 155.2 | 9 | 39 |
+| cddita | 9.0 | 0.29 | 3.75 kOhm, 3 fingers | 214.8 | 18 | 73 |
+| fast | 12.5 | 0.29 | 3.0 kOhm, 4 fingers | 298.4 | 24 | 61 |
+| lean | 6.5 | 0.28 | 5.5 kOhm, 3 fingers | 155.2 | 10 | 49 |
 
-Prediction over extracted bench, least and greatest over the four points (make targets and
+Prediction over extracted bench, least and greatest over the four points (make targets and the benches of
 tests/test_targets.py on this revision; build/targets/NAME/check.txt and wiring.txt):
 
 | figure | cddita | fast | lean |
 |---|---|---|---|
 | 1 - alpha_p | 0.860 to 0.921 | 0.963 to 1.054 | 0.841 to 0.938 |
 | 1 - alpha_n | 0.838 to 0.888 | 0.864 to 0.898 | 0.852 to 0.905 |
-| bw_p | 0.939 to 0.995 | 0.894 to 0.964 | 0.896 to 0.968 |
-| bw_n | 0.985 to 1.047 | 0.941 to 0.996 | 0.917 to 0.988 |
+| bw_p | 0.965 to 0.986 | 0.915 to 0.949 | 0.934 to 0.981 |
+| bw_n | 1.015 to 1.037 | 0.963 to 0.987 | 0.947 to 1.013 |
 | rp | 1.069 to 1.120 | 1.060 to 1.097 | 1.066 to 1.117 |
 | rn | 1.073 to 1.128 | 1.064 to 1.107 | 1.068 to 1.124 |
 | rz | 1.002 to 1.020 | 1.002 to 1.026 | 1.000 to 1.015 |
 | idd | 1.000 | 1.000 | 1.000 |
-| peaking, largest difference | 0.24 dB | 0.18 dB | 0.16 dB |
-| phase margin, largest difference | 7.1 degrees (p free, ss_cold) | 7.8 degrees (p free, ss_cold) | 8.8 degrees (p free, ss_cold) |
+| peaking, largest difference | 0.23 dB | 0.17 dB | 0.26 dB |
+| phase margin, largest difference | 6.9 degrees (p free, ss_cold) | 7.7 degrees (p free, ss_cold) | 9.1 degrees (p free, ss_cold) |
 | loop gain, largest difference | 0.39 dB | 0.53 dB | 0.27 dB |
 | wiring allowance over extracted | 0.896 (gn) to 1.010 (ap) | 0.951 (x) to 1.057 (p) | 0.914 (n) to 1.273 (gp) |
 
 Every figure holds its tolerance on every set but one: the allowance on gp of the lean cell is 55.8 fF against
 43.8 fF extracted (27 %, against 25 %), and gn 25 %, which tests/test_targets.py lists as a miss. The loop
 model reads the free margin at ss_cold 7 to 9 degrees under the bench on all three sets, the largest error of
-any figure against its tolerance. Of the 53 verdicts at each set's four points, every one the engine did not
-mark marginal agrees with the bench: cddita 34 met and 3 missed, fast 35 met and 6 missed, lean 44 met. The
-marginal ones split 14 met and 2 missed (cddita), 9 and 3 (fast) and 7 and 2 (lean) on the bench.
+any figure against its tolerance, and 9.1 degrees on lean is within 1 degree of it. Of the 53 verdicts at each
+set's four points, every one the engine did not mark marginal agrees with the bench: cddita 33 met and 3
+missed, fast 35 met and 6 missed, lean 44 met. The marginal ones split 14 met and 3 missed (cddita), 9 and 3
+(fast) and 7 and 2 (lean) on the bench.
 
 ## Commands
 
