@@ -222,7 +222,8 @@ def test_rows_are_read_from_the_sign_off_configuration():
     ('[[spec]]\nname = "x"\nfigure = "cdu_ac.alpha_q"\nmax = 1\n', "does not predict"),
     ('[[spec]]\nname = "x"\nfigure = "cdu_ac.bw_p_mhz"\nmin = 1\ncorners = ["nokit_hot"]\n', "corners"),
     ('[[spec]]\nname = "x"\nfigure = "cdu_ac.bw_p_mhz"\nmin = 1\nat = {bias = "one"}\n', "bias"),
-    ('[[spec]]\nname = "x"\nmin = 1\n', "without a figure"), ("[[spec]\n", "garbled")])
+    ('[[spec]]\nname = "x"\nmin = 1\n', "without a figure"), ("[[spec]\n", "garbled"),
+    ('[[spec]]\nname = "x"\nfigure = "cdu_ac.bw_p_mhz"\nmin = 1\nat = "bias"\n', "garbled corners or at")])
 def test_garbled_rows_fail(tmp_path, text, message):
     spec, corners = read_spec(SPEC)
     (tmp_path / "rows.toml").write_text(text)

@@ -201,11 +201,13 @@ def row_points(path, corners):
                 continue
             if figure not in ROW_FIGURES:
                 raise EngineError(f"{file}: row {row.get('name')!r} checks {figure}, which the engine does not predict")
-            places = row.get("corners", list(corners))
+            places, at = row.get("corners", list(corners)), row.get("at", {})
+            if not isinstance(places, list) or not isinstance(at, dict):
+                raise EngineError(f"{file}: row {row.get('name')!r} has garbled corners or at")
             unknown = [corner for corner in places if corner not in corners]
             if unknown:
                 raise EngineError(f"{file}: row {row.get('name')!r} names corners {unknown} of no limits file")
-            biases = row.get("at", {}).get("bias", 1.0)
+            biases = at.get("bias", 1.0)
             biases = biases if isinstance(biases, list) else [biases]
             if not all(isinstance(bias, (int, float)) and not isinstance(bias, bool) and 0.1 <= bias <= 3
                        for bias in biases):
