@@ -28,7 +28,8 @@ SAMPLES ?= 300
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac cdu_peak fvf_loop
 
-.PHONY: all netlist layout signoff pytest test crossings mc tables plot size target targets clean $(TARGETS:%=target-%)
+.PHONY: all netlist layout signoff signoff-run pytest pytest-first pytest-rest test crossings mc tables plot size target targets clean $(TARGETS:%=target-%) \
+	$(SIZED:%=sized-%)
 
 all: tables netlist layout signoff
 
@@ -45,14 +46,49 @@ netlist:
 layout:
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/cdu.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
+# wall time of each part of make test, appended to build/times.txt, which .ci/run prints; the command's exit
+# status is kept
+TIMES := build/times.txt
+TIMED = sh -c 'start=$$(date +%s); "$$@"; status=$$?; mkdir -p build; \
+	echo "$$0: $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status'
+
+# the run empties its folder first, so the hashes of what it judges are taken before it and written beside its
+# report after it; the tests that read the report compare them with the tree
+REPORT_DIR := build/signoff/cddita
+JUDGED := sizes.toml build/netlist/*.spice benches/*.spice build/gds/*.gds
+
 signoff: netlist layout
-	$(SIGNOFF) run signoff/cddita.toml
+	$(MAKE) --no-print-directory signoff-run
+
+signoff-run:
+	judged=$$(mktemp) && sha256sum $(JUDGED) > "$$judged" || exit 1; \
+	$(TIMED) "sign-off run" $(SIGNOFF) run signoff/cddita.toml; status=$$?; \
+	mkdir -p $(REPORT_DIR) && mv "$$judged" $(REPORT_DIR)/judged.sha256; exit $$status
+
+# pytest in two streams, so that both cores stay busy: the target sets' benches and the reading of the sign-off
+# report in one, every other test in the other; each prints its own summary
+PYTEST_FIRST := tests/test_targets.py tests/test_default.py tests/test_peak.py
+PYTEST_REST := $(filter-out $(PYTEST_FIRST),$(sort $(wildcard tests/test_*.py)))
 
 pytest: $(VENV)/installed tables netlist layout targets
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target pytest-first pytest-rest
 
-test: pytest
-	$(SIGNOFF) run signoff/cddita.toml
+pytest-first:
+	$(TIMED) "pytest $(notdir $(PYTEST_FIRST))" $(PYTHON) -m pytest -q $(PYTEST_FIRST)
+
+pytest-rest:
+	$(TIMED) "pytest of the other $(words $(PYTEST_REST)) files" $(PYTHON) -m pytest -q $(PYTEST_REST)
+
+# the sign-off run first, with the target sets built beside it, then the tests, some of which read its report;
+# both run, and either fails the target
+test:
+	@mkdir -p build && rm -f $(TIMES)
+	$(TIMED) "set-up (virtual environment, tables, netlists, layout)" \
+		$(MAKE) --no-print-directory $(VENV)/installed tables netlist layout
+	status=0; \
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target signoff-run targets || status=1; \
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target pytest-first pytest-rest || status=1; \
+	exit $$status
 
 # mismatch rows are left out here, since make mc covers them; bias spans the core current over the corners
 CROSSING_BIAS ?= 0.6,1,1.5
@@ -80,9 +116,13 @@ size: tables
 # target sets: each spec/NAME.toml sized, drawn and extracted in build/targets/NAME, a copy of the tracked
 # sources without sizes.toml, so that the netlist script, the layout and signoff run there as in the root. the
 # folder is made anew every time and the stamp done is written last; a failed step removes the netlists, the
-# layout and the extraction, and a failed sizing its sizes.toml as well
-TARGETS ?= cddita fast lean
+# layout and the extraction, and a failed sizing its sizes.toml as well. with TARGET_STEPS=size the copy is
+# only sized, and its stamp is sized
+TARGETS ?= fast lean
+# the default set is only sized, for the test of the committed sizes.toml, since its benches are the sign-off run's
+SIZED ?= cddita
 TARGET ?= cddita
+TARGET_STEPS ?= all
 TARGET_DIR = build/targets/$(TARGET)
 TARGET_PRODUCTS = $(TARGET_DIR)/build/netlist $(TARGET_DIR)/build/gds $(TARGET_DIR)/build/extracted $(TARGET_DIR)/benches
 TARGET_FAIL = { rm -rf $(TARGET_PRODUCTS); exit 1; }
@@ -99,18 +139,23 @@ target: $(VENV)/installed tables
 	python=$$(realpath -s "$$(command -v $(PYTHON))") && (cd $(TARGET_DIR) && \
 		"$$python" -m hatchsize size spec/$(TARGET).toml --out sizes.toml --tables $(CURDIR)/tables) \
 		|| { rm -f $(TARGET_DIR)/sizes.toml; exit 1; }
-	$(MAKE) -C $(TARGET_DIR) netlist layout || $(TARGET_FAIL)
-	(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu) || $(TARGET_FAIL)
-	touch $(TARGET_DIR)/done
+	if [ "$(TARGET_STEPS)" = size ]; then touch $(TARGET_DIR)/sized; else \
+		$(MAKE) -C $(TARGET_DIR) netlist layout || $(TARGET_FAIL); \
+		(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu) || $(TARGET_FAIL); \
+		touch $(TARGET_DIR)/done; \
+	fi
 
 # two sets at a time, each sizing on one core
 TARGET_JOBS ?= 2
 
-targets:
-	$(MAKE) -j$(TARGET_JOBS) $(TARGETS:%=target-%)
+targets: $(VENV)/installed tables
+	$(TIMED) "target sets" $(MAKE) -j$(TARGET_JOBS) $(TARGETS:%=target-%) $(SIZED:%=sized-%)
 
 target-%:
 	$(MAKE) target TARGET=$*
+
+sized-%:
+	$(MAKE) target TARGET=$* TARGET_STEPS=size
 
 clean:
 	rm -rf build benches/*.spice $(TABLE_FILES)

@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (rows 16, 18, 19, 21, 22 and 23). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 16, 18, 19, 21 to 25). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -66,9 +66,9 @@ calculations.
        ``cdu_ac`` bench, which holds z at node B of a replica FVF, so that the mirror drain voltages are
        equal. The CDU reference (``doc/cdu.md``), sections Sizing, Design review findings 3 and 4 and FVF
        window, gives the hand estimate of sigma and the window at each corner and bias current.
-       ``tests/test_predictions.py`` holds the engine's predicted sigma(alpha) at tt to 40 mismatch
-       samples on the extracted cell within 25 % (0.0107 against 0.0100 for p and 0.0088 against 0.0084 for n,
-       in the run given in the engine reference, doc/engine.md). The engine's own target of 0.04 is
+       ``tests/test_default.py`` holds the engine's predicted sigma(alpha) at tt to the 40 mismatch
+       samples of the sign-off run within 25 % (0.0106 against 0.0091 for p and 0.0087 against 0.0076 for n,
+       in the run given in the engine reference, doc/engine.md, section Target sets). The engine's own target of 0.04 is
        missed at ss_cold with 0.6 and 1.5 times typical (``todo:engine:cdu``).
    * - 4
      - The p-side cascode leaves an AC tracking error.
@@ -252,8 +252,9 @@ calculations.
        exits 1 only when it cannot size (a missing or garbled input, no operating point). The misses reach
        ``signoff/pending`` and ``hatchsize check`` (doc/engine.md, section Verdicts).
      - ``tests/test_engine.py``: ``test_command_line_writes_the_sizes_with_a_missed_target``. ``make targets``
-       sizes, draws and extracts the three target sets, each of which misses targets (15, 21 and 9 on this
-       revision), and ``tests/test_targets.py`` runs the benches on each.
+       sizes, draws and extracts fast and lean and sizes the default, each of which misses targets (15, 21
+       and 9 on revision 12a09a7); ``tests/test_targets.py`` runs the benches on fast and lean, and
+       ``tests/test_default.py`` compares the default with its sign-off run.
    * - 21
      - Uncommitted, hash-gated tables leave no way to plant swapped_tables.
      - A patch cannot act on a table that is not in the tree, and a build step that damages a built table
@@ -298,10 +299,37 @@ calculations.
        tolerance to which ``hatchsize check`` holds that figure (doc/engine.md, section Verdicts); verdicts
        must agree for the others. The engine checks every target at the corners and biases of the rows of
        ``signoff/cddita.toml`` as well as at its own points.
-     - ``tests/test_targets.py``: on the extracted cells of spec/cddita.toml, spec/fast.toml and
-       spec/lean.toml at tt, ss_hot, ff_hot and ss_cold, every verdict not marked marginal agrees with the
-       bench (37, 41 and 44 of 53 on this revision); ``tests/test_engine.py`` (marginal at each tolerance's
-       edge, rows read from the configuration) and ``tests/test_predictions.py`` (verdicts in both senses).
+     - ``tests/test_targets.py``: on the extracted cells of spec/fast.toml and spec/lean.toml at tt,
+       ss_hot, ff_hot and ss_cold, every verdict not marked marginal agrees with the bench (41 and 44 of 53
+       on revision 12a09a7); ``tests/test_default.py``: the same for the default design at the 22 points of
+       its sign-off run (126 of 168); ``tests/test_engine.py`` (marginal at each tolerance's edge, rows read
+       from the configuration) and ``tests/test_predictions.py`` (verdicts in both senses).
+   * - 24
+     - The tests would read a sign-off report that is not there yet, or is stale.
+     - ``make test`` ran pytest before ``signoff run``, so on a clean clone the report did not exist when a
+       test would open it, and on a working tree it held the sizes of the last run. The default design was
+       also compared at each corner's core bias (ss_hot at 1.1), a point no sign-off row runs, and it was
+       sized three times and benched twice in one CI run.
+     - high
+     - ``make test`` runs the sign-off run first, with the target sets built beside it, and pytest after it,
+       and fails if either fails. make records beside the report (``judged.sha256``) the hashes of the
+       sizes.toml, netlists and GDS that the run judged. The default design is compared with the run's
+       values at the points its rows hold, where the engine predicts, and stretch rows print the figures no
+       row bounds at points that already run. The default spec is sized once, alone, by ``make targets``.
+     - ``tests/test_default.py``: the comparison on the run of ``make test``, and the reader on a recorded
+       run with a missing report, a report of another sizes.toml, bench or GDS, and a missing point or
+       sample, each of which fails; ``tests/test_engine.py``: the committed sizes.toml against the one
+       sizing.
+   * - 25
+     - Running no bench twice does not make room for the remaining cells.
+     - Removing the duplicated runs of the default cell saves 6 to 8 of 36.5 minutes. The mismatch samples
+       are most of the sign-off run, and the whole block's ``cdu_track_mc_hot`` adds 80 samples on a
+       netlist about three times the CDU's, before the rows of the bias cell and the transconductor.
+     - high
+     - A budget for every row group, fault, target set and test group, from seconds per run on the
+       extracted netlist times the run count, with the cells to come as estimates (doc/ci.md). ``.ci/run``
+       prints the time of each part. The cost of a run is cut only where no figure changes.
+     - doc/ci.md and the times that ``.ci/run`` prints on every landing.
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

@@ -281,7 +281,7 @@ def simulate(folder, deck):
 def with_ideal_cell(bench, sweep=None):
     """The bench with the ideal cdu in front of its own copy, which ngspice then ignores."""
     if sweep:
-        bench = bench.replace("ac dec 50 1e3 1e11", sweep)
+        bench = bench.replace("ac dec 50 1e4 1e10", sweep)
     title, body = bench.split("\n", 1)
     return f"{title}\n{IDEAL_CDU}{body}"
 

@@ -1,5 +1,3 @@
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,30 +10,8 @@ SIM = (CASES / "predict_sim.txt").read_text()
 MISMATCH = (CASES / "predict_mismatch.txt").read_text()
 
 
-def signoff_sim(out, *arguments):
-    command = ["signoff", "sim", "signoff/cddita.toml", *arguments, "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """40 mismatch samples of cdu_ac on the extracted cdu at tt; the corners are compared in test_targets.py, on
-    the copy of the default target set"""
-    out = tmp_path_factory.mktemp("predictions")
-    return check.parse_sim(signoff_sim(out / "mismatch", "cdu_ac", "--corner", "tt", "--at", "bias=1",
-                                       "--samples", "40"))
-
-
-def test_sigma_agrees_with_the_mismatch_run(extracted):
-    rows, wrong = check.compare_sigma(check.predictions(ROOT / "sizes.toml"), extracted)
-    assert len(rows) == 2
-    assert wrong == []
-
-
-# the comparison itself, on recorded output of signoff sim (tests/cases)
+# the comparison itself, on recorded output of signoff sim (tests/cases); the default design against its own
+# sign-off run, 40 mismatch samples at tt among them, is tests/test_default.py
 
 def predicted():
     return check.predictions(CASES / "predict_sizes.toml")

@@ -9,7 +9,8 @@ import pytest
 from hatchsize.engine import check
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGETS = ("cddita", "fast", "lean")
+# the default set's benches are the sign-off run's, compared in test_default.py
+TARGETS = ("fast", "lean")
 CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold")
 BENCHES = ("cdu_ac", "zin", "fvf_loop", "cdu_peak")
 
@@ -43,13 +44,15 @@ def stale_sources(manifest):
     return sorted(path for path in recorded.keys() | current.keys() if recorded.get(path) != current.get(path))
 
 
-def check_built(name):
+def check_built(name, stamp="done"):
+    """a copy finished by make target (stamp done) or only sized (stamp sized), from this tree's sources"""
     copy = copy_of(name)
-    if not (copy / "done").is_file():
-        pytest.fail(f"{copy.relative_to(ROOT)} is not built; make target TARGET={name} builds it, make pytest all three")
+    if not (copy / stamp).is_file():
+        pytest.fail(f"{copy.relative_to(ROOT)} is not {'built' if stamp == 'done' else stamp}; make targets makes "
+                    f"it")
     if stale := stale_sources(copy / "sources.sha256"):
         pytest.fail(f"{copy.relative_to(ROOT)} was built from other sources or tables ({stale[0]} and "
-                    f"{len(stale) - 1} more); make target TARGET={name} builds it anew")
+                    f"{len(stale) - 1} more); make targets builds it anew")
 
 
 def core_bias(copy, name):

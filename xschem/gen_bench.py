@@ -19,13 +19,16 @@ let hold = v(br)
 alter @vhold[dc] = hold
 """
 
+# idd_ua comes from the operating point that the first ac solves, which keepopinfo keeps as plot op2 after the
+# hold's op1, since an op of its own would solve the same circuit again
+AC_SWEEP = "ac dec 50 1e4 1e10"
 CONTROL = """.control
-""" + HOLD + """op
-let idd_ua = -i(vdd)*1e6
-print idd_ua
+""" + HOLD + """option keepopinfo
 
 * iz over ip
-ac dec 50 1e3 1e11
+""" + AC_SWEEP + """
+let idd_ua = -op2.i(vdd)*1e6
+print idd_ua
 let track = real(i(vpz))
 let level = mag(i(vpz))
 meas ac alpha_p find track at=1e5
@@ -43,7 +46,7 @@ end
 * iz over in, which enters with the opposite sign
 alter @iinp[acmag]=0
 alter @iinn[acmag]=1
-ac dec 50 1e3 1e11
+""" + AC_SWEEP + """
 let track = -real(i(vpz))
 let level = mag(i(vpz))
 meas ac alpha_n find track at=1e5

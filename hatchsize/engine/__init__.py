@@ -60,3 +60,23 @@ def read_spec(path):
     if not corners:
         raise EngineError(f"{limits_path}: no corners")
     return spec, corners
+
+
+def config_rows(path):
+    """(file, row) of every [[spec]] row of a sign-off configuration and of the files it includes, a relative path
+    taken from the project root"""
+    found, seen, queue = [], set(), [path]
+    while queue:
+        name = queue.pop(0)
+        file = Path(name) if Path(name).is_absolute() else ROOT / name
+        if file in seen:
+            continue
+        seen.add(file)
+        config = read_toml(file, "sign-off configuration")
+        include = config.get("include", [])
+        queue += [include] if isinstance(include, str) else list(include)
+        rows = config.get("spec", [])
+        if not isinstance(rows, list):
+            raise EngineError(f"{file}: garbled [[spec]] rows")
+        found += [(file, row) for row in rows]
+    return found

@@ -182,39 +182,30 @@ def row_points(path, corners):
     """{target: sorted (corner, bias)} of every row of a sign-off configuration and the files it includes that
     checks a figure of cdu_ac, cdu_peak or fvf_loop; a row without corners checks every corner, one without a
     bias the benches' own bias of 1"""
-    from hatchsize.engine import ROOT, read_toml
-    found, seen, queue = {}, set(), [path]
-    while queue:
-        name = queue.pop(0)
-        file = Path(name) if Path(name).is_absolute() else ROOT / name
-        if file in seen:
+    from hatchsize.engine import config_rows
+    found = {}
+    for file, row in config_rows(path):
+        figure = row.get("figure") if isinstance(row, dict) else None
+        if not isinstance(figure, str):
+            raise EngineError(f"{file}: a row without a figure")
+        if figure.split(".")[0] not in ROW_BENCHES or row.get("stretch"):
             continue
-        seen.add(file)
-        config = read_toml(file, "sign-off configuration")
-        include = config.get("include", [])
-        queue += [include] if isinstance(include, str) else list(include)
-        for row in config.get("spec", []):
-            figure = row.get("figure") if isinstance(row, dict) else None
-            if not isinstance(figure, str):
-                raise EngineError(f"{file}: a row without a figure")
-            if figure.split(".")[0] not in ROW_BENCHES or row.get("stretch"):
-                continue
-            if figure not in ROW_FIGURES:
-                raise EngineError(f"{file}: row {row.get('name')!r} checks {figure}, which the engine does not predict")
-            places, at = row.get("corners", list(corners)), row.get("at", {})
-            if not isinstance(places, list) or not isinstance(at, dict):
-                raise EngineError(f"{file}: row {row.get('name')!r} has garbled corners or at")
-            unknown = [corner for corner in places if corner not in corners]
-            if unknown:
-                raise EngineError(f"{file}: row {row.get('name')!r} names corners {unknown} of no limits file")
-            biases = at.get("bias", 1.0)
-            biases = biases if isinstance(biases, list) else [biases]
-            if not all(isinstance(bias, (int, float)) and not isinstance(bias, bool) and 0.1 <= bias <= 3
-                       for bias in biases):
-                raise EngineError(f"{file}: row {row.get('name')!r} has a bias that is not a number in 0.1 to 3")
-            for corner in places:
-                for bias in biases:
-                    found.setdefault(ROW_FIGURES[figure], set()).add((corner, round(float(bias), 4)))
+        if figure not in ROW_FIGURES:
+            raise EngineError(f"{file}: row {row.get('name')!r} checks {figure}, which the engine does not predict")
+        places, at = row.get("corners", list(corners)), row.get("at", {})
+        if not isinstance(places, list) or not isinstance(at, dict):
+            raise EngineError(f"{file}: row {row.get('name')!r} has garbled corners or at")
+        unknown = [corner for corner in places if corner not in corners]
+        if unknown:
+            raise EngineError(f"{file}: row {row.get('name')!r} names corners {unknown} of no limits file")
+        biases = at.get("bias", 1.0)
+        biases = biases if isinstance(biases, list) else [biases]
+        if not all(isinstance(bias, (int, float)) and not isinstance(bias, bool) and 0.1 <= bias <= 3
+                   for bias in biases):
+            raise EngineError(f"{file}: row {row.get('name')!r} has a bias that is not a number in 0.1 to 3")
+        for corner in places:
+            for bias in biases:
+                found.setdefault(ROW_FIGURES[figure], set()).add((corner, round(float(bias), 4)))
     return {target: sorted(places) for target, places in found.items()}
 
 

@@ -13,9 +13,9 @@ The flow needs Python 3.11 or later, xschem, KLayout, ngspice and the IHP SG13G2
 | command | runs |
 |---|---|
 | `make` | the main job from source: the gm/ID tables, netlists from the xschem schematics, the layout, and `signoff run signoff/cddita.toml` |
-| `make test` | the same tables, netlists and layout, the target sets of `make targets`, then `pytest -q tests`, then the same sign-off run |
+| `make test` | the same tables, netlists and layout, then the same sign-off run with the target sets of `make targets` built beside it, then pytest in two streams (`make pytest`); it fails when either the run or a test fails |
 | `make target TARGET=NAME` | build/targets/NAME, a copy of the tracked sources sized from spec/NAME.toml with the root's tables, netlisted, drawn and extracted (`signoff extract signoff/cddita.toml cdu`) there |
-| `make targets` | `make target` for each of cddita, fast and lean (`TARGETS`), two at a time (`TARGET_JOBS`) |
+| `make targets` | `make target` for fast and lean (`TARGETS`), and spec/cddita.toml sized alone in build/targets/cddita (`SIZED`), two at a time (`TARGET_JOBS`) |
 
 Both commands do their own set-up on a fresh clone. Every Python step of the Makefile runs in the virtual
 environment .venv (`PYTHON`, default `.venv/bin/python`), which make creates with the first Python 3.11 or later
@@ -24,7 +24,14 @@ on the path (`SYSTEM_PYTHON`) and into which it installs this package with its t
 .venv/installed. The gm/ID tables are then built before anything that reads them.
 
 `.ci/run` does what CI does on a fresh machine: it installs the missing system packages, prints
-`signoff/pending` and calls `make test` with the Python it found.
+`signoff/pending`, calls `make test` with the Python it found and prints the time of each part. doc/ci.md
+gives the budget of a CI run on two cores.
+
+The sign-off run writes its report to build/signoff/cddita, and make records beside it, in judged.sha256, the
+hashes of the sizes.toml, netlists and GDS that it judged. tests/test_default.py compares the engine's
+predictions for the default design with that run at the points its rows hold, and fails when the report is
+missing, was made from other files than the tree's, or lacks a point or a sample. The default design is never
+simulated a second time in a CI run.
 
 The package installs the command `hatchsize` in .venv/bin (also `.venv/bin/python -m hatchsize`), which needs
 NumPy, SciPy and Matplotlib:

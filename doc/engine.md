@@ -256,37 +256,60 @@ copy of the tracked tree, draws and extracts it there (`signoff extract`), and t
 cdu_ac, cdu_peak, zin and fvf_loop on the extracted cell at tt, ss_hot, ff_hot and ss_cold at each point's core
 bias (`signoff sim` in the copy) and compares every prediction and verdict as `hatchsize check` does.
 
+The default design is not simulated again for this. `make test` runs the sign-off run first, and
+tests/test_default.py reads its values (build/signoff/cddita/spec/values.csv beside report.json) at every point
+that its rows hold: each locked corner at bias 1 for all four benches, cdu_peak and fvf_loop at 0.6 and 1.5 at
+every corner, cdu_ac at 1.5 at every corner and at 0.6 at ss_cold, and the 40 mismatch samples of cdu_ac at tt.
+The engine predicts at each of those points, since they are the points of the rows (section Targets).
+Stretch rows of signoff/cddita.toml print the figures that no row bounds at points the rows already run, so
+that they cost no run: the supply current (cdu_idd), alpha of each sample at tt (cdu_alpha_p_mc,
+cdu_alpha_n_mc) and the loop gains (cdu_gain_p, cdu_gain_n, cdu_gain_boost). The tracking rows print
+&#124;1 - alpha&#124;, which the error rule reads alike. Sigma of alpha is the deviation of the 40 samples with
+n - 1, as `signoff sim` prints it. The test fails, never skips, when the report or its values are missing, when
+the hashes that make recorded beside it (judged.sha256) or the report's own inputs differ from the tree, and
+when a point or a sample of a row is absent. The default spec is sized once in a CI run, in
+build/targets/cddita (`make targets`, sized alone), and tests/test_engine.py holds the committed sizes.toml
+equal to that sizing.
+
 | set | Ib1 (uA) | vag (V) | network | idd at tt (uA) | misses | marginal |
 |---|---|---|---|---|---|---|
 | cddita | 9.0 | 0.29 | 3.75 kOhm, 3 fingers | 214.8 | 18 | 73 |
 | fast | 12.5 | 0.29 | 3.0 kOhm, 4 fingers | 298.4 | 24 | 61 |
 | lean | 6.5 | 0.28 | 5.5 kOhm, 3 fingers | 155.2 | 10 | 49 |
 
-Prediction over extracted bench, least and greatest over the four points (make targets and the benches of
-tests/test_targets.py on this revision; build/targets/NAME/check.txt and wiring.txt):
+Prediction over extracted bench, least and greatest over the compared points. For fast and lean these are the
+four core points (make targets and the benches of tests/test_targets.py on revision 12a09a7,
+build/targets/NAME/check.txt and wiring.txt); for cddita they are the 22 points of the sign-off run of this
+revision (tests/test_default.py, build/check/cddita.txt), with the wiring allowance against the run's extraction.
 
 | figure | cddita | fast | lean |
 |---|---|---|---|
-| 1 - alpha_p | 0.860 to 0.921 | 0.963 to 1.054 | 0.841 to 0.938 |
-| 1 - alpha_n | 0.838 to 0.888 | 0.864 to 0.898 | 0.852 to 0.905 |
-| bw_p | 0.965 to 0.986 | 0.915 to 0.949 | 0.934 to 0.981 |
-| bw_n | 1.015 to 1.037 | 0.963 to 0.987 | 0.947 to 1.013 |
-| rp | 1.069 to 1.120 | 1.060 to 1.097 | 1.066 to 1.117 |
-| rn | 1.073 to 1.128 | 1.064 to 1.107 | 1.068 to 1.124 |
-| rz | 1.002 to 1.020 | 1.002 to 1.026 | 1.000 to 1.015 |
+| 1 - alpha_p | 0.690 (ff_cold, bias 1) to 0.922 | 0.963 to 1.054 | 0.841 to 0.938 |
+| 1 - alpha_n | 0.744 (ff_cold, bias 1.5) to 0.910 | 0.864 to 0.898 | 0.852 to 0.905 |
+| bw_p | 0.943 to 1.014 | 0.915 to 0.949 | 0.934 to 0.981 |
+| bw_n | 1.004 to 1.054 | 0.963 to 0.987 | 0.947 to 1.013 |
+| rp | 1.056 to 1.145 | 1.060 to 1.097 | 1.066 to 1.117 |
+| rn | 1.059 to 1.157 | 1.064 to 1.107 | 1.068 to 1.124 |
+| rz | 1.002 to 1.008 | 1.002 to 1.026 | 1.000 to 1.015 |
 | idd | 1.000 | 1.000 | 1.000 |
-| peaking, largest difference | 0.23 dB | 0.17 dB | 0.26 dB |
-| phase margin, largest difference | 6.9 degrees (p free, ss_cold) | 7.7 degrees (p free, ss_cold) | 9.1 degrees (p free, ss_cold) |
-| loop gain, largest difference | 0.39 dB | 0.53 dB | 0.27 dB |
+| sigma of alpha at tt | 1.153 (p), 1.136 (n) | not compared | not compared |
+| peaking, largest difference | 0.29 dB | 0.17 dB | 0.26 dB |
+| phase margin, largest difference | 10.7 degrees (boost, ff_cold, bias 0.6, a listed miss); 6.9 degrees for the fvf loops (p free, ss_cold, bias 0.6) | 7.7 degrees (p free, ss_cold) | 9.1 degrees (p free, ss_cold) |
+| loop gain, largest difference | 0.56 dB | 0.53 dB | 0.27 dB |
 | wiring allowance over extracted | 0.896 (gn) to 1.010 (ap) | 0.951 (x) to 1.057 (p) | 0.914 (n) to 1.273 (gp) |
 
-Every figure holds its tolerance on every set but one: the allowance on gp of the lean cell is 55.8 fF against
-43.8 fF extracted (27 %, against 25 %), and gn 25 %, which tests/test_targets.py lists as a miss. The loop
-model reads the free margin at ss_cold 7 to 9 degrees under the bench on all three sets, the largest error of
-any figure against its tolerance, and 9.1 degrees on lean is within 1 degree of it. Of the 53 verdicts at each
-set's four points, every one the engine did not mark marginal agrees with the bench: cddita 33 met and 3
-missed, fast 35 met and 6 missed, lean 44 met. The marginal ones split 14 met and 3 missed (cddita), 9 and 3
-(fast) and 7 and 2 (lean) on the bench.
+The errors 1 - alpha at ff_cold are small (0.003 to 0.008), where the floor of 0.002 governs, so their ratios
+spread wider than elsewhere. Every figure holds its tolerance on every set but three. The allowance on gp of
+the lean cell is 55.8 fF against 43.8 fF extracted (27 %, against 25 %), and gn 25 %, which
+tests/test_targets.py lists as a miss. Two figures of the default design miss at points that the comparison
+at each corner's core bias never reached, and tests/test_default.py lists them: the booster loop's margin at
+ff_cold with 0.6 times typical, 62.8 degrees predicted against 73.5 (10.7 apart, tolerance 10), and
+1 - alpha_n at ff_cold with 1.5 times typical, 0.00586 against 0.00788 (0.00202 apart, tolerance 0.002). Both
+lie on the safe side of their bound. The loop model reads the free margin at ss_cold 7 to 9 degrees under the
+bench on fast and lean. Of the verdicts of fast and lean at their four points, every one the engine did not
+mark marginal agrees with the bench: fast 35 met and 6 missed, lean 44 met, with the marginal ones split 9 met
+and 3 missed (fast) and 7 and 2 (lean). On the default design, 168 verdicts are compared at the sign-off run's
+points: 120 met and 6 missed as the engine says, and 42 marginal, of which 37 met and 5 missed on the bench.
 
 ## Commands
 
@@ -296,7 +319,7 @@ missed, fast 35 met and 6 missed, lean 44 met. The marginal ones split 14 met an
 | `hatchsize calibrate REPORT NETLIST` | fits layout/wiring.toml to a wiring report of layout/cdu.py and the extraction of the same layout |
 | `hatchsize wiring NETLIST` | the wiring capacitance of the engine's nets in an extracted cdu in fF, and the series resistance of p and n |
 | `hatchsize check SIM --mismatch SIM --netlist NETLIST --spec SPEC` | compares the predictions of sizes.toml with the output of `signoff sim` (cdu_ac, cdu_peak, zin and fvf_loop at each point's core bias) and the allowance with an extracted netlist, and the engine's verdicts with the benches' |
-| `make target TARGET=NAME`, `make targets` | sizes, draws and extracts spec/NAME.toml, or the three target sets, each in build/targets/NAME |
+| `make target TARGET=NAME`, `make targets` | sizes, draws and extracts spec/NAME.toml, or fast and lean, each in build/targets/NAME; `make targets` also sizes spec/cddita.toml alone in build/targets/cddita |
 
 Running `hatchsize size` twice writes the same file, and sizes.toml records the SHA-256 of the spec file it came
 from.
