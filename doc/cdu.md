@@ -160,7 +160,7 @@ xschem/gen_bench.py from sizes.toml and netlisted from its xschem testbench.
 
 | bench | figures | analysis |
 |---|---|---|
-| cdu_ac | idd_ua, alpha_p, alpha_n, track_err_p, track_err_n, bw_p_mhz, bw_n_mhz | operating point, then Iz/Ip and Iz/In from 1 kHz to 100 GHz at 50 points a decade; alpha at 100 kHz, bandwidth at the first fall of 3 dB |
+| cdu_ac | idd_ua, alpha_p, alpha_n, track_err_p, track_err_n, bw_p_mhz, bw_n_mhz | operating point, then Iz/Ip and Iz/In from 10 kHz to 10 GHz at 50 points a decade; idd from the operating point of the first sweep, alpha at 100 kHz, bandwidth at the first fall of 3 dB (1 kHz to 100 GHz before revision ed34a77, with the same figures; doc/ci.md) |
 | cdu_peak | peak_p_db, peak_n_db, peak_p_loaded_db, peak_n_loaded_db | Iz/Ip and Iz/In at 100 kHz and from 20 MHz to 2 GHz at 1000 points a decade, without and with 350 fF on each of p and n |
 | zin | rp, rn, rz | 1 A into p, then into n, then 1 V at z through its probe, at 100 kHz |
 | fvf_loop | pm_p_deg, pm_n_deg, pm_boost_deg, gain_*_db, ugf_*_mhz | each loop opened by a Tian probe, 100 kHz to 100 GHz at 50 points a decade, with p and n free or each loaded by load_ff |

@@ -279,8 +279,8 @@ equal to that sizing.
 
 Prediction over extracted bench, least and greatest over the compared points. For fast and lean these are the
 four core points (make targets and the benches of tests/test_targets.py on revision 12a09a7,
-build/targets/NAME/check.txt and wiring.txt); for cddita they are the 22 points of the sign-off run of this
-revision (tests/test_default.py, build/check/cddita.txt), with the wiring allowance against the run's extraction.
+build/targets/NAME/check.txt and wiring.txt); for cddita they are the 22 points of the sign-off run in the
+CI run of revision ed34a77 (tests/test_default.py, build/check/cddita.txt), with the wiring allowance against the run's extraction.
 
 | figure | cddita | fast | lean |
 |---|---|---|---|
