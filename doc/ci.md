@@ -62,11 +62,11 @@ this revision leaves unchanged. Counts are those of one sign-off run; several ro
 | zin_rp, zin_rn, zin_rz | zin, five corners | 5 | 4.4 | 22 |
 | spec group | | 181 | | 973 |
 
-The cdu_ac seconds come from runs of the old and the new deck in turn on one netlist at tt, ss_hot, ff_cold,
-ss_cold, ff_hot, tt sample 1 and ss_hot at 1.5 sample 1 (26.2 s against 33.3 s in all, medians of three). The
-bias-1.5 and ss_cold 0.6 rows are the old deck's seconds scaled by that ratio. The other benches' seconds are
-medians of three runs of the sign-off run's own decks on a machine that was partly loaded, which spreads
-repeats by up to 30 %.
+The cdu_ac seconds come from runs of the old and the new deck in turn, on the netlists that a sign-off run of
+this revision's sizes extracted, at tt, ss_hot, ff_cold, ss_cold, ff_hot, tt sample 1 and ss_hot at 1.5
+sample 1 (26.2 s against 33.3 s in all, medians of three). The bias-1.5 and ss_cold 0.6 rows are the old deck's
+seconds scaled by that ratio. The other benches' seconds are medians of three runs of the decks of a sign-off
+run of 749a2cd on a machine that was partly loaded, which spreads repeats by up to 30 %.
 
 Every operating point of every bench needs gmin stepping (the direct Newton solution stops at its 100
 iterations), and each `ac` solves the operating point again, so about two thirds of a cdu_ac run and half of a
