@@ -330,6 +330,21 @@ calculations.
        extracted netlist times the run count, with the cells to come as estimates (doc/ci.md). ``.ci/run``
        prints the time of each part. The cost of a run is cut only where no figure changes.
      - doc/ci.md and the times that ``.ci/run`` prints on every landing.
+   * - 26
+     - The nodal solver and the CDU's models share one module, and the engine imports the CDU.
+     - ``Network`` and the loop margin sat in hatchsize/handcalc.py beside the CDU's follower, mirror and
+       operating-point deck, and engine/check.py and engine/wiring.py took their tolerances and wired nodes
+       from engine/cdu.py. The bias cell's vag replica is an FVF with the CDU's lead-lag network, so a rule
+       that a cell never imports a sibling would have forced a copy.
+     - high
+     - hatchsize/network.py (solver, responses, loop margin), hatchsize/fvf.py (the FVF with its lead-lag
+       network and loop model), hatchsize/resistor.py (the kit's rppd), hatchsize/engine/devices.py (device
+       figures from the tables and mismatch), and one package per cell, hatchsize/cdu/ with model.py,
+       size.py and handcalc.py. Each cell hands the engine its table (``hatchsize.engine.Cell``); no shared
+       module imports a cell.
+     - ``tests/test_imports.py``: the imports of every module read by ast, with a planted import of each
+       kind and a garbled module; the default, fast and lean specs size to the same figures before and
+       after the move.
 
 Rows 11 to 13 were taken from a reading of the plan after the fixes of the design review had been written
 in, and the severities of rows 10 to 13 are given here rather than by the review. Every row marked not built

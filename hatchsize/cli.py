@@ -9,8 +9,11 @@ from pathlib import Path
 import hashlib
 
 from hatchsize import features, lookup, tables
-from hatchsize.engine import EngineError, cdu, check, read_spec, wiring
+from hatchsize.cdu import CELL, size as cdu
+from hatchsize.engine import EngineError, check, describe, marginal, read_spec, wiring
 from hatchsize.features import FeatureError
+from hatchsize.network import NetworkError
+from hatchsize.resistor import ResistorError
 from hatchsize.spice import KIT
 from hatchsize.tables import TableError
 
@@ -101,7 +104,7 @@ SETTLED_FF, SETTLED_SHARE, SETTLED_OHM = 2.0, 0.03, 2.0
 def wiring_change(targets, drawn):
     """nets whose drawn allowance moved past the settling bounds from the one the sizes were predicted with"""
     moved = []
-    for net in cdu.WIRED:
+    for net in CELL.wired:
         before, after = targets.wiring[net] * 1e15, drawn.capacitance[net] * 1e15
         if abs(after - before) > max(SETTLED_FF, SETTLED_SHARE * after):
             moved.append(f"{net} {before:.1f} to {after:.1f} fF")
@@ -123,12 +126,12 @@ def run_size(arguments):
         text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
         with tempfile.TemporaryDirectory() as work:
             (Path(work) / "sizes.toml").write_text(text)
-            drawn = wiring.allowance(wiring.layout_report(Path(work) / "sizes.toml", Path(work) / "layout"))
+            drawn = wiring.allowance(CELL, wiring.layout_report(CELL, Path(work) / "sizes.toml", Path(work) / "layout"))
         moved = wiring_change(targets, drawn)
         print(f"pass {count}: the layout of these sizes moves " + (", ".join(moved) if moved else "no allowance"))
         if not moved:
             break
-        targets.wiring = {net: drawn.capacitance[net] for net in cdu.WIRED}
+        targets.wiring = {net: drawn.capacitance[net] for net in CELL.wired}
         targets.series = dict(drawn.resistance)
     else:
         found[topology]["missed"].append(("wiring", f"pass {PASSES}", math.nan, math.nan, math.inf,
@@ -139,11 +142,11 @@ def run_size(arguments):
           f"vag {found[topology]['cell']['vag']:g} V, after {count} passes")
     missed = found[topology]["missed"]
     for miss in missed:
-        print(f"missed {cdu.describe(miss)}")
-    for item in cdu.marginal(found[topology]["checks"]):
-        print(f"marginal {cdu.describe(item)}")
+        print(f"missed {describe(miss)}")
+    for item in marginal(found[topology]["checks"]):
+        print(f"marginal {describe(item)}")
     if missed:
-        print(f"{len(missed)} targets missed; {cdu.binding(missed)[0]} binds ({cdu.describe(cdu.binding(missed))})")
+        print(f"{len(missed)} targets missed; {cdu.binding(missed)[0]} binds ({describe(cdu.binding(missed))})")
 
 
 def read_text(path, what):
@@ -154,21 +157,22 @@ def read_text(path, what):
 
 
 def run_check(arguments):
-    predicted = check.predictions(arguments.sizes)
+    predicted = check.predictions(CELL, arguments.sizes)
     measured = check.parse_sim(read_text(arguments.sim, "signoff sim output"), str(arguments.sim))
     mismatch = None
     if arguments.mismatch:
         mismatch = check.parse_sim(read_text(arguments.mismatch, "signoff sim output"), str(arguments.mismatch))
     points = tuple(arguments.points.split(","))
-    rows, wrong = check.compare(predicted, measured, mismatch, loops=True, points=points)
+    rows, wrong = check.compare(CELL, predicted, measured, mismatch, loops=True, points=points)
     if arguments.netlist:
-        more_rows, more_wrong = check.wiring_rows(check.allowance(arguments.sizes), check.wiring(arguments.netlist))
+        more_rows, more_wrong = check.wiring_rows(CELL, check.allowance(CELL, arguments.sizes),
+                                                  check.wiring(arguments.netlist))
         rows, wrong = rows + more_rows, wrong + more_wrong
     print(f"{'point':10}{'figure':18}{'predicted':>12}{'bench':>12}  verdict")
     for point, name, guess, value, verdict in rows:
         print(f"{point:10}{name:18}{guess:12.5g}{value:12.5g}  {verdict}")
     spec, corners = read_spec(arguments.spec)
-    said, disagree = check.verdicts(predicted, measured, cdu.Spec(spec, corners, str(arguments.spec)), points)
+    said, disagree = check.verdicts(CELL, predicted, measured, cdu.Spec(spec, corners, str(arguments.spec)), points)
     print(f"\n{'point':10}{'target':18}{'engine':>10}{'bench':>12}{'':>10}")
     for point, name, engine, value, seen in said:
         print(f"{point:10}{name:18}{engine:>10}{value:12.5g}{seen:>10}")
@@ -179,19 +183,19 @@ def run_check(arguments):
 
 def run_wiring(arguments):
     extracted = check.wiring(arguments.netlist)
-    for net in cdu.WIRED:
+    for net in CELL.wired:
         if net not in extracted:
             raise EngineError(f"{arguments.netlist}: no net {net}")
         print(f"{net} = {extracted[net] * 1e15:.0f}")
-    terminals = [(pin, *end) for pin, end in wiring.SERIES.items()]
-    for (pin, device, terminal), ohms in wiring.extracted_resistances(arguments.netlist, arguments.sizes,
+    terminals = [(pin, *end) for pin, end in CELL.series.items()]
+    for (pin, device, terminal), ohms in wiring.extracted_resistances(CELL, arguments.netlist, arguments.sizes,
                                                                        terminals).items():
         print(f"r_{pin} = {ohms:.1f} Ohm, pin {pin} to {device}.{terminal}")
 
 
 def run_calibrate(arguments):
-    result = wiring.calibrate(arguments.report, arguments.netlist, arguments.sizes)
-    arguments.out.write_text(wiring.render(result, arguments.report, arguments.netlist))
+    result = wiring.calibrate(CELL, arguments.report, arguments.netlist, arguments.sizes)
+    arguments.out.write_text(wiring.render(CELL, result, arguments.report, arguments.netlist))
     print(f"wrote {arguments.out}: {result['model']}, resistance scale {result['scale']:.4f}")
     for net, (value, model) in result["nets"].items():
         print(f"{net:6}{value:9.1f}{model:9.1f} fF{100 * (model / value - 1):+7.1f} %")
@@ -249,7 +253,7 @@ def parser():
     compared.add_argument("--netlist", type=Path, help="extracted cdu, to hold the wiring allowance to")
     compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml",
                           help="spec file of the sizes, whose targets the verdicts are judged by")
-    compared.add_argument("--points", default=",".join(check.POINTS), help="core points compared")
+    compared.add_argument("--points", default=",".join(CELL.points), help="core points compared")
     compared.set_defaults(run=run_check)
 
     wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu, in fF, "
@@ -275,7 +279,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (TableError, EngineError, FeatureError) as error:
+    except (TableError, EngineError, FeatureError, NetworkError, ResistorError) as error:
         print(f"hatchsize: {error}", file=sys.stderr)
         return 1
     return status or 0

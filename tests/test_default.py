@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from hatchsize.engine import EngineError, cdu, check, read_spec
+from hatchsize.cdu import CELL, size as cdu
+from hatchsize.engine import EngineError, check, read_spec
 from test_targets import ratios
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +47,7 @@ def listed(wrong):
 @pytest.fixture(scope="module")
 def run():
     try:
-        return check.read_report(REPORT, CONFIG, corners(), ROOT)
+        return check.read_report(CELL, REPORT, CONFIG, corners(), ROOT)
     except EngineError as error:
         pytest.fail(f"{error}; make test runs the sign-off run before pytest")
 
@@ -71,9 +72,9 @@ def test_every_point_of_the_rows_is_held(run):
 
 def test_predictions_and_verdicts_hold_on_the_sign_off_run(run):
     measured, _ = run
-    predicted = check.entries(ROOT / "sizes.toml")
-    rows, wrong = check.compare_held(predicted, *run)
-    said, disagree = check.verdicts_held(predicted, measured, targets())
+    predicted = check.entries(CELL, ROOT / "sizes.toml")
+    rows, wrong = check.compare_held(CELL, predicted, *run)
+    said, disagree = check.verdicts_held(CELL, predicted, measured, targets())
     lines = [f"{where} {figure} predicted {guess:.5g} bench {value:.5g} {verdict}"
              for where, figure, guess, value, verdict in rows]
     lines += [f"{where} {figure} engine {engine} bench {value:.5g} {seen}" for where, figure, engine, value, seen
@@ -85,7 +86,7 @@ def test_predictions_and_verdicts_hold_on_the_sign_off_run(run):
     (out / "cddita.txt").write_text("\n".join(lines + wrong + disagree) + "\n")
     compared = {(where, figure) for where, figure, *_ in rows}
     for corner in corners():
-        for figure in [*check.FIGURES, *check.LOOP_FIGURES]:
+        for figure in [*CELL.figures, *CELL.loop_figures]:
             assert (f"{corner} bias=1", figure) in compared
         for bias in BIASES:
             assert (f"{corner} bias={bias:g}", "pm_p_loaded_deg") in compared
@@ -101,15 +102,16 @@ def test_predictions_and_verdicts_hold_on_the_sign_off_run(run):
 @pytest.mark.xfail(reason="; ".join(f"{key}: {text}" for key, text in LISTED.items()), strict=False)
 def test_listed_misses_of_the_sign_off_run(run):
     measured, _ = run
-    predicted = check.entries(ROOT / "sizes.toml")
-    _, wrong = check.compare_held(predicted, *run)
-    _, disagree = check.verdicts_held(predicted, measured, targets())
+    predicted = check.entries(CELL, ROOT / "sizes.toml")
+    _, wrong = check.compare_held(CELL, predicted, *run)
+    _, disagree = check.verdicts_held(CELL, predicted, measured, targets())
     assert listed(wrong + disagree) == []
 
 
 def test_wiring_allowance_holds_on_the_sign_off_extraction():
-    rows, wrong = check.wiring_rows(check.allowance(ROOT / "sizes.toml"), check.wiring(REPORT / "netlists" / "cdu.spice"))
-    assert len(rows) == len(check.WIRED)
+    rows, wrong = check.wiring_rows(CELL, check.allowance(CELL, ROOT / "sizes.toml"),
+                                    check.wiring(REPORT / "netlists" / "cdu.spice"))
+    assert len(rows) == len(CELL.wired)
     assert wrong == []
 
 
@@ -135,7 +137,7 @@ def tree(tmp_path, values=None):
 
 
 def read(root, folder):
-    return check.read_report(folder, CONFIG, corners(), root)
+    return check.read_report(CELL, folder, CONFIG, corners(), root)
 
 
 def test_recorded_run_is_read(tmp_path):
@@ -213,15 +215,15 @@ def test_garbled_values_fail(tmp_path, change, message):
 # the comparison on the recorded run
 
 def recorded(tmp_path):
-    return check.entries(CASES / "predict_sizes.toml"), *read(*tree(tmp_path))
+    return check.entries(CELL, CASES / "predict_sizes.toml"), *read(*tree(tmp_path))
 
 
 def test_recorded_run_agrees_but_for_the_listed_misses(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
-    rows, wrong = check.compare_held(predicted, measured, samples)
-    said, disagree = check.verdicts_held(predicted, measured, targets())
+    rows, wrong = check.compare_held(CELL, predicted, measured, samples)
+    said, disagree = check.verdicts_held(CELL, predicted, measured, targets())
     assert unlisted(wrong + disagree) == [] and listed(wrong + disagree) == sorted(LISTED)
-    assert len(rows) > 5 * (len(check.FIGURES) + len(check.LOOP_FIGURES)) and len(said) > 5 * 13
+    assert len(rows) > 5 * (len(CELL.figures) + len(CELL.loop_figures)) and len(said) > 5 * 13
 
 
 def test_spread_is_the_sample_deviation():
@@ -252,7 +254,7 @@ def test_held_tolerance_edge(tmp_path, name, where, factor, fails):
         bench = {"idd_ua": "cdu_ac", "bw_p_mhz": "cdu_ac", "rz": "zin"}[name]
         value = measured[(bench, *where)][name]
     predicted[where][name] = value * factor
-    _, wrong = check.compare_held(predicted, measured, samples)
+    _, wrong = check.compare_held(CELL, predicted, measured, samples)
     assert any(item.startswith(f"{name} at {where[0]} bias={where[1]:g}:") for item in wrong) == fails
 
 
@@ -260,10 +262,10 @@ def test_held_loads_in_either_order_pick_the_largest(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
     entry = predicted[("ss_hot", 0.6)]
     entry["pm_p_loaded_deg"] = measured[("fvf_loop", "ss_hot", 0.6, 0.0)]["pm_p_deg"]
-    _, wrong = check.compare_held(predicted, measured, samples)
+    _, wrong = check.compare_held(CELL, predicted, measured, samples)
     assert any(item.startswith("pm_p_loaded_deg at ss_hot bias=0.6") for item in wrong)
     reordered = dict(reversed(list(measured.items())))
-    _, again = check.compare_held(predicted, reordered, samples)
+    _, again = check.compare_held(CELL, predicted, reordered, samples)
     assert again == wrong
 
 
@@ -271,16 +273,16 @@ def test_held_loaded_margin_alone_fails(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
     del measured[("fvf_loop", "ff_cold", 1.5, 0.0)]
     with pytest.raises(EngineError, match="not free and loaded"):
-        check.compare_held(predicted, measured, samples)
+        check.compare_held(CELL, predicted, measured, samples)
 
 
 def test_held_point_without_prediction_fails(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
     del predicted[("ss_hot", 1.5)]
     with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.5"):
-        check.compare_held(predicted, measured, samples)
+        check.compare_held(CELL, predicted, measured, samples)
     with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.5"):
-        check.verdicts_held(predicted, measured, targets())
+        check.verdicts_held(CELL, predicted, measured, targets())
 
 
 @pytest.mark.parametrize("said, value, disagrees", [("met", 149.0, True), ("met", 151.0, False),
@@ -292,7 +294,7 @@ def test_held_verdicts_disagree_only_where_not_marginal(tmp_path, said, value, d
     entry["missed"] = [name for name in entry["missed"] if name != "bw_n_mhz"] + (["bw_n_mhz"] if said == "missed" else [])
     entry["marginal"] = [name for name in entry["marginal"] if name != "bw_n_mhz"] + (["bw_n_mhz"] if said == "marginal" else [])
     measured[("cdu_ac", "ss_hot", 1.0)]["bw_n_mhz"] = value
-    _, wrong = check.verdicts_held(predicted, measured, targets())
+    _, wrong = check.verdicts_held(CELL, predicted, measured, targets())
     assert any(item.startswith("bw_n_mhz at ss_hot bias=1") for item in wrong) == disagrees
 
 
@@ -303,5 +305,5 @@ def test_held_tracking_verdict_adds_the_predicted_spread(tmp_path):
     entry["marginal"] = [name for name in entry["marginal"] if name != "track_p"]
     sigma = float(entry["sigma_p"])
     measured[("cdu_ac", "tt", 1.5)]["track_err_p"] = 0.041 - 3 * sigma
-    _, wrong = check.verdicts_held(predicted, measured, targets())
+    _, wrong = check.verdicts_held(CELL, predicted, measured, targets())
     assert any(item.startswith("track_p at tt bias=1.5") for item in wrong)

@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 from types import SimpleNamespace
 
-from hatchsize import cli, handcalc, spice
-from hatchsize.engine import EngineError, cdu, read_spec
+from hatchsize import cli, resistor, spice
+from hatchsize.cdu import handcalc, model, size as cdu
+from hatchsize.engine import EngineError, devices, marginal, read_spec, row_points
 from hatchsize.tables import TABLES
 from test_targets import check_built, copy_of
 
@@ -93,9 +94,9 @@ def test_level_shift_is_taken_where_the_plain_window_is_shut(two):
 
 
 def test_rppd_length_gives_the_resistance():
-    length = cdu.rppd_length(6000, 0.5)
+    length = resistor.length(6000, 0.5)
     part = {"name": "r", "kind": "rppd", "w": 0.5, "l": length}
-    assert handcalc.resistance(part) == pytest.approx(6000, abs=5)
+    assert resistor.resistance(part) == pytest.approx(6000, abs=5)
 
 
 @pytest.mark.parametrize("key, value, name", [("bw_mhz", 400.0, "bw_"), ("track", 0.005, "track_"),
@@ -190,7 +191,7 @@ def test_prediction_within_the_tolerance_of_its_bound_is_marginal(figure, value,
     spec = targets(bw_mhz=150, peak_db=3)
     checks = cdu.verdicts({"topology": "shifted"}, spec, [result("tt", **{figure: value})])
     item = next(item for item in checks if item[0] == figure)
-    found = "marginal" if item in cdu.marginal(checks) else "missed" if item[4] > 0 else "met"
+    found = "marginal" if item in marginal(checks) else "missed" if item[4] > 0 else "met"
     assert found == status
 
 
@@ -213,7 +214,7 @@ def test_rows_add_their_corners_and_biases():
 
 def test_rows_are_read_from_the_sign_off_configuration():
     spec, corners = read_spec(SPEC)
-    rows = cdu.row_points("signoff/cddita.toml", corners)
+    rows = row_points("signoff/cddita.toml", corners, cdu.ROW_FIGURES)
     assert ("ff_hot", 1.0) in rows["bw"] and ("ss_cold", 0.6) in rows["bw"]
     assert ("ss_cold", 1.5) in rows["track"] and ("tt", 1.0) in rows["track"]
     assert {bias for _, bias in rows["peak"]} == {0.6, 1.0, 1.5} and len(rows["pm"]) == 15
@@ -229,13 +230,13 @@ def test_garbled_rows_fail(tmp_path, text, message):
     spec, corners = read_spec(SPEC)
     (tmp_path / "rows.toml").write_text(text)
     with pytest.raises(EngineError, match=message):
-        cdu.row_points(str(tmp_path / "rows.toml"), corners)
+        row_points(str(tmp_path / "rows.toml"), corners, cdu.ROW_FIGURES)
 
 
 def test_missing_rows_file_fails(tmp_path):
     spec, corners = read_spec(SPEC)
     with pytest.raises(EngineError, match="cannot read"):
-        cdu.row_points(str(tmp_path / "none.toml"), corners)
+        row_points(str(tmp_path / "none.toml"), corners, cdu.ROW_FIGURES)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -344,8 +345,8 @@ def test_operating_point_agrees_with_ngspice_at_tt(ngspice_point):
     for net in ("p", "n", "ap", "an", "gp", "gn", "x", "vb", "vc", "bt", "g9"):
         assert op["v"][net] == pytest.approx(ngspice_point["v"][net], abs=0.012), net
     assert op["idd"] == pytest.approx(ngspice_point["idd"], rel=0.02)
-    engine = handcalc.estimate(op)
-    hand = handcalc.estimate(ngspice_point)
+    engine = model.estimate(op)
+    hand = model.estimate(ngspice_point)
     for key in ("margin_low_p", "margin_high_p", "margin_source_p", "margin_low_n", "margin_high_n"):
         assert engine[key] == pytest.approx(hand[key], abs=0.03), key
     for key in ("bw_p_mhz", "bw_n_mhz", "r_in_p", "r_in_n", "r_out_z"):
@@ -361,7 +362,7 @@ def test_sigma_follows_the_kits_mismatch_parameters():
     base = cdu.sigma(op, "tt", cdu.TABLES)
     # the n path is the single pair m5n, m4n: by hand from the same gm/ID and the table's slope
     device, point = cell["device"]["m5n"], op["device"]["m5n"]
-    k = cdu.slope(device, "tt", point["vds"], point["vsb"], point["vgs"], cdu.TABLES)
+    k = devices.slope(device, "tt", point["vds"], point["vsb"], point["vgs"], cdu.TABLES)
     area = device["w"] * device["l"]
     per_device = math.sqrt(((k * point["gm"] / point["ids"] * 0.0039) ** 2 + 0.005 ** 2) / area
                            + (0.002 / device["l"]) ** 2)
@@ -476,7 +477,7 @@ def test_least_margin_stops_at_the_first_loop_under_the_floor(monkeypatch, order
         return {"pm_deg": margins[network]}
 
     monkeypatch.setattr(cdu, "loop_margin", fake)
-    monkeypatch.setattr(cdu.handcalc, "fvf_network", lambda op, side, load, wiring: ((op, load, side), 0, 0))
+    monkeypatch.setattr(cdu, "fvf_network", lambda op, side, load, wiring: ((op, load, side), 0, 0))
     full = cdu.least_margin(spec, ops, 100)
     assert full[0] == 35.0 and full[1].startswith("p at b")
     tried.clear()

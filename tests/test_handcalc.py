@@ -3,8 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from hatchsize import handcalc
-from hatchsize.handcalc import HandcalcError
+from hatchsize import network, resistor
+from hatchsize.cdu import handcalc, model as cdu_model
+from hatchsize.cdu.handcalc import HandcalcError
+from hatchsize.network import NetworkError
+from hatchsize.resistor import ResistorError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -25,7 +28,7 @@ def bench(tmp_path_factory):
 
 def test_doc_holds_the_current_hand_calculation(point):
     written = handcalc.read_estimates(DOC)
-    figures = handcalc.estimate(point)
+    figures = cdu_model.estimate(point)
     for side in "pn":
         assert written[f"alpha_{side}"] == pytest.approx(figures[f"alpha_{side}"], abs=2e-4)
         assert written[f"bw_{side}_mhz"] == pytest.approx(figures[f"bw_{side}_mhz"], rel=0.01)
@@ -64,7 +67,7 @@ def test_booster_holds_d3_at_p(point):
 @pytest.mark.parametrize("side, shunt, shifter", [("p", "m2p", "mfp"), ("n", "m5n", "mfn")])
 def test_window_agrees_with_node_voltages(point, side, shunt, shifter):
     device, node = point["device"], point["v"]
-    figures = handcalc.estimate(point)
+    figures = cdu_model.estimate(point)
     assert node[f"a{side}"] == pytest.approx(device[shunt]["vgs"] + device[shifter]["vgs"], abs=1e-3)
     assert node[f"g{side}"] == pytest.approx(device[shunt]["vgs"], abs=1e-3)
     assert figures[f"margin_low_{side}"] == pytest.approx(node[side] - device[shunt]["vdss"], abs=1e-3)
@@ -162,9 +165,9 @@ def test_bad_run_inputs_fail(tmp_path):
 # m3p drain: the hand value of Zd3 against a simulation of the same node
 def test_drain_impedance_agrees_with_simulation(point, tmp_path):
     simulated = handcalc.drain_impedance(tmp_path)
-    estimated = handcalc.estimate(point)["z_d3"]
+    estimated = cdu_model.estimate(point)["z_d3"]
     assert estimated == pytest.approx(simulated, rel=0.25)
-    assert handcalc.estimate(point)["m3_drain_error"] < 0.005
+    assert cdu_model.estimate(point)["m3_drain_error"] < 0.005
 
 
 def test_drain_impedance_needs_its_inputs(tmp_path):
@@ -194,18 +197,18 @@ def test_resistance_agrees_with_the_model(tmp_path, corner, temp, length):
         "let r_ohm = -0.1/i(va)", "print r_ohm", ".endc", ".end", ""])
     log = handcalc.ngspice(tmp_path, "rppd", deck, "the resistor run")
     simulated = float(next(line.split("=")[1] for line in log.split("\n") if line.startswith("r_ohm")))
-    assert handcalc.resistance(part, corner, temp) == pytest.approx(simulated, rel=0.01)
+    assert resistor.resistance(part, corner, temp) == pytest.approx(simulated, rel=0.01)
 
 
 def test_resistance_refuses_other_parts_and_corners():
     part = {"name": "rcp", "kind": "rppd", "w": 0.5, "l": 11.5}
-    with pytest.raises(HandcalcError, match="is not an rppd"):
-        handcalc.resistance(dict(part, kind="rhigh"))
-    with pytest.raises(HandcalcError, match="unknown resistor corner"):
-        handcalc.resistance(part, "nokit")
+    with pytest.raises(ResistorError, match="is not an rppd"):
+        resistor.resistance(dict(part, kind="rhigh"))
+    with pytest.raises(ResistorError, match="unknown resistor corner"):
+        resistor.resistance(part, "nokit")
     # a slow resistor corner is about a tenth higher than typical, a fast one a tenth lower
-    assert handcalc.resistance(part, "wcs") / handcalc.resistance(part) == pytest.approx(1.1, abs=0.01)
-    assert handcalc.resistance(part, "bcs") / handcalc.resistance(part) == pytest.approx(0.9, abs=0.01)
+    assert resistor.resistance(part, "wcs") / resistor.resistance(part) == pytest.approx(1.1, abs=0.01)
+    assert resistor.resistance(part, "bcs") / resistor.resistance(part) == pytest.approx(0.9, abs=0.01)
 
 
 # loop gains: the nodal model against the fvf_loop bench on the schematic netlist at tt
@@ -231,7 +234,7 @@ def loop_bench(tmp_path_factory):
 
 
 def test_loop_model_agrees_with_the_bench(point, loop_bench):
-    model = handcalc.loops(point)
+    model = cdu_model.loops(point)
     for key, (name, load) in LOOP_KEYS.items():
         bench = loop_bench[load]
         assert model[key]["gain_db"] == pytest.approx(bench[f"gain_{name}_db"], abs=1.0), key
@@ -242,7 +245,7 @@ def test_loop_model_agrees_with_the_bench(point, loop_bench):
 
 
 def test_loop_model_loses_margin_to_the_load(point):
-    model = handcalc.loops(point)
+    model = cdu_model.loops(point)
     for side in "pn":
         assert model[f"{side}_350ff"]["pm_deg"] < model[side]["pm_deg"] - 5
         assert model[f"{side}_350ff"]["gain_db"] == pytest.approx(model[side]["gain_db"], abs=0.1)
@@ -257,7 +260,7 @@ def test_loop_margin_of_a_known_loop():
     def gain(frequency):
         return 100 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 1e8))
 
-    found = handcalc.loop_margin(gain)
+    found = network.loop_margin(gain)
     low, high = 1e6, 1e9
     for _ in range(100):
         middle = math.sqrt(low * high)
@@ -270,16 +273,16 @@ def test_loop_margin_of_a_known_loop():
 
 
 def test_loop_margin_fails_where_the_sweep_ends_above_one():
-    with pytest.raises(HandcalcError, match="undecided"):
-        handcalc.loop_margin(lambda frequency: 10 / (1 + 1j * frequency / 1e12))
+    with pytest.raises(NetworkError, match="undecided"):
+        network.loop_margin(lambda frequency: 10 / (1 + 1j * frequency / 1e12))
 
 
 def test_loop_under_one_reads_no_margin():
-    assert handcalc.loop_margin(lambda frequency: 0.5 / (1 + 1j * frequency / 1e6))["pm_deg"] == 0
+    assert network.loop_margin(lambda frequency: 0.5 / (1 + 1j * frequency / 1e6))["pm_deg"] == 0
 
 
 @pytest.mark.parametrize("vds, share", [(0.10, 0.0), (0.09, 0.0), (0.125, 0.5), (0.15, 1.0), (0.4, 1.0),
                                         (-0.125, 0.5)])
 def test_drain_share_grows_past_the_edge_of_saturation(vds, share):
-    assert handcalc.saturation({"vds": vds, "vdss": 0.1 if vds > 0 else -0.1}) == pytest.approx(share)
-    assert handcalc.saturation({"gm": 1e-3}) == 1.0
+    assert network.saturation({"vds": vds, "vdss": 0.1 if vds > 0 else -0.1}) == pytest.approx(share)
+    assert network.saturation({"gm": 1e-3}) == 1.0

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from hatchsize import spice
-from hatchsize.engine import check, cdu, read_spec, read_toml
+from hatchsize.cdu import CELL, size as cdu
+from hatchsize.engine import check, read_spec, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "cddita.toml"
@@ -81,7 +82,7 @@ def test_model_agrees_with_the_schematic(schematic, corner):
     for bench, figure, name, rule in COMPARED:
         found = measured[(bench, corner, biases[corner])]
         assert figure in found, f"{bench} at {corner} printed no {figure}"
-        if not check.agrees(rule, predicted[corner][name], found[figure]):
+        if not check.agrees(CELL, rule, predicted[corner][name], found[figure]):
             wrong.append(f"{name}: model {predicted[corner][name]:.4g}, schematic {found[figure]:.4g}")
     assert wrong == []
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from hatchsize.cdu import CELL
 from hatchsize.engine import check
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,13 +164,14 @@ LISTED_WIRING = {
 
 
 def compared(name, outputs):
-    from hatchsize.engine import cdu, read_spec
+    from hatchsize.cdu import size as cdu
+    from hatchsize.engine import read_spec
     sizes, text, netlist, spec = outputs
-    predicted = check.predictions(sizes)
+    predicted = check.predictions(CELL, sizes)
     measured = check.parse_sim(text, f"build/targets/{name}/sim.txt")
-    rows, wrong = check.compare(predicted, measured, loops=True, points=CORNERS)
+    rows, wrong = check.compare(CELL, predicted, measured, loops=True, points=CORNERS)
     document, corners = read_spec(spec)
-    said, disagree = check.verdicts(predicted, measured, cdu.Spec(document, corners, str(spec)), CORNERS)
+    said, disagree = check.verdicts(CELL, predicted, measured, cdu.Spec(document, corners, str(spec)), CORNERS)
     return rows, wrong, said, disagree
 
 
@@ -207,8 +209,8 @@ def test_wiring_allowance_holds_on_the_extracted_cell(target, request):
     name, (sizes, _, netlist, _) = target
     if name in LISTED_WIRING:
         request.applymarker(pytest.mark.xfail(reason=LISTED_WIRING[name], strict=False))
-    rows, wrong = check.wiring_rows(check.allowance(sizes), check.wiring(netlist))
+    rows, wrong = check.wiring_rows(CELL, check.allowance(CELL, sizes), check.wiring(netlist))
     (copy_of(name) / "wiring.txt").write_text("".join(f"{net} allowance {guess:.1f} fF extracted {value:.1f} fF "
                                                       f"{verdict}\n" for _, net, guess, value, verdict in rows))
-    assert len(rows) == len(check.WIRED)
+    assert len(rows) == len(CELL.wired)
     assert wrong == []

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from hatchsize.cli import main
+from hatchsize.cdu import CELL, WIRED
 from hatchsize.engine import EngineError, check, wiring
-from hatchsize.engine.cdu import WIRED
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -40,7 +40,7 @@ def drawn(folder, sizes):
     home = environment(folder.parent / f"{folder.name}_home")
     done = subprocess.run(["sh", "xschem/netlist.sh"], cwd=folder, env=home, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    report = wiring.layout_report(folder / "sizes.toml", folder / "build" / "gds")
+    report = wiring.layout_report(CELL, folder / "sizes.toml", folder / "build" / "gds")
     done = subprocess.run(["signoff", "extract", "signoff/cddita.toml", "cdu"], cwd=folder, env=home,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -59,7 +59,7 @@ def layouts(tmp_path_factory):
 
 
 def compared(report, netlist):
-    allowance = wiring.allowance(report)
+    allowance = wiring.allowance(CELL, report)
     extracted = check.wiring(netlist)
     rows = {net: (allowance.capacitance[net], extracted[net]) for net in WIRED}
     for net, (guess, value) in rows.items():
@@ -82,9 +82,9 @@ def test_allowance_follows_another_layout(layouts, name):
 @pytest.mark.parametrize("name", ["default", "scaled", "small"])
 def test_series_resistance_agrees_with_the_extraction(layouts, name):
     report, netlist = layouts(name)
-    allowance = wiring.allowance(report)
-    ends = [(pin, *end) for pin, end in wiring.SERIES.items()]
-    extracted = wiring.extracted_resistances(netlist, LAYOUTS[name], ends)
+    allowance = wiring.allowance(CELL, report)
+    ends = [(pin, *end) for pin, end in CELL.series.items()]
+    extracted = wiring.extracted_resistances(CELL, netlist, LAYOUTS[name], ends)
     for (pin, device, terminal), value in extracted.items():
         guess = allowance.resistance[pin]
         print(f"r_{pin} to {device}.{terminal}: allowance {guess:.1f} Ohm, extracted {value:.1f} Ohm")
@@ -118,7 +118,7 @@ def test_committed_calibration_reads():
 # hand calculations
 
 def test_one_wire_against_hand_calculation():
-    found = wiring.allowance(CASES / "wiring_one_wire.toml", CASES / "wiring_calibration_round.toml")
+    found = wiring.allowance(CELL, CASES / "wiring_one_wire.toml", CASES / "wiring_calibration_round.toml")
     # 0.05 fF/um over 200.6 um of perimeter, and 0.1 fF/um over the 100 um that x runs beside another net
     for net in WIRED:
         hand = 200.6 * 0.05 + (100 * 0.1 if net == "x" else 0)
@@ -160,7 +160,7 @@ def tall(tmp_path, gates):
     """the report and the read-back summary of a tall cell whose pmos rows have the gate nets given"""
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(TALL + "".join(ROW.format(k=k, gate=gate) for k, gate in enumerate(gates)))
-    report = wiring.layout_report(sizes, tmp_path / "drawn")
+    report = wiring.layout_report(CELL, sizes, tmp_path / "drawn")
     plain = {key: value for key, value in environment(tmp_path / "home").items() if key != "KLAYOUT_PATH"}
     done = subprocess.run(["klayout", "-zz", "-r", str(SUMMARY), "-rd", f"gds={tmp_path / 'drawn' / 'cdu.gds'}"],
                           capture_output=True, text=True, env=plain, cwd=tmp_path)
@@ -277,7 +277,7 @@ def cut(tmp_path, old, new):
 def test_missing_net_fails(tmp_path):
     report = cut(tmp_path, "[net.x]", "[net.y]")
     with pytest.raises(EngineError, match="no net x"):
-        wiring.allowance(report, CASES / "wiring_calibration_round.toml")
+        wiring.allowance(CELL, report, CASES / "wiring_calibration_round.toml")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -296,7 +296,7 @@ def test_incomplete_report_fails(tmp_path, old, new, message):
 def test_missing_series_path_fails(tmp_path):
     report = cut(tmp_path, "[net.n.terminal.m5n.d]", "[net.n.terminal.m1n.s]")
     with pytest.raises(EngineError, match="no path from pin n to m5n.d"):
-        wiring.allowance(report, CASES / "wiring_calibration_round.toml")
+        wiring.allowance(CELL, report, CASES / "wiring_calibration_round.toml")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -317,7 +317,7 @@ def test_calibration_on_a_netlist_without_a_net_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt cdu p n\nC1 p n 1e-15\nR1 p p__1 1\n.ends\n")
     with pytest.raises(EngineError, match="no net an of the wiring report"):
-        wiring.calibrate(CASES / "wiring_one_wire.toml", path)
+        wiring.calibrate(CELL, CASES / "wiring_one_wire.toml", path)
 
 
 def test_netlist_without_resistors_fails(tmp_path):
@@ -332,12 +332,12 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
     bare.mkdir()
     monkeypatch.setenv("PATH", str(bare))
     with pytest.raises(EngineError, match="klayout is not on the path"):
-        wiring.layout_report(ROOT / "sizes.toml", tmp_path / "drawn")
+        wiring.layout_report(CELL, ROOT / "sizes.toml", tmp_path / "drawn")
 
 
 def test_failing_generator_fails(tmp_path):
     with pytest.raises(EngineError, match="exited with status"):
-        wiring.layout_report(CASES / "layout_garbled.toml", tmp_path / "drawn")
+        wiring.layout_report(CELL, CASES / "layout_garbled.toml", tmp_path / "drawn")
 
 
 def test_generator_without_report_fails(tmp_path, monkeypatch):
@@ -348,7 +348,7 @@ def test_generator_without_report_fails(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(EngineError, match="wrote no wiring report"):
-        wiring.layout_report(ROOT / "sizes.toml", tmp_path / "drawn")
+        wiring.layout_report(CELL, ROOT / "sizes.toml", tmp_path / "drawn")
 
 
 # the report leaves the layout as it was
@@ -367,7 +367,7 @@ def records(path):
 
 
 def test_report_leaves_the_layout_unchanged(tmp_path):
-    wiring.layout_report(ROOT / "sizes.toml", tmp_path / "with")
+    wiring.layout_report(CELL, ROOT / "sizes.toml", tmp_path / "with")
     home = environment(tmp_path / "home")
     plain = tmp_path / "plain.gds"
     done = subprocess.run(["klayout", "-zz", "-rd", f"output={plain}", "-r", str(ROOT / "layout" / "cdu.py")],

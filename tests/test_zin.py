@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from hatchsize import handcalc, spice
+from hatchsize import spice
+from hatchsize.cdu import handcalc, model
 from test_netlist import ROOT, cdu, dump, generate, netlist, simulate
 
 CASES = ROOT / "tests" / "cases"
@@ -164,7 +165,7 @@ def estimates(point):
     cascode, source = device["m8c"], device["m8"]
     cascode_conductance = cascode["gds"] * source["gds"] / (cascode["gm"] + cascode["gmb"] + cascode["gds"]
                                                             + source["gds"])
-    found = handcalc.estimate(point)
+    found = model.estimate(point)
     return {"rp": found["r_in_p"], "rn": found["r_in_n"], "rz": 1 / (device["m4n"]["gds"] + cascode_conductance)}
 
 

@@ -1,52 +1,23 @@
-"""Predictions of sizes.toml against the benches on the extracted cdu, as printed by signoff sim."""
+"""Predictions of a sizes file against the benches on the extracted cell, as signoff sim prints them or as the
+sign-off run holds them. What is compared, and how closely, comes from the cell's table (hatchsize.engine.Cell)."""
 
 import math
 import re
 from pathlib import Path
 
 from hatchsize.engine import EngineError, read_toml
-from hatchsize.engine.cdu import (BANDWIDTH_SHARE, ERROR_FLOOR, ERROR_SHARE, MARGIN_DEG, PEAK_DB, SUPPLY_SHARE,
-                                  WIRED)
 
-TOLERANCE = 0.25
-# compared figures at each point: prediction key, bench, bench figure, tolerance rule
-FIGURES = {
-    "alpha_p": ("cdu_ac", "alpha_p", "error"),
-    "alpha_n": ("cdu_ac", "alpha_n", "error"),
-    "bw_p_mhz": ("cdu_ac", "bw_p_mhz", "bandwidth"),
-    "bw_n_mhz": ("cdu_ac", "bw_n_mhz", "bandwidth"),
-    "peak_p_db": ("cdu_peak", "peak_p_db", "peak"),
-    "peak_n_db": ("cdu_peak", "peak_n_db", "peak"),
-    "peak_p_loaded_db": ("cdu_peak", "peak_p_loaded_db", "peak"),
-    "peak_n_loaded_db": ("cdu_peak", "peak_n_loaded_db", "peak"),
-    "rp": ("zin", "rp", "share"),
-    "rn": ("zin", "rn", "share"),
-    "rz": ("zin", "rz", "share"),
-    "idd_ua": ("cdu_ac", "idd_ua", "supply"),
-}
-POINTS = ("tt", "ss_hot", "ff_hot", "ss_cold")
-SIGMA_POINT = "tt"
-
-# loop figures of the fvf_loop bench at the same points: prediction key, bench figure, loaded
-LOOP_FIGURES = {
-    "gain_p_db": ("gain_p_db", False), "pm_p_deg": ("pm_p_deg", False), "pm_p_loaded_deg": ("pm_p_deg", True),
-    "gain_n_db": ("gain_n_db", False), "pm_n_deg": ("pm_n_deg", False), "pm_n_loaded_deg": ("pm_n_deg", True),
-    "gain_boost_db": ("gain_boost_db", False), "pm_boost_deg": ("pm_boost_deg", False),
-}
-LOOP_POINTS = POINTS
-GAIN_TOLERANCE_DB = 1.5
-PM_TOLERANCE_DEG = MARGIN_DEG
-
-
-def agrees(rule, guess, value):
-    """a prediction against its bench figure by the figure's rule"""
-    if rule == "error":
+def agrees(cell, rule, guess, value):
+    """a prediction against its bench figure by the rule's tolerance in the cell's table: the error 1 - x within a
+    share of the bench's or a floor, the figure within an amount, or within a share of the bench's"""
+    kind, tolerance = cell.tolerances[rule]
+    if kind == "error":
+        share, floor = tolerance
         error, measured = abs(1 - guess), abs(1 - value)
-        return abs(error - measured) <= max(ERROR_SHARE * measured, ERROR_FLOOR)
-    if rule == "peak":
-        return abs(guess - value) <= PEAK_DB
-    share = {"bandwidth": BANDWIDTH_SHARE, "supply": SUPPLY_SHARE, "share": TOLERANCE}[rule]
-    return value != 0 and abs(guess - value) <= share * abs(value)
+        return abs(error - measured) <= max(share * measured, floor)
+    if kind == "absolute":
+        return abs(guess - value) <= tolerance
+    return value != 0 and abs(guess - value) <= tolerance * abs(value)
 
 
 LINE = re.compile(r"^(\w+) (\w+) bias=([0-9.]+)(?: load_ff=([0-9.]+))?( mismatch)?: (.*)$")
@@ -89,11 +60,10 @@ def parse_sim(text, where="signoff sim output"):
     return found
 
 
-def predictions(sizes):
-    cell = read_toml(sizes, "sizes file").get("cdu", {})
-    entries = cell.get("prediction")
+def predictions(cell, sizes):
+    entries = read_toml(sizes, "sizes file").get(cell.name, {}).get("prediction")
     if not isinstance(entries, list) or not entries:
-        raise EngineError(f"{sizes}: no [[cdu.prediction]] entries")
+        raise EngineError(f"{sizes}: no [[{cell.name}.prediction]] entries")
     table = {}
     for entry in entries:
         if isinstance(entry, dict) and entry.get("kind") == "core" and isinstance(entry.get("point"), str):
@@ -101,25 +71,25 @@ def predictions(sizes):
     return table
 
 
-def allowance(sizes):
+def allowance(cell, sizes):
     """the wiring allowance in F that a sizes file was predicted with"""
-    cell = read_toml(sizes, "sizes file").get("cdu", {})
-    wired = cell.get("wiring_ff")
-    if not isinstance(wired, dict) or any(net not in wired for net in WIRED):
-        raise EngineError(f"{sizes}: no wiring_ff with the nets {', '.join(WIRED)}")
-    return {net: number(str(wired[net]), str(sizes)) * 1e-15 for net in WIRED}
+    wired = read_toml(sizes, "sizes file").get(cell.name, {}).get("wiring_ff")
+    if not isinstance(wired, dict) or any(net not in wired for net in cell.wired):
+        raise EngineError(f"{sizes}: no wiring_ff with the nets {', '.join(cell.wired)}")
+    return {net: number(str(wired[net]), str(sizes)) * 1e-15 for net in cell.wired}
 
 
-def compare(predicted, measured, mismatch=None, loops=False, points=POINTS):
-    """rows (point, figure, predicted, measured, verdict) and the list of disagreements; the loop figures of the
-    fvf_loop bench too where loops is set"""
+def compare(cell, predicted, measured, mismatch=None, loops=False, points=None):
+    """rows (point, figure, predicted, measured, verdict) and the list of disagreements at the cell's core points or
+    at points; the figures of the loop bench too where loops is set"""
     rows, wrong = [], []
+    points = cell.points if points is None else points
     for point in points:
         entry = predicted.get(point)
         if entry is None:
             raise EngineError(f"no prediction at {point}")
         bias = round(float(entry["bias"]), 4)
-        for name, (bench, figure, rule) in FIGURES.items():
+        for name, (bench, figure, rule) in cell.figures.items():
             key = (bench, point, bias)
             if key not in measured:
                 raise EngineError(f"no {bench} run at {point} with bias {bias:g}")
@@ -128,68 +98,70 @@ def compare(predicted, measured, mismatch=None, loops=False, points=POINTS):
             if name not in entry:
                 raise EngineError(f"no predicted {name} at {point}")
             guess, value = float(entry[name]), measured[key][figure]
-            good = agrees(rule, guess, value)
+            good = agrees(cell, rule, guess, value)
             rows.append((point, name, guess, value, "agrees" if good else "differs"))
             if not good:
                 wrong.append(f"{name} at {point}: predicted {guess:.4g}, bench {value:.4g}")
-        # the bandwidths of the two paths in the same order
-        said = float(entry["bw_p_mhz"]) < float(entry["bw_n_mhz"])
-        seen = measured[("cdu_ac", point, bias)]["bw_p_mhz"] < measured[("cdu_ac", point, bias)]["bw_n_mhz"]
-        if said != seen:
-            wrong.append(f"bandwidth order at {point}: predicted p {'below' if said else 'above'} n, bench "
-                         f"p {'below' if seen else 'above'} n")
+        # pairs of figures in the same order, such as the bandwidths of two paths
+        for label, (bench, first, second, one, other) in cell.ordered.items():
+            said = float(entry[first]) < float(entry[second])
+            seen = measured[(bench, point, bias)][first] < measured[(bench, point, bias)][second]
+            if said != seen:
+                wrong.append(f"{label} at {point}: predicted {one} {'below' if said else 'above'} {other}, bench "
+                             f"{one} {'below' if seen else 'above'} {other}")
     if loops:
-        more_rows, more_wrong = compare_loops(predicted, measured, points)
+        more_rows, more_wrong = compare_loops(cell, predicted, measured, points)
         rows, wrong = rows + more_rows, wrong + more_wrong
     if mismatch is not None:
-        more_rows, more_wrong = compare_sigma(predicted, mismatch)
+        more_rows, more_wrong = compare_sigma(cell, predicted, mismatch)
         rows, wrong = rows + more_rows, wrong + more_wrong
     return rows, wrong
 
 
-def compare_sigma(predicted, mismatch):
-    """sigma of alpha of each path against the spread of a mismatch run of cdu_ac"""
+def compare_sigma(cell, predicted, mismatch):
+    """each predicted sigma against the spread of the cell's mismatch run"""
     rows, wrong = [], []
-    entry = predicted.get(SIGMA_POINT)
+    point, bench, spreads = cell.sigma
+    share = cell.tolerances["share"][1]
+    entry = predicted.get(point)
     if entry is None:
-        raise EngineError(f"no prediction at {SIGMA_POINT}")
-    key = ("cdu_ac", SIGMA_POINT, round(float(entry["bias"]), 4), "sigma")
+        raise EngineError(f"no prediction at {point}")
+    key = (bench, point, round(float(entry["bias"]), 4), "sigma")
     if key not in mismatch:
-        raise EngineError(f"no mismatch run of cdu_ac at {SIGMA_POINT}")
-    for side in "pn":
-        figure = f"alpha_{side}"
+        raise EngineError(f"no mismatch run of {bench} at {point}")
+    for name, figure in spreads.items():
         if figure not in mismatch[key]:
             raise EngineError(f"the mismatch run printed no sigma of {figure}")
-        guess, value = float(entry[f"sigma_{side}"]), mismatch[key][figure]
-        good = value > 0 and abs(guess - value) <= TOLERANCE * value
-        rows.append((SIGMA_POINT, f"sigma_{side}", guess, value, "agrees" if good else "differs"))
+        guess, value = float(entry[name]), mismatch[key][figure]
+        good = value > 0 and abs(guess - value) <= share * value
+        rows.append((point, name, guess, value, "agrees" if good else "differs"))
         if not good:
-            wrong.append(f"sigma_{side} at {SIGMA_POINT}: predicted {guess:.4g}, 40 samples {value:.4g}")
+            wrong.append(f"{name} at {point}: predicted {guess:.4g}, 40 samples {value:.4g}")
     return rows, wrong
 
 
-def compare_loops(predicted, measured, points=LOOP_POINTS):
-    """the loop gains and margins at each loop point, free and with the largest load the bench ran"""
+def compare_loops(cell, predicted, measured, points=None):
+    """the loop gains and margins at each core point, free and with the largest load the bench ran"""
     rows, wrong = [], []
-    for point in points:
+    loop = cell.loop_bench
+    for point in cell.points if points is None else points:
         entry = predicted.get(point)
         if entry is None:
             raise EngineError(f"no prediction at {point}")
         bias = round(float(entry["bias"]), 4)
-        loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias) and len(key) == 4)
+        loads = sorted(key[3] for key in measured if key[:3] == (loop, point, bias) and len(key) == 4)
         if not loads or loads[0] != 0:
-            raise EngineError(f"no fvf_loop run at {point} with bias {bias:g} and p and n free")
+            raise EngineError(f"no {loop} run at {point} with bias {bias:g} and its inputs free")
         if len(loads) < 2:
-            raise EngineError(f"no loaded fvf_loop run at {point} with bias {bias:g}")
-        for name, (figure, loaded) in LOOP_FIGURES.items():
-            figures = measured[("fvf_loop", point, bias, loads[-1] if loaded else 0.0)]
+            raise EngineError(f"no loaded {loop} run at {point} with bias {bias:g}")
+        for name, (figure, loaded, rule) in cell.loop_figures.items():
+            figures = measured[(loop, point, bias, loads[-1] if loaded else 0.0)]
             if figure not in figures:
-                raise EngineError(f"the fvf_loop run at {point} with bias {bias:g} printed no {figure}")
+                raise EngineError(f"the {loop} run at {point} with bias {bias:g} printed no {figure}")
             if name not in entry:
                 raise EngineError(f"no predicted {name} at {point}")
             guess, value = float(entry[name]), figures[figure]
-            limit = GAIN_TOLERANCE_DB if name.startswith("gain") else PM_TOLERANCE_DEG
-            good = abs(guess - value) <= limit
+            good = agrees(cell, rule, guess, value)
             rows.append((point, name, guess, value, "agrees" if good else "differs"))
             if not good:
                 wrong.append(f"{name} at {point}: predicted {guess:.4g}, bench {value:.4g}")
@@ -218,14 +190,15 @@ def wiring(netlist):
     return total
 
 
-def wiring_rows(allowance, extracted):
-    """allowance against the extracted wiring on each net of the engine's model"""
+def wiring_rows(cell, allowance, extracted):
+    """allowance against the extracted wiring on each net of the cell's model"""
     rows, wrong = [], []
-    for net in WIRED:
+    share = cell.tolerances["share"][1]
+    for net in cell.wired:
         if net not in extracted:
             raise EngineError(f"the extracted netlist has no net {net}")
         guess, value = allowance[net], extracted[net]
-        good = abs(guess - value) <= TOLERANCE * value
+        good = abs(guess - value) <= share * value
         rows.append(("wiring", net, guess * 1e15, value * 1e15, "agrees" if good else "differs"))
         if not good:
             wrong.append(f"wiring on {net}: allowance {guess * 1e15:.1f} fF, extracted {value * 1e15:.1f} fF")
@@ -234,10 +207,10 @@ def wiring_rows(allowance, extracted):
 
 # the engine's verdicts against the benches'
 
-def bench_values(entry, measured, point):
-    """the benches' figure of each target at one core point, as the engine checks it: tracking with the
-    predicted sigma, since the corners run without mismatch"""
+def bench_values(cell, entry, measured, point):
+    """the benches' figure of each target at one core point, as the engine checks it"""
     bias = round(float(entry["bias"]), 4)
+    loop = cell.loop_bench
 
     def figure(bench, name, load=None):
         key = (bench, point, bias) + ((load,) if load is not None else ())
@@ -245,47 +218,37 @@ def bench_values(entry, measured, point):
             raise EngineError(f"no {name} of {bench} at {point} with bias {bias:g}")
         return measured[key][name]
 
-    loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias) and len(key) == 4)
+    loads = sorted(key[3] for key in measured if key[:3] == (loop, point, bias) and len(key) == 4)
     if not loads or loads[0] != 0 or len(loads) < 2:
-        raise EngineError(f"no fvf_loop runs at {point} with bias {bias:g} free and loaded")
+        raise EngineError(f"no {loop} runs at {point} with bias {bias:g} free and loaded")
     found = {}
-    for side in "pn":
-        found[f"track_{side}"] = abs(1 - figure("cdu_ac", f"alpha_{side}")) + 3 * float(entry[f"sigma_{side}"])
-        found[f"bw_{side}_mhz"] = figure("cdu_ac", f"bw_{side}_mhz")
-        found[f"peak_{side}_db"] = figure("cdu_peak", f"peak_{side}_db")
-        found[f"peak_{side}_loaded_db"] = figure("cdu_peak", f"peak_{side}_loaded_db")
-        found[f"pm_{side}"] = figure("fvf_loop", f"pm_{side}_deg", loads[0])
-        found[f"pm_{side}_loaded"] = figure("fvf_loop", f"pm_{side}_deg", loads[-1])
-    found["pm_boost"] = figure("fvf_loop", "pm_boost_deg", loads[0])
-    if point == "tt":
-        found["supply_ua"] = figure("cdu_ac", "idd_ua")
+    for name, target in cell.targets.items():
+        if target.points is not None and point not in target.points:
+            continue
+        load = None if target.load is None else loads[0] if target.load == "free" else loads[-1]
+        value = figure(target.bench, target.figure, load)
+        found[name] = target.reading(value, entry) if target.reading else value
     return found
 
 
-def bounds(targets):
+def bounds(cell, targets):
     """bound and sense of each target the benches measure, from the spec's targets"""
-    found = {}
-    for side in "pn":
-        found.update({f"track_{side}": (targets.track, "max"), f"bw_{side}_mhz": (targets.bw_mhz, "min"),
-                      f"peak_{side}_db": (targets.peak_db, "max"), f"peak_{side}_loaded_db": (targets.peak_db, "max"),
-                      f"pm_{side}": (targets.pm, "min"), f"pm_{side}_loaded": (targets.pm, "min")})
-    found.update(pm_boost=(targets.pm, "min"), supply_ua=(targets.supply_ua, "max"))
-    return found
+    return {name: (getattr(targets, target.bound), target.sense) for name, target in cell.targets.items()}
 
 
-def verdicts(predicted, measured, targets, points=POINTS):
+def verdicts(cell, predicted, measured, targets, points=None):
     """rows (point, target, engine's verdict, bench figure, bench's verdict) at each core point, and the
     disagreements among the targets that the engine did not mark marginal"""
     rows, wrong = [], []
-    limits = bounds(targets)
-    for point in points:
+    limits = bounds(cell, targets)
+    for point in cell.points if points is None else points:
         entry = predicted.get(point)
         if entry is None:
             raise EngineError(f"no prediction at {point}")
         missed, close = entry.get("missed"), entry.get("marginal")
         if not isinstance(missed, list) or not isinstance(close, list):
             raise EngineError(f"the prediction at {point} has no missed and marginal lists")
-        for name, value in bench_values(entry, measured, point).items():
+        for name, value in bench_values(cell, entry, measured, point).items():
             judge_verdict(rows, wrong, point, name, value, limits[name], missed, close)
     return rows, wrong
 
@@ -304,8 +267,7 @@ def judge_verdict(rows, wrong, where, name, value, limit, missed, close):
 
 # the sign-off run of the default design, read at the points it holds
 
-# benches of the cell whose figures the sign-off run's rows print, and the hashes make records beside the report
-CELL_BENCHES = ("cdu_ac", "cdu_peak", "zin", "fvf_loop")
+# the hashes make records beside the report
 JUDGED = "judged.sha256"
 WHERE = re.compile(r"^(\w+)((?: \w+=[-+0-9.eE]+)*)(?: sample (\d+))?$")
 
@@ -363,7 +325,7 @@ def read_json(path):
         raise EngineError(f"{path}: garbled ({error})") from None
 
 
-def held_runs(config, corners):
+def held_runs(cell, config, corners):
     """{(row, where): (bench, figure, corner, bias, load, sample)} of every value of the cell's benches that the
     rows of a sign-off configuration print, with where as the run labels it"""
     from itertools import product
@@ -375,7 +337,7 @@ def held_runs(config, corners):
         if not isinstance(figure, str) or "." not in figure:
             raise EngineError(f"{file}: a row without a figure")
         bench, name = figure.split(".", 1)
-        if bench not in CELL_BENCHES:
+        if bench not in cell.benches:
             continue
         # a mismatch row without corners runs at the typical corner alone
         at, samples = row.get("at", {}), row.get("samples", 0)
@@ -417,7 +379,7 @@ def read_values(path):
     return found
 
 
-def read_report(folder, config, corners, root):
+def read_report(cell, folder, config, corners, root):
     """bench figures of the sign-off run in FOLDER, as parse_sim gives them, and the samples of each mismatch run
     as {(bench, corner, bias): {figure: {sample: value}}}, after checking that the run judged the files of ROOT
     as they are and that it printed every value that the rows of CONFIG hold"""
@@ -431,7 +393,7 @@ def read_report(folder, config, corners, root):
     values = read_values(folder / "spec" / "values.csv")
     measured, samples = {}, {}
     missing = []
-    for (row, where), (bench, name, corner, bias, load, sample) in held_runs(config, corners).items():
+    for (row, where), (bench, name, corner, bias, load, sample) in held_runs(cell, config, corners).items():
         if (row, where) not in values:
             missing.append(f"{row} at {where}")
             continue
@@ -447,15 +409,14 @@ def read_report(folder, config, corners, root):
     return measured, samples
 
 
-def entries(sizes):
+def entries(cell, sizes):
     """every prediction of a sizes file by (point, bias)"""
-    cell = read_toml(sizes, "sizes file").get("cdu", {})
     found = {}
-    for entry in cell.get("prediction", []):
+    for entry in read_toml(sizes, "sizes file").get(cell.name, {}).get("prediction", []):
         if isinstance(entry, dict) and isinstance(entry.get("point"), str) and "bias" in entry:
             found[(entry["point"], round(float(entry["bias"]), 4))] = entry
     if not found:
-        raise EngineError(f"{sizes}: no [[cdu.prediction]] entries")
+        raise EngineError(f"{sizes}: no [[{cell.name}.prediction]] entries")
     return found
 
 
@@ -471,22 +432,23 @@ def held_points(measured):
     return sorted({key[1:3] for key in measured})
 
 
-def bench_figure(measured, bench, point, bias, figure, load=None):
-    """a figure of the run at one point, or None where the run holds none; 1 - alpha is held as the tracking
-    error of the rows, which the error rule reads alike"""
+def bench_figure(cell, measured, bench, point, bias, figure, load=None):
+    """a figure of the run at one point, or None where the run holds none; a figure that the rows print as one
+    less the figure (1 - alpha as the tracking error) is read back, which the error rule reads alike"""
     figures = measured.get((bench, point, bias) + ((load,) if load is not None else ()), {})
     if figure in figures:
         return figures[figure]
-    if figure.startswith("alpha_") and f"track_err_{figure[-1]}" in figures:
-        return 1 - figures[f"track_err_{figure[-1]}"]
+    if cell.complements.get(figure) in figures:
+        return 1 - figures[cell.complements[figure]]
     return None
 
 
-def compare_held(predicted, measured, samples, sigma_samples=40):
+def compare_held(cell, predicted, measured, samples, sigma_samples=40):
     """rows (point, figure, predicted, measured, verdict) and disagreements at every point the run holds, for
-    each figure it holds there; the loops free and with the largest load, and sigma of alpha from the samples at
-    SIGMA_POINT with bias 1"""
+    each figure it holds there; the loops free and with the largest load, and each sigma from the samples at the
+    cell's mismatch point with bias 1"""
     rows, wrong = [], []
+    loop = cell.loop_bench
 
     def judge(where, name, guess, value, good):
         rows.append((where, name, guess, value, "agrees" if good else "differs"))
@@ -498,47 +460,50 @@ def compare_held(predicted, measured, samples, sigma_samples=40):
         if entry is None:
             raise EngineError(f"no prediction at {point} with bias {bias:g}")
         where = f"{point} bias={bias:g}"
-        for name, (bench, figure, rule) in FIGURES.items():
-            value = bench_figure(measured, bench, point, bias, figure)
+        for name, (bench, figure, rule) in cell.figures.items():
+            value = bench_figure(cell, measured, bench, point, bias, figure)
             if value is None:
                 continue
             if name not in entry:
                 raise EngineError(f"no predicted {name} at {where}")
-            judge(where, name, float(entry[name]), value, agrees(rule, float(entry[name]), value))
-        widths = [bench_figure(measured, "cdu_ac", point, bias, f"bw_{side}_mhz") for side in "pn"]
-        if None not in widths:
-            said = float(entry["bw_p_mhz"]) < float(entry["bw_n_mhz"])
-            if said != (widths[0] < widths[1]):
-                wrong.append(f"bandwidth order at {where}: predicted p {'below' if said else 'above'} n")
-        loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias))
+            judge(where, name, float(entry[name]), value, agrees(cell, rule, float(entry[name]), value))
+        for label, (bench, first, second, one, other) in cell.ordered.items():
+            pair = [bench_figure(cell, measured, bench, point, bias, name) for name in (first, second)]
+            if None not in pair:
+                said = float(entry[first]) < float(entry[second])
+                if said != (pair[0] < pair[1]):
+                    wrong.append(f"{label} at {where}: predicted {one} {'below' if said else 'above'} {other}")
+        loads = sorted(key[3] for key in measured if key[:3] == (loop, point, bias))
         if loads and (loads[0] != 0 or len(loads) < 2):
-            raise EngineError(f"the fvf_loop runs at {where} are not free and loaded")
-        for name, (figure, loaded) in LOOP_FIGURES.items() if loads else ():
-            value = bench_figure(measured, "fvf_loop", point, bias, figure, loads[-1] if loaded else 0.0)
+            raise EngineError(f"the {loop} runs at {where} are not free and loaded")
+        for name, (figure, loaded, rule) in cell.loop_figures.items() if loads else ():
+            value = bench_figure(cell, measured, loop, point, bias, figure, loads[-1] if loaded else 0.0)
             if value is None:
-                raise EngineError(f"the fvf_loop run at {where} printed no {figure}")
-            limit = GAIN_TOLERANCE_DB if name.startswith("gain") else PM_TOLERANCE_DEG
-            judge(where, name, float(entry[name]), value, abs(float(entry[name]) - value) <= limit)
-    entry = predicted.get((SIGMA_POINT, 1.0))
-    runs = samples.get(("cdu_ac", SIGMA_POINT, 1.0), {})
+                raise EngineError(f"the {loop} run at {where} printed no {figure}")
+            judge(where, name, float(entry[name]), value, agrees(cell, rule, float(entry[name]), value))
+    point, bench, spreads = cell.sigma
+    share = cell.tolerances["share"][1]
+    entry = predicted.get((point, 1.0))
+    runs = samples.get((bench, point, 1.0), {})
     if entry is None:
-        raise EngineError(f"no prediction at {SIGMA_POINT} with bias 1")
-    for side in "pn":
-        found = runs.get(f"alpha_{side}", {})
+        raise EngineError(f"no prediction at {point} with bias 1")
+    for name, figure in spreads.items():
+        found = runs.get(figure, {})
         if sorted(found) != list(range(1, sigma_samples + 1)):
-            raise EngineError(f"the mismatch run at {SIGMA_POINT} holds {len(found)} samples of alpha_{side}, not "
+            raise EngineError(f"the mismatch run at {point} holds {len(found)} samples of {figure}, not "
                               f"samples 1 to {sigma_samples}")
-        value = spread(list(found.values()), f"alpha_{side} at {SIGMA_POINT}")
-        guess = float(entry[f"sigma_{side}"])
-        judge(f"{SIGMA_POINT} bias=1", f"sigma_{side}", guess, value, value > 0 and abs(guess - value) <= TOLERANCE * value)
+        value = spread(list(found.values()), f"{figure} at {point}")
+        guess = float(entry[name])
+        judge(f"{point} bias=1", name, guess, value, value > 0 and abs(guess - value) <= share * value)
     return rows, wrong
 
 
-def verdicts_held(predicted, measured, targets):
+def verdicts_held(cell, predicted, measured, targets):
     """rows (point, target, engine's verdict, bench figure, bench's verdict) at every point the run holds, for the
     targets the engine checks there whose figure the run holds, and the disagreements among those not marginal"""
     rows, wrong = [], []
-    limits = bounds(targets)
+    limits = bounds(cell, targets)
+    loop = cell.loop_bench
     for point, bias in held_points(measured):
         entry = predicted.get((point, bias))
         if entry is None:
@@ -548,28 +513,19 @@ def verdicts_held(predicted, measured, targets):
         if not isinstance(missed, list) or not isinstance(close, list) or not isinstance(purposes, list):
             raise EngineError(f"the prediction at {point} with bias {bias:g} has no purposes, missed and marginal lists")
         everything = "core" in purposes
-        loads = sorted(key[3] for key in measured if key[:3] == ("fvf_loop", point, bias))
-        found = {}
-        for side in "pn":
-            if everything or "track" in purposes:
-                alpha = bench_figure(measured, "cdu_ac", point, bias, f"alpha_{side}")
-                if alpha is not None:
-                    found[f"track_{side}"] = abs(1 - alpha) + 3 * float(entry[f"sigma_{side}"])
-            if everything or "bw" in purposes:
-                found[f"bw_{side}_mhz"] = bench_figure(measured, "cdu_ac", point, bias, f"bw_{side}_mhz")
-            if everything or "peak" in purposes:
-                for name in (f"peak_{side}_db", f"peak_{side}_loaded_db"):
-                    found[name] = bench_figure(measured, "cdu_peak", point, bias, name)
-            if (everything or "pm" in purposes) and loads:
-                found[f"pm_{side}"] = bench_figure(measured, "fvf_loop", point, bias, f"pm_{side}_deg", loads[0])
-                found[f"pm_{side}_loaded"] = bench_figure(measured, "fvf_loop", point, bias, f"pm_{side}_deg",
-                                                          loads[-1])
-        if (everything or "pm" in purposes) and loads:
-            found["pm_boost"] = bench_figure(measured, "fvf_loop", point, bias, "pm_boost_deg", loads[0])
-        if everything and point == "tt":
-            found["supply_ua"] = bench_figure(measured, "cdu_ac", point, bias, "idd_ua")
+        loads = sorted(key[3] for key in measured if key[:3] == (loop, point, bias))
         where = f"{point} bias={bias:g}"
-        for name, value in found.items():
-            if value is not None:
-                judge_verdict(rows, wrong, where, name, value, limits[name], missed, close)
+        for name, target in cell.targets.items():
+            if not (everything or target.purpose in purposes):
+                continue
+            if target.points is not None and point not in target.points:
+                continue
+            if target.load is not None and not loads:
+                continue
+            load = None if target.load is None else loads[0] if target.load == "free" else loads[-1]
+            value = bench_figure(cell, measured, target.bench, point, bias, target.figure, load)
+            if value is None:
+                continue
+            value = target.reading(value, entry) if target.reading else value
+            judge_verdict(rows, wrong, where, name, value, limits[name], missed, close)
     return rows, wrong

@@ -1,4 +1,4 @@
-"""Wiring allowance of the cdu from the layout generator's report of its wires, calibrated on an extraction."""
+"""Wiring allowance of a cell from its layout generator's report of its wires, calibrated on an extraction."""
 
 import hashlib
 import itertools
@@ -18,10 +18,7 @@ from hatchsize.engine import ROOT, EngineError, read_toml
 LAYERS = ("GatPoly", "Metal1", "Metal2", "Metal3")
 FIGURES = ("area", "perimeter", "facing")
 CUTS = ("Cont", "Via1", "Via2")
-# series resistance of each input: pin, device and terminal
-SERIES = {"p": ("m2p", "d"), "n": ("m5n", "d")}
 SUPPLIES = ("vdd", "vss")
-GENERATOR = ROOT / "layout" / "cdu.py"
 CALIBRATION = ROOT / "layout" / "wiring.toml"
 KIT = "ihp-sg13g2"
 
@@ -43,7 +40,7 @@ class Allowance(NamedTuple):
 # generator report
 
 def read_report(path):
-    """the report of layout/cdu.py; nets maps each net to {"layers": {layer: {figure: value}}, "cuts": {cut:
+    """the report of a cell's layout generator; nets maps each net to {"layers": {layer: {figure: value}}, "cuts": {cut:
     count}, "terminals": {(device, terminal): {"fingers": [...], "ohm": [...], "spread": value}}}"""
     text = read_toml(path, "wiring report")
     sizes = text.get("sizes")
@@ -102,14 +99,18 @@ def read_path(entry, where):
     return {"fingers": fingers, "ohm": values, "spread": measure(entry, "spread", where)}
 
 
-def layout_report(sizes_path, work_dir):
-    """runs the generator on a sizes file in work_dir and returns its wiring report"""
+def generator(cell):
+    return ROOT / "layout" / f"{cell.name}.py"
+
+
+def layout_report(cell, sizes_path, work_dir):
+    """runs the cell's generator on a sizes file in work_dir and returns its wiring report"""
     if shutil.which("klayout") is None:
         raise EngineError("klayout is not on the path")
     sizes_path = Path(sizes_path).resolve()
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
-    report, gds = work / "cdu.wires.toml", work / "cdu.gds"
+    report, gds = work / f"{cell.name}.wires.toml", work / f"{cell.name}.gds"
     report.unlink(missing_ok=True)
     kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     # the kit's pcell library writes under the temp folder by fixed names, so every run has its own
@@ -117,13 +118,13 @@ def layout_report(sizes_path, work_dir):
         environment = os.environ | {"PDK": KIT, "PDK_ROOT": str(kit_root), "TMPDIR": scratch,
                                     "KLAYOUT_PATH": str(kit_root / KIT / "libs.tech" / "klayout")}
         done = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={gds}", "-rd",
-                               f"wires={report}", "-r", str(GENERATOR)],
+                               f"wires={report}", "-r", str(generator(cell))],
                               capture_output=True, text=True, env=environment, cwd=work)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
-        raise EngineError(f"layout/cdu.py exited with status {done.returncode} on {sizes_path}: " + " | ".join(tail))
+        raise EngineError(f"layout/{cell.name}.py exited with status {done.returncode} on {sizes_path}: " + " | ".join(tail))
     if not report.exists():
-        raise EngineError(f"layout/cdu.py wrote no wiring report for {sizes_path}")
+        raise EngineError(f"layout/{cell.name}.py wrote no wiring report for {sizes_path}")
     return read_report(report)
 
 
@@ -257,24 +258,23 @@ def effective_resistance(resistors, port, sinks):
     return float(-np.mean([voltage[order[nodes[sink]]] for sink in sinks]))
 
 
-def read_devices(sizes):
-    cell = read_toml(sizes, "sizes file").get("cdu", {})
+def read_devices(cell, sizes):
     devices = {}
-    for entry in cell.get("device", []):
+    for entry in read_toml(sizes, "sizes file").get(cell.name, {}).get("device", []):
         try:
             devices[entry["name"]] = {key: entry[key] for key in ("name", "kind", "d", "g", "s", "l")}
         except (KeyError, TypeError):
             raise EngineError(f"{sizes}: garbled device {entry!r}") from None
     if not devices:
-        raise EngineError(f"{sizes}: no [[cdu.device]] entries")
+        raise EngineError(f"{sizes}: no [[{cell.name}.device]] entries")
     return devices
 
 
-def extracted_resistances(netlist, sizes, terminals):
+def extracted_resistances(cell, netlist, sizes, terminals):
     """resistance in Ohm of the extracted network from each port to a terminal of a transistor, the current
     divided evenly over its fingers; terminals is [(port, device, terminal)]"""
     resistors, instances = read_extracted(netlist)
-    devices = read_devices(sizes)
+    devices = read_devices(cell, sizes)
     found = {}
     for port, device, terminal in terminals:
         if device not in devices:
@@ -314,7 +314,7 @@ def candidates():
         yield name, terms
 
 
-def calibrate(report_path, netlist, sizes=None):
+def calibrate(cell, report_path, netlist, sizes=None):
     """the capacitance model that best predicts each net left out of its fit, fitted to every net of the extraction
     but the substrate, and the scale from the drawn to the extracted resistance of every port's terminals"""
     from hatchsize.engine.check import wiring as extracted_capacitance
@@ -349,11 +349,11 @@ def calibrate(report_path, netlist, sizes=None):
 
     wanted = [(net, device, terminal) for net, entry in sorted(report.nets.items())
               for device, terminal in sorted(entry["terminals"]) if net not in SUPPLIES]
-    devices = read_devices(sizes)
+    devices = read_devices(cell, sizes)
     wanted = [item for item in wanted if item[1] in devices]
     if not wanted:
         raise EngineError(f"{report_path}: no port terminals of a transistor")
-    measured = extracted_resistances(netlist, sizes, wanted)
+    measured = extracted_resistances(cell, netlist, sizes, wanted)
     drawn = {item: report.nets[item[0]]["terminals"][item[1:]]["spread"] for item in wanted}
     ratios = [drawn[item] / measured[item] for item in wanted]
     scale = sum(ratios) / sum(ratio ** 2 for ratio in ratios)
@@ -373,12 +373,12 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def render(result, report_path, netlist):
+def render(cell, result, report_path, netlist):
     """the calibration file"""
     report_path, netlist = Path(report_path), Path(netlist)
     title = netlist.read_text().split("\n", 1)[0].lstrip("* ").strip()
     lines = [f"# generated by hatchsize calibrate {report_path.as_posix()} {netlist.as_posix()}; do not edit",
-             f"# report of layout/cdu.py on {result['sizes']}, sha256 {digest(report_path)}",
+             f"# report of layout/{cell.name}.py on {result['sizes']}, sha256 {digest(report_path)}",
              f"# netlist '{title}', sha256 {digest(netlist)}",
              "# capacitance of a net in fF: the sum of each term's coefficient times the report's figure (area in um2,",
              "# perimeter and facing in um, cuts as counts); resistance to a terminal in Ohm: scale times the report's",
@@ -415,16 +415,14 @@ def read_calibration(path=CALIBRATION):
 
 # allowance
 
-def allowance(report, calibration=CALIBRATION):
-    """capacitance in F of every net of the report, each net of the engine's model among them, and the series
-    resistance in Ohm from pin p and pin n to their shunt devices' drains"""
-    from hatchsize.engine.cdu import WIRED
-
+def allowance(cell, report, calibration=CALIBRATION):
+    """capacitance in F of every net of the report, each net of the cell's model among them, and the series
+    resistance in Ohm from each input pin of the cell's table to its device terminal"""
     if not isinstance(report, Report):
         report = read_report(report)
     if not isinstance(calibration, dict):
         calibration = read_calibration(calibration)
-    missing = [net for net in WIRED if net not in report.nets]
+    missing = [net for net in cell.wired if net not in report.nets]
     if missing:
         raise EngineError(f"the wiring report has no net {missing[0]}")
     terms = list(calibration["terms"])
@@ -432,7 +430,7 @@ def allowance(report, calibration=CALIBRATION):
     coefficients = [calibration["terms"][term] for term in terms]
     capacitance = {net: float(np.dot(row, coefficients)) * 1e-15 for net, row in table.items()}
     resistance = {}
-    for pin, (device, terminal) in SERIES.items():
+    for pin, (device, terminal) in cell.series.items():
         path = report.nets[pin]["terminals"].get((device, terminal))
         if path is None:
             raise EngineError(f"the wiring report has no path from pin {pin} to {device}.{terminal}")

@@ -2,12 +2,20 @@
 corner point from the gm/ID tables, the choice of Ib1, vag and the FVF topology."""
 
 import math
-from pathlib import Path
 
 from scipy.optimize import brentq
 
-from hatchsize import handcalc, lookup
-from hatchsize.engine import EngineError, number, section
+from hatchsize import lookup
+from hatchsize.cdu import (BANDWIDTH_SHARE, ERROR_FLOOR, ERROR_SHARE, MARGIN_DEG, PEAK_DB, SIGMA_SHARE, SUPPLY_SHARE,
+                           WIRED)
+from hatchsize.cdu.model import PLAIN, SHIFT, booster_network, fvf_network, paths
+from hatchsize.engine import EngineError, describe, marginal, number, read_toml, row_points, section, value
+from hatchsize.engine.devices import figures, fingers, load, lookup_low, size_group, variance
+from hatchsize.fvf import window
+from hatchsize.network import NetworkError, loop_margin as network_margin
+from hatchsize.resistor import RPPD_CORNERS
+from hatchsize.resistor import length as rppd_length
+from hatchsize.resistor import resistance
 from hatchsize.tables import TABLES, TableError, UNIT_WIDTH
 
 PORTS = ["vdd", "vss", "ib1", "vb", "p", "n", "z"]
@@ -46,13 +54,8 @@ DEVICES = (
 RESISTORS = (("rcp", "ap", "cp"), ("rcn", "an", "cn"))
 # the level shift and its lead-lag network; the plain fvf drives the shunt gates from node A
 SHIFT_ONLY = ("mfp", "mfn", "msp", "msn", "mcp", "mcn", "rcp", "rcn")
-PLAIN_NETS = {"gp": "ap", "gn": "an"}
 GROUPS = ("source", "common_gate", "shunt", "follower", "diode", "booster", "cascode", "mirror", "mirror_cascode")
-WIRED = ("p", "n", "ap", "an", "gp", "gn", "x")
 
-# the kit's mismatch parameters (sg13g2_moslv_mismatch.lib): threshold in V um, mobility factor in um,
-# and the absolute spread of the drawn length in um, each one sigma per device
-MISMATCH = {"nmos": (0.0039, 0.005, 0.002), "pmos": (0.0022, 0.0033, 0.002)}
 # mirror pairs of each path, reference first
 PAIRS = {"p": (("m2p", "m3p"), ("m7", "m8")), "n": (("m5n", "m4n"),)}
 
@@ -88,8 +91,8 @@ class Spec:
             if not isinstance(extra.get("name"), str):
                 raise EngineError(f"{label}: no name")
             res = extra.get("res", corners[table]["res"])
-            if res not in handcalc.RPPD_CORNERS:
-                raise EngineError(f"{label}: res {res!r} is not one of {', '.join(handcalc.RPPD_CORNERS)}")
+            if res not in RPPD_CORNERS:
+                raise EngineError(f"{label}: res {res!r} is not one of {', '.join(RPPD_CORNERS)}")
             self.points.append({"name": extra["name"], "table": table, "vdd": number(extra, "vdd", label, 0.9, 1.5),
                                 "temp": corners[table]["temp"], "process": corners[table]["process"], "res": res,
                                 "bias": number(extra, "bias", label, 0.1, 3), "locked": False,
@@ -142,7 +145,7 @@ class Spec:
         elif not isinstance(rows, str):
             raise EngineError(f"{where}: rows must name a sign-off configuration")
         else:
-            self.rows = row_points(rows, corners)
+            self.rows = row_points(rows, corners, ROW_FIGURES)
         loop = section(cdu, "loop", f"{where} [cdu]")
         self.loop_bias = self.values(loop, "bias", f"{where} [cdu.loop]", 0.1, 3)
         self.loop_loads = [value * 1e-15 for value in self.values(loop, "load_ff", f"{where} [cdu.loop]", 0, 1e4)]
@@ -175,108 +178,7 @@ ROW_FIGURES = {"cdu_ac.track_err_p": "track", "cdu_ac.track_err_n": "track", "cd
                "cdu_ac.bw_n_mhz": "bw", "cdu_peak.peak_p_db": "peak", "cdu_peak.peak_n_db": "peak",
                "cdu_peak.peak_p_loaded_db": "peak", "cdu_peak.peak_n_loaded_db": "peak", "fvf_loop.pm_p_deg": "pm",
                "fvf_loop.pm_n_deg": "pm", "fvf_loop.pm_boost_deg": "pm"}
-ROW_BENCHES = {name.split(".")[0] for name in ROW_FIGURES}
-
-
-def row_points(path, corners):
-    """{target: sorted (corner, bias)} of every row of a sign-off configuration and the files it includes that
-    checks a figure of cdu_ac, cdu_peak or fvf_loop; a row without corners checks every corner, one without a
-    bias the benches' own bias of 1"""
-    from hatchsize.engine import config_rows
-    found = {}
-    for file, row in config_rows(path):
-        figure = row.get("figure") if isinstance(row, dict) else None
-        if not isinstance(figure, str):
-            raise EngineError(f"{file}: a row without a figure")
-        if figure.split(".")[0] not in ROW_BENCHES or row.get("stretch"):
-            continue
-        if figure not in ROW_FIGURES:
-            raise EngineError(f"{file}: row {row.get('name')!r} checks {figure}, which the engine does not predict")
-        places, at = row.get("corners", list(corners)), row.get("at", {})
-        if not isinstance(places, list) or not isinstance(at, dict):
-            raise EngineError(f"{file}: row {row.get('name')!r} has garbled corners or at")
-        unknown = [corner for corner in places if corner not in corners]
-        if unknown:
-            raise EngineError(f"{file}: row {row.get('name')!r} names corners {unknown} of no limits file")
-        biases = at.get("bias", 1.0)
-        biases = biases if isinstance(biases, list) else [biases]
-        if not all(isinstance(bias, (int, float)) and not isinstance(bias, bool) and 0.1 <= bias <= 3
-                   for bias in biases):
-            raise EngineError(f"{file}: row {row.get('name')!r} has a bias that is not a number in 0.1 to 3")
-        for corner in places:
-            for bias in biases:
-                found.setdefault(ROW_FIGURES[figure], set()).add((corner, round(float(bias), 4)))
-    return {target: sorted(places) for target, places in found.items()}
-
-
-# device figures from the tables
-
-def figures(device, table, vds, vsb, folder, ids=None, vgs=None):
-    """one device at one point in the form of hatchsize.handcalc: magnitudes, capacitances with overlap"""
-    width = device["w"]
-    if vds < lookup_low(table, folder):
-        raise EngineError(f"{device['name']}: VDS = {vds * 1e3:.0f} mV at {table} is below the tables")
-    try:
-        if ids is not None:
-            found = lookup.lookup(device["kind"], table, device["l"], vds, vsb, id_w=ids / width,
-                                  fingers=device["ng"], folder=folder)
-        else:
-            found = lookup.lookup(device["kind"], table, device["l"], vds, vsb, vgs=vgs, fingers=device["ng"],
-                                  folder=folder)
-    except TableError as error:
-        raise EngineError(f"{device['name']} at {table}: {error}") from None
-    current = found["id_w"] * width
-    gm = found["gm_id"] * current
-    # source junction taken equal to the drain junction at the same finger count
-    return {"ids": current, "vgs": found["vgs"], "vds": vds, "vsb": vsb, "vth": found["vth"],
-            "vdss": found["vdsat"], "gm": gm, "gmb": found["gmb_gm"] * gm, "gds": gm / found["gm_gds"],
-            "cgg": found["cgg_w"] * width, "cgs": found["cgs_w"] * width, "cgd": found["cgd_w"] * width,
-            "cdd": found["cdd_w"] * width,
-            "css": found["cgs_w"] * width, "cgsol": 0.0, "cgdol": 0.0, "cjs": found["cjd_w"] * width,
-            "cjd": found["cjd_w"] * width}
-
-
-def load(table, folder):
-    try:
-        return lookup.load(table, str(folder))
-    except TableError as error:
-        raise EngineError(str(error)) from None
-
-
-def lookup_low(table, folder):
-    return load(table, folder).vds[0]
-
-
-def slope(device, table, vds, vsb, vgs, folder, step=0.004):
-    """k = d ln gm / d ln ID at one point, from two lookups either side"""
-    low = figures(device, table, vds, vsb, folder, vgs=vgs - step)
-    high = figures(device, table, vds, vsb, folder, vgs=vgs + step)
-    return math.log(high["gm"] / low["gm"]) / math.log(high["ids"] / low["ids"])
-
-
 # sizing
-
-def fingers(width):
-    return max(1, int(round(width / UNIT_WIDTH)))
-
-
-def size_group(kind, group, current, vds, vsb, folder):
-    """whole unit fingers for the group's gm/ID at tt"""
-    try:
-        found = lookup.lookup(kind, "tt", group["l"], vds, vsb, gm_id=group["gm_id"], folder=folder)
-    except TableError as error:
-        raise EngineError(f"gm/ID {group['gm_id']:g} at L = {group['l']:g} um: {error}") from None
-    return fingers(current / found["id_w"])
-
-
-def rppd_length(r_ohm, width):
-    """drawn length in um of a straight rppd strip of r_ohm, the inverse of handcalc.resistance"""
-    w = width * 1e-6
-    body = r_ohm - handcalc.RPPD_ENDS / w
-    if body <= 0:
-        raise EngineError(f"{r_ohm:g} Ohm is below the two ends of a {width:g} um rppd strip")
-    return round(body * (w + handcalc.RPPD_DW) / handcalc.RPPD_SHEET * 1e6, 2)
-
 
 def design(spec, topology, ib1_ua, vag, folder=TABLES):
     """device list of one topology at Ib1, every group at its gm/ID with the expected VDS at tt"""
@@ -300,7 +202,7 @@ def design(spec, topology, ib1_ua, vag, folder=TABLES):
     for name, kind, drain, gate, source, bulk, group, ratio in DEVICES:
         if topology == "plain" and name in SHIFT_ONLY:
             continue
-        nets = [PLAIN_NETS.get(net, net) if topology == "plain" else net for net in (drain, gate, source, bulk)]
+        nets = [PLAIN.get(net, net) if topology == "plain" else net for net in (drain, gate, source, bulk)]
         if group == "capacitor":
             count, length = capacitor_fingers(spec, vag, folder), spec.compensation["c_length"]
         elif group == "cascode_bias":
@@ -380,7 +282,7 @@ def operating_point(cell, point, folder=TABLES, bias=None):
 
 def resistances(cell, point):
     """the lead-lag resistors at the point's resistor corner and temperature"""
-    return {name: handcalc.resistance(part, point.get("res", "typ"), point["temp"])
+    return {name: resistance(part, point.get("res", "typ"), point["temp"])
             for name, part in cell["resistor"].items()}
 
 
@@ -549,7 +451,6 @@ def booster(at, v, vdd, floor, starved):
 
 def from_sizes(path):
     """the cell of a sizes file, as design() returns it"""
-    from hatchsize.engine import read_toml
     cell = read_toml(path, "sizes file").get("cdu")
     if not isinstance(cell, dict) or "device" not in cell:
         raise EngineError(f"{path}: no [cdu] devices")
@@ -572,12 +473,7 @@ def sigma(op, table, folder):
         total = 0.0
         for pair in pairs:
             for name in pair:
-                device, point = op["device_size"][name], op["device"][name]
-                area = device["w"] * device["l"]
-                threshold, mobility, length = MISMATCH[device["kind"]]
-                k = slope(device, table, point["vds"], point["vsb"], point["vgs"], folder)
-                gm_id = point["gm"] / point["ids"]
-                total += ((k * gm_id * threshold) ** 2 + mobility ** 2) / area + (length / device["l"]) ** 2
+                total += variance(op["device_size"][name], op["device"][name], table, folder)
         result[side] = math.sqrt(total)
     return result
 
@@ -589,9 +485,9 @@ def predict(cell, spec, point, folder=TABLES, bias=None, loops=False):
     op["device_size"] = cell["device"]
     spread = sigma(op, point["table"], folder)
     try:
-        free = handcalc.paths(op, spec.wiring, 0.0, spec.series)
-        loaded = handcalc.paths(op, spec.wiring, max(spec.loop_loads), spec.series)
-    except handcalc.HandcalcError as error:
+        free = paths(op, spec.wiring, 0.0, spec.series)
+        loaded = paths(op, spec.wiring, max(spec.loop_loads), spec.series)
+    except NetworkError as error:
         raise EngineError(f"{point['name']}: {error}") from None
     result = {"point": point["name"], "bias": point["bias"] if bias is None else bias, "vdd": point["vdd"],
               "temp": point["temp"], "process": point["process"]}
@@ -605,9 +501,9 @@ def predict(cell, spec, point, folder=TABLES, bias=None, loops=False):
         result[f"peak_{side}_db"] = free[f"peak_{side}_db"]
         result[f"peak_{side}_loaded_db"] = loaded[f"peak_{side}_db"]
     result.update(rp=free["r_p"], rn=free["r_n"], rz=free["r_z"], idd_ua=op["idd"] * 1e6)
-    shift = handcalc.SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
+    shift = SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
     for side, common, shunt, source in (("p", "m1p", "m2p", "mpp"), ("n", "m1n", "m5n", "mpn")):
-        edges = handcalc.window(op, side, common, shunt, source, shift[side])
+        edges = window(op, side, common, shunt, source, shift[side])
         for edge in ("margin_low", "margin_high", "margin_source"):
             result[f"{edge}_{side}"] = edges[f"{edge}_{side}"]
     if loops:
@@ -626,12 +522,12 @@ def loop_figures(op, spec, loads=None, per_decade=100):
     found = {}
     for load, suffix in ((0.0, ""), (loaded, "_loaded")):
         for side in "pn":
-            network, drive, gates = handcalc.fvf_network(op, side, load, spec.wiring)
+            network, drive, gates = fvf_network(op, side, load, spec.wiring)
             figures_ = loop_margin(network, drive, gates, per_decade)
             found[f"pm_{side}{suffix}_deg"] = figures_["pm_deg"]
             if not suffix:
                 found[f"gain_{side}_db"] = figures_["gain_db"]
-    network, drive, gates = handcalc.booster_network(op)
+    network, drive, gates = booster_network(op)
     figures_ = loop_margin(network, drive, gates, per_decade)
     found.update(pm_boost_deg=figures_["pm_deg"], gain_boost_db=figures_["gain_db"])
     return found
@@ -639,8 +535,8 @@ def loop_figures(op, spec, loads=None, per_decade=100):
 
 def loop_margin(network, drive, gates, per_decade):
     try:
-        return handcalc.loop_margin(lambda frequency: network.loop(drive, gates, frequency), per_decade=per_decade)
-    except handcalc.HandcalcError as error:
+        return network_margin(lambda frequency: network.loop(drive, gates, frequency), per_decade=per_decade)
+    except NetworkError as error:
         raise EngineError(str(error)) from None
 
 
@@ -675,7 +571,7 @@ def least_margin(spec, ops, per_decade, floor=None, first=None):
         loops.insert(0, first)
     worst = (math.inf, "", None)
     for key, load, side in loops:
-        network, drive, gates = handcalc.fvf_network(ops[key], side, load, spec.wiring)
+        network, drive, gates = fvf_network(ops[key], side, load, spec.wiring)
         margin = loop_margin(network, drive, gates, per_decade)["pm_deg"]
         if margin < worst[0]:
             worst = (margin, f"{side} at {key[0]}, bias {key[1]:g}, {load * 1e15:.0f} fF", (key, load, side))
@@ -705,7 +601,7 @@ def choose_compensation(spec, cell, folder=TABLES, log=print, per_decade=100):
             first = margin[2]
             continue
         width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
-                    for found in (handcalc.paths(recompensate(op, trial, point, folder), spec.wiring,
+                    for found in (paths(recompensate(op, trial, point, folder), spec.wiring,
                                                  0.0, spec.series, 50, peaks=False) for point, op in cores))
         candidates.append((trial, margin[:2], width))
     if not candidates:
@@ -714,7 +610,7 @@ def choose_compensation(spec, cell, folder=TABLES, log=print, per_decade=100):
     trial, margin, width = pick_compensation(candidates, spec.pm)
     if math.isnan(width):
         width = min(min(found["bw_p_mhz"], found["bw_n_mhz"])
-                    for found in (handcalc.paths(recompensate(op, trial, point, folder), spec.wiring,
+                    for found in (paths(recompensate(op, trial, point, folder), spec.wiring,
                                                  0.0, spec.series, 50, peaks=False) for point, op in cores))
     count = trial["device"]["mcp"]["ng"]
     log(f"compensation: {trial['r_ohm']:g} Ohm and {count} capacitor fingers, least fvf margin "
@@ -749,14 +645,6 @@ def loop_points(spec, cell, folder):
 
 # constraints
 
-# the engine's tolerance of each figure, as hatchsize check holds it against the benches: a prediction this close
-# to its bound is marginal
-ERROR_SHARE, ERROR_FLOOR = 0.25, 0.002
-SIGMA_SHARE = 0.25
-BANDWIDTH_SHARE = 0.15
-PEAK_DB = 1.0
-MARGIN_DEG = 10.0
-SUPPLY_SHARE = 0.05
 NODE_V = 0.01
 
 
@@ -831,11 +719,6 @@ def shortfalls(cell, spec, results):
     return [item for item in verdicts(cell, spec, results) if item[4] > 0]
 
 
-def marginal(checks):
-    """checks whose prediction lies within the engine's tolerance of its bound, either side"""
-    return [item for item in checks if math.isfinite(item[4]) and abs(item[4]) <= item[5]]
-
-
 def evaluate(cell, spec, folder=TABLES, loops=False):
     """figures at every evaluation of plan(); one whose operating point cannot be found is returned as a miss.
     Loop gains are taken at the core and loop points where loops is set."""
@@ -865,9 +748,9 @@ def window_margins(cell, spec, folder):
             op = operating_point(cell, point, folder)
         except EngineError:
             return -math.inf, -math.inf
-        shift = handcalc.SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
+        shift = SHIFT if cell["topology"] == "shifted" else {"p": None, "n": None}
         for side, common, shunt, source in (("p", "m1p", "m2p", "mpp"), ("n", "m1n", "m5n", "mpn")):
-            edges = handcalc.window(op, side, common, shunt, source, shift[side])
+            edges = window(op, side, common, shunt, source, shift[side])
             low = min(low, edges[f"margin_low_{side}"])
             high = min(high, edges[f"margin_high_{side}"])
     return low, high
@@ -1023,13 +906,6 @@ def size(spec, folder=TABLES, log=print):
                                                  relative(binding(found[topology]["missed"])))), found
 
 
-def describe(miss):
-    name, point, value, limit, amount = miss[:5]
-    if not math.isfinite(amount):
-        return f"{name} at {point}: {miss[5]}"
-    return f"{name} at {point}: {value:.4g} against {limit:.4g}, {'short' if amount > 0 else 'clear'} by {abs(amount):.3g}"
-
-
 # sizes file
 
 NOTES = {
@@ -1054,20 +930,9 @@ LOOP_PREDICTED = ("gain_p_db", "pm_p_deg", "pm_p_loaded_deg", "gain_n_db", "pm_n
                   "gain_boost_db", "pm_boost_deg")
 
 
-def value(number, digits=5):
-    if isinstance(number, str):
-        return '"' + number.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(number, bool):
-        return "true" if number else "false"
-    if isinstance(number, int):
-        return str(number)
-    text = f"{number:.{digits}g}"
-    return text if any(mark in text for mark in ".en") else text + ".0"
-
-
 def render(topology, found, spec_path, spec_hash):
     cell, results, missed = found[topology]["cell"], found[topology]["results"], found[topology]["missed"]
-    lines = [f"# generated by hatchsize size from {spec_path} (hatchsize.engine.cdu); edit the spec, not this file",
+    lines = [f"# generated by hatchsize size from {spec_path} (hatchsize.cdu); edit the spec, not this file",
              f"# w is the total width in um over ng fingers of {UNIT_WIDTH:g} um, l in um", "",
              "[cdu]", f"ports = [{', '.join(value(port) for port in PORTS)}]", f"topology = {value(topology)}",
              f"ib1_ua = {value(cell['ib1_ua'])}", f"vag = {value(cell['vag'])}",

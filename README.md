@@ -50,9 +50,9 @@ NumPy, SciPy and Matplotlib:
 
 doc/tables.md describes the tables and the lookup, doc/engine.md the sizing engine.
 
-`.venv/bin/python -m hatchsize.handcalc` prints the operating point of the CDU and its hand calculation of tracking,
-bandwidth, the FVF window and the gain and phase margin of each loop (`--corner`, `--vdd` and `--temp` select another point, `--bias` scales every
-bench current); doc/cdu.md gives the figures.
+`.venv/bin/python -m hatchsize.cdu.handcalc` prints the operating point of the CDU and its hand calculation of
+tracking, bandwidth, the FVF window and the gain and phase margin of each loop (`--corner`, `--vdd` and `--temp`
+select another point, `--bias` scales every bench current); doc/cdu.md gives the figures.
 
 `make crossings` runs the benches at corners outside the locked five (crossed process and passives, and 1.32 V
 at 125 C), each at Ib1 of 0.6, 1 and 1.5 times typical (`CROSSING_BIAS`), and `make mc SAMPLES=300` runs the
@@ -72,7 +72,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | folder | contents |
 |---|---|
-| hatchsize/ | the Python package |
+| hatchsize/ | the Python package: shared parts at the top and in engine/, one package per cell (cdu/), doc/engine.md, section Package |
 | tables/ | gm/ID tables, one file per corner, made by `hatchsize tables` (built, not committed), and manifest.toml, the SHA-256 of their inputs |
 | spec/ | the sizing engine's targets |
 | xschem/ | schematic and symbol generators, schematics, symbols, testbenches, xschemrc |

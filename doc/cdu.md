@@ -42,8 +42,10 @@ Testbenches).
 
 sizes.toml is written by the sizing engine (doc/engine.md), and the schematic generator and the layout script
 read it. Every device is built from fingers of 2 um, and widths are totals over ng fingers. The operating point
-is from `python3 -m hatchsize.handcalc` at tt (1.2 V, 27 C, bias 1), on the schematic netlist with the bench
-bias, and vag is 0.29 V.
+is from `python3 -m hatchsize.cdu.handcalc` at tt (1.2 V, 27 C, bias 1), on the schematic netlist with the bench
+bias, and vag is 0.29 V. Up to revision 7b5e093 the same command was `python3 -m hatchsize.handcalc`, the name
+that the older revisions below keep; the move into hatchsize/cdu/ changed no figure (doc/engine.md, section
+Package).
 
 | device | type | W/L (um) | ng | function | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
@@ -240,9 +242,9 @@ of M7c and M9. The model's cgg, cdd and css are intrinsic, so the overlap and ju
 ngspice run of the resistor within 1 %. The -3 dB frequencies are found numerically from these expressions.
 
 These first-order expressions treat each path as one FVF and one mirror. The figures that the table compares
-come from the nodal model of the whole cell (hatchsize.handcalc.cell_network, the engine's model, doc/engine.md
+come from the nodal model of the whole cell (hatchsize.cdu.model.cell_network, the engine's model, doc/engine.md
 section Model), which holds every device at its own point, the lead-lag network as a resistor and a capacitor
-rather than a load on node A, and the booster loop. `python3 -m hatchsize.handcalc` evaluates both on the
+rather than a load on node A, and the booster loop. `python3 -m hatchsize.cdu.handcalc` evaluates both on the
 operating point above, and tests/test_handcalc.py runs it again and compares this table with the cdu_ac bench
 at tt, on the schematic netlist (alpha within 0.01, 1 - alpha within a factor of 1.5, bandwidth within 25 %).
 
@@ -253,7 +255,7 @@ at tt, on the schematic netlist (alpha within 0.01, 1 - alpha within a factor of
 | bw_p_mhz | 186.2 | 126.4 | 189.9 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, x pole 202 MHz |
 | bw_n_mhz | 267.3 | 224.8 | 269.7 | gm(shunt) aF / 2 pi CA 429 MHz, node G pole 249 MHz, R 3.75 kOhm, C 285 fF |
 
-The estimates are from `python3 -m hatchsize.handcalc` on this revision, and the bench figures from
+The estimates are from `python3 -m hatchsize.handcalc` on revision 12a09a7, and the bench figures from
 `hatchsize.handcalc.run_bench`, the cdu_ac deck under `ngspice -b` with the schematic netlist included, on the
 same revision. The common-gate gain is the gain of M1 from node B to node A with node B driven; it sets the
 input resistance, and it is not the loop gain, which section Loop gains gives (design review, finding 22,
@@ -269,7 +271,8 @@ the output mirror adds gm8/gm7 - 1 = +0.29 %.
 
 ### Loop gains
 
-The loop gains come from a nodal model of each loop (hatchsize.handcalc, `Network`). Every device is its
+The loop gains come from a nodal model of each loop (hatchsize.cdu.model on the solver `Network` of
+hatchsize.network, with each FVF from hatchsize.fvf). Every device is its
 gm, gmb and gds with its gate-source, gate-drain and gate-bulk capacitances and its junctions, and the drain
 takes a part Cdg = 0.4 Cgs of the charge a gate swing moves (the charge partition of a saturated channel), so a
 common-source device's transconductance is gm - s Cdg. That part falls to nothing as VDS falls to Vdsat, over
@@ -281,7 +284,7 @@ the bench opens it, and it is solved twice, with a voltage and with a current at
 so it gives the same Tian loop gain. Each FVF has the nodes A, G, B and the network's midpoint; the booster
 loop has g9, d3, its tail bt, the load diode bl and the mirror nodes x and xc, with p held at ac ground by its
 own FVF. On the schematic netlist at tt with bias 1 (`python3 -m hatchsize.handcalc` against `signoff sim
-signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on this revision):
+signoff/cddita.toml fvf_loop --schematic --corner tt --at bias=1`, both on revision 12a09a7):
 
 | loop | gain at 100 kHz (dB), model / bench | unity gain (MHz), model / bench | phase margin (deg), model / bench |
 |---|---|---|---|
@@ -312,7 +315,7 @@ of node B of a replica FVF (section Testbenches), which is the voltage of node n
 0.29 V; 0.261 V on revision 36a4307). On the p side the regulated cascode holds d3 within 5.1 mV of p at tt (0.286 V
 against 0.291 V; 4 mV on revision 36a4307), and its small-signal error gds3 Zd3 is 0.10 % at tt, under the 0.5 % of finding 4. The hand
 value Zd3 = 1/(gm9 (1 + booster gain)) = 60 Ohm is compared by tests/test_handcalc.py with an AC current
-injected at d3 in the bench with the cell flattened (`handcalc.drain_impedance`), within 25 %. The PMOS
+injected at d3 in the bench with the cell flattened (`hatchsize.cdu.handcalc.drain_impedance`), within 25 %. The PMOS
 mirror is cascoded at every corner.
 
 ## FVF window

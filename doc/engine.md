@@ -7,6 +7,34 @@ tables, and predicts tracking, mismatch, bandwidth, peaking, terminal resistance
 and the gain and phase margin of each loop from a nodal model of the whole cell. Nothing is simulated in the loop.
 The wiring of the model comes from the layout that the sizes draw (section Wiring allowance).
 
+## Package
+
+The engine's code is split into parts that every cell shares and one package per cell. A cell package imports
+shared parts and the cells it contains (named in a CONTAINS tuple of its `__init__.py`), never a sibling,
+and no shared part imports a cell. The command line (hatchsize.cli) is the one module that picks a cell.
+tests/test_imports.py reads the imports of every module with Python's ast and fails on either kind of import
+and on a module it cannot parse.
+
+| module | contents |
+|---|---|
+| hatchsize.network | the nodal solver (`Network`), device capacitances, the drain's share of the gate charge, bandwidth, peaking and the loop margin of a loop-gain function |
+| hatchsize.fvf | the flipped voltage follower with its level shift and lead-lag network: first-order terms, the window of node B and its loop as a nodal network |
+| hatchsize.resistor | the kit's rppd resistor at a resistor corner and temperature, and the drawn length for a resistance |
+| hatchsize.engine | spec reading, sign-off rows, the Cell and Target tables, the sizes file's values and miss lists |
+| hatchsize.engine.devices | device figures from the gm/ID tables in the form of the models, whole-finger sizing, mismatch of a device |
+| hatchsize.engine.check | predictions against the benches and the sign-off run, by the rules of a cell's table |
+| hatchsize.engine.wiring | the wiring allowance from a cell's layout report, and its calibration |
+| hatchsize.cdu | the CDU's table (CELL): wired nets, input paths, benches, compared figures, tolerances and targets |
+| hatchsize.cdu.model | the CDU's small-signal model: the whole cell, its paths, the FVF and booster loops, the first-order estimates |
+| hatchsize.cdu.size | the CDU's sizing: device groups, operating points from the tables, predictions, the search and sizes.toml |
+| hatchsize.cdu.handcalc | the hand calculation from one ngspice operating point, `python3 -m hatchsize.cdu.handcalc` |
+
+The bias cell and the transconductor come as hatchsize.bias and hatchsize.ota in the same shape. Up to revision
+7b5e093 the solver and the CDU's models were hatchsize.handcalc and the sizing hatchsize.engine.cdu. The move
+changed no figure. On this revision the default, fast and lean specs size to files identical to those of
+revision 7b5e093 but for the generator's module name in the first line (`make target TARGET=NAME
+TARGET_STEPS=size` on both revisions).
+
 ## Targets
 
 spec/cddita.toml holds the targets, the points at which they are checked, the search ranges, the first pass's
@@ -104,7 +132,7 @@ VSG(m7) + VSG(m7c) - Vdsat(m7c). The lead-lag network is sized for the loops, la
 
 The lead-lag network is chosen at the Ib1 and vag that the rest of the search settles on. Its resistors rcp
 and rcn take the rppd lengths of a grid from 1 to 8 kOhm in steps of 250 Ohm (typical model of
-hatchsize.handcalc), and its capacitors mcp and mcn whole 4 um long fingers of the grid 95 to 570 fF at node A.
+hatchsize.resistor), and its capacitors mcp and mcn whole 4 um long fingers of the grid 95 to 570 fF at node A.
 For each pair the engine takes the least phase margin of the two FVF loops over the loop points (every locked
 corner and both crossings at 0.6, 1 and 1.5 times typical, p and n free and loaded by 350 fF) from the nodal loop model, and the
 least bandwidth of the two paths at the core bias from the nodal model of the whole cell. Of the pairs that
@@ -169,7 +197,7 @@ res_rppd). The 3.75 kOhm network of this revision is thus 4.18 kOhm at ss_hot, 3
 at the crossing ff_wcs_cold_1v32; the expression agrees with the kit's model in ngspice within 0.01 %
 (tests/test_handcalc.py at five corners and temperatures).
 
-The figures of the paths come from a nodal model of the whole cell (hatchsize.handcalc.cell_network): every
+The figures of the paths come from a nodal model of the whole cell (hatchsize.cdu.model.cell_network): every
 device of the cell at its own point with gm, gmb, gds, its gate, drain and source capacitances and the drain's
 share of the gate charge (doc/cdu.md, section Loop gains), the lead-lag networks, the bench's vb diode, the
 wiring capacitance on p, n, ap, an, gp, gn and x, and the wiring resistance from each input pin to node B. It is
