@@ -54,7 +54,6 @@ def follower_response(terms, frequency):
     return terms["gm_copy"] * shift / per_node
 
 
-
 def window(point, side, common_gate, shunt, source, shift=None):
     """node B must sit between Vdsat of the shunt device and node A less Vdsat of the common-gate device,
     where node A is VGS of the shunt device, plus VGS of the follower with a level shift; node A itself
@@ -76,7 +75,6 @@ def add_wiring(terms, wiring, node_b, node_a, node_g):
     terms["c_gate"] += wiring[node_a]
     if terms["gm_f"] is not None:
         terms["c_shift"] += wiring[node_g]
-
 
 
 def loop_network(point, names, load=0.0, wired=None, sensed=()):

@@ -31,7 +31,6 @@ def resistance(part, corner="typ", temp=27.0):
     return RPPD_ENDS * (1 + RPPD_TC1_ENDS * rise) / width + body * length / (width + RPPD_DW)
 
 
-
 def length(r_ohm, width):
     """drawn length in um of a straight rppd strip of r_ohm at the typical corner and 27 C, width in um; the
     inverse of resistance()"""

@@ -11,7 +11,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-
 from hatchsize import spice
 from hatchsize.cdu.model import estimate, loops, paths, shifted
 from hatchsize.network import NetworkError, drain_cap, gate_cap
@@ -22,7 +21,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "css", "cgsol", "cgdol",
               "cjs", "cjd")
 NODES = ("p", "n", "ap", "an", "d3", "x", "xc", "zc", "z", "vb", "bt", "g9", "vc")
-# shunt gates of the level-shifted fvf, and the devices that make them
+# shunt gates of the level-shifted fvf
 SHIFT_NODES = ("gp", "gn")
 
 

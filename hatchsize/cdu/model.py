@@ -42,7 +42,6 @@ def mirror_response(terms, frequency):
     return (terms["gm8"] / terms["gm7"]) / (1 + s * terms["c_x"] / terms["gm7"])
 
 
-
 def output_resistance(point):
     """resistance at z with p and n open: the drain of m4n beside the cascoded drain of m8c"""
     device = point["device"]
@@ -207,7 +206,6 @@ def paths(point, wiring=None, load=0.0, series=None, per_decade=200, peaks=True)
         _, currents = network.solve(numpy.array([TRACK_HZ]), {}, {"z": 1.0})
         found["r_z"] = float(1 / abs(currents[0, 0]))
     return found
-
 
 
 def fvf_network(point, side, load=0.0, wiring=None):

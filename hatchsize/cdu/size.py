@@ -178,6 +178,8 @@ ROW_FIGURES = {"cdu_ac.track_err_p": "track", "cdu_ac.track_err_n": "track", "cd
                "cdu_ac.bw_n_mhz": "bw", "cdu_peak.peak_p_db": "peak", "cdu_peak.peak_n_db": "peak",
                "cdu_peak.peak_p_loaded_db": "peak", "cdu_peak.peak_n_loaded_db": "peak", "fvf_loop.pm_p_deg": "pm",
                "fvf_loop.pm_n_deg": "pm", "fvf_loop.pm_boost_deg": "pm"}
+
+
 # sizing
 
 def design(spec, topology, ib1_ua, vag, folder=TABLES):
