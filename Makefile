@@ -27,6 +27,8 @@ SAMPLES ?= 300
 # the locked corners hold no 1.32 V hot point and no crossing of process and passives
 CROSSINGS := ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ff_bcs_hot_1v32
 CROSSING_BENCHES ?= cdu_ac cdu_peak fvf_loop
+# the bias cell's benches take no bias current of their own
+CROSSING_BIAS_BENCHES ?= startup gm_track
 
 .PHONY: all netlist layout signoff signoff-run pytest pytest-first pytest-rest test crossings mc tables plot size target targets clean $(TARGETS:%=target-%) \
 	$(SIZED:%=sized-%)
@@ -44,7 +46,10 @@ netlist:
 # the kit's pcell library writes its preprocessed modules under the temp folder by fixed names, so
 # layouts built at the same time (the fault builds of signoff) each get a temp folder of their own
 layout:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/cdu.py; status=$$?; rm -rf "$$tmp"; exit $$status
+	for cell in cdu bias; do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/$$cell.py; status=$$?; rm -rf "$$tmp"; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
 
 # wall time of each part of make test, appended to build/times.txt, which .ci/run prints; the command's exit
 # status is kept
@@ -91,10 +96,11 @@ test:
 	exit $$status
 
 # mismatch rows are left out here, since make mc covers them; bias spans the core current over the corners
-CROSSING_BIAS ?= 0.6,1,1.5
+CROSSING_BIAS ?= 0.6,1,1.6
 
 crossings: netlist layout
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --at bias=$(CROSSING_BIAS) --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BIAS_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings_bias
 
 mc: netlist layout
 	$(SIGNOFF) sim signoff/cddita.toml cdu_ac --corner tt --samples $(SAMPLES) --out build/signoff/mc
@@ -141,7 +147,7 @@ target: $(VENV)/installed tables
 		|| { rm -f $(TARGET_DIR)/sizes.toml; exit 1; }
 	if [ "$(TARGET_STEPS)" = size ]; then touch $(TARGET_DIR)/sized; else \
 		$(MAKE) -C $(TARGET_DIR) netlist layout || $(TARGET_FAIL); \
-		(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu) || $(TARGET_FAIL); \
+		(cd $(TARGET_DIR) && $(SIGNOFF) extract signoff/cddita.toml cdu bias) || $(TARGET_FAIL); \
 		touch $(TARGET_DIR)/done; \
 	fi
 

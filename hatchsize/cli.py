@@ -9,7 +9,9 @@ from pathlib import Path
 import hashlib
 
 from hatchsize import features, lookup, tables
+from hatchsize.bias import check as bias_check, size as bias
 from hatchsize.cdu import CELL, size as cdu
+from hatchsize.cddita import size as cddita
 from hatchsize.engine import EngineError, check, describe, marginal, read_spec, wiring
 from hatchsize.features import FeatureError
 from hatchsize.network import NetworkError
@@ -117,7 +119,10 @@ def wiring_change(targets, drawn):
 
 def run_size(arguments):
     spec, corners = read_spec(arguments.spec)
-    targets = cdu.Spec(spec, corners, str(arguments.spec))
+    targets, needs = cddita.targets(spec, corners, str(arguments.spec), arguments.tables)
+    if needs is not None:
+        print("cdu bias at each point from the bias cell's core current: " +
+              ", ".join(f"{point['name']} {point['bias']:.3g}" for point in targets.points))
     digest = hashlib.sha256(Path(arguments.spec).read_bytes()).hexdigest()
     # the first pass takes the spec's allowance, each later one the allowance of the layout the last sizes draw
     for count in range(1, PASSES + 1):
@@ -137,6 +142,13 @@ def run_size(arguments):
         found[topology]["missed"].append(("wiring", f"pass {PASSES}", math.nan, math.nan, math.inf,
                                           f"the allowance did not settle in {PASSES} passes ({', '.join(moved)})"))
         text = cdu.render(topology, found, arguments.spec.as_posix(), digest)
+    # the bias cell is sized for the cdu it feeds
+    if needs is not None:
+        covered = (min(targets.loop_bias), max(targets.loop_bias + [targets.track_bias]))
+        sized = bias.size(needs, found[topology]["cell"], arguments.tables, covered, log=print)
+        text += bias.render(sized, needs)
+        for miss in sized["missed"]:
+            print(f"missed {bias.describe_miss(miss)}")
     arguments.out.write_text(text)
     print(f"wrote {arguments.out}: {topology} fvf, Ib1 {found[topology]['cell']['ib1_ua']:g} uA, "
           f"vag {found[topology]['cell']['vag']:g} V, after {count} passes")
@@ -156,7 +168,23 @@ def read_text(path, what):
         raise EngineError(f"{path}: cannot read the {what} ({error.strerror})") from None
 
 
+def run_check_bias(arguments):
+    predicted = bias_check.predictions(arguments.sizes)
+    measured = bias_check.parse_sim(read_text(arguments.sim, "signoff sim output"), str(arguments.sim))
+    points = tuple(arguments.points.split(",")) if arguments.points else bias_check.POINTS
+    rows, wrong = bias_check.compare(predicted, measured, points)
+    print(f"{'point':10}{'figure':18}{'predicted':>12}{'bench':>12}  verdict")
+    for point, name, guess, value, verdict in rows:
+        print(f"{point:10}{name:18}{guess:12.5g}{value:12.5g}  {verdict}")
+    if wrong:
+        raise EngineError(f"{len(wrong)} predictions differ from the benches: " + "; ".join(wrong))
+
+
 def run_check(arguments):
+    if arguments.cell == "bias":
+        return run_check_bias(arguments)
+    if arguments.points is None:
+        arguments.points = ",".join(CELL.points)
     predicted = check.predictions(CELL, arguments.sizes)
     measured = check.parse_sim(read_text(arguments.sim, "signoff sim output"), str(arguments.sim))
     mismatch = None
@@ -172,7 +200,8 @@ def run_check(arguments):
     for point, name, guess, value, verdict in rows:
         print(f"{point:10}{name:18}{guess:12.5g}{value:12.5g}  {verdict}")
     spec, corners = read_spec(arguments.spec)
-    said, disagree = check.verdicts(CELL, predicted, measured, cdu.Spec(spec, corners, str(arguments.spec)), points)
+    targets, _ = cddita.targets(spec, corners, str(arguments.spec), arguments.tables)
+    said, disagree = check.verdicts(CELL, predicted, measured, targets, points)
     print(f"\n{'point':10}{'target':18}{'engine':>10}{'bench':>12}{'':>10}")
     for point, name, engine, value, seen in said:
         print(f"{point:10}{name:18}{engine:>10}{value:12.5g}{seen:>10}")
@@ -247,13 +276,18 @@ def parser():
     sizing.set_defaults(run=run_size)
 
     compared = commands.add_parser("check", help="predictions of sizes.toml against signoff sim output")
-    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac cdu_peak zin fvf_loop at each point's core bias")
+    compared.add_argument("sim", type=Path, help="output of signoff sim cdu_ac cdu_peak zin fvf_loop at each point's "
+                          "core bias, or with --cell bias of signoff sim startup gm_track vag_loop")
+    compared.add_argument("--cell", choices=("cdu", "bias"), default="cdu")
     compared.add_argument("--mismatch", type=Path, help="output of signoff sim cdu_ac with 40 samples at tt")
     compared.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
     compared.add_argument("--netlist", type=Path, help="extracted cdu, to hold the wiring allowance to")
     compared.add_argument("--spec", type=Path, default=ROOT / "spec" / "cddita.toml",
                           help="spec file of the sizes, whose targets the verdicts are judged by")
-    compared.add_argument("--points", default=",".join(CELL.points), help="core points compared")
+    compared.add_argument("--points", help="points compared (default: the cdu's core points, or tt, ss_hot and "
+                          "ff_hot for the bias cell)")
+    compared.add_argument("--tables", type=Path, default=tables.TABLES,
+                          help="gm/ID tables, for the bias cell's core current at each point")
     compared.set_defaults(run=run_check)
 
     wired = commands.add_parser("wiring", help="wiring capacitance of the engine's nets in an extracted cdu, in fF, "

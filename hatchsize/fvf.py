@@ -82,8 +82,8 @@ def loop_network(point, names, load=0.0, wired=None, sensed=()):
     network), node G (the follower's source and its sink, opened before the gates of the shunt device and its
     copy) and node B (the input, with load in F, and the gates of the devices in sensed). names gives the
     common-gate device, its source, the follower, its sink, the shunt device, its copy, the lead-lag resistor
-    and capacitor; wired the wiring capacitance in F on nodes b, a and g. Without a level shift the gates hang
-    on node A. Returns the network, the node that drives the loop and the node it drives."""
+    and capacitor (the copy None where the shunt device has none); wired the wiring capacitance in F on nodes b,
+    a and g. Without a level shift the gates hang on node A. Returns the network, the node that drives the loop and the node it drives."""
     device = point["device"]
     common, source, follower, sink, shunt, copy, resistor, capacitor = names
     wired = wired or {}
@@ -93,16 +93,17 @@ def loop_network(point, names, load=0.0, wired=None, sensed=()):
     network.mos(device[common], "a", None, "b")
     network.mos(device[source], "a", None, None)
     network.mos(device[shunt], "b", "gates", None)
-    network.mos(device[copy], None, "gates", None)
+    if copy is not None:
+        network.mos(device[copy], None, "gates", None)
     if shift:
         network.mos(device[follower], None, "a", "g")
         network.mos(device[sink], "g", None, None)
         network.capacitor("g", None, wired.get("g", 0.0))
-        if resistor in point.get("resistor", {}) and capacitor in device:
-            network.conductance("a", "m", 1 / point["resistor"][resistor])
-            network.mos(device[capacitor], None, "m", None)
     else:
         network.capacitor("a", None, wired.get("g", 0.0))
+    if resistor in point.get("resistor", {}) and capacitor in device:
+        network.conductance("a", "m", 1 / point["resistor"][resistor])
+        network.mos(device[capacitor], None, "m", None)
     for name in sensed:
         network.mos(device[name], None, "b", None)
     network.capacitor("a", None, wired.get("a", 0.0))

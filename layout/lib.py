@@ -566,12 +566,62 @@ RESISTOR_PITCH = 2.6
 TERMINAL_DROP = 0.9
 
 
-def resistors(cell, parts, x, y, wires):
+def chained(parts, joined):
+    """parts in their given order, but with the strips of each chain next to each other, from one end of the
+    chain; a chain is a run of strips whose joining nets are in joined"""
+    links = {}
+    for part in parts:
+        for net in (part['p'], part['m']):
+            if net in joined:
+                links.setdefault(net, []).append(part)
+    neighbours = {part['name']: [] for part in parts}
+    for net, ends in links.items():
+        if len(ends) == 2:
+            one, two = ends
+            neighbours[one['name']].append(two)
+            neighbours[two['name']].append(one)
+
+    def walk(part, seen):
+        path = [part]
+        seen.add(part['name'])
+        while True:
+            ahead = [item for item in neighbours[path[-1]['name']] if item['name'] not in seen]
+            if not ahead:
+                return path
+            path.append(ahead[0])
+            seen.add(ahead[0]['name'])
+
+    order, placed = [], set()
+    for part in parts:
+        if part['name'] in placed:
+            continue
+        end = walk(part, set(placed))[-1]
+        order += walk(end, placed)
+    return order
+
+
+def chain_nets(devices, parts, ports):
+    """nets between two strips that no device or port uses"""
+    used = set(ports)
+    for device in devices.values():
+        used.update(device[terminal] for terminal in ('d', 'g', 's', 'b'))
+    count = {}
+    for part in parts:
+        for net in {part['p'], part['m']}:
+            count[net] = count.get(net, 0) + 1
+    return {net for net, number in count.items() if number == 2 and net not in used}
+
+
+def resistors(cell, parts, x, y, wires, joined=frozenset()):
     """rppd strips lying along x, one under the other from y downwards; each terminal gets a Metal2 track,
-    the right one at the strip and the left one below it, so that both can run right to the columns"""
+    the right one at the strip and the left one below it, so that both can run right to the columns. a net
+    in joined, which only two strips use, is drawn as a Metal1 jumper between them, with no track; the strips
+    of a chain follow each other and alternate their ends. returns the tracks and the right edge of the block"""
     layout = cell.layout()
     tracks = {}
-    for k, part in enumerate(parts):
+    edge = x
+    previous = {}
+    for k, part in enumerate(chained(parts, joined)):
         if part['kind'] != 'rppd':
             raise ValueError(f"{part['name']}: kind {part['kind']!r} is not drawn")
         master = pcell(layout, 'rppd', {'w': microns(part['w']), 'l': microns(part['l']), 'b': '0'})
@@ -584,7 +634,25 @@ def resistors(cell, parts, x, y, wires):
         trans = pya.DCplxTrans(1, 270, False, snap(x - ends[0].center().y), snap(centre + ends[0].center().x))
         cell.insert(pya.DCellInstArray(master.cell_index(), trans))
         left, right = (box.transformed(trans) for box in ends)
-        for box, net, drop, terminal in ((right, part['m'], 0.0, 'm'), (left, part['p'], TERMINAL_DROP, 'p')):
+        edge = max(edge, right.right)
+
+        # the strip is symmetric, so a chain turns by putting the joined terminal on the previous strip's side
+        sides = {'p': 'left', 'm': 'right'}
+        for terminal, away in (('p', 'm'), ('m', 'p')):
+            if part[terminal] in joined and part[terminal] in previous:
+                side = previous[part[terminal]][0]
+                sides = {terminal: side, away: 'right' if side == 'left' else 'left'}
+                break
+        boxes = {'left': left, 'right': right}
+        current = {}
+        for side, drop in (('right', 0.0), ('left', TERMINAL_DROP)):
+            terminal = 'm' if sides['m'] == side else 'p'
+            net, box = part[terminal], boxes[side]
+            if net in joined:
+                if net in previous:
+                    jumper(wires, net, previous[net][1], box, side)
+                current[net] = (side, box)
+                continue
             cx, ty = snap(box.center().x), snap(centre - drop)
             if drop:
                 wires.rect(net, 'Metal1', cx - STUB / 2, ty, cx + STUB / 2, centre)
@@ -593,7 +661,20 @@ def resistors(cell, parts, x, y, wires):
             ohms = CUT['Via1'] + SHEET['Metal1'] * drop / STUB
             wires.track(net, track, [Tap(cx, {(part['name'], terminal): 1}, ohms)])
             tracks.setdefault(net, []).append(track)
-    return tracks
+        previous = current
+    return tracks, edge
+
+
+def jumper(wires, net, upper, lower, side):
+    """Metal1 from one strip's terminal down to the next one's, along the outer of the two"""
+    if side == 'right':
+        outer = upper if upper.right >= lower.right else lower
+    else:
+        outer = upper if upper.left <= lower.left else lower
+    inner = lower if outer is upper else upper
+    wires.rect(net, 'Metal1', outer.left, lower.bottom, outer.right, upper.top)
+    if abs(inner.center().x - outer.center().x) > 1e-6:
+        wires.rect(net, 'Metal1', min(inner.left, outer.left), inner.bottom, max(inner.right, outer.right), inner.top)
 
 
 # blocks and the routing channel
@@ -667,6 +748,7 @@ def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH, wires=Non
         plan.setdefault(devices[name]['kind'], []).append([[name]])
 
     tracks, rings, foreign = {}, {}, set()
+    edges = []
     y = 0.0
     for kind in ('nmos', 'pmos'):
         rows = plan_rows(kind, plan.get(kind, []), devices, rails.get(kind), row_length)
@@ -682,16 +764,21 @@ def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH, wires=Non
             if net in rails.values() and net != rails[kind]:
                 foreign.add(net)
         y = rings[kind].outer.top + 1.2
+        edges.append(rings[kind].outer.right)
 
     if parts:
         # the strips lie on the substrate, which the ptap ring ties to the nmos bulk net
         if 'nmos' not in rails or any(part['b'] != rails['nmos'] for part in parts):
             raise ValueError(f"resistor bodies must be on the nmos bulk net {rails.get('nmos')!r}")
-        found = resistors(cell, parts, rings['nmos'].outer.left + 1.0, -2.0, wires)
+        joined = chain_nets(devices, parts, ports)
+        found, edge = resistors(cell, parts, rings['nmos'].outer.left + 1.0, -2.0, wires, joined)
         for net, boxes in found.items():
             tracks.setdefault(net, []).extend(boxes)
+            if net in rails.values():
+                foreign.add(net)
+        edges.append(edge)
 
-    right = max(r.outer.right for r in rings.values()) + 0.9
+    right = max(edges) + 0.9
     top = max(r.outer.top for r in rings.values()) + 0.8
     nets, pins = columns(cell, tracks, ports, set(rails.values()), right, 0, top, wires, foreign)
 

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from hatchsize.bias import check as bias_check
+from hatchsize.cddita import size as cddita
 from hatchsize.cdu import CELL, size as cdu
 from hatchsize.engine import EngineError, check, read_spec
 from test_targets import ratios
@@ -21,7 +23,7 @@ def corners():
 
 def targets():
     spec, places = read_spec(SPEC)
-    return cdu.Spec(spec, places, str(SPEC))
+    return cddita.targets(spec, places, str(SPEC), ROOT / "tables")[0]
 
 
 # disagreements at points that the comparison at each corner's core bias never reached, found when it moved to the
@@ -307,3 +309,44 @@ def test_held_tracking_verdict_adds_the_predicted_spread(tmp_path):
     measured[("cdu_ac", "tt", 1.5)]["track_err_p"] = 0.041 - 3 * sigma
     _, wrong = check.verdicts_held(CELL, predicted, measured, targets())
     assert any(item.startswith("track_p at tt bias=1.5") for item in wrong)
+
+
+# the bias cell's predictions against the same run: the core current, Gm, the supply current, vag and the vag
+# loop's margin at tt, ss_hot and ff_hot
+
+BIAS_ROWS = {"startup": ("startup", "core_ratio_fast"), "gm_track": ("gm_track", "gm_stage_ua_v"),
+             "bias_idd": ("gm_track", "idd_ua"), "bias_vag": ("gm_track", "vag_v"),
+             "vag_pm": ("vag_loop", "pm_vag_deg")}
+
+
+def bias_measured(folder, root):
+    """{(bench, corner): {figure: value}} of the bias rows of a sign-off run of this tree"""
+    if changed := check.stale(folder, root):
+        raise EngineError(f"{folder}: the sign-off run judged other files than the tree's ({', '.join(changed[:3])})")
+    measured = {}
+    for (row, where), value in check.read_values(Path(folder) / "spec" / "values.csv").items():
+        if row in BIAS_ROWS:
+            bench, figure = BIAS_ROWS[row]
+            measured.setdefault((bench, where), {})[figure] = value
+    return measured
+
+
+def test_bias_predictions_hold_on_the_sign_off_run():
+    rows, wrong = bias_check.compare(bias_check.predictions(ROOT / "sizes.toml"), bias_measured(REPORT, ROOT))
+    assert len(rows) == 3 * len(bias_check.RULES)
+    assert wrong == []
+
+
+@pytest.mark.parametrize("figure, factor", [("gm_stage_ua_v", 2.0), ("gm_stage_ua_v", 0.5), ("idd_ua", 2.0)])
+def test_bias_comparison_fails_on_a_factor_of_two(figure, factor):
+    predicted = bias_check.predictions(ROOT / "sizes.toml")
+    measured = {}
+    for point in bias_check.POINTS:
+        entry = predicted[point]
+        measured[("startup", point)] = {"core_ratio_fast": 1.0}
+        measured[("gm_track", point)] = {"gm_stage_ua_v": entry["gm_stage_ua_v"], "idd_ua": entry["idd_ua"],
+                                         "vag_v": entry["vag"]}
+        measured[("vag_loop", point)] = {"pm_vag_deg": entry["pm_vag_deg"]}
+    assert bias_check.compare(predicted, measured)[1] == []
+    measured[("gm_track", "ss_hot")][figure] *= factor
+    assert [line.split()[:2] for line in bias_check.compare(predicted, measured)[1]] == [["ss_hot", figure + ":"]]

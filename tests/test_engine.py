@@ -8,6 +8,7 @@ import pytest
 from types import SimpleNamespace
 
 from hatchsize import cli, resistor, spice
+from hatchsize.cddita import size as cddita
 from hatchsize.cdu import handcalc, model, size as cdu
 from hatchsize.engine import EngineError, devices, marginal, read_spec, row_points
 from hatchsize.tables import TABLES
@@ -216,8 +217,8 @@ def test_rows_are_read_from_the_sign_off_configuration():
     spec, corners = read_spec(SPEC)
     rows = row_points("signoff/cddita.toml", corners, cdu.ROW_FIGURES)
     assert ("ff_hot", 1.0) in rows["bw"] and ("ss_cold", 0.6) in rows["bw"]
-    assert ("ss_cold", 1.5) in rows["track"] and ("tt", 1.0) in rows["track"]
-    assert {bias for _, bias in rows["peak"]} == {0.6, 1.0, 1.5} and len(rows["pm"]) == 15
+    assert ("ss_cold", 1.6) in rows["track"] and ("tt", 1.0) in rows["track"]
+    assert {bias for _, bias in rows["peak"]} == {0.6, 1.0, 1.6} and len(rows["pm"]) == 15
 
 
 @pytest.mark.parametrize("text, message", [
@@ -314,7 +315,7 @@ def test_spec_without_headroom_fails():
 def test_ceiling_agrees_with_a_diode_in_ngspice(tmp_path):
     """the input device as a diode (gate and drain on one node, as on vag) at the ceiling's current density"""
     spec, corners = read_spec(SPEC)
-    engine = cdu.Spec(spec, corners)
+    engine, _ = cddita.targets(spec, corners, str(SPEC), ROOT / "tables")
     ceiling, vsg = cdu.vag_ceiling(engine, TABLES)
     headroom = engine.headroom
     assert ceiling == pytest.approx(1.08 - vsg - headroom["tail_v"], abs=1e-9)
@@ -339,7 +340,7 @@ def ngspice_point(tmp_path_factory):
 
 def test_operating_point_agrees_with_ngspice_at_tt(ngspice_point):
     spec, corners = read_spec(SPEC)
-    targets_ = cdu.Spec(spec, corners)
+    targets_, _ = cddita.targets(spec, corners, str(SPEC), ROOT / "tables")
     cell = cdu.from_sizes(ROOT / "sizes.toml")
     op = cdu.operating_point(cell, targets_.points[0])
     for net in ("p", "n", "ap", "an", "gp", "gn", "x", "vb", "vc", "bt", "g9"):
@@ -355,7 +356,7 @@ def test_operating_point_agrees_with_ngspice_at_tt(ngspice_point):
 
 def test_sigma_follows_the_kits_mismatch_parameters():
     spec, corners = read_spec(SPEC)
-    targets_ = cdu.Spec(spec, corners)
+    targets_, _ = cddita.targets(spec, corners, str(SPEC), ROOT / "tables")
     cell = cdu.from_sizes(ROOT / "sizes.toml")
     op = cdu.operating_point(cell, targets_.points[0])
     op["device_size"] = cell["device"]

@@ -107,7 +107,7 @@ def planted(tmp_path, patch):
 
 def test_the_package_keeps_its_layout():
     assert findings(ROOT / "hatchsize") == []
-    assert "cdu" in cells(ROOT / "hatchsize")
+    assert cells(ROOT / "hatchsize") == {"cdu": set(), "bias": set(), "cddita": {"cdu", "bias"}}
 
 
 @pytest.mark.parametrize("patch, expected", [
@@ -115,8 +115,8 @@ def test_the_package_keeps_its_layout():
     ("imports_shared_from.patch", ["hatchsize.engine.check: a shared module imports the cell hatchsize.cdu"]),
     ("imports_sibling.patch", ["hatchsize.bias.model: the cell bias imports hatchsize.cdu.model of the sibling "
                                "cell cdu"]),
-    ("imports_sibling_relative.patch", ["hatchsize.bias.size: the cell bias imports hatchsize.cdu.model of the "
-                                        "sibling cell cdu"]),
+    ("imports_sibling_relative.patch", ["hatchsize.bias.size: the cell bias imports hatchsize.cdu of the sibling "
+                                        "cell cdu"]),
 ])
 def test_planted_imports_are_found(tmp_path, patch, expected):
     assert findings(planted(tmp_path, patch)) == expected

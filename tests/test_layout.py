@@ -24,10 +24,10 @@ def environment(tmp_path):
                          "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout")}
 
 
-def draw(tmp_path, sizes):
+def draw(tmp_path, sizes, cell="cdu"):
     assert shutil.which("klayout"), "klayout is not installed"
     output = tmp_path / "x.gds"
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "cdu.py"), "-rd", f"sizes={sizes}",
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / f"{cell}.py"), "-rd", f"sizes={sizes}",
                            "-rd", f"output={output}"], capture_output=True, text=True, env=environment(tmp_path),
                           cwd=tmp_path)
     return done, output
@@ -49,16 +49,16 @@ def read_back(tmp_path, gds):
     return module.summary(db, str(gds))
 
 
-def built(tmp_path, sizes, ports):
-    done, output = draw(tmp_path, sizes)
+def built(tmp_path, sizes, ports, cell="cdu"):
+    done, output = draw(tmp_path, sizes, cell)
     assert done.returncode == 0, done.stdout + done.stderr
     found = read_back(tmp_path, output)
-    check(found, ports)
+    check(found, ports, cell)
     return found
 
 
-def failed(tmp_path, sizes, message):
-    done, output = draw(tmp_path, sizes)
+def failed(tmp_path, sizes, message, cell="cdu"):
+    done, output = draw(tmp_path, sizes, cell)
     assert done.returncode != 0
     assert message in done.stdout + done.stderr
     assert not output.exists()
@@ -72,8 +72,8 @@ def overlap(one, two):
     return one[0] < two[2] and two[0] < one[2] and one[1] < two[3] and two[1] < one[3]
 
 
-def check(found, ports):
-    assert found["top"] == ["cdu"]
+def check(found, ports, cell="cdu"):
+    assert found["top"] == [cell]
     labelled = {text for text, layer, *_ in found["labels"] if layer in METALS}
     assert set(ports) <= labelled, f"no metal label for {sorted(set(ports) - labelled)}"
 
@@ -116,11 +116,11 @@ def mos(name, kind="nmos", w=1.0, ng=2, l=0.13, d="z", g="a"):
     return {"name": name, "kind": kind, "d": d, "g": g, "s": rail, "b": rail, "w": w, "l": l, "ng": ng}
 
 
-def write_sizes(path, ports, devices, parts=()):
-    lines = ["[cdu]", f"ports = {json.dumps(ports)}"]
+def write_sizes(path, ports, devices, parts=(), cell="cdu"):
+    lines = [f"[{cell}]", f"ports = {json.dumps(ports)}"]
     for table, items in (("device", devices), ("resistor", parts)):
         for item in items:
-            lines += ["", f"[[cdu.{table}]]", *(f"{key} = {json.dumps(value)}" for key, value in item.items())]
+            lines += ["", f"[[{cell}.{table}]]", *(f"{key} = {json.dumps(value)}" for key, value in item.items())]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -375,3 +375,162 @@ def test_split_device_keeps_fingers_and_nets(tmp_path):
     devices = {"mz": mos("mz", w=75.0, ng=75, d="z", g="a"), "my": mos("my", w=4.0, ng=4, d="y", g="b")}
     counts = fingers_and_nets(planned(tmp_path, devices, [[["mz"], ["my"]]]), devices)
     assert counts == [{"mz": 38}, {"mz": 37, "my": 4}]
+
+
+# bias cell
+
+def test_bias_sizes_toml_builds(tmp_path):
+    with open(ROOT / "sizes.toml", "rb") as handle:
+        section = tomllib.load(handle)["bias"]
+    found = built(tmp_path, ROOT / "sizes.toml", section["ports"], "bias")
+
+    cells = [item["cell"] for item in found["instances"]]
+    assert {"nmos", "pmos", "ptap1", "ntap1"} <= set(cells)
+    assert found["nwell"]
+    assert cells.count("rppd") == len(section["resistor"])
+    assert len(found["gates"]) >= sum(device["ng"] for device in section["device"])
+    for kind in TAPS:
+        assert all(right - left <= ROW_LENGTH + 1e-6 for left, right in rows_of(found, kind))
+    strips = max(item["box"][2] for item in found["instances"] if item["cell"] == "rppd")
+    assert min(x for text, layer, datatype, x, y in found["labels"] if layer == METAL3) > strips
+
+
+# the plan of layout/bias.py for a sizes file, as lib.plan_rows gives its rows to draw_row
+PLAN_CHECK = """
+import json
+import sys
+sys.path.insert(0, layout_dir)
+import bias
+import lib
+ports, devices, parts = bias.read_sizes(sizes)
+plan = bias.placeable(bias.PLAN, devices)
+rows, named = {}, []
+for kind, rail in (('nmos', 'vss'), ('pmos', 'vdd')):
+    groups = [[[name for name in group if name in devices] for group in planned] for planned in plan[kind]]
+    named += [name for planned in groups for group in planned for name in group]
+    rows[kind] = [[[segment.fingers, segment.stripes, segment.width, segment.length] for segment in row.segments]
+                  for row in lib.plan_rows(kind, groups, devices, rail)]
+print(json.dumps({'rows': rows, 'named': named}))
+"""
+
+
+def bias_rows(tmp_path, sizes):
+    script = tmp_path / "plan.py"
+    script.write_text(PLAN_CHECK)
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"layout_dir={ROOT / 'layout'}",
+                           "-rd", f"sizes={sizes}"], capture_output=True, text=True, env=environment(tmp_path),
+                          cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout, json.loads(done.stdout.strip().split("\n")[-1])
+
+
+# every device of sizes.toml planned once, with all its fingers, and each core pair in one row
+def test_bias_plan_keeps_the_core_pairs(tmp_path):
+    with open(ROOT / "sizes.toml", "rb") as handle:
+        section = tomllib.load(handle)["bias"]
+    _, found = bias_rows(tmp_path, ROOT / "sizes.toml")
+    assert sorted(found["named"]) == sorted(device["name"] for device in section["device"])
+
+    for kind, rail, pair in (("nmos", "vss", ("mna", "mnb")), ("pmos", "vdd", ("mpa", "mpb"))):
+        devices = {device["name"]: device for device in section["device"] if device["kind"] == kind}
+        counts = fingers_and_nets(found["rows"][kind], devices, rail)
+        for name, device in devices.items():
+            assert sum(row.get(name, 0) for row in counts) == device["ng"], name
+        assert any(all(name in row for name in pair) for row in counts), counts
+
+
+# 0.3 um and 2.38 um a finger at l = 2 um: 16 fingers fill 38.38 um, 17 need 40.76 um and share no factor, so
+# the mirror is then placed device by device
+@pytest.mark.parametrize("fingers, together", [(15, True), (16, False)])
+def test_bias_group_that_fits_no_row_is_placed_apart(tmp_path, fingers, together):
+    devices = [mos("mit", w=2.0 * fingers, ng=fingers, l=2.0, d="itune", g="itune"),
+               mos("mits", w=2.0, ng=1, l=2.0, d="vtail", g="itune")]
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vss", "itune", "vtail"], devices, (), "bias")
+    output, found = bias_rows(tmp_path, sizes)
+    rows = found["rows"]["nmos"]
+    assert ("placed device by device" in output) != together
+    shared = [row for row in rows if {"mit", "mits"} <= {name for segment in row for name in segment[0]}]
+    assert bool(shared) == together
+
+
+def test_bias_missing_section_fails(tmp_path):
+    failed(tmp_path, CASES / "sizes_2um.toml", "no [bias] section", "bias")
+
+
+def test_bias_garbled_sizes_file_fails(tmp_path):
+    failed(tmp_path, CASES / "layout_garbled.toml", "TOMLDecodeError", "bias")
+
+
+@pytest.mark.parametrize("table, field", [("device", "ng"), ("resistor", "m")])
+def test_bias_missing_field_fails(tmp_path, table, field):
+    device, part = mos("mz"), rppd("ra")
+    del (device if table == "device" else part)[field]
+    sizes = write_sizes(tmp_path / "sizes.toml", ["vss", "a", "z"], [device], [part], "bias")
+    failed(tmp_path, sizes, f"has no {field}", "bias")
+
+
+# a net that only two strips use joins them directly and takes no column; a strip on a supply gets one
+CHAIN_CHECK = """
+import json
+import sys
+sys.path.insert(0, layout_dir)
+import lib
+devices, parts, ports = json.loads(devices), json.loads(parts), json.loads(ports)
+joined = lib.chain_nets(devices, parts, ports)
+order = [part['name'] for part in lib.chained(parts, joined)]
+nets = None
+if output:
+    layout = lib.new_layout()
+    _, nets, _ = lib.build(layout.create_cell('bias'), devices, {}, ports, parts)
+    layout.write(output)
+print(json.dumps({'joined': sorted(joined), 'order': order, 'nets': nets}))
+"""
+
+
+def chains(tmp_path, devices, parts, ports, output=""):
+    script = tmp_path / "chains.py"
+    script.write_text(CHAIN_CHECK)
+    arguments = {"layout_dir": ROOT / "layout", "devices": json.dumps({item["name"]: item for item in devices}),
+                 "parts": json.dumps(parts), "ports": json.dumps(ports), "output": output}
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in arguments.items():
+        command += ["-rd", f"{key}={value}"]
+    done = subprocess.run(command, capture_output=True, text=True, env=environment(tmp_path), cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return json.loads(done.stdout.strip().split("\n")[-1])
+
+
+def test_chains_are_ordered_and_joined(tmp_path):
+    devices = [mos("mz", d="z", g="g")]
+    parts = [rppd("rb1", p="a", m="rb_1"), rppd("rt2", p="rt_1", m="rt_2"), rppd("rx", p="z", m="g"),
+             rppd("rt1", p="vss", m="rt_1"), rppd("rb2", p="rb_1", m="vss"), rppd("rt3", p="rt_2", m="z")]
+    found = chains(tmp_path, devices, parts, ["vss", "a", "z"])
+    assert found["joined"] == ["rb_1", "rt_1", "rt_2"]
+    order = found["order"]
+    assert order[:2] in (["rb1", "rb2"], ["rb2", "rb1"])
+    assert order[2:5] in (["rt1", "rt2", "rt3"], ["rt3", "rt2", "rt1"])
+    assert order[5] == "rx"
+
+
+# 40 fingers of 0.13 um give a ring of about 23 um, which the 40 um strip overreaches and the 5 um strip does
+# not; the strips differ in length in both orders, so that either end of a jumper is the outer one
+@pytest.mark.parametrize("lengths", [(5.0, 10.0), (40.0, 10.0)])
+def test_chain_joins_and_columns_clear_the_strips(tmp_path, lengths):
+    ports = ["vdd", "vss", "a", "z"]
+    devices = [mos("mn", ng=40, w=40.0, d="z", g="a"), mos("mp", "pmos", d="z", g="a")]
+    parts = [rppd("r1", p="vdd", m="r_1", l=lengths[0]), rppd("r2", p="r_1", m="r_2", l=lengths[1]),
+             rppd("r3", p="r_2", m="a", l=lengths[0])]
+    output = tmp_path / "chain.gds"
+    joined = chains(tmp_path, devices, parts, ports, str(output))
+    assert joined["joined"] == ["r_1", "r_2"]
+    assert "r_1" not in joined["nets"] and "r_2" not in joined["nets"]
+    assert "vdd" in joined["nets"]
+
+    found = read_back(tmp_path, output)
+    check(found, ports, "bias")
+    strips = [item["box"] for item in found["instances"] if item["cell"] == "rppd"]
+    rings = [item["box"] for item in found["instances"] if item["cell"] in TAPS.values()]
+    columns = [x for text, layer, datatype, x, y in found["labels"] if layer == METAL3]
+    assert len(strips) == 3
+    assert (max(box[2] for box in strips) > max(box[2] for box in rings)) == (max(lengths) > 20)
+    assert min(columns) > max(box[2] for box in strips + rings)

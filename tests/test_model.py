@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from hatchsize import spice
+from hatchsize.cddita import size as cddita
 from hatchsize.cdu import CELL, size as cdu
 from hatchsize.engine import check, read_spec, read_toml
 
@@ -52,7 +53,7 @@ def run(folder, bench, corner, bias):
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     spec, limits = read_spec(SPEC)
-    targets = cdu.Spec(spec, limits, str(SPEC))
+    targets, _ = cddita.targets(spec, limits, str(SPEC), ROOT / "tables")
     biases = {point["name"]: point["bias"] for point in targets.points}
     jobs = [(bench, corner, biases[corner]) for corner in POINTS for bench in BENCHES]
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -39,8 +39,8 @@ def cdu():
         return tomllib.load(handle)["cdu"]
 
 
-def dump(section):
-    """sizes.toml text for a [cdu] section."""
+def dump(section, cell="cdu"):
+    """sizes.toml text for a cell's section."""
 
     def value(item):
         if isinstance(item, bool):
@@ -53,13 +53,13 @@ def dump(section):
             return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
         return repr(item)
 
-    lines = ["[cdu]"]
+    lines = [f"[{cell}]"]
     # the engine's predictions are tables of their own, which the generators do not read
     lines += [f"{key} = {value(item)}" for key, item in section.items()
-              if key not in ("device", "resistor") and not (isinstance(item, list) and isinstance(item[0], dict))]
+              if key not in ("device", "resistor") and not (isinstance(item, list) and item and isinstance(item[0], dict))]
     for table in ("device", "resistor"):
         for device in section.get(table, []):
-            lines += ["", f"[[cdu.{table}]]", *(f"{key} = {value(item)}" for key, item in device.items())]
+            lines += ["", f"[[{cell}.{table}]]", *(f"{key} = {value(item)}" for key, item in device.items())]
     return "\n".join(lines) + "\n"
 
 

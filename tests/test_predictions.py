@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from hatchsize.cddita import size as cddita
 from hatchsize.cdu import CELL
 from hatchsize.engine import EngineError, check
 
@@ -163,7 +164,7 @@ def targets():
     from hatchsize.cdu import size as cdu
     from hatchsize.engine import read_spec
     spec, corners = read_spec(ROOT / "spec" / "cddita.toml")
-    return cdu.Spec(spec, corners)
+    return cddita.targets(spec, corners, str(ROOT / "spec" / "cddita.toml"), ROOT / "tables")[0]
 
 
 def test_recorded_verdicts_agree():

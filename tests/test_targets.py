@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from hatchsize.bias import check as bias_check
+from hatchsize.cddita import size as cddita
 from hatchsize.cdu import CELL
 from hatchsize.engine import check
 
@@ -56,9 +58,11 @@ def check_built(name, stamp="done"):
                     f"{len(stale) - 1} more); make targets builds it anew")
 
 
-def core_bias(copy, name):
-    with open(copy / "spec" / f"{name}.toml", "rb") as handle:
-        return tomllib.load(handle)["cdu"]["bias"]
+def core_bias(copy):
+    """the bias of each point's core prediction, which the bias cell's core current sets"""
+    with open(copy / "sizes.toml", "rb") as handle:
+        entries = tomllib.load(handle)["cdu"]["prediction"]
+    return {entry["point"]: entry["bias"] for entry in entries if "core" in entry["purposes"]}
 
 
 def signoff_sim(copy, corner, bias):
@@ -89,7 +93,7 @@ def target(request):
     check_built(name)
     copy = copy_of(name)
     (copy / "sim.txt").unlink(missing_ok=True)
-    bias = core_bias(copy, name)
+    bias = core_bias(copy)
     printed = [signoff_sim(copy, corner, bias[corner]) for corner in CORNERS]
     (copy / "sim.txt").write_text("".join(printed))
     return name, target_outputs(name)
@@ -100,9 +104,10 @@ def test_every_bench_is_read_at_every_corner(target):
     with open(spec, "rb") as handle:
         cell = tomllib.load(handle)["cdu"]
     loads = [float(load) for load in cell["loop"]["load_ff"]]
+    biases = core_bias(copy_of(name))
     expected = set()
     for corner in CORNERS:
-        bias = round(float(cell["bias"][corner]), 4)
+        bias = round(float(biases[corner]), 4)
         expected |= {(bench, corner, bias) for bench in BENCHES if bench != "fvf_loop"}
         expected |= {("fvf_loop", corner, bias, load) for load in loads}
     measured = check.parse_sim(text, f"build/targets/{name}/sim.txt")
@@ -171,7 +176,7 @@ def compared(name, outputs):
     measured = check.parse_sim(text, f"build/targets/{name}/sim.txt")
     rows, wrong = check.compare(CELL, predicted, measured, loops=True, points=CORNERS)
     document, corners = read_spec(spec)
-    said, disagree = check.verdicts(CELL, predicted, measured, cdu.Spec(document, corners, str(spec)), CORNERS)
+    said, disagree = check.verdicts(CELL, predicted, measured, cddita.targets(document, corners, str(spec), ROOT / "tables")[0], CORNERS)
     return rows, wrong, said, disagree
 
 
@@ -213,4 +218,34 @@ def test_wiring_allowance_holds_on_the_extracted_cell(target, request):
     (copy_of(name) / "wiring.txt").write_text("".join(f"{net} allowance {guess:.1f} fF extracted {value:.1f} fF "
                                                       f"{verdict}\n" for _, net, guess, value, verdict in rows))
     assert len(rows) == len(CELL.wired)
+    assert wrong == []
+
+
+# the bias cell of each target set: its core current, Gm, supply current, vag and vag loop through extraction,
+# at the points where hatchsize check compares them
+
+BIAS_BENCHES = ("startup", "gm_track", "vag_loop")
+
+
+@pytest.fixture(scope="module", params=TARGETS)
+def bias_target(request):
+    name = request.param
+    check_built(name)
+    copy = copy_of(name)
+    command = ["signoff", "sim", "signoff/cddita.toml", *BIAS_BENCHES, "--corner", ",".join(bias_check.POINTS),
+               "--samples", "0", "--out", "build/signoff/sim_bias"]
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=1800,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert done.returncode in (0, 1), done.stdout[-2000:] + done.stderr[-2000:]
+    (copy / "sim_bias.txt").write_text(done.stdout)
+    return name, copy / "sizes.toml", done.stdout
+
+
+def test_bias_predictions_hold_on_the_extracted_cell(bias_target):
+    name, sizes, text = bias_target
+    rows, wrong = bias_check.compare(bias_check.predictions(sizes), bias_check.parse_sim(text, f"{name} sim_bias"))
+    (copy_of(name) / "check_bias.txt").write_text("".join(f"{point} {figure} predicted {guess:.5g} bench "
+                                                          f"{value:.5g} {verdict}\n"
+                                                          for point, figure, guess, value, verdict in rows))
+    assert len(rows) == len(bias_check.POINTS) * len(bias_check.RULES)
     assert wrong == []

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the cdu testbench schematics (cdu_ac, cdu_peak, zin, fvf_loop) from the [cdu] section of sizes.toml."""
+"""Write the testbench schematics of a cell from its section of sizes.toml: cdu_ac, cdu_peak, zin and fvf_loop for
+the cdu, startup, gm_track and vag_loop for the bias cell."""
 
 import argparse
 import sys
@@ -152,11 +153,11 @@ def escape(text):
     return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
 
 
-def device(cdu, name):
-    for one in cdu["device"]:
+def device(section, name, cell="cdu"):
+    for one in section["device"]:
         if one["name"] == name:
             return one
-    raise SizesError(f"the bench needs device {name} in [[cdu.device]]")
+    raise SizesError(f"the bench needs device {name} in [[{cell}.device]]")
 
 
 def two_terminal(sheet, symbol, name, value, x, y, top, bottom):
@@ -287,15 +288,170 @@ def fvf_loop(cdu):
     return finish(sheet, setup, control + ".endc\n")
 
 
+# bias cell benches: ib1 tied to vdd through the probe Vib1, itune open (a source of 0 A, since xschem will not
+# netlist an input pin that nothing drives), vb and vag loaded by capacitors
+BIAS_NETS = {"vss": "0"}
+BIAS_NEEDS = ("vdd", "vss", "ib1", "vb", "vag", "vtail", "vpcas")
+MODELS = ".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"
+# tolerances under the kit's defaults in the decks that read a core current
+TIGHT = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15\n"
+
+# supply ramps of the start-up bench and the time each run goes on past its ramp, in s. In the runs that chose it,
+# Ib1 settled to 0.01 % within 0.9 us of the end of a 1 us ramp at every corner, so 20 us is over 20 times that;
+# the 10 ms ramp is followed by a tenth of itself, so that its run keeps steps of 10 us. Ib1 is printed at the end
+# and at the middle of that time, and the post script turns their difference into the drift that a row bounds.
+RAMPS = (("fast", 1e-6, 20e-6), ("slow", 10e-3, 1e-3))
+# time steps at most over the shorter of the ramp and the time after it
+STEPS = 100
+
+# the frequency at which the transconductor's Gm is read
+GM_FREQUENCY = "1e5"
+
+
+def seconds(value):
+    return f"{value:.6g}"
+
+
+def bench_sizes(bias):
+    """[bias.bench]: the load capacitors in fF and the sizes of the transconductor's input and tail copies"""
+    bench = bias.get("bench")
+    if not isinstance(bench, dict):
+        raise SizesError("the bias benches need a [bias.bench] table")
+    for key in ("load_vb_ff", "load_vag_ff"):
+        positive(bench.get(key), f"[bias.bench].{key}")
+    for key in ("input", "tail", "tail_cascode"):
+        size = bench.get(key)
+        if not isinstance(size, dict):
+            raise SizesError(f"[bias.bench].{key} must be a table of w, l and ng")
+        positive(size.get("w"), f"[bias.bench].{key}.w")
+        positive(size.get("l"), f"[bias.bench].{key}.l")
+        positive(size.get("ng"), f"[bias.bench].{key}.ng", integer=True)
+    return bench
+
+
+def vcvs(sheet, name, x, y, plus, minus, control_plus, control_minus):
+    """unity voltage-controlled voltage source"""
+    sheet.lines.append(f"C {{vcvs.sym}} {x} {y} 0 0 {{name={name} value=1}}")
+    sheet.stub(x, y - 30, 0, -30, plus)
+    sheet.stub(x, y + 30, 0, 30, minus)
+    sheet.stub(x - 40, y - 20, -40, 0, control_plus)
+    sheet.stub(x - 40, y + 20, -40, 0, control_minus)
+
+
+def bias_network(bias, supply="{vdd}"):
+    """sheet with the bias cell, its supply, the probe of ib1 and the loads of vb and vag"""
+    bench = bench_sizes(bias)
+    if missing := [port for port in BIAS_NEEDS if port not in bias["ports"]]:
+        raise SizesError(f"the bias benches need port {', '.join(missing)}")
+
+    sheet = Sheet()
+    sheet.text(NOTE.replace(".py", ".py --cell bias"), 0, -400, 0.5, "layer=4")
+
+    # cell under test
+    x0, y0 = 900, 0
+    sheet.lines.append(f"C {{bias.sym}} {x0} {y0} 0 0 {{name=xdut}}")
+    for port, x, y, side in symbol_pins(bias["ports"], "bias")[1]:
+        dx, dy = {"left": (-40, 0), "right": (40, 0), "top": (0, -40), "bottom": (0, 40)}[side]
+        sheet.stub(x0 + x, y0 + y, dx, dy, BIAS_NETS.get(port, port))
+
+    # supply, ib1 sunk from it through the probe, itune open, and the loads
+    two_terminal(sheet, "vsource.sym", "Vdd", supply, 0, 0, "vdd", "0")
+    two_terminal(sheet, "vsource.sym", "Vib1", "0", 150, 0, "vdd", "ib1")
+    two_terminal(sheet, "isource.sym", "Itune", "0", 300, 0, "0", "itune")
+    two_terminal(sheet, "capa.sym", "Cvb", f"{number(bench['load_vb_ff'])}f", 450, 0, "vb", "0")
+    two_terminal(sheet, "capa.sym", "Cvag", f"{number(bench['load_vag_ff'])}f", 600, 0, "vag", "0")
+    return sheet, bench
+
+
+def startup_case(name, ramp, settle):
+    stop = ramp + settle
+    step = min(ramp, settle) / STEPS
+    return f"""
+* supply ramp of {seconds(ramp)} s
+alterparam tramp={seconds(ramp)}
+reset
+tran {seconds(step)} {seconds(stop)}
+let ib1_{name}_end = i(vib1)[length(time) - 1]
+meas tran ib1_{name}_half find i(vib1) at={seconds(ramp + settle / 2)}
+if time[length(time) - 1] < {seconds(stop - step / 2)}
+  echo the run of the {name} ramp ended early
+else
+  let ib1_{name}_ua = ib1_{name}_end*1e6
+  print ib1_{name}_ua
+end
+"""
+
+
+def startup(bias):
+    """the cell alone on a supply that ramps from 0 V to vdd in tramp"""
+    sheet, _ = bias_network(bias, "pwl(0 0 {tramp} {vdd})")
+    setup = f".param vdd=1.2 tramp={seconds(RAMPS[0][1])}\n" + TIGHT + MODELS
+    control = ".control\n" + "".join(startup_case(*ramp) for ramp in RAMPS) + ".endc\n"
+    return finish(sheet, setup, control)
+
+
+def gm_track(bias):
+    """a copy of the transconductor's input device at half its tail current, gate at vag plus the ac source,
+    drain held at vag through the probe Vprobe"""
+    sheet, bench = bias_network(bias)
+    pmos = {key: dict(bench[key], kind="pmos") for key in ("input", "tail", "tail_cascode")}
+
+    # tail copy and its cascode on a supply of their own, so that idd stays the cell's
+    two_terminal(sheet, "vsource.sym", "Vts", "{vdd}", 0, 300, "vts", "0")
+    transistor(sheet, "MT", pmos["tail"], 300, 300, {"s": "vts", "g": "vtail", "d": "ts", "b": "vts"})
+    transistor(sheet, "MTC", pmos["tail_cascode"], 300, 600, {"s": "ts", "g": "vpcas", "d": "cs", "b": "vts"})
+    transistor(sheet, "MIN", pmos["input"], 600, 600, {"s": "cs", "g": "gin", "d": "din", "b": "cs"})
+    # the tail node of the pair is an ac ground for the half circuit
+    two_terminal(sheet, "capa.sym", "Ccs", "1", 450, 900, "cs", "0")
+
+    # gate at vag plus ac 1, drain held at vag
+    vcvs(sheet, "Egate", 1300, 300, "gx", "0", "vag", "0")
+    two_terminal(sheet, "vsource.sym", "Vgac", "dc 0 ac 1", 1450, 300, "gin", "gx")
+    vcvs(sheet, "Ehold", 1300, 600, "dh", "0", "vag", "0")
+    two_terminal(sheet, "vsource.sym", "Vprobe", "0", 1450, 600, "din", "dh")
+
+    setup = ".param vdd=1.2\n" + TIGHT + MODELS
+    control = f""".control
+op
+let idd_ua = -i(vdd)*1e6
+print idd_ua
+let vag_v = v(vag)
+print vag_v
+ac lin 1 {GM_FREQUENCY} {GM_FREQUENCY}
+let gm_ua_v = mag(i(vprobe))/mag(v(gin))*1e6
+let gm_stage_ua_v = gm_ua_v/2
+print gm_ua_v
+print gm_stage_ua_v
+.endc
+"""
+    return finish(sheet, setup, control)
+
+
+def vag_loop(bias):
+    """the vag replica's loop, opened by hatchsize.loop at the gate of m2r"""
+    sheet, _ = bias_network(bias)
+    drive = device(bias, "m2r", "bias")["g"]
+    two_terminal(sheet, "vsource.sym", "Vtian_vag", "dc 0 ac 0", 1300, 300, drive, f"{drive}_gates")
+    two_terminal(sheet, "isource.sym", "Itian_vag", "dc 0 ac 0", 1450, 300, "0", drive)
+    control = ".control\nset wr_singlescale\nset wr_vecnames\n" + loop_case("vag", drive) + ".endc\n"
+    return finish(sheet, ".param vdd=1.2\n" + MODELS, control)
+
+
+BENCHES = {
+    "cdu": {"cdu_ac_tb.sch": cdu_ac, "cdu_peak_tb.sch": cdu_peak, "zin_tb.sch": zin, "fvf_loop_tb.sch": fvf_loop},
+    "bias": {"startup_tb.sch": startup, "gm_track_tb.sch": gm_track, "vag_loop_tb.sch": vag_loop},
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizes", type=Path, default=ROOT / "sizes.toml")
     parser.add_argument("--out", type=Path, default=ROOT / "xschem")
+    parser.add_argument("--cell", choices=tuple(BENCHES), default="cdu")
     args = parser.parse_args(argv)
     try:
-        cdu = load(args.sizes)
-        texts = {"cdu_ac_tb.sch": cdu_ac(cdu), "cdu_peak_tb.sch": cdu_peak(cdu), "zin_tb.sch": zin(cdu),
-                 "fvf_loop_tb.sch": fvf_loop(cdu)}
+        section = load(args.sizes, args.cell)
+        texts = {name: write(section) for name, write in BENCHES[args.cell].items()}
     except SizesError as error:
         print(f"gen_bench: {error}", file=sys.stderr)
         return 1

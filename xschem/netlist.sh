@@ -1,6 +1,7 @@
 #!/bin/sh
-# netlists the cdu (LVS reference, build/netlist/cdu.spice) and its testbenches (benches/cdu_ac.spice,
-# cdu_peak.spice, zin.spice, fvf_loop.spice)
+# netlists the cdu and the bias cell (LVS references, build/netlist/CELL.spice) and their testbenches
+# (benches/cdu_ac.spice, cdu_peak.spice, zin.spice and fvf_loop.spice; startup.spice, gm_track.spice and
+# vag_loop.spice)
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,11 +16,28 @@ fail() {
     exit 1
 }
 
-# a failed run leaves no netlist behind
-rm -f build/netlist/cdu.spice benches/cdu_ac.spice benches/cdu_peak.spice benches/zin.spice benches/fvf_loop.spice
+cdu_benches="cdu_ac cdu_peak zin fvf_loop"
+bias_benches="startup gm_track vag_loop"
 
-python3 xschem/gen_cdu.py
-python3 xschem/gen_bench.py
+# a failed run leaves no netlist behind
+rm -f build/netlist/cdu.spice build/netlist/bias.spice
+for bench in $cdu_benches $bias_benches; do
+    rm -f "benches/$bench.spice"
+done
+
+# a sizes.toml without a [bias] section (a cdu sized alone) leaves the bias cell and its benches out, and says so;
+# signoff then fails on the missing netlist wherever the cell is configured
+cells=cdu
+sections=$(python3 -c 'import tomllib; print(*tomllib.load(open("sizes.toml", "rb")))')
+case " $sections " in
+    *" bias "*) cells="cdu bias" ;;
+    *) echo "netlist.sh: sizes.toml has no [bias] section, so the bias cell and its benches are not netlisted" >&2 ;;
+esac
+
+for cell in $cells; do
+    python3 xschem/gen_cdu.py --cell "$cell"
+    python3 xschem/gen_bench.py --cell "$cell"
+done
 
 # xschem will not start without a user folder
 mkdir -p "$HOME/.xschem" build/netlist benches
@@ -36,29 +54,46 @@ netlist() {
     fi
 }
 
-ports=$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("sizes.toml", "rb"))["cdu"]["ports"]))')
-devices=$(python3 -c 'import tomllib; print(" ".join(d["name"] for d in tomllib.load(open("sizes.toml", "rb"))["cdu"]["device"]))')
-resistors=$(python3 -c 'import tomllib; print(" ".join(d["name"] for d in tomllib.load(open("sizes.toml", "rb"))["cdu"].get("resistor", [])))')
+names() {
+    python3 -c 'import sys, tomllib; print(" ".join(entry["name"] if sys.argv[2] != "ports" else entry
+        for entry in tomllib.load(open("sizes.toml", "rb"))[sys.argv[1]].get(sys.argv[2], [])))' "$1" "$2"
+}
 
-# cell, as a top-level .subckt in port order
-netlist cdu "set top_is_subckt 1"
-grep -q "^\.subckt cdu $ports\$" "$work/cdu.spice" || fail "cdu.spice has no '.subckt cdu $ports'"
-for name in $devices; do
-    grep -q "^X$name .* sg13_lv_[np]mos w=.* l=.* ng=[0-9]* m=1\$" "$work/cdu.spice" || fail "cdu.spice has no device X$name"
-done
-for name in $resistors; do
-    grep -q "^X$name [^ ]* [^ ]* [^ ]* rppd w=.* l=.* m=1 b=0\$" "$work/cdu.spice" || fail "cdu.spice has no resistor X$name"
-done
-count=$(grep -c '^X' "$work/cdu.spice")
-expected=$(( $(echo $devices | wc -w) + $(echo $resistors | wc -w) ))
-[ "$count" -eq "$expected" ] || fail "cdu.spice has $count devices, sizes.toml $expected"
+# cell, as a top-level .subckt in port order, with every device of sizes.toml and no other
+cell_netlist() {
+    ports=$(names "$1" ports)
+    devices=$(names "$1" device)
+    resistors=$(names "$1" resistor)
+    netlist "$1" "set top_is_subckt 1"
+    grep -q "^\.subckt $1 $ports\$" "$work/$1.spice" || fail "$1.spice has no '.subckt $1 $ports'"
+    for name in $devices; do
+        grep -q "^X$name .* sg13_lv_[np]mos w=.* l=.* ng=[0-9]* m=1\$" "$work/$1.spice" || fail "$1.spice has no device X$name"
+    done
+    for name in $resistors; do
+        grep -q "^X$name [^ ]* [^ ]* [^ ]* rppd w=.* l=.* m=1 b=0\$" "$work/$1.spice" || fail "$1.spice has no resistor X$name"
+    done
+    count=$(grep -c '^X' "$work/$1.spice")
+    expected=$(( $(echo $devices | wc -w) + $(echo $resistors | wc -w) ))
+    [ "$count" -eq "$expected" ] || fail "$1.spice has $count devices, sizes.toml $expected"
+}
 
-# testbenches
-for bench in cdu_ac_tb cdu_peak_tb zin_tb fvf_loop_tb; do
-    netlist $bench ""
-    grep -q "^xdut .* cdu\$" "$work/$bench.spice" || fail "$bench.spice does not instantiate cdu"
-    grep -q '^\.control' "$work/$bench.spice" || fail "$bench.spice has no .control section"
-done
+# testbenches of a cell
+bench_netlists() {
+    cell=$1
+    shift
+    for bench in "$@"; do
+        netlist "${bench}_tb" ""
+        grep -q "^xdut .* $cell\$" "$work/${bench}_tb.spice" || fail "${bench}_tb.spice does not instantiate $cell"
+        grep -q '^\.control' "$work/${bench}_tb.spice" || fail "${bench}_tb.spice has no .control section"
+    done
+}
+
+cell_netlist cdu
+bench_netlists cdu $cdu_benches
+if [ "$cells" = "cdu bias" ]; then
+    cell_netlist bias
+    bench_netlists bias $bias_benches
+fi
 
 # titles in place of xschem's absolute paths
 {
@@ -82,3 +117,22 @@ done
     echo "* run by its command, python3 -m hatchsize.loop, which opens the cell's loops behind the probes"
     sed 1d "$work/fvf_loop_tb.spice"
 } > benches/fvf_loop.spice
+
+[ "$cells" = "cdu bias" ] || exit 0
+{
+    echo "* bias, netlisted from xschem/bias.sch (generated by xschem/gen_cdu.py --cell bias from sizes.toml)"
+    sed 1d "$work/bias.spice"
+} > build/netlist/bias.spice
+{
+    echo "* startup bench, netlisted from xschem/startup_tb.sch (generated by xschem/gen_bench.py --cell bias from sizes.toml)"
+    sed 1d "$work/startup_tb.spice"
+} > benches/startup.spice
+{
+    echo "* gm_track bench, netlisted from xschem/gm_track_tb.sch (generated by xschem/gen_bench.py --cell bias from sizes.toml)"
+    sed 1d "$work/gm_track_tb.spice"
+} > benches/gm_track.spice
+{
+    echo "* vag_loop bench, netlisted from xschem/vag_loop_tb.sch (generated by xschem/gen_bench.py --cell bias from sizes.toml);"
+    echo "* run by its command, python3 -m hatchsize.loop --cell bias, which opens the vag replica's loop behind the probe"
+    sed 1d "$work/vag_loop_tb.spice"
+} > benches/vag_loop.spice

@@ -1,0 +1,3 @@
+# not TOML: the table header is never closed
+[bias
+point = "tt"

@@ -28,8 +28,13 @@ and on a module it cannot parse.
 | hatchsize.cdu.model | the CDU's small-signal model: the whole cell, its paths, the FVF and booster loops, the first-order estimates |
 | hatchsize.cdu.size | the CDU's sizing: device groups, operating points from the tables, predictions, the search and sizes.toml |
 | hatchsize.cdu.handcalc | the hand calculation from one ngspice operating point, `python3 -m hatchsize.cdu.handcalc` |
+| hatchsize.bias.model | the bias cell's operating point from the tables at one point (the beta multiplier's current, its mirror outputs, the input device's gm, vag, the supply current) and the vag replica's loop |
+| hatchsize.bias.size | the bias cell's sizing: the input device for its gm, the core resistor, mirror ratios, the vag divider and the lead-lag network, the predictions at every corner and crossing, and its section of sizes.toml |
+| hatchsize.bias.check | the bias cell's predictions against its extracted benches, `hatchsize check --cell bias` |
+| hatchsize.bias.handcalc | the model beside one ngspice operating point of the bias cell, `python3 -m hatchsize.bias.handcalc` |
+| hatchsize.cddita.size | the block's cells as they set one another: the cdu's bias current at each point from the bias cell's predicted core current |
 
-The bias cell and the transconductor come as hatchsize.bias and hatchsize.ota in the same shape. Up to revision
+The transconductor comes as hatchsize.ota in the same shape. Up to revision
 7b5e093 the solver and the CDU's models were hatchsize.handcalc and the sizing hatchsize.engine.cdu. The move
 changed no figure. On this revision the default, fast and lean specs size to files identical to those of
 revision 7b5e093 but for the generator's module name in the first line (`make target TARGET=NAME
@@ -46,11 +51,11 @@ own bias of 1.
 
 | target | value | checked at |
 |---|---|---|
-| tracking, &#124;1 - alpha&#124; + 3 sigma of alpha | at most 0.04, each path | every point at its core bias, every locked corner at 1.5 times typical, and the points of the cdu_track rows (every corner at bias 1 and 1.5) |
+| tracking, &#124;1 - alpha&#124; + 3 sigma of alpha | at most 0.04, each path | every point at its core bias, every locked corner at 1.6 times typical, and the points of the cdu_track rows (every corner at bias 1 and 1.6) |
 | bandwidth of each path | at least 150 MHz | every point at its core bias, and the points of the cdu_bw rows (every corner at bias 1, ss_cold at 0.6) |
-| peaking of each path, free and with 350 fF on p and n | at most 3 dB | every point at its core bias, and the points of the cdu_peak rows (every corner at 0.6, 1 and 1.5) |
+| peaking of each path, free and with 350 fF on p and n | at most 3 dB | every point at its core bias, and the points of the cdu_peak rows (every corner at 0.6, 1 and 1.6) |
 | supply current of the cell | at most 215 uA | tt, bias 1 |
-| phase margin of each FVF loop free and loaded by 350 fF, and of the booster loop | at least 48 degrees | every point at its core bias, and every locked corner and both crossings of process and passives at 0.6, 1 and 1.5 times typical (the points of [cdu.loop] and of the cdu_pm rows) |
+| phase margin of each FVF loop free and loaded by 350 fF, and of the booster loop | at least 48 degrees | every point at its core bias, and every locked corner and both crossings of process and passives at 0.6, 1 and 1.6 times typical (the points of [cdu.loop] and of the cdu_pm rows) |
 | window margin of node B, both edges | at least 15 mV | every point at its core bias |
 | margin of node A under its PMOS source's Vdsat | at least 0 | every point at its core bias |
 | vag under the transconductor's headroom ceiling | vdd - VSG(input pair) - 0.2 V | ss_cold, typical tail current |
@@ -65,23 +70,30 @@ The loop target keeps 3 degrees over the rows' 45, and the bandwidth target 50 %
 
 The points are the five locked corners, 1.32 V at 125 C with slow and with fast transistors, and two crossings
 of process and passives, which use the tables of the locked corner of the same process and temperature. Each
-runs at the current the constant-gm core is expected to give there, in units of the typical Ib1, until the bias
-cell's own figures replace them. The two crossings are where the lead-lag resistor moves most against the
+runs at the current that the bias cell's constant-gm core gives there by the engine's own prediction, in units
+of the typical Ib1 (hatchsize.cddita.size takes the bias cell's core current at each point over its value at tt;
+the spec gives no bias of its own). The rows at other currents are held at 0.6 and 1.6 times typical, which
+span the 0.71 to 1.54 that the core gives over the corners and crossings; a point outside that span is listed
+as a miss of the bias cell. Up to revision 33d4b9c the spec fixed the core bias at 0.6, 1.1 and 1.5 times
+typical and the rows' at 0.6 and 1.5. The two crossings are where the lead-lag resistor moves most against the
 transistors (section Model): fast transistors with slow resistors at -40 C and slow transistors with fast
-resistors at 125 C, both at 1.32 V. The loops are held there at 0.6, 1 and 1.5 times typical, as at the locked
+resistors at 125 C, both at 1.32 V. The loops are held there at 0.6, 1 and 1.6 times typical, as at the locked
 corners (loop = true in the spec file), since `make crossings` runs those biases at every crossing.
 
 | point | process | resistors | vdd (V) | temp (C) | core bias |
 |---|---|---|---|---|---|
 | tt | tt | typical | 1.2 | 27 | 1.0 |
 | ss_hot | ss | slow | 1.08 | 125 | 1.1 |
-| ff_cold | ff | fast | 1.32 | -40 | 1.0 |
-| ss_cold | ss | slow | 1.08 | -40 | 0.6 |
-| ff_hot | ff | fast | 1.08 | 125 | 1.5 |
+| ff_cold | ff | fast | 1.32 | -40 | 0.955 |
+| ss_cold | ss | slow | 1.08 | -40 | 0.714 |
+| ff_hot | ff | fast | 1.08 | 125 | 1.54 |
 | ss_hot_1v32 | ss | slow | 1.32 | 125 | 1.1 |
-| ff_hot_1v32 | ff | fast | 1.32 | 125 | 1.5 |
-| ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 1.0 |
-| ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.1 |
+| ff_hot_1v32 | ff | fast | 1.32 | 125 | 1.54 |
+| ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 0.711 |
+| ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.47 |
+
+The core bias column is the engine's prediction for the sizes.toml of this revision, rounded (the bias of each
+core entry of [[cdu.prediction]] holds it to four digits).
 
 ## Verdicts
 
