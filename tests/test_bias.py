@@ -137,9 +137,6 @@ def test_every_point_outside_the_gm_window_is_listed_with_its_name(sized):
     assert outside == {miss[1] for miss in found["missed"] if miss[0] == "gm_stage_ua_v"}
 
 
-# a listed miss: the engine's Gm leaves the window at two hot fast points (signoff/pending, todo:engine:bias)
-@pytest.mark.xfail(reason="the engine predicts 288.6 uA/V at ff_hot and 289.4 at ff_bcs_hot_1v32 against 287.5",
-                   strict=False)
 def test_gm_stays_inside_the_window_everywhere(sized):
     _, found = sized
     assert not [miss for miss in found["missed"] if miss[0] == "gm_stage_ua_v"]

@@ -73,7 +73,7 @@ of process and passives, which use the tables of the locked corner of the same p
 runs at the current that the bias cell's constant-gm core gives there by the engine's own prediction, in units
 of the typical Ib1 (hatchsize.cddita.size takes the bias cell's core current at each point over its value at tt;
 the spec gives no bias of its own). The rows at other currents are held at 0.6 and 1.6 times typical, which
-span the 0.71 to 1.54 that the core gives over the corners and crossings; a point outside that span is listed
+span the 0.71 to 1.49 that the core gives over the corners and crossings; a point outside that span is listed
 as a miss of the bias cell. Up to revision 33d4b9c the spec fixed the core bias at 0.6, 1.1 and 1.5 times
 typical and the rows' at 0.6 and 1.5. The two crossings are where the lead-lag resistor moves most against the
 transistors (section Model): fast transistors with slow resistors at -40 C and slow transistors with fast
@@ -83,14 +83,14 @@ corners (loop = true in the spec file), since `make crossings` runs those biases
 | point | process | resistors | vdd (V) | temp (C) | core bias |
 |---|---|---|---|---|---|
 | tt | tt | typical | 1.2 | 27 | 1.0 |
-| ss_hot | ss | slow | 1.08 | 125 | 1.1 |
-| ff_cold | ff | fast | 1.32 | -40 | 0.955 |
-| ss_cold | ss | slow | 1.08 | -40 | 0.714 |
-| ff_hot | ff | fast | 1.08 | 125 | 1.54 |
+| ss_hot | ss | slow | 1.08 | 125 | 1.09 |
+| ff_cold | ff | fast | 1.32 | -40 | 0.96 |
+| ss_cold | ss | slow | 1.08 | -40 | 0.713 |
+| ff_hot | ff | fast | 1.08 | 125 | 1.48 |
 | ss_hot_1v32 | ss | slow | 1.32 | 125 | 1.1 |
-| ff_hot_1v32 | ff | fast | 1.32 | 125 | 1.54 |
-| ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 0.711 |
-| ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.47 |
+| ff_hot_1v32 | ff | fast | 1.32 | 125 | 1.49 |
+| ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 0.716 |
+| ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.46 |
 
 The core bias column is the engine's prediction for the sizes.toml of this revision, rounded (the bias of each
 core entry of [[cdu.prediction]] holds it to four digits).
