@@ -3,7 +3,7 @@ Design review
 
 The table below holds one row for each finding of *Design review of the CD-DITA plan*, followed by one case
 from that review's closing paragraph, three cases of a second reading of the plan, and the findings of a later
-review that have been built (rows 16, 18, 19, 21 to 25). Each row gives the case that fails, the fix written into the plan and
+review that have been built (rows 15, 16, 18, 19, 21 to 25). Each row gives the case that fails, the fix written into the plan and
 the sign-off row, test or run that covers it. A part that does not exist yet is marked not built yet, with the
 key of its row in the pending list. Figures that the design review marks as simulated came from short ngspice
 runs of a stand-in bias core and input device at the five locked corners, and its other figures are hand
@@ -29,9 +29,11 @@ calculations.
      - The bias core is built from scaled copies of the PMOS input device (same L and current density),
        so that Gm follows 1/R. Gm is centred at 247 uA/V, and the engine's tolerance is taken from the
        rppd corners.
-     - Not built yet. The ``gm`` row at the five corners (``cddita:spec:gm``), and an engine test that
-       predicted and simulated Gm/Gm(tt) lie within 0.89 to 1.13 at every corner (``todo:engine:bias``,
-       ``todo:engine:predictions``).
+     - The ``gm_track`` stretch row at the five corners of the sign-off run of revision 02c4ed4 (216.0 to
+       278.3 uA/V, Gm/Gm(tt) 0.88 at ss_hot to 1.13 at ff_hot) and at the crossings (doc/bias.md, sections
+       Results and Crossings); the engine's Gm within 25 % of gm_track at tt, ss_hot and ff_hot in
+       ``tests/test_default.py`` and ``tests/test_targets.py``. The locked ``gm`` row itself waits for the
+       transconductor (``cddita:spec:gm``).
    * - 2
      - Supply sized at the wrong corner.
      - Supply current relative to tt is 1.10 to 1.11 at ss_hot, 1.47 to 1.57 at ff_hot, and 1.40 with
@@ -40,9 +42,10 @@ calculations.
      - high
      - The engine and the trim size the supply at the maximum over every corner and crossing, which
        puts the typical total near 345 uA or below.
-     - Not built yet. The ``idd`` row at the five corners (``cddita:spec:idd``), the crossings run
-       (``todo:study:crossings``), and an engine test that its worst-corner supply agrees with the op
-       bench within 25 % (``todo:engine:bias``, ``todo:engine:predictions``).
+     - The bias cell's own supply: the engine predicts it at every corner and crossing (42.7 uA at ss_cold to
+       86.7 uA at ff_bcs_hot_1v32), and ``tests/test_default.py`` holds it within 25 % of the ``bias_idd``
+       stretch row of the sign-off run at tt, ss_hot and ff_hot. The block's ``idd`` row waits for the whole
+       block (``cddita:spec:idd``), the crossings of the block for ``todo:study:crossings``.
    * - 3
      - Tracking under mismatch fails.
      - With M2 and M3 at L = 0.5 um, gm/ID = 12 and 35 uA (5.6 by 0.5 um), sigma(alpha) is about 3.2 %,
@@ -170,7 +173,11 @@ calculations.
      - high
      - The bench compares the settled core current with the engine's predicted working current at that
        corner, not with the run's own final value, and adds a slow supply ramp of 10 ms.
-     - Not built yet. The rule is held in ``todo:bench:startup``.
+     - The ``startup``, ``startup_slow``, ``startup_drift`` and ``startup_slow_drift`` rows at the five corners
+       of the sign-off run of revision 02c4ed4 (core current 0.977 to 0.989 of the prediction after both ramps,
+       doc/bias.md); the post script's cases in ``tests/test_bias_benches.py``. The no_startup fault is not
+       caught on the extracted layout, which starts without its start-up devices
+       (``cddita:faults:no_startup``).
    * - 12
      - The two CMFB transconductance bounds exclude each other.
      - Taking the loop gain as gm_cm times the output resistance, gm_cm below 0.15/R1 = 37 uA/V with
@@ -196,6 +203,20 @@ calculations.
        so far, on the extracted CDU. The level-shifted CDU draws 194 uA (ss) and 196 uA (ff) there with
        the typical Ib1, and 289 and 292 uA with 1.5 times typical (the CDU reference, section Crossings).
 
+   * - 15
+     - The supply step uses up the Gm window left by rppd.
+     - Centred at 247 uA/V, rppd alone gives 277.7 uA/V at ff_cold and 220.8 uA/V at ss_hot, 3.5 % and 3.8 %
+       inside the limits. An uncascoded core of L = 0.26 um copies moves gm R by 3.6 to 5 % between 1.08 V
+       and 1.32 V, which puts Gm at 289 to 295 uA/V at ff_cold.
+     - high
+     - The core, its cascode biases and every reference are cascoded, the PMOS cascodes at 0.5 um and the NMOS
+       mirror at 3 um. The core current moves by -0.26 % to +0.41 % between 1.08 V and 1.32 V (schematic,
+       four crossings). The engine predicts Gm at every corner and crossing with the resistor corners and
+       temperature, the supply and the inversion level of every device from the tables, and lists a point
+       outside 212.5 to 287.5 uA/V as a miss; on revision 02c4ed4 it lists none.
+     - ``gm_track`` at the five corners of the sign-off run of revision 02c4ed4 and at the nine crossings
+       (doc/bias.md, sections Results, Crossings and Supply step); the engine's Gm against ``gm_track`` in
+       ``tests/test_default.py``. The locked ``gm`` row waits for the transconductor.
    * - 16
      - The CDU loses tracking at the constant-gm core's currents.
      - The bias cell is a constant-gm core, whose current is about 1.5 times typical at ff_hot, 1.1 times

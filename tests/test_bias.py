@@ -151,11 +151,10 @@ def test_core_current_rises_hot_and_falls_cold(sized):
 
 def test_core_ratios_outside_the_rows_are_listed_on_both_sides(sized):
     targets, found = sized
-    cell = found["cell"]
-    narrow = bias.size(targets, committed_cdu(), TABLES, (0.8, 1.2), log=lambda text: None)
-    listed = {(miss[1], miss[3]) for miss in narrow["missed"] if miss[0] == "core_ratio"}
+    listed = {(miss[1], miss[3]) for miss in bias.misses(targets, found["results"], (0.8, 1.2))
+              if miss[0] == "core_ratio"}
     assert ("ss_cold", 0.8) in listed and ("ff_hot", 1.2) in listed
-    assert cell["lead"] == narrow["cell"]["lead"]
+    assert not [miss for miss in bias.misses(targets, found["results"], (0.6, 1.6)) if miss[0] == "core_ratio"]
 
 
 def test_vag_loop_loses_margin_with_load(sized):
@@ -166,13 +165,22 @@ def test_vag_loop_loses_margin_with_load(sized):
     assert heavy["pm_deg"] < light["pm_deg"] and heavy["ugf_hz"] < light["ugf_hz"]
 
 
-def test_unreachable_margin_is_listed(sized):
-    targets, _ = sized
+def test_margin_under_the_target_is_listed(sized):
+    targets, found = sized
     strict = copy.copy(targets)
     strict.pm = 120.0
-    found = bias.size(strict, committed_cdu(), TABLES, (0.6, 1.6), log=lambda text: None)
-    listed = {miss[1] for miss in found["missed"] if miss[0] == "pm_vag_deg"}
+    listed = {miss[1] for miss in bias.misses(strict, found["results"]) if miss[0] == "pm_vag_deg"}
     assert listed == {point["name"] for point in targets.points}
+
+
+def test_lead_lag_takes_the_best_candidate_when_none_holds_the_target(sized):
+    targets, found = sized
+    strict = copy.copy(targets)
+    strict.pm = 120.0
+    lead = bias.lead_lag(strict, committed_cdu(), TABLES, found["r_core"], found["cell"]["divider"],
+                         found["load_vb"], found["results"][:2])
+    assert lead in [(length, fingers) for fingers in bias.CAP_FINGERS for length in bias.LEAD_LENGTHS]
+    assert lead != found["cell"]["lead"]
 
 
 def test_committed_sizes_hold_the_predictions_of_every_point():

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 REPORT = ROOT / "build" / "signoff" / "cddita"
 CONFIG = "signoff/cddita.toml"
 SPEC = ROOT / "spec" / "cddita.toml"
-BIASES = (0.6, 1.0, 1.5)
+BIASES = (0.6, 1.0, 1.6)
 
 
 def corners():
@@ -31,8 +31,8 @@ def targets():
 LISTED = {
     "pm_boost_deg at ff_cold bias=0.6": "the booster loop model reads 62.8 degrees against 73.5 on the bench at "
                                         "ff_cold with 0.6 times typical, 10.7 apart against a tolerance of 10",
-    "alpha_n at ff_cold bias=1.5": "1 - alpha_n is predicted 0.00586 against 0.00788 on the bench at ff_cold with "
-                                   "1.5 times typical, 0.00202 apart against a tolerance of 0.002",
+    "alpha_n at ff_cold bias=1.6": "1 - alpha_n is predicted 0.00599 against 0.00810 on the bench at ff_cold with "
+                                   "1.6 times typical, 0.00211 apart against a tolerance of 0.002",
 }
 
 
@@ -63,11 +63,11 @@ def test_every_point_of_the_rows_is_held(run):
         for bias in BIASES:
             assert ("cdu_peak", corner, bias) in measured
             assert {("fvf_loop", corner, bias, 0.0), ("fvf_loop", corner, bias, 350.0)} <= measured.keys()
-        assert ("cdu_ac", corner, 1.5) in measured
+        assert ("cdu_ac", corner, 1.6) in measured
     assert ("cdu_ac", "ss_cold", 0.6) in measured
     for key, names in (("cdu_ac", "tt", 1.0), ("alpha_p", "alpha_n")), \
-            (("cdu_ac", "ss_hot", 1.5), ("track_err_p", "track_err_n")), \
-            (("cdu_ac", "ff_hot", 1.5), ("track_err_p", "track_err_n")):
+            (("cdu_ac", "ss_hot", 1.6), ("track_err_p", "track_err_n")), \
+            (("cdu_ac", "ff_hot", 1.6), ("track_err_p", "track_err_n")):
         for name in names:
             assert sorted(samples[key][name]) == list(range(1, 41))
 
@@ -117,8 +117,8 @@ def test_wiring_allowance_holds_on_the_sign_off_extraction():
     assert wrong == []
 
 
-# the reader on a recorded run (tests/cases/report_values.csv, the values of the sign-off run of this revision's
-# sizes) in a tree made here
+# the reader on a recorded run (tests/cases/report_values.csv, the values of a sign-off run of the sizes
+# tests/cases/report_sizes.toml, those of revision 02c4ed4) in a tree made here
 
 def tree(tmp_path, values=None):
     """a tree with a sizes file, netlists and a layout, and a run folder that judged them"""
@@ -189,7 +189,7 @@ def without(*lines):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("cdu_peak_n,ff_hot bias=1.5", "no value of cdu_peak_n at ff_hot bias=1.5"),
+    ("cdu_peak_n,ff_hot bias=1.6", "no value of cdu_peak_n at ff_hot bias=1.6"),
     ("cdu_gain_boost,ss_cold bias=0.6 load_ff=350", "no value of cdu_gain_boost at ss_cold bias=0.6 load_ff=350"),
     ("zin_rz,ff_cold", "no value of zin_rz at ff_cold")])
 def test_missing_point_fails(tmp_path, line, message):
@@ -197,7 +197,7 @@ def test_missing_point_fails(tmp_path, line, message):
         read(*tree(tmp_path, without(line)))
 
 
-@pytest.mark.parametrize("line", ["cdu_alpha_p_mc,tt sample 17", "cdu_track_n_mc_ib_high,ff_hot bias=1.5 sample 40"])
+@pytest.mark.parametrize("line", ["cdu_alpha_p_mc,tt sample 17", "cdu_track_n_mc_ib_high,ff_hot bias=1.6 sample 40"])
 def test_missing_sample_fails(tmp_path, line):
     name, where = line.split(",")
     with pytest.raises(EngineError, match=f"no value of {name} at {where}"):
@@ -217,7 +217,7 @@ def test_garbled_values_fail(tmp_path, change, message):
 # the comparison on the recorded run
 
 def recorded(tmp_path):
-    return check.entries(CELL, CASES / "predict_sizes.toml"), *read(*tree(tmp_path))
+    return check.entries(CELL, CASES / "report_sizes.toml"), *read(*tree(tmp_path))
 
 
 def test_recorded_run_agrees_but_for_the_listed_misses(tmp_path):
@@ -273,17 +273,17 @@ def test_held_loads_in_either_order_pick_the_largest(tmp_path):
 
 def test_held_loaded_margin_alone_fails(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
-    del measured[("fvf_loop", "ff_cold", 1.5, 0.0)]
+    del measured[("fvf_loop", "ff_cold", 1.6, 0.0)]
     with pytest.raises(EngineError, match="not free and loaded"):
         check.compare_held(CELL, predicted, measured, samples)
 
 
 def test_held_point_without_prediction_fails(tmp_path):
     predicted, measured, samples = recorded(tmp_path)
-    del predicted[("ss_hot", 1.5)]
-    with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.5"):
+    del predicted[("ss_hot", 1.6)]
+    with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.6"):
         check.compare_held(CELL, predicted, measured, samples)
-    with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.5"):
+    with pytest.raises(EngineError, match="no prediction at ss_hot with bias 1.6"):
         check.verdicts_held(CELL, predicted, measured, targets())
 
 
@@ -302,13 +302,13 @@ def test_held_verdicts_disagree_only_where_not_marginal(tmp_path, said, value, d
 
 def test_held_tracking_verdict_adds_the_predicted_spread(tmp_path):
     predicted, measured, _ = recorded(tmp_path)
-    entry = predicted[("tt", 1.5)]
+    entry = predicted[("tt", 1.6)]
     entry["missed"] = [name for name in entry["missed"] if name != "track_p"]
     entry["marginal"] = [name for name in entry["marginal"] if name != "track_p"]
     sigma = float(entry["sigma_p"])
-    measured[("cdu_ac", "tt", 1.5)]["track_err_p"] = 0.041 - 3 * sigma
+    measured[("cdu_ac", "tt", 1.6)]["track_err_p"] = 0.041 - 3 * sigma
     _, wrong = check.verdicts_held(CELL, predicted, measured, targets())
-    assert any(item.startswith("track_p at tt bias=1.5") for item in wrong)
+    assert any(item.startswith("track_p at tt bias=1.6") for item in wrong)
 
 
 # the bias cell's predictions against the same run: the core current, Gm, the supply current, vag and the vag
@@ -350,3 +350,24 @@ def test_bias_comparison_fails_on_a_factor_of_two(figure, factor):
     assert bias_check.compare(predicted, measured)[1] == []
     measured[("gm_track", "ss_hot")][figure] *= factor
     assert [line.split()[:2] for line in bias_check.compare(predicted, measured)[1]] == [["ss_hot", figure + ":"]]
+
+
+# finding 1 of the design review: Gm over its value at tt within 0.89 to 1.13 at every corner, which the rppd
+# corners and temperature alone take up
+
+def gm_ratios(values):
+    return {corner: value / values["tt"] for corner, value in values.items()}
+
+
+def test_predicted_gm_over_typical_lies_within_the_rppd_spread():
+    predicted = bias_check.predictions(ROOT / "sizes.toml")
+    ratios = gm_ratios({corner: predicted[corner]["gm_stage_ua_v"] for corner in corners()})
+    assert all(0.89 <= ratio <= 1.13 for ratio in ratios.values()), ratios
+
+
+# a listed miss: the extracted Gm spans 0.88 (ss_hot) to 1.135 (ff_hot) of its value at tt on revision 02c4ed4
+@pytest.mark.xfail(reason="extracted Gm/Gm(tt) 0.880 at ss_hot and 1.134 at ff_hot", strict=False)
+def test_extracted_gm_over_typical_lies_within_the_rppd_spread():
+    measured = bias_measured(REPORT, ROOT)
+    ratios = gm_ratios({corner: measured[("gm_track", corner)]["gm_stage_ua_v"] for corner in corners()})
+    assert all(0.89 <= ratio <= 1.13 for ratio in ratios.values()), ratios

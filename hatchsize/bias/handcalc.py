@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from hatchsize import spice
-from hatchsize.bias import model
+from hatchsize.bias import model, size as sizing
 from hatchsize.engine import EngineError, read_spec
 from hatchsize.network import NetworkError
 
@@ -127,7 +127,6 @@ def main(argv=None):
     parser.add_argument("--tables", type=Path, default=ROOT / "tables")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "handcalc" / "bias")
     args = parser.parse_args(argv)
-    from hatchsize.bias import size as sizing
     try:
         spec, corners = read_spec(args.spec)
         needs = sizing.Spec(spec, corners, str(args.spec), sizing.read_crossings(spec, str(args.spec)))

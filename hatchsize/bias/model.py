@@ -56,8 +56,8 @@ def settle(v, net, found):
 
 
 def nodes(cell, point, folder, current):
-    """node voltages and device figures of the core with current in the diode branch (mpb, mnb); returns the
-    figures and the gate voltage of mpa that carries the mirrored current"""
+    """device figures, node voltages and resistances of the core with current in the diode branch (mpb, mnb);
+    mpa carries what mna mirrors of it"""
     ohms = {name: chain(cell, name, point) for name in ("rcore", "rpcas", "rncas")}
     vdd = point["vdd"]
     v = {"na": current * ohms["rncas"], "nb": current * ohms["rncas"], "pa": vdd - 0.25, "pb": vdd - 0.3,

@@ -293,11 +293,18 @@ def core_resistor(spec, cdu, folder):
     return ohms
 
 
+# core ratios already found, by spec, points and tables; a command or a test process asks for the same ones often
+RATIOS = {}
+
+
 def core_ratios(spec, points, folder):
     """core current over its value at tt at each point {name: ratio}, the points as point() makes them"""
-    cell = design(spec, PROVISIONAL, folder, core_resistor(spec, PROVISIONAL, folder))
-    base = model.core(cell, typical(spec), folder)[0]
-    return {here["name"]: round(model.core(cell, here, folder)[0] / base, 4) for here in points}
+    key = (repr(sorted(vars(spec).items())), repr(points), str(folder))
+    if key not in RATIOS:
+        cell = design(spec, PROVISIONAL, folder, core_resistor(spec, PROVISIONAL, folder))
+        base = model.core(cell, typical(spec), folder)[0]
+        RATIOS[key] = {here["name"]: round(model.core(cell, here, folder)[0] / base, 4) for here in points}
+    return dict(RATIOS[key])
 
 
 def divider_strips(spec, cdu, cell, folder):
@@ -357,6 +364,16 @@ def size(spec, cdu, folder=TABLES, covered=None, log=print):
                            model.vag_loop(cell, result, spec.load_vag, load_vb, folder).items()})
         except NetworkError as error:
             raise EngineError(f"vag loop at {result['point']}: {error}") from None
+    missed = misses(spec, results, covered)
+    base = next(result["core_ua"] for result in results if result["point"] == TYPICAL)
+    log(f"bias: core {base:.3g} uA at tt, rcore {r_core / 1e3:.2f} kOhm, divider {divider[1]} of "
+        f"{divider[0]} strips, lead-lag {lead[0]:g} um and {lead[1]} fingers, {len(missed)} targets missed")
+    return {"cell": cell, "results": results, "missed": missed, "load_vb": load_vb, "r_core": r_core}
+
+
+def misses(spec, results, covered=None):
+    """targets missed at every point: Gm outside the gm row's window, the core current over typical outside the
+    range covered, and the vag loop's margin under the target"""
     missed = []
     low, high = spec.window
     for name, gm in model.spread(results, low, high):
@@ -371,9 +388,7 @@ def size(spec, cdu, folder=TABLES, covered=None, log=print):
         if result["pm_deg_vag"] < spec.pm:
             missed.append(("pm_vag_deg", result["point"], result["pm_deg_vag"], spec.pm,
                            spec.pm - result["pm_deg_vag"], 0.0))
-    log(f"bias: core {base:.3g} uA at tt, rcore {r_core / 1e3:.2f} kOhm, divider {divider[1]} of "
-        f"{divider[0]} strips, lead-lag {lead[0]:g} um and {lead[1]} fingers, {len(missed)} targets missed")
-    return {"cell": cell, "results": results, "missed": missed, "load_vb": load_vb, "r_core": r_core}
+    return missed
 
 
 PREDICTED = ("core_ua", "ib1_ua", "tail_ua", "gm_ua_v", "gm_stage_ua_v", "vag", "vb", "node_a", "idd_ua",

@@ -20,10 +20,9 @@ carries a lead-lag network to ground, a poly resistor (rcp, rcn) in series with 
 which the sizing engine chooses so that every loop keeps its phase margin with and without that load (section
 Loop compensation).
 
-The cell holds no ideal element. Until the bias cell exists the benches feed Ib1 from a current source,
-scaled by the parameter bias (1 typical; the constant-gm core gives about 1.5 at ff_hot, 1.1 at ss_hot
-and 0.6 at ss_cold), and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.29 V,
-so node B sits near vag. z is held by a DC source at the level of node B of a replica FVF (section
+The cell holds no ideal element. The cell's own benches feed Ib1 from a current source, scaled by the
+parameter bias (1 typical; the bias cell's core gives 0.71 at ss_cold to 1.49 at ff_hot and 1.32 V, doc/bias.md),
+and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.29 V, so node B sits near vag. z is held by a DC source at the level of node B of a replica FVF (section
 Testbenches).
 
 ## Ports
@@ -396,9 +395,14 @@ offset at tt. The cost is 2 Ib1 in the followers, 17.5 uA at typical: the cell d
 175 uA before, and 292 uA at 1.32 V, 125 C and bias 1.5 with fast transistors.
 
 The rows of the project in signoff/cddita.toml keep the case: `cdu_track_p_ib_high` and
-`cdu_track_n_ib_high` at every locked corner with bias 1.5, `cdu_track_p_mc_ib_high` and
-`cdu_track_n_mc_ib_high` under 40 mismatch samples at ss_hot and ff_hot with bias 1.5, and
-`cdu_bw_p_ib_low` and `cdu_bw_n_ib_low` at ss_cold with bias 0.6.
+`cdu_track_n_ib_high` at every locked corner with bias 1.6, `cdu_track_p_mc_ib_high` and
+`cdu_track_n_mc_ib_high` under 40 mismatch samples at ss_hot and ff_hot with bias 1.6, and
+`cdu_bw_p_ib_low` and `cdu_bw_n_ib_low` at ss_cold with bias 0.6. The high bias was 1.5 up to revision
+33d4b9c. The bias cell's core reaches 1.48 at ff_hot and 1.49 at ff_hot with 1.32 V by the engine's prediction
+(doc/bias.md), so the rows at 1.5, and the peaking and loop rows with them, moved to 1.6. In the sign-off run
+of revision 02c4ed4 they give, at 1.6: tracking 0.0383 (p) and 0.0331 (n) worst at ss_cold; under mismatch
+0.0303 (p) and 0.0294 (n) worst at ss_hot; loaded loop margins 53.8 (p) and 52.1 (n) degrees at ff_cold; and
+loaded peaking 1.97 dB (n) at ff_cold. The cell's devices did not change.
 
 ## Results
 
