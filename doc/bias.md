@@ -29,7 +29,7 @@ Its schematic is xschem/bias.sch (xschem/gen_cdu.py `--cell bias`), its layout l
 
 | group | devices | function |
 |---|---|---|
-| core | mpa, mpb, mpac, mpbc, mna, mnb, mnac, mnbc, rcore | mpa (1 finger of 2/0.26 um) and mpb (4 fingers) at equal currents; rcore in mpb's source sets ΔVSG = I R. Both diodes are wide-swing (gate on the cascode's drain) |
+| core | mpa, mpb, mpac, mpbc, mna, mnb, mnac, mnbc, rcore | mpa (1 finger of 2/0.26 um) and mpb (4 fingers) at equal currents; rcore in the source of mpb sets the difference of their VSG to I R. Both diodes are wide-swing (gate on the cascode's drain) |
 | cascode bias | mpcb, mncs, rpcas, mncb, mpcs, mpcsc, rncas | a copy of each cascode on a resistor, so that every cascoded device sees VDS = I R (0.2 V PMOS, 0.12 V NMOS at tt) |
 | start-up | msu1 to msu4 | msu1 (0.5/20 um) pulls node su high while vncas is low; msu3 and msu4 then pull vgp and vpcas down. msu2 pulls su low once vncas is up |
 | ib1 and vb | mib, mibc, mvbp, mvbpc, mvb | Ib1 sink and the vb diode |
@@ -116,6 +116,23 @@ current lies 1.1 to 2.3 % under the prediction, and the extracted loop margin 3 
 gain at 100 kHz is 38.1 to 48.8 dB. tests/test_default.py holds these comparisons at tt, ss_hot and ff_hot
 (core current and Gm within 25 %, vag within 10 mV, supply within 25 %, margin within 10 degrees), and so does
 `hatchsize check --cell bias` on the output of `signoff sim` of the three benches.
+
+### The cdu at the bias cell's vag and current
+
+The cdu's own benches hold vag at 0.29 V at every corner, while the bias cell gives a quarter of the supply. The
+cdu was therefore run at each corner with the bias cell's extracted vag and its predicted core current
+(`signoff sim signoff/cddita.toml cdu_ac cdu_peak fvf_loop --corner C --at bias=B --at vag=V` on the extracted
+layout of revision 02c4ed4):
+
+| corner | bias, vag (V) | track_err p / n | bw p / n (MHz) | loaded peaking p / n (dB) | loaded margin p / n (deg) |
+|---|---|---|---|---|---|
+| tt | 1, 0.2923 | 0.0062 / 0.0082 | 156.5 / 198.6 | 0.20 / 0.44 | 57.7 / 57.8 |
+| ss_hot | 1.09, 0.2650 | 0.0126 / 0.0124 | 118.8 / 142.2 | 0.18 / 0.25 | 59.5 / 59.8 |
+| ff_cold | 0.96, 0.3187 | 0.0033 / 0.0065 | 193.5 / 259.4 | 0.17 / 0.77 | 56.1 / 55.9 |
+| ss_cold | 0.713, 0.2730 | 0.0136 / 0.0122 | 145.8 / 191.8 | 0.19 / 0.52 | 57.5 / 57.5 |
+| ff_hot | 1.48, 0.2573 | 0.0064 / 0.0125 | 134.7 / 168.2 | 0.05 / 0.18 | 60.2 / 60.5 |
+
+Every cdu row holds there. The cdu engine still sizes and predicts the cdu at a vag of 0.29 V at every point.
 
 ### Crossings
 

@@ -16,7 +16,7 @@ prints the wall time of each part at the end of every run (build/times.txt, and 
 check from report.json). Parts that run side by side share the two cores, so their times overlap.
 
 CI is given 60 minutes on two cores. With the CDU alone it was kept under 25 minutes, so that the bias cell,
-the transconductor and the whole block fit (section Budget). With the bias cell it takes 32 minutes.
+the transconductor and the whole block fit (section Budget). With the bias cell it takes 28 minutes.
 
 ## Measured runs
 
@@ -31,18 +31,20 @@ used cores 0 to 5; during the second the machine was otherwise idle.
 | sign-off run | about 640 s (spec 605 s, faults 14 s, drc 8 s, pex 4 s, lvs 1 s) | 739 s (spec 725 s, drc 24 s, pex 17 s, faults 13 s, lvs 2 s), with the target sets beside it |
 | whole run | 27 min 15 s | 19 min 59 s |
 
-The bias cell was measured on its own revision, 02c4ed4, with `env -i PATH=$PATH HOME=$(mktemp -d) taskset -c
-2,3 bash .ci/run` on a fresh clone, while another CI run used cores 0 and 1 and ngspice runs of the bias cell's
-study used cores 4 to 7. The run before it is that of revision 33d4b9c on cores 0 and 1, with the machine
-otherwise idle.
+The bias cell was measured on revision dbddfc6 with `env -i PATH=$PATH HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run` on a fresh clone, while ngspice runs of the bias cell's study used some of cores 4 to 7. The run before
+it is that of revision 33d4b9c, the same command on the otherwise idle machine.
 
-| part | 33d4b9c, before | 02c4ed4, with the bias cell | added |
+| part | 33d4b9c, before | dbddfc6, with the bias cell | added |
 |---|---|---|---|
 | set-up | 35 s | 39 s | 4 s |
-| target sets fast, lean and the default sized alone | 306 s | 452 s | 146 s |
-| sign-off run | 790 s | 1061 s (spec 957 s, faults 104 s, drc 22 s, pex 19 s, lvs 2 s) | 271 s |
-| pytest, two streams | 449 s and 450 s | 814 s and 815 s (69 and 623 tests) | 365 s |
-| whole run | 21 min 15 s | 31 min 56 s | 10 min 41 s |
+| target sets fast, lean and the default sized alone | 306 s | 434 s | 128 s |
+| sign-off run | 790 s | 1020 s (spec 919 s, faults 101 s, drc 24 s, pex 14 s, lvs 2 s) | 230 s |
+| pytest, two streams | 449 s and 450 s | 615 s and 552 s (73 and 624 tests) | 165 s |
+| whole run | 21 min 15 s | 27 min 55 s | 6 min 40 s |
+
+A run of revision 02c4ed4 on cores 2 and 3, beside another CI run on cores 0 and 1, took 31 min 56 s, with
+pytest streams of 814 s and 815 s.
 
 The sign-off run gains the bias cell's three benches at five corners, its DRC, LVS and extraction and the
 no_startup fault (a rebuild and the startup row at five corners). Each sizing of the target sets now sizes the
@@ -50,7 +52,7 @@ bias cell and finds the core current at each of the cdu's points (about 30 s on 
 draws and extracts the bias cell too. test_targets.py runs the bias cell's benches at three corners in each target
 set, and every `signoff sim` of a target set extracts both cells. The two pytest streams share the two cores, and
 the first stream's `signoff sim` runs take both while they last: the second stream alone takes 407 s on one core
-(pytest on this tree with `taskset -c 4`), against 815 s beside the first.
+(pytest on revision 02c4ed4's tree with `taskset -c 4`), against 552 s beside the first.
 
 The 36 min 29 s recorded for 749a2cd when this budget was asked for came from another machine of this kind,
 and is not comparable with these runs.
@@ -137,18 +139,18 @@ times larger and the solver's fill grows faster than the netlist.
 | test_targets.py, fast and lean: four `signoff sim` runs each | 2 x 4 corners x 5 benches | 424 with test_default.py and test_peak.py | measured, first stream |
 | other tests | 504 tests | 424 | measured, second stream, beside the first |
 | cdu total | | 1199 (19 min 59 s) | measured |
-| bias cell: startup, gm_track and vag_loop at five corners, DRC, LVS, extraction, the no_startup fault, its sizing in the target sets and the tests of its target sets | 15 + 1 fault | 641 | measured, 02c4ed4 against 33d4b9c (section Measured runs); 180 s was estimated |
+| bias cell: startup, gm_track and vag_loop at five corners, DRC, LVS, extraction, the no_startup fault, its sizing in the target sets and the tests of its target sets | 15 + 1 fault | 400 | measured, dbddfc6 against 33d4b9c (section Measured runs); 180 s was estimated |
 | transconductor: gm_ac, cmfb_loop and op at five corners, op at 1.32 V hot and with itune at its top, offset 40 samples | 5 + 5 + 9 + 40 | 130 | estimate: 4, 10, 3 and 4 s a run |
 | faults halved_tail, undersized_cmfb_sense, swapped_tables, deleted_guard_ring | 4 | 160 | estimate: a rebuild of 20 s, swapped_tables 140 s with its tables and sizing, and the rows each simulates |
 | whole block: cdu_track_mc_hot, 80 samples | 80 | 420 | estimate: 3.0 s x 3.5 a sample |
 | whole block: vag_pm at five corners and three biases, op and idd at seven points, filter at five corners | 15 + 7 + 5 | 410 | estimate: 30 s a loop run, 10 s an op, 60 s a filter run |
 | layout check and the kit's LVS deck on every drawn cell | 4 cells | 120 | estimate |
 | tests of the new cells (engine fidelity through extraction, benches) | | 300 | estimate |
-| total | | about 3460 (58 min) | the cdu and the bias cell measured (1916 s), the rest estimates |
+| total | | about 3220 (54 min) | the cdu and the bias cell measured (1675 s), the rest estimates |
 
-The bias cell took 641 s against the 180 s it was given, and the total now comes within two minutes of the 60
+The bias cell took 400 s against the 180 s it was given, and the total now comes within six minutes of the 60
 minutes of CI. The cells to come do not fit unless the cost falls elsewhere first. The largest parts that no
-figure needs are the contention of the two pytest streams (the second stream waits about 400 s for a core) and
+figure needs are the contention of the two pytest streams (the second stream waits about 150 s for a core) and
 the extraction of both cells in every `signoff sim` of a target set.
 
 The whole block keeps the CDU's own rows on the cdu cell, at the bias currents that the bias cell gives at each
