@@ -1,6 +1,7 @@
 """Batch ngspice runs with the kit's settings."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -40,3 +41,18 @@ def run(run_dir, name, text, what, error=SpiceError, timeout=300):
     if done.returncode != 0:
         raise error(f"{what} failed with exit code {done.returncode}, see {log}")
     return done.stdout
+
+
+def printed(log, begin, end, error=SpiceError):
+    """{name: value} of the lines 'name = value' that a run printed between its markers begin and end, every line
+    there read"""
+    if begin not in log or end not in log:
+        raise error("ngspice did not reach the end of the operating point")
+    body = log.split(begin, 1)[1].split(end, 1)[0]
+    values = {}
+    for line in body.strip().split("\n"):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", line)
+        if not match:
+            raise error(f"unparsed ngspice line: {line.strip()!r}")
+        values[match[1]] = float(match[2])
+    return values

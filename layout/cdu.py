@@ -1,6 +1,5 @@
 import os
 import sys
-import tomllib
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(root, 'layout'))
@@ -26,58 +25,11 @@ PLAN = {
         [['mba', 'mbb'], ['mvc']],
     ],
 }
-MIN_LENGTH = 0.13
-FIELDS = {'name': str, 'kind': str, 'd': str, 'g': str, 's': str, 'b': str, 'w': float, 'l': float, 'ng': int}
-RESISTOR_FIELDS = {'name': str, 'kind': str, 'p': str, 'm': str, 'b': str, 'w': float, 'l': float}
-
-
-def checked(entry, fields, path):
-    item = {}
-    for key, kind in fields.items():
-        if key not in entry:
-            raise ValueError(f'{path}: device {entry.get("name")!r} has no {key}')
-        value = entry[key]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise ValueError(f'{path}: device {entry.get("name")!r} has {key} = {value!r}')
-        item[key] = value
-    return item
-
-
-def read_sizes(path):
-    with open(path, 'rb') as handle:
-        cell = tomllib.load(handle)['cdu']
-    ports = cell['ports']
-    if not ports or not all(isinstance(port, str) for port in ports):
-        raise ValueError(f'{path}: [cdu] ports must be a list of net names')
-    devices = {}
-    for entry in cell['device']:
-        device = checked(entry, FIELDS, path)
-        if device['ng'] < 1 or device['w'] <= 0 or device['l'] <= 0:
-            raise ValueError(f'{path}: device {device["name"]} has a size out of range')
-        if device['l'] < MIN_LENGTH - 1e-9 or abs(device['l'] - round(device['l'], 2)) > 1e-9:
-            raise ValueError(f'{path}: device {device["name"]} has l = {device["l"]:g} um, under {MIN_LENGTH} um '
-                             'or off the 10 nm grid')
-        if device['name'] in devices:
-            raise ValueError(f'{path}: device {device["name"]} is listed twice')
-        devices[device['name']] = device
-    parts = []
-    for entry in cell.get('resistor', []):
-        part = checked(entry, RESISTOR_FIELDS, path)
-        if part['w'] <= 0 or part['l'] <= 0:
-            raise ValueError(f'{path}: resistor {part["name"]} has a size out of range')
-        if part['name'] in devices or part['name'] in (other['name'] for other in parts):
-            raise ValueError(f'{path}: device {part["name"]} is listed twice')
-        parts.append(part)
-    return ports, devices, parts
-
-
 def main():
     sizes_path = globals().get('sizes') or os.path.join(root, 'sizes.toml')
     output = globals().get('output') or os.path.join(root, 'build', 'gds', 'cdu.gds')
     report = globals().get('wires')
-    ports, devices, parts = read_sizes(sizes_path)
+    ports, devices, parts = lib.read_sizes(sizes_path, 'cdu')
 
     layout = lib.new_layout()
     top = layout.create_cell('cdu')

@@ -1,5 +1,6 @@
 import json
 import math
+import tomllib
 
 import pya
 
@@ -787,3 +788,58 @@ def build(cell, devices, plan, ports, parts=(), row_length=ROW_LENGTH, wires=Non
         cx = r.outer.center().x
         pins[r.net] = pin(cell, 'Metal1', r.net, cx - 1.0, side - 0.15, cx + 1.0, side + 0.15, wires)
     return rings, nets, pins
+
+
+# sizes files
+
+MIN_LENGTH = 0.13
+FIELDS = {'name': str, 'kind': str, 'd': str, 'g': str, 's': str, 'b': str, 'w': float, 'l': float, 'ng': int}
+RESISTOR_FIELDS = {'name': str, 'kind': str, 'p': str, 'm': str, 'b': str, 'w': float, 'l': float}
+
+
+def checked(entry, fields, path):
+    item = {}
+    for key, kind in fields.items():
+        if key not in entry:
+            raise ValueError(f'{path}: device {entry.get("name")!r} has no {key}')
+        value = entry[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise ValueError(f'{path}: device {entry.get("name")!r} has {key} = {value!r}')
+        item[key] = value
+    return item
+
+
+def read_sizes(path, name):
+    """ports, devices {name: sizes} and resistors of the section name of a sizes file, checked"""
+    with open(path, 'rb') as handle:
+        sizes = tomllib.load(handle)
+    if name not in sizes:
+        raise ValueError(f'{path}: no [{name}] section')
+    cell = sizes[name]
+    ports = cell.get('ports')
+    if not ports or not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+        raise ValueError(f'{path}: [{name}] ports must be a list of net names')
+    if not cell.get('device'):
+        raise ValueError(f'{path}: [{name}] has no devices')
+    devices = {}
+    for entry in cell['device']:
+        device = checked(entry, FIELDS, path)
+        if device['ng'] < 1 or device['w'] <= 0 or device['l'] <= 0:
+            raise ValueError(f'{path}: device {device["name"]} has a size out of range')
+        if device['l'] < MIN_LENGTH - 1e-9 or abs(device['l'] - round(device['l'], 2)) > 1e-9:
+            raise ValueError(f'{path}: device {device["name"]} has l = {device["l"]:g} um, under {MIN_LENGTH} um '
+                             'or off the 10 nm grid')
+        if device['name'] in devices:
+            raise ValueError(f'{path}: device {device["name"]} is listed twice')
+        devices[device['name']] = device
+    parts = []
+    for entry in cell.get('resistor', []):
+        part = checked(entry, RESISTOR_FIELDS, path)
+        if part['w'] <= 0 or part['l'] <= 0:
+            raise ValueError(f'{path}: resistor {part["name"]} has a size out of range')
+        if part['name'] in devices or part['name'] in (other['name'] for other in parts):
+            raise ValueError(f'{path}: device {part["name"]} is listed twice')
+        parts.append(part)
+    return ports, devices, parts

@@ -402,7 +402,7 @@ import sys
 sys.path.insert(0, layout_dir)
 import bias
 import lib
-ports, devices, parts = bias.read_sizes(sizes)
+ports, devices, parts = lib.read_sizes(sizes, "bias")
 plan = bias.placeable(bias.PLAN, devices)
 rows, named = {}, []
 for kind, rail in (('nmos', 'vss'), ('pmos', 'vdd')):

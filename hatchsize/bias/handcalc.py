@@ -6,7 +6,6 @@ taken once more from the model with the simulated device figures in place of the
 """
 
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -80,15 +79,7 @@ def deck(netlist, cell, corner, res, vdd, temp):
 
 def parse(log, cell):
     """values between the begin and end markers, every one of them present"""
-    if "handcalc begin" not in log or "handcalc end" not in log:
-        raise HandcalcError("ngspice did not reach the end of the operating point")
-    body = log.split("handcalc begin", 1)[1].split("handcalc end", 1)[0]
-    values = {}
-    for line in body.strip().split("\n"):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", line)
-        if not match:
-            raise HandcalcError(f"unparsed ngspice line: {line.strip()!r}")
-        values[match[1]] = float(match[2])
+    values = spice.printed(log, "handcalc begin", "handcalc end", HandcalcError)
     wanted = ["idd"] + [f"v_{node}" for node in NODES + PORTS]
     wanted += [f"{name}_{quantity}" for name in set(LOOP_DEVICES) | set(CURRENTS.values()) for quantity in QUANTITIES]
     missing = [key for key in wanted if key not in values]

@@ -106,15 +106,7 @@ def deck(netlist, cell, kinds, corner, vdd, temp, bias=1.0):
 
 def parse(log, kinds):
     """values between the begin and end markers, every one of them present"""
-    if "handcalc begin" not in log or "handcalc end" not in log:
-        raise HandcalcError("ngspice did not reach the end of the operating point")
-    body = log.split("handcalc begin", 1)[1].split("handcalc end", 1)[0]
-    values = {}
-    for line in body.strip().split("\n"):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", line)
-        if not match:
-            raise HandcalcError(f"unparsed ngspice line: {line.strip()!r}")
-        values[match[1]] = float(match[2])
+    values = spice.printed(log, "handcalc begin", "handcalc end", HandcalcError)
     wanted = ["idd"] + [f"v_{node}" for node in nodes(kinds)]
     wanted += [f"{name}_{quantity}" for name in kinds for quantity in QUANTITIES]
     missing = [key for key in wanted if key not in values]
