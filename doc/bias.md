@@ -110,12 +110,13 @@ predictions in sizes.toml:
 | ss_cold | 0.988 / 0.988 | 229.8 / 226.8 | 0.2731 / 0.2730 | 42.7 / 42.3 | 64.0 / 56.9 |
 | ff_hot | 0.989 / 0.989 | 278.8 / 278.3 | 0.2571 / 0.2573 | 84.3 / 84.2 | 63.3 / 57.8 |
 
-Every startup, drift and vag_pm row is met. The drift is 2e-6 to 1.8e-4 after the fast ramp and under 3e-7 after
-the slow one. Gm spans 216.0 to 278.3 uA/V, inside the gm row's window at every corner. The extracted core
-current lies 1.1 to 2.3 % under the prediction, and the extracted loop margin 3 to 8 degrees under it. The loop
-gain at 100 kHz is 38.1 to 48.8 dB. tests/test_default.py holds these comparisons at tt, ss_hot and ff_hot
-(core current and Gm within 25 %, vag within 10 mV, supply within 25 %, margin within 10 degrees), and so does
-`hatchsize check --cell bias` on the output of `signoff sim` of the three benches.
+Every startup, drift and vag_pm row is met. The drift is 7e-7 to 1.0e-4 after the fast ramp and under 3e-7 after
+the slow one. The residue after the fast ramp changes from one extraction of the layout to the next: at ff_cold it
+was 1.8e-4 in the CI run of revision a8c0b00, whose layout is the same. Gm spans 216.0 to 278.3 uA/V, inside the gm
+row's window at every corner. The extracted core current lies 1.1 to 2.3 % under the prediction, and the extracted
+loop margin 3 to 8 degrees under it. The loop gain at 100 kHz is 38.1 to 48.8 dB. tests/test_default.py holds these
+comparisons at tt, ss_hot and ff_hot (core current and Gm within 25 %, vag within 10 mV, supply within 25 %, margin
+within 10 degrees), and so does `hatchsize check --cell bias` on the output of `signoff sim` of the three benches.
 
 ### The cdu at the bias cell's vag and current
 
