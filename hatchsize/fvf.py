@@ -83,7 +83,8 @@ def loop_network(point, names, load=0.0, wired=None, sensed=()):
     copy) and node B (the input, with load in F, and the gates of the devices in sensed). names gives the
     common-gate device, its source, the follower, its sink, the shunt device, its copy, the lead-lag resistor
     and capacitor (the copy None where the shunt device has none); wired the wiring capacitance in F on nodes b,
-    a and g. Without a level shift the gates hang on node A. Returns the network, the node that drives the loop and the node it drives."""
+    a and g. Without a level shift the gates hang on node A. Returns the network, the node that drives the loop
+    and the node it drives."""
     device = point["device"]
     common, source, follower, sink, shunt, copy, resistor, capacitor = names
     wired = wired or {}

@@ -3,7 +3,6 @@ the resistor that sets its current, the mirrors into every output, the vag divid
 network that holds the replica's loop, and the predictions at every corner and crossing."""
 
 import math
-from pathlib import Path
 
 from scipy.optimize import brentq
 

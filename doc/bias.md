@@ -39,13 +39,13 @@ Its schematic is xschem/bias.sch (xschem/gen_cdu.py `--cell bias`), its layout l
 
 vag is a fixed fraction of the supply (0.29 V at 1.2 V, 0.27 V at 1.08 V, 0.32 V at 1.32 V). A reference of the
 devices alone would move with the threshold. It would then rise at ss_cold, where the transconductor's tail
-has the least headroom, or fall at ff_hot, where the cdu's window is narrowest (44 mV above vag, sizes.toml of
+has the least headroom, or fall at ff_hot, where the cdu's window is narrowest (42 mV above vag, sizes.toml of
 the cdu). The divider's sixteen strips are equal (36.65 um each), twelve above the tap and four below.
 
 The vb diode draws its current from vag, so m2r sinks it beside the replica's own. vag is loaded with 300 fF
 (the CMFB's reference gates and the wiring of the block, the engine's estimate until the block is extracted)
-and vb with 252 fF (the cdu's m1p and m1n gates at tt and 50 fF of wiring). The replica runs at a quarter of a
-core unit through marp (L = 1.04 um), about 1.2 uA, against 36 uA in a cdu sensor. The cdu's lead-lag network
+and vb with 252 fF (the cdu's m1p and m1n gates at tt and 50 fF of wiring). The replica runs at about 2 uA
+through marp (L = 1.04 um, 0.43 of a core unit at tt by the engine's model), against 36 uA in a cdu sensor. The cdu's lead-lag network
 therefore does not carry over, and the engine sizes the replica's own network.
 
 ## Sizing
