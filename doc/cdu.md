@@ -21,9 +21,9 @@ which the sizing engine chooses so that every loop keeps its phase margin with a
 Loop compensation).
 
 The cell holds no ideal element. The cell's own benches feed Ib1 from a current source, scaled by the
-parameter bias (1 typical; the bias cell's core gives 0.71 at ss_cold to 1.49 at ff_hot and 1.32 V, doc/bias.md),
-and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.29 V, so node B sits near vag. z is held by a DC source at the level of node B of a replica FVF (section
-Testbenches).
+parameter bias (1 typical; the bias cell's core gives 0.71 at ss_cold to 1.49 at ff_hot and 1.32 V,
+doc/bias.md), and make vb from a diode copy of M1 carrying 4 Ib1 on the analog ground vag = 0.29 V, so node B
+sits near vag. z is held by a DC source at the level of node B of a replica FVF (section Testbenches).
 
 ## Ports
 

@@ -36,7 +36,7 @@ and on a module it cannot parse.
 
 The transconductor comes as hatchsize.ota in the same shape. Up to revision
 7b5e093 the solver and the CDU's models were hatchsize.handcalc and the sizing hatchsize.engine.cdu. The move
-changed no figure. On this revision the default, fast and lean specs size to files identical to those of
+changed no figure. On revision 33d4b9c the default, fast and lean specs sized to files identical to those of
 revision 7b5e093 but for the generator's module name in the first line (`make target TARGET=NAME
 TARGET_STEPS=size` on both revisions).
 
@@ -92,7 +92,7 @@ corners (loop = true in the spec file), since `make crossings` runs those biases
 | ff_wcs_cold_1v32 | ff | slow | 1.32 | -40 | 0.716 |
 | ss_bcs_hot_1v32 | ss | fast | 1.32 | 125 | 1.46 |
 
-The core bias column is the engine's prediction for the sizes.toml of this revision, rounded (the bias of each
+The core bias column is the engine's prediction for the sizes.toml of revision 02c4ed4, rounded (the bias of each
 core entry of [[cdu.prediction]] holds it to four digits).
 
 ## Verdicts
