@@ -16,7 +16,7 @@ Its schematic is xschem/bias.sch (xschem/gen_cdu.py `--cell bias`), its layout l
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | |
-| itune | current in | tuning current, sunk by the NMOS diode mit and mirrored 1:16 into the tail reference, so that the transconductor's tail gains itune; open at nominal bias |
+| itune | current in | tuning current, sunk by the NMOS diode mit; mits, a sixteenth of mit with its drain on vtail, adds somewhat more than itune/16 to the tail reference, because the two work at different VDS; open at nominal bias |
 | ib1 | current out | cascoded NMOS sink that draws Ib1 out of the cdu's ib1 pin |
 | vb | voltage out | gate of the cdu's M1 devices: a diode copy of M1 (mvb) at M1's current density with its source on vag, so that the cdu's node B sits at vag |
 | vag | voltage out | analog ground, node B of the replica FVF |
